@@ -1,0 +1,44 @@
+# Build of every netlist and layout, the tests and the sign-off
+
+PYTHON ?= build/venv/bin/python
+XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS = vga_pair vga_tail
+NETLISTS = $(CELLS:%=build/vga/%.xschem.spice)
+LAYOUTS = $(CELLS:%=build/gds/%.gds)
+SOURCES = $(wildcard doorstep/*.py)
+
+.PHONY: all setup netlists size draw test signoff stacks clean
+.DELETE_ON_ERROR:
+
+all: $(LAYOUTS)
+
+setup:
+	bash .ci/setup
+
+netlists: $(NETLISTS)
+
+# xschem in batch needs $HOME/.xschem, and exits 0 even when it writes nothing
+build/vga/%.xschem.spice: design/vga/%.sch
+	@mkdir -p build/vga $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "set top_is_subckt 1; set undo_type memory" \
+		-o build/vga -N $*.xschem.spice $< > build/vga/$*.xschem.out 2>&1 || { cat build/vga/$*.xschem.out; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@"; cat build/vga/$*.xschem.out; exit 1; }
+
+size: build/vga/sizing.json
+
+build/vga/sizing.json build/vga/vga.spice &: design/vga/layout.toml $(NETLISTS) $(SOURCES)
+	$(PYTHON) -m doorstep size design/vga/layout.toml --out build/vga
+
+draw: $(LAYOUTS)
+
+$(LAYOUTS) &: build/vga/sizing.json $(SOURCES)
+	$(PYTHON) -m doorstep draw build/vga/sizing.json --out build/gds
+
+test:
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	signoff run signoff/vga.toml
+
+clean:
+	rm -rf build/vga build/gds build/signoff

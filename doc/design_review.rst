@@ -1,0 +1,235 @@
+Design review table
+===================
+
+Every finding about the plan and the design has one row here. A row gives the
+failing case, its severity, the fix (or the reason for none) and the test or
+run that covers it. Where that test belongs to a part that is not built yet,
+the row names the part and its row in signoff/pending.
+
+Severity is high when a binding row of the specification would fail or the
+flow would stop, medium when margin is lost or a check could pass a bad
+design, and low for wording and reporting.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Each tail sink sits in parallel with R_s/2 in the half circuit. At a
+       0.85 V input common mode a plain sink gives 3 to 7 kOhm against
+       7.7 kOhm, so every step falls under 2.6 dB.
+     - high
+     - Input common mode 1.025 V, cascoded sinks, r_t above 8 R_s/2
+       (40 kOhm) at code 0, branch values solved with r_t included.
+     - r_t from ``benches/vga/op_cells.sh``: 65.7 kOhm at ss, 109.6 kOhm at
+       tt, 149.9 kOhm at ff (doc/vga_cells.rst). spec:gain_step at code 1
+       waits for the assembled VGA (``vga:spec:gain_step``), the crossings
+       run for ``plan:run:crossings``.
+   * - R2
+     - R_out without the PMOS r_o gives 7.9 dB at code 7 with a 0.35 um
+       PMOS source.
+     - high
+     - PMOS source at least 1 um long, R_out with the kit's g_ds.
+     - The PMOS sources are not drawn yet (``plan:cell:vga_sources``);
+       spec:gain_max waits for the VGA (``vga:spec:gain_max``).
+   * - R3
+     - Output node budgeted at half its capacitance leaves 155 MHz at ff.
+     - high
+     - About 300 fF per side, bandwidth budgeted at ff and -40 C.
+     - spec:bandwidth at ff (``vga:spec:bandwidth``).
+   * - R4
+     - At 0.85 V input common mode the tail node falls to 0.11 V at ss and
+       -40 C and the sinks leave saturation.
+     - high
+     - 1.025 V input common mode, tail node of at least 0.28 V.
+     - Tail node from ``benches/vga/op_cells.sh``: 0.343 V at ff, 0.344 V
+       at ss, 0.348 V at tt. The crossings wait for ``plan:run:crossings``.
+   * - R5
+     - One strip unit over the whole degeneration array needs about 194
+       strips and 15,600 um2.
+     - high
+     - One width per array, equal strips inside each matched pair, each
+       branch at its own length.
+     - The resistor arrays are not built yet (``plan:cell:vga_degeneration``,
+       ``vga:spec:area``).
+   * - R6
+     - The technology LEF gives no current limit for li1 and licon.
+     - medium
+     - Fingers strapped to met1 through mcon, li1 and licon at rule width
+       and reported as not checked.
+     - The MOS primitive straps every region in met1 through an mcon
+       column. The wire sizing from the LEF is not built yet
+       (``plan:sizer:wire_widths``).
+   * - R7
+     - W_g = 2 um at N_F = 3 gives 0.667 um fingers, off the 5 nm grid.
+     - medium
+     - Only the N_F for which W_g / 5 nm divides by M N_F are admitted.
+     - ``tests/test_folding.py::test_fold_count_on_grid`` and
+       ``test_fold_count_brute_force``; drc of vga_pair and vga_tail.
+   * - R8
+     - swapped_constants is not caught when the drawing follows the
+       sizer's K_i and K_e.
+     - medium
+     - The MOS primitive takes every region length from the rule constants
+       and its own contact choices.
+     - ``tests/test_draw.py``; the planted fault waits for the diffusion
+       prediction and the test stacks (``plan:fault:swapped_constants``).
+   * - R9
+     - One island per connected part gives two islands for the ABBA pair,
+       and the common-centroid rule stops the sizer.
+     - high
+     - Units of the pattern first, W_g over the units. Changed again by Q3.
+     - ``tests/test_sizing.py::test_pair_is_four_equal_islands``; lvs of
+       vga_pair.
+   * - R10
+     - A lone 0.42 um device has odd degrees and cannot be split, so the
+       sizer stops.
+     - medium
+     - An open trail with M = 1 for a graph with exactly two odd vertices.
+     - ``tests/test_folding.py::test_narrow_device_stays_one_finger``; lvs
+       of the decoder cells waits for ``plan:cell:vga_decoder``.
+   * - S1
+     - At 1.0 V input common mode HD3 at code 0 is -40.2 dBc at ss and
+       85 C.
+     - high
+     - 1.025 V input common mode, cascode bias that tracks the corners.
+     - spec:hd3 at code 0 (``vga:spec:hd3``) and ``plan:run:crossings``.
+   * - A1
+     - 100 fF between the outputs counted as 100 fF per side.
+     - high
+     - 200 fF per side plus devices, the ac bench loads between outp and
+       outn.
+     - spec:bandwidth (``vga:spec:bandwidth``).
+   * - A2
+     - Loads carrying the whole tail current drop more than the supply.
+     - high
+     - PMOS sources carry about three quarters of the tail current, the ac
+       bench prints vcm_out_v.
+     - The ac bench waits for the assembled VGA (``vga:spec:gain_max``).
+   * - A3
+     - The VGA's stacks all have dummies, so swapped_constants changes no
+       prediction there.
+     - medium
+     - Test stacks with K_e at least 1.5 K_i and dummy-free ends.
+     - The test stacks are not built yet (``stacks:*``).
+   * - A4
+     - Doubling one of many parallel strips moves a step by hundredths of a
+       dB.
+     - medium
+     - The double_strip patch targets a branch drawn as one strip per half.
+     - ``plan:fault:double_strip``.
+   * - A5
+     - M1 and M2 share no net, so the pair has no single trail.
+     - high
+     - Islands, one per unit (Q3).
+     - ``tests/test_folding.py::test_components_of_degenerated_pair``,
+       ``tests/test_sizing.py::test_pair_is_four_equal_islands``.
+   * - A6
+     - Three binary switches give steps from 6 dB down to under 1 dB.
+     - high
+     - A 3-to-7 thermometer decoder and seven branches.
+     - The decoder is not drawn yet (``plan:cell:vga_decoder``).
+   * - A7
+     - A floating dummy gate, or a dummy whose outer diffusion has its own
+       net, is an extra device in LVS.
+     - high
+     - Dummy gates tied to the row's body net, outer diffusion on the inner
+       net.
+     - lvs of vga_pair and vga_tail in ``signoff run signoff/vga.toml``;
+       the resistor dummies wait for ``plan:cell:vga_degeneration``.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Q1
+     - Mismatch in the open-loop output common mode can use up the 25 mV of
+       pair headroom that HD3 has at ff, 85 C, 1.14 V, and the hd3 bench
+       runs without mismatch.
+     - high
+     - The hd3 own check runs code 0 with the 40 mismatch seeds at that
+       crossing, and every sample must meet -40 dBc. The systematic part of
+       the same mechanism was found in the tail mirror (F1) and fixed.
+     - Not built yet (``plan:bench:hd3_mismatch``).
+   * - Q2
+     - The offset row names no code, so a deck at code 7 passes while code
+       0 misses by far (2 uA of tail mismatch needs 10 mV at code 0).
+     - high
+     - The offset deck is fixed at code 0 and prints the signed
+       input-referred offset there.
+     - Not built yet (``plan:bench:offset_code0``).
+   * - Q3
+     - The ABBA pair with separate sources gives the islands A, BB, A, so
+       M1 gets four 25 um fingers and M2 two 50 um fingers, and every
+       existing check passes.
+     - high
+     - Every unit is an island of its own with one M and N_F for the group,
+       and the matching check compares islands and diffusion regions of
+       equal devices.
+     - ``tests/test_sizing.py::test_matching_refuses_merged_centre_island``
+       and ``test_pair_is_four_equal_islands``; lvs of vga_pair.
+   * - Q4
+     - The fold rule takes area only as a tie-break, so a node inside the
+       trail always gets N_F = 1 (164 um2 against 95 um2 at N_F = 5 for a
+       60 um / 1 um PMOS source, for 4% more drain perimeter).
+     - medium
+     - The fold choice will take a capacitance budget per named node and
+       draw the smallest footprint within it, still reporting the
+       least-capacitance fold count.
+     - Not built yet (``plan:sizer:fold_budget``).
+
+Found while building the cells
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The mirror's diode M9 worked at its own V_gs (0.57 V) while the sinks
+       sat at 0.15 V, so the tail carried 0.427 to 0.437 mA per side, under
+       the 0.45 mA target.
+     - high
+     - A cascode replica M10 above M9, gate on vcas. The tail now carries
+       0.480 to 0.486 mA per side.
+     - ``benches/vga/op_cells.sh`` at tt, ss and ff (doc/vga_cells.rst).
+   * - F2
+     - With M10, a cascode gate of 0.735 V left M5 only 14 mV above V_dsat
+       at ss, and r_t fell to 47 kOhm.
+     - medium
+     - The testbench holds vcas at 0.78 V, which gives M5 and M7 53 mV each
+       at ss. 0.78 V is the target of the bias cell.
+     - ``benches/vga/op_cells.sh``; the bias cell waits for
+       ``plan:cell:vga_bias``.
+   * - F3
+     - The plan says that the kit's models take at most 100 um per
+       instance. The per-device model files under libs.ref do bin at
+       wmax = 100 um, but the combined library that the benches and signoff
+       load reaches 1 mm, and one 288 um instance ran there.
+     - low
+     - None needed. The sized netlist writes wider devices as repeated
+       instances of at most 100 um, which both libraries accept.
+     - ``benches/vga/op_mult.sp`` (three 96 um instances against one
+       288 um instance, 0.09% apart in drain current at tt);
+       ``tests/test_sizing.py::test_wide_device_split_under_model_limit``.

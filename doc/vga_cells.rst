@@ -1,0 +1,405 @@
+VGA input pair and tail
+=======================
+
+The VGA's input stage is drawn as two xschem cells in design/vga/. The cell
+``vga_pair`` holds the input pair M1 and M2. Their sources are separate nets
+(s1 and s2) because the degeneration network sits between them. The cell
+``vga_tail`` holds the two cascoded tail sinks (M5 under M7 and M6 under M8),
+the mirror's bias diode M9 and its cascode replica M10. The sinks are mirrored
+from M9 at 24:1, so 20 uA into ibias sets 0.48 mA per side. M10 keeps M9 at
+the V_ds of the sinks, so the ratio holds. The cascode gate vcas will come
+from a bias cell that is not built yet, and the testbench holds it at an ideal
+0.78 V, the target of that cell.
+
+Ports
+-----
+
+.. list-table:: vga_pair
+   :header-rows: 1
+
+   * - port
+     - direction
+     - connects to
+   * - inp
+     - input
+     - gate of M1
+   * - inn
+     - input
+     - gate of M2
+   * - outp
+     - output
+     - drain of M2
+   * - outn
+     - output
+     - drain of M1
+   * - s1
+     - inout
+     - source of M1, tail side 1 and one end of the degeneration
+   * - s2
+     - inout
+     - source of M2, tail side 2 and the other end of the degeneration
+   * - vss
+     - inout
+     - bodies of M1 and M2
+
+.. list-table:: vga_tail
+   :header-rows: 1
+
+   * - port
+     - direction
+     - connects to
+   * - s1
+     - inout
+     - drain of the cascode M7 (tail side 1)
+   * - s2
+     - inout
+     - drain of the cascode M8 (tail side 2)
+   * - vcas
+     - input
+     - gates of M7, M8 and M10
+   * - ibias
+     - input
+     - drain of M10, gates of M5, M6 and M9 (20 uA in)
+   * - vss
+     - inout
+     - sources of M5, M6 and M9, all bodies
+
+Devices
+-------
+
+All devices are nfet_01v8_lvt with their bodies on vss. The schematics keep
+the symbol's default ad, as, pd and ps expressions and draw each device with
+nf = 1, because the fold count is chosen by the sizer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - device
+     - role
+     - W (um)
+     - L (um)
+     - mult
+     - total W (um)
+   * - vga_pair
+     - M1, M2
+     - input pair
+     - 100
+     - 0.35
+     - 1
+     - 100
+   * - vga_tail
+     - M5, M6
+     - tail sinks
+     - 96
+     - 1
+     - 3
+     - 288
+   * - vga_tail
+     - M7, M8
+     - cascodes
+     - 96
+     - 0.5
+     - 3
+     - 288
+   * - vga_tail
+     - M9
+     - mirror diode
+     - 12
+     - 1
+     - 1
+     - 12
+   * - vga_tail
+     - M10
+     - cascode replica of M9
+     - 12
+     - 0.5
+     - 1
+     - 12
+
+The project writes a device wider than 100 um as repeated instances of the
+kit's device, which is why M5 to M8 are three 96 um instances. Note that the
+combined models of the PDK did not show that limit in op_mult.sp. Their widest
+nfet_01v8_lvt bin reaches 1010 um, and one 288 um instance carried 0.09 % more
+drain current than three 96 um instances at the bias of M5 at tt.
+
+The g_m, g_ds and I_d that ngspice reports for a device with mult = 3 are the
+totals of its three instances. In op_mult.sp the g_m of three 96 um instances
+is 3.000 times that of one. V_dsat, V_th and the terminal voltages are those
+of one instance.
+
+Operating point
+---------------
+
+Run the testbench from the project root with PDK_ROOT set:
+
+.. code-block:: sh
+
+   benches/vga/op_cells.sh
+
+The script netlists both schematics with xschem into build/vga/, writes a
+corner copy of benches/vga/op_cells.sp next to them, runs ngspice once per
+corner with one thread, and prints one table. It also runs op_mult.sp at tt.
+It exits non-zero when xschem or ngspice fails or a figure is missing from a
+log. After the netlists exist, ``ngspice -b benches/vga/op_cells.sp`` runs the
+deck alone at tt.
+
+The testbench connects the pair to the tail at s1 and s2 and drives the cells
+from ideal sources.
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - value
+   * - vinp, vinn
+     - 1.025 V
+   * - voutp, voutn
+     - 0.8 V, then 0.66 V for the second operating point
+   * - vcas
+     - 0.78 V
+   * - ibias
+     - 20 uA into ibias
+
+A zero-volt source in series with each tail side reads the tail current. For
+r_t, a 1 A AC current at 1 Hz is injected into s1 and r_t is taken as v(s1)
+over the AC current in that series source. The series source carries the
+tail's current alone, so the pair stays connected and the tail is measured at
+its true operating point. The cells have no vdd, so only the process and the
+temperature of a corner matter.
+
+The figures below were printed by ``benches/vga/op_cells.sh`` with ngspice-45
+and xschem 3.4.7. They are taken at an output common mode of 0.8 V unless the
+row names 0.66 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - unit
+     - tt, 27 C
+     - ss, 85 C
+     - ff, -40 C
+   * - M1 g_m
+     - mS
+     - 7.376
+     - 6.553
+     - 8.633
+   * - M1 g_ds
+     - uS
+     - 146.35
+     - 136.25
+     - 162.06
+   * - M1 V_dsat
+     - V
+     - 0.107
+     - 0.130
+     - 0.082
+   * - M1 V_ds
+     - V
+     - 0.451
+     - 0.454
+     - 0.456
+   * - M5 g_m
+     - mS
+     - 7.033
+     - 6.232
+     - 8.294
+   * - M5 g_ds
+     - uS
+     - 259.79
+     - 320.28
+     - 245.36
+   * - M5 V_dsat
+     - V
+     - 0.110
+     - 0.131
+     - 0.087
+   * - M5 V_ds
+     - V
+     - 0.181
+     - 0.183
+     - 0.170
+   * - M7 g_m
+     - mS
+     - 8.632
+     - 7.618
+     - 10.062
+   * - M7 g_ds
+     - uS
+     - 375.16
+     - 458.18
+     - 334.51
+   * - M7 V_dsat
+     - V
+     - 0.090
+     - 0.107
+     - 0.070
+   * - M7 V_ds
+     - V
+     - 0.166
+     - 0.160
+     - 0.173
+   * - M9 g_m
+     - mS
+     - 0.292
+     - 0.258
+     - 0.346
+   * - M9 g_ds
+     - uS
+     - 10.03
+     - 11.99
+     - 9.67
+   * - M9 V_dsat
+     - V
+     - 0.110
+     - 0.130
+     - 0.087
+   * - M9 V_ds
+     - V
+     - 0.185
+     - 0.188
+     - 0.174
+   * - M10 g_m
+     - mS
+     - 0.366
+     - 0.325
+     - 0.425
+   * - M10 g_ds
+     - uS
+     - 6.20
+     - 5.76
+     - 6.86
+   * - M10 V_dsat
+     - V
+     - 0.087
+     - 0.104
+     - 0.067
+   * - M10 V_ds
+     - V
+     - 0.393
+     - 0.389
+     - 0.415
+   * - tail node v(s1)
+     - V
+     - 0.348
+     - 0.344
+     - 0.343
+   * - cascode source v(t1)
+     - V
+     - 0.181
+     - 0.184
+     - 0.170
+   * - tail current per side
+     - mA
+     - 0.4833
+     - 0.4857
+     - 0.4803
+   * - r_t at s1
+     - kOhm
+     - 109.6
+     - 65.7
+     - 149.9
+   * - M1 V_ds - V_dsat
+     - V
+     - 0.344
+     - 0.325
+     - 0.374
+   * - M1 V_ds - V_dsat, 0.66 V
+     - V
+     - 0.205
+     - 0.185
+     - 0.235
+   * - M5 V_ds - V_dsat
+     - V
+     - 0.070
+     - 0.053
+     - 0.083
+   * - M7 V_ds - V_dsat
+     - V
+     - 0.077
+     - 0.053
+     - 0.103
+
+The two tail sides carry the same current to the printed digits. The script
+also prints V_th, V_gs and I_d of each device.
+
+Crossings
+---------
+
+The same deck was run once by hand at the crossings, with the ``.lib``
+section and ``.temp`` changed in a copy under build/vga/ (the cells have no
+vdd, so the supply of a crossing does not enter).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - unit
+     - ss, -40 C
+     - ff, 85 C
+   * - tail node v(s1)
+     - V
+     - 0.297
+     - 0.391
+   * - tail current per side
+     - mA
+     - 0.4858
+     - 0.4803
+   * - r_t at s1
+     - kOhm
+     - 67.4
+     - 129.3
+   * - M1 V_ds - V_dsat, 0.66 V
+     - V
+     - 0.278
+     - 0.142
+   * - M5 V_ds - V_dsat
+     - V
+     - 0.038
+     - 0.099
+   * - M7 V_ds - V_dsat
+     - V
+     - 0.098
+     - 0.058
+
+Design targets
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - target
+     - worst figure
+     - result
+   * - tail current 0.45 to 0.5 mA per side
+     - 0.4803 mA (ff), 0.4858 mA (ss, -40 C)
+     - met
+   * - tail node at least 0.28 V
+     - 0.297 V (ss, -40 C)
+     - met
+   * - r_t above 8 R_s/2 at code 0 (R_s = 10.06 kOhm, so 40 kOhm)
+     - 65.7 kOhm (ss)
+     - met
+   * - M1 in saturation at 0.8 V out
+     - V_ds - V_dsat = 0.325 V (ss)
+     - met
+   * - M1 in saturation at 0.66 V out
+     - V_ds - V_dsat = 0.142 V (ff, 85 C)
+     - met
+
+Without M10 the same deck gave 0.4266 to 0.4366 mA per side, because M9 then
+worked at its own V_gs of about 0.57 V while M5 sat at 0.15 V, so the 24:1
+ratio was lost. With M10 and vcas at 0.735 V, M5 kept only 14 mV above
+V_dsat at ss and r_t fell to 47 kOhm. At 0.78 V both stacked devices keep
+53 mV at ss. The tail node at ss and -40 C holds only 17 mV above its
+target, and that corner also leaves M5 with its least margin (38 mV).
+
+Limits of these figures
+-----------------------
+
+No mismatch samples were run. The cascode gate and the bias current are ideal sources, so
+the figures do not include the tracking of a real bias cell. At ss the log
+contains the kit model's warning that Eta0 is negative for the bin of the
+cascodes (L = 0.5 um). It is a warning only, and the script does not treat
+it as a failure.

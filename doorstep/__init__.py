@@ -1,0 +1,1 @@
+"""Layout-aware sizer for SKY130 analog blocks."""

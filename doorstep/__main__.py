@@ -1,0 +1,7 @@
+"""doorstep entry point."""
+
+import sys
+
+from doorstep.cli import main
+
+sys.exit(main())

@@ -1,0 +1,63 @@
+"""doorstep command line."""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from doorstep import netlist, sizing, spice
+
+
+def region_lengths(device, stack):
+    """K_i and K_e of a stack as the MOS primitive draws them."""
+    from doorstep import mos
+    drawn = mos.region_lengths(device, stack["fingers"][0]["length"], stack["end_columns"])
+    return drawn["inner"], drawn["end"]
+
+
+def run_size(arguments):
+    plan = sizing.read_plan(arguments.layout)
+    sized = sizing.size(plan)
+    out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "sizing.json").write_text(json.dumps(sized, indent=1) + "\n")
+    spice.write(sized, out / f"{sized['design']}.spice", region_lengths)
+    for name, group in sized["groups"].items():
+        print(f"size: {name}: W_g = {group['unit_width']:g} um, M = {group['fragments']}, "
+              f"N_F = {group['folds']}, W_d = {group['finger_width']:g} um, {group['islands']} island(s)")
+    print(f"size: wrote {out / 'sizing.json'} and {out / (sized['design'] + '.spice')}")
+
+
+def run_draw(arguments):
+    from doorstep import draw
+    written = draw.draw(arguments.sizing, arguments.out)
+    for path in written or []:
+        print(f"draw: wrote {path}")
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="doorstep", description="Size and draw SKY130 analog cells.")
+    commands = top.add_subparsers(dest="command", required=True)
+    size = commands.add_parser("size", help="size every group of layout.toml")
+    size.add_argument("layout")
+    size.add_argument("--out", required=True)
+    size.set_defaults(run=run_size)
+    draw = commands.add_parser("draw", help="draw every cell of sizing.json")
+    draw.add_argument("sizing")
+    draw.add_argument("--out", required=True)
+    draw.set_defaults(run=run_draw)
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except (ValueError, OSError) as problem:
+        print(f"doorstep {arguments.command}: {problem}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

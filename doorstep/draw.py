@@ -1,0 +1,487 @@
+"""Cell drawing"""
+
+import json
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+from . import rules
+from .layers import LAYERS, ORDER
+from .mos import (Riser, build_stack, column_pitch, contact_offset, gate_pitch, li_overhang,
+                  model_name, poly_contact_space, riser_width, snap, spread)
+from .rules import nm
+
+STACK_SPACING = {
+    "diff": rules.DIFF_SPACE,
+    "poly": rules.POLY_SPACE,
+    "li": rules.LI_SPACE,
+    "met1": rules.M1_SPACE,
+    "npc": rules.NPC_SPACE,
+    "licon": rules.LICON_SPACE,
+    "mcon": rules.MCON_SPACE,
+}
+
+CELL_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
+
+
+@dataclass
+class RowLayout:
+    model: str
+    polarity: str
+    body: str
+    stacks: list
+    shapes: dict = field(default_factory=dict)
+    risers: list = field(default_factory=list)
+    nets: list = field(default_factory=list)
+
+    def add(self, layer, x0, y0, x1, y1):
+        self.shapes.setdefault(layer, []).append(kdb.Box(x0, y0, x1, y1))
+
+    def all_shapes(self):
+        """Yield (layer, box) of the row and its stacks."""
+        for source in [self.shapes] + [s.shapes for s in self.stacks]:
+            for layer, boxes in source.items():
+                for box in boxes:
+                    yield layer, box
+
+    def all_risers(self):
+        return [r for s in self.stacks for r in s.risers] + self.risers
+
+    def extent(self):
+        box = kdb.Box()
+        for _, shape in self.all_shapes():
+            box += shape
+        return box
+
+
+@dataclass
+class Track:
+    net: str
+    group: int
+    y0: int
+    y1: int
+
+
+def box_um(box):
+    return [box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000]
+
+
+def tap_width():
+    """Return the width of the tap ring."""
+    return nm(rules.LICON_SIZE) + 2 * nm(rules.TAP_ENCLOSE_LICON)
+
+
+def track_width(net, wires):
+    """Return the met2 track width of a net in nm."""
+    least = max(nm(rules.M2_WIDTH), nm(rules.VIA_SIZE) + 2 * nm(rules.M2_ENCLOSE_VIA))
+    if net not in wires:
+        return least
+    try:
+        width = float(wires[net])
+    except (TypeError, ValueError):
+        raise ValueError(f"wire {net}: width {wires[net]!r} is no number")
+    if nm(width) < least:
+        raise ValueError(f"wire {net}: {width:g} um is narrower than the {least / 1000:g} um "
+                         f"that a met2 track with via1 needs")
+    if not rules.on_grid(width):
+        raise ValueError(f"wire {net}: {width:g} um is off the 5 nm grid")
+    return nm(width)
+
+
+def track_space(width_a, width_b):
+    """Return the met2 space between two tracks."""
+    if max(width_a, width_b) >= nm(rules.WIDE_METAL):
+        return nm(rules.M2_SPACE_WIDE)
+    return nm(rules.M2_SPACE)
+
+
+def stack_offset(previous, stack, contact_space):
+    """Return how far to move a stack so that it clears the previous one."""
+    pairs = [(layer, layer, nm(space)) for layer, space in STACK_SPACING.items()]
+    pairs += [("pc", "diff", contact_space), ("diff", "pc", contact_space)]
+    offset = 0
+    for left_layer, right_layer, space in pairs:
+        a = previous.x_extent(left_layer)
+        b = stack.x_extent(right_layer)
+        if a and b:
+            offset = max(offset, a[1] + space - b[0])
+    return offset
+
+
+def build_row(index, row):
+    """Return the stacks of a row inside their tap ring, gate contacts facing up."""
+    for key in ("device", "body", "stacks"):
+        if key not in row:
+            raise ValueError(f"row {index} lacks {key}")
+    try:
+        model = model_name(row["device"])
+    except ValueError as error:
+        raise ValueError(f"row {index}: {error}") from None
+    polarity = rules.POLARITY[model]
+    if not row["stacks"]:
+        raise ValueError(f"row {index} has no stacks")
+    layout = RowLayout(model, polarity, str(row["body"]), [])
+
+    # Place the stacks side by side
+    for entry in row["stacks"]:
+        stack = build_stack(entry, model)
+        if layout.stacks:
+            stack.translate(stack_offset(layout.stacks[-1], stack, poly_contact_space(polarity)))
+        layout.stacks.append(stack)
+    stacks = layout.stacks
+
+    # Find the ring's inner edges
+    size = nm(rules.LICON_SIZE)
+    tap = tap_width()
+    inset = nm(rules.TAP_ENCLOSE_LICON)
+    if polarity == "n":
+        contact_tap = nm(rules.POLY_LICON_SPACE_PSDM) + nm(rules.IMPLANT_ENCLOSE_TAP)
+    else:
+        contact_tap = nm(rules.POLY_LICON_SPACE_DIFF)
+    head = contact_offset(polarity) + size
+    near = max(s.width + max(head + contact_tap,
+                             head + nm(rules.POLY_ENCLOSE_LICON_END) + nm(rules.POLY_SPACE_TAP),
+                             head + nm(rules.LI_SPACE) + inset,
+                             nm(rules.DIFF_SPACE))
+               for s in stacks)
+    far_limits = [nm(rules.DIFF_SPACE),
+                  nm(rules.POLY_EXTEND_GATE) + nm(rules.POLY_SPACE_TAP),
+                  li_overhang() + nm(rules.LI_SPACE) + inset]
+    if any(s.dummies for s in stacks):
+        tie = contact_offset(polarity) + size
+        far_limits += [tie + contact_tap,
+                       tie + nm(rules.POLY_ENCLOSE_LICON_END) + nm(rules.POLY_SPACE_TAP)]
+    far = -max(far_limits)
+    clearances = {
+        "diff": nm(rules.DIFF_SPACE),
+        "poly": nm(rules.POLY_SPACE_TAP),
+        "li": nm(rules.LI_SPACE) + inset,
+        "met1": nm(rules.M1_SPACE) + (riser_width() - tap) // 2,
+        "npc": nm(rules.NPC_SPACE_DIFF_LICON) - inset,
+        "pc": contact_tap,
+    }
+    lefts, rights = [], []
+    for stack in stacks:
+        for layer, clearance in clearances.items():
+            extent = stack.x_extent(layer)
+            if extent:
+                lefts.append(extent[0] - clearance)
+                rights.append(extent[1] + clearance)
+    left, right = min(lefts), max(rights)
+
+    # Check the latch-up reach of the ring
+    reach = (near - far + 2 * inset) // 2
+    if reach > nm(rules.LATCHUP_REACH):
+        raise ValueError(f"row {index}: diffusion lies {reach / 1000:g} um from the tap ring, "
+                         f"more than the {rules.LATCHUP_REACH:g} um of LU.2")
+
+    # Draw the tap ring
+    x0, x1, y0, y1 = left - tap, right + tap, far - tap, near + tap
+    sides = [(x0, y0, x1, far), (x0, near, x1, y1), (x0, far, left, near), (right, far, x1, near)]
+    for box in sides:
+        layout.add("tap", *box)
+    layout.add("li", x0 + inset, y0 + inset, x1 - inset, far - inset)
+    layout.add("li", x0 + inset, near + inset, x1 - inset, y1 - inset)
+    layout.add("li", x0 + inset, far - inset, left - inset, near + inset)
+    layout.add("li", right + inset, far - inset, x1 - inset, near + inset)
+
+    # Contact the ring, keeping corner contacts clear of the tap ends
+    pitch = column_pitch()
+    corner = nm(rules.TAP_ENCLOSE_LICON_END)
+    for cx in spread(x0 + corner, x1 - corner, size, pitch):
+        layout.add("licon", cx, y0 + inset, cx + size, y0 + inset + size)
+        layout.add("licon", cx, near + inset, cx + size, near + inset + size)
+    gap = pitch - size
+    for cy in spread(far - inset + gap, near + inset - gap, size, pitch):
+        layout.add("licon", x0 + inset, cy, x0 + inset + size, cy + size)
+        layout.add("licon", right + inset, cy, right + inset + size, cy + size)
+
+    # Draw implants, threshold adjust and well
+    ring_implant, device_implant = ("psdm", "nsdm") if polarity == "n" else ("nsdm", "psdm")
+    grow = nm(rules.IMPLANT_ENCLOSE_TAP)
+    for bx0, by0, bx1, by1 in sides:
+        layout.add(ring_implant, bx0 - grow, by0 - grow, bx1 + grow, by1 + grow)
+    grow = nm(rules.IMPLANT_ENCLOSE_DIFF)
+    for stack in stacks:
+        diffusion = stack.diffusion
+        layout.add(device_implant, diffusion.left - grow, diffusion.bottom - grow,
+                   diffusion.right + grow, diffusion.top + grow)
+    for a, b in zip(stacks, stacks[1:]):
+        layout.add(device_implant, a.diffusion.right + grow, -grow, b.diffusion.left - grow,
+                   min(a.width, b.width) + grow)
+    grow = nm(rules.LVTN_ENCLOSE_GATE)
+    layout.add("lvtn", stacks[0].diffusion.left - grow, -grow, stacks[-1].diffusion.right + grow,
+               max(s.width for s in stacks) + grow)
+    if polarity == "p":
+        grow = nm(rules.NWELL_ENCLOSE_NTAP)
+        layout.add("nwell", x0 - grow, y0 - grow, x1 + grow, y1 + grow)
+
+    # Lift the ring to the body track at both channel-side corners
+    mcon = nm(rules.MCON_SIZE)
+    width = riser_width()
+    for cx in (x0 + inset, x1 - inset - size):
+        layout.add("mcon", cx, near + inset, cx + mcon, near + inset + mcon)
+        rx = cx - (width - mcon) // 2
+        layout.risers.append(Riser(layout.body, rx, rx + width,
+                                   near + inset - nm(rules.M1_ENCLOSE_MCON_END)))
+
+    # List the row's nets, body first
+    layout.nets = [layout.body]
+    for stack in stacks:
+        for net in [stack.gate_net] + [r.net for r in stack.regions]:
+            if net not in layout.nets:
+                layout.nets.append(net)
+    return layout
+
+
+def read_cell(name, cell):
+    """Return the checked ports, rows and wires of a cell."""
+    if not isinstance(name, str) or not CELL_NAME.match(name):
+        raise ValueError(f"cell name {name!r} is not a plain identifier")
+    ports = cell.get("ports", [])
+    if not isinstance(ports, list) or not all(isinstance(p, str) for p in ports):
+        raise ValueError(f"cell {name}: ports must be a list of net names")
+    if len(set(ports)) != len(ports):
+        raise ValueError(f"cell {name}: a port is listed twice")
+    rows = cell.get("rows") or []
+    if not 1 <= len(rows) <= 2:
+        raise ValueError(f"cell {name}: {len(rows)} rows given, the drawing takes 1 or 2")
+    wires = cell.get("wires") or {}
+    if not isinstance(wires, dict):
+        raise ValueError(f"cell {name}: wires must map nets to widths in um")
+    return ports, rows, wires
+
+
+def via_cuts(x0, x1, y0, y1):
+    """Return via1 boxes filling a metal 1 and metal 2 overlap with their enclosures."""
+    via = nm(rules.VIA_SIZE)
+    pitch = via + nm(rules.VIA_SPACE)
+    xs = spread(x0 + nm(rules.M1_ENCLOSE_VIA), x1 - nm(rules.M1_ENCLOSE_VIA), via, pitch)
+    ys = spread(y0 + nm(rules.M2_ENCLOSE_VIA), y1 - nm(rules.M2_ENCLOSE_VIA), via, pitch)
+    return [kdb.Box(x, y, x + via, y + via) for x in xs for y in ys]
+
+
+def draw_cell(name, cell):
+    """Return the layout of a cell and the facts of its drawing."""
+    ports, row_entries, wires = read_cell(name, cell)
+    rows = [build_row(i, row) for i, row in enumerate(row_entries)]
+    names = [s.name for row in rows for s in row.stacks]
+    for stack_name in names:
+        if names.count(stack_name) > 1:
+            raise ValueError(f"cell {name}: stack name {stack_name} is used twice")
+    used = {net for row in rows for net in row.nets}
+    for net in wires:
+        if net not in used:
+            raise ValueError(f"cell {name}: wires names {net}, which no row uses")
+    for port in ports:
+        if port not in used:
+            raise ValueError(f"cell {name}: port {port} is on no net of the rows")
+
+    # Stack the tracks above the bottom row, then the upper row's own tracks
+    groups = [rows[0].nets]
+    if len(rows) == 2:
+        groups.append(list(reversed(rows[1].nets)))
+    riser_end = nm(rules.M1_ENCLOSE_VIA_END) - nm(rules.M2_ENCLOSE_VIA)
+    group_gap = nm(rules.M1_SPACE) + 2 * riser_end
+    tracks = {}
+    y = rows[0].extent().top
+    previous = None
+    for g, nets in enumerate(groups):
+        for i, net in enumerate(nets):
+            width = track_width(net, wires)
+            if previous is not None:
+                space = track_space(previous, width)
+                y += max(space, group_gap) if i == 0 else space
+            tracks[(g, net)] = Track(net, g, y, y + width)
+            y += width
+            previous = width
+
+    # Mirror the upper row so that its gate contacts face the channel
+    placements = [kdb.Trans()]
+    if len(rows) == 2:
+        placements.append(kdb.Trans(0, True, 0, y + rows[1].extent().top))
+
+    shapes = []
+    for row, trans in zip(rows, placements):
+        shapes += [(layer, box.transformed(trans)) for layer, box in row.all_shapes()]
+
+    # Join two PMOS rows in one well, because nwell.2a forbids a narrow gap
+    if len(rows) == 2 and all(r.polarity == "p" for r in rows):
+        well = kdb.Box()
+        for layer, box in shapes:
+            if layer == "nwell":
+                well += box
+        shapes.append(("nwell", well))
+
+    # Run every riser to its track and drop via1 there
+    vias = []
+    riser_lefts = []
+    for g, (row, trans) in enumerate(zip(rows, placements)):
+        for riser in row.all_risers():
+            start = (trans * kdb.Point(riser.x0, riser.y0)).y
+            track = tracks[(g, riser.net)]
+            cuts = via_cuts(riser.x0, riser.x1, track.y0, track.y1)
+            vias += cuts
+            if g == 0:
+                top = max(c.top for c in cuts) + nm(rules.M1_ENCLOSE_VIA_END)
+                shapes.append(("met1", kdb.Box(riser.x0, start, riser.x1, top)))
+            else:
+                bottom = min(c.bottom for c in cuts) - nm(rules.M1_ENCLOSE_VIA_END)
+                shapes.append(("met1", kdb.Box(riser.x0, bottom, riser.x1, start)))
+            riser_lefts.append(riser.x0)
+
+    # Join the two tracks of a net that both rows use, left of every riser
+    shared = [net for net in groups[0] if len(groups) == 2 and net in groups[1]]
+    right = min(riser_lefts) - nm(rules.M1_SPACE)
+    for net in shared:
+        left = right - riser_width()
+        lower, upper = tracks[(0, net)], tracks[(1, net)]
+        low_cuts = via_cuts(left, right, lower.y0, lower.y1)
+        high_cuts = via_cuts(left, right, upper.y0, upper.y1)
+        vias += low_cuts + high_cuts
+        shapes.append(("met1", kdb.Box(left, min(c.bottom for c in low_cuts) - nm(rules.M1_ENCLOSE_VIA_END),
+                                       right, max(c.top for c in high_cuts) + nm(rules.M1_ENCLOSE_VIA_END))))
+        right = left - nm(rules.M1_SPACE)
+
+    # Draw the tracks over every via
+    shapes += [("via", cut) for cut in vias]
+    track_left = min(c.left for c in vias) - nm(rules.M2_ENCLOSE_VIA_END)
+    track_right = max(c.right for c in vias) + nm(rules.M2_ENCLOSE_VIA_END)
+    for track in tracks.values():
+        shapes.append(("met2", kdb.Box(track_left, track.y0, track_right, track.y1)))
+
+    # Move the cell to the origin and mark its boundary
+    extent = kdb.Box()
+    for _, box in shapes:
+        extent += box
+    move = kdb.Trans(-extent.left, -extent.bottom)
+    shapes = [(layer, box.transformed(move)) for layer, box in shapes]
+    extent = extent.transformed(move)
+    shapes.append(("boundary", extent))
+
+    # Label the ports on their tracks
+    labels = []
+    for port in ports:
+        track = tracks.get((0, port)) or tracks[(1, port)]
+        point = kdb.Point(snap((track_left + track_right) // 2), snap((track.y0 + track.y1) // 2))
+        labels.append((port, move * point))
+
+    layout = write_layout(name, shapes, labels)
+    drawn = drawn_facts(name, rows, placements, move, tracks, extent)
+    return layout, drawn
+
+
+def write_layout(name, shapes, labels):
+    """Return a klayout layout holding one flat cell."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    indexes = {layer: layout.layer(*LAYERS[layer]) for layer in ORDER}
+    for layer, box in sorted(shapes, key=lambda item: ORDER.index(item[0])):
+        top.shapes(indexes[layer]).insert(box)
+    label_layer = layout.layer(*LAYERS["met2_label"])
+    for text, point in labels:
+        top.shapes(label_layer).insert(kdb.Text(text, kdb.Trans(point.x, point.y)))
+    return layout
+
+
+def drawn_facts(name, rows, placements, move, tracks, extent):
+    """Return the drawn lengths, pitches and boxes of a cell in um."""
+    facts = {
+        "cell": name,
+        "bbox": box_um(extent),
+        "width_um": extent.width() / 1000,
+        "height_um": extent.height() / 1000,
+        "area_um2": round(extent.width() * extent.height() / 1e6, 4),
+        "rows": [],
+        "tracks": [],
+    }
+    for row, trans in zip(rows, placements):
+        place = move * trans
+        row_facts = {
+            "device": row.model,
+            "body": row.body,
+            "mirrored": trans.is_mirror(),
+            "bbox": box_um(row.extent().transformed(place)),
+            "stacks": [],
+        }
+        for stack in row.stacks:
+            stack_box = kdb.Box()
+            for boxes in stack.shapes.values():
+                for box in boxes:
+                    stack_box += box
+            gate_xs = [x for x, _ in stack.gates]
+            active = [x for x, kind in stack.gates if kind == "active"]
+            finger_pitch = gate_pitch_of(active)
+            dummy_pitch = None
+            if stack.dummies:
+                dummy_pitch = (active[0] - gate_xs[0]) / 1000
+            row_facts["stacks"].append({
+                "name": stack.name,
+                "group": stack.group,
+                "device": stack.model,
+                "gate": stack.gate_net,
+                "devices": sorted({f.device for f in stack.fingers}),
+                "fingers": len(stack.fingers),
+                "width_um": stack.width / 1000,
+                "length_um": stack.length / 1000,
+                "dummies": stack.dummies,
+                "end_columns": stack.end_columns,
+                "gate_pitch_um": gate_pitch(stack.length) / 1000,
+                "finger_pitch_um": finger_pitch / 1000 if finger_pitch else None,
+                "dummy_pitch_um": dummy_pitch,
+                "diffusion_bbox": box_um(stack.diffusion.transformed(place)),
+                "bbox": box_um(stack_box.transformed(place)),
+                "regions": [{"net": r.net, "kind": r.kind, "length_um": r.length / 1000,
+                             "columns": r.columns, "mcons": r.mcons} for r in stack.regions],
+            })
+        facts["rows"].append(row_facts)
+    for track in tracks.values():
+        facts["tracks"].append({"net": track.net, "row": track.group,
+                                "y_um": [(track.y0 + move.disp.y) / 1000,
+                                         (track.y1 + move.disp.y) / 1000]})
+    return facts
+
+
+def gate_pitch_of(xs):
+    """Return the single pitch of a list of gate positions, or None for one gate."""
+    steps = {b - a for a, b in zip(xs, xs[1:])}
+    if not steps:
+        return None
+    if len(steps) > 1:
+        raise ValueError(f"gates drawn at uneven pitches {sorted(steps)}")
+    return steps.pop()
+
+
+def write_gds(layout, path):
+    """Write a layout to a GDS file."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+    return path
+
+
+def read_sizing(sizing_path):
+    """Return the cells of a sizing result as a name to cell mapping."""
+    data = json.loads(Path(sizing_path).read_text())
+    cells = data.get("cells") if isinstance(data, dict) else None
+    if isinstance(cells, list):
+        cells = {entry.get("name"): entry for entry in cells}
+    if not cells:
+        raise ValueError(f"{sizing_path}: no cells to draw")
+    return cells
+
+
+def draw(sizing_path, out_dir):
+    """Draw every cell of a sizing result into out_dir and return the GDS paths."""
+    out = Path(out_dir)
+    written = []
+    for name, cell in read_sizing(sizing_path).items():
+        layout, drawn = draw_cell(name, cell)
+        written.append(write_gds(layout, out / f"{name}.gds"))
+        (out / f"{name}.drawn.json").write_text(json.dumps(drawn, indent=2) + "\n")
+        print(f"drew {name}: {drawn['width_um']:g} x {drawn['height_um']:g} um "
+              f"({drawn['area_um2']:g} um2)")
+    return written

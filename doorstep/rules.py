@@ -1,0 +1,78 @@
+"""SKY130 layout rules"""
+
+# Magic's full rules check several front-end rules that the KLayout deck leaves
+# out, so each value (um) is the stricter of the two decks, under its rule name.
+
+# Grid and devices
+GRID = 0.005                       # x.1b
+KIT_PREFIX = "sky130_fd_pr__"
+POLARITY = {"nfet_01v8_lvt": "n", "pfet_01v8_lvt": "p"}
+MIN_WIDTH = {"nfet_01v8_lvt": 0.42, "pfet_01v8_lvt": 0.42}       # diff/tap.2
+MIN_LENGTH_KIT = {"nfet_01v8_lvt": 0.15, "pfet_01v8_lvt": 0.35}  # poly.1a, poly.1b
+MIN_LENGTH = 0.35                  # the project's own floor for every MOS
+
+# Wells, implants and threshold adjust
+NWELL_ENCLOSE_NTAP = 0.18          # diff/tap.10
+IMPLANT_ENCLOSE_DIFF = 0.125       # nsd.5a, psd.5a
+IMPLANT_ENCLOSE_TAP = 0.125        # nsd.5b, psd.5b
+LVTN_ENCLOSE_GATE = 0.18           # lvtn.4b
+
+# Diffusion and tap
+DIFF_SPACE = 0.27                  # difftap.3
+LATCHUP_REACH = 15.0               # LU.2, LU.3
+
+# Poly
+POLY_SPACE = 0.21                  # poly.2
+POLY_SPACE_TAP = 0.055             # poly.5
+DIFF_EXTEND_GATE = 0.25            # poly.7
+POLY_EXTEND_GATE = 0.13            # poly.8
+
+# Local interconnect contact
+LICON_SIZE = 0.17                  # licon.1
+LICON_SPACE = 0.17                 # licon.2
+DIFF_ENCLOSE_LICON = 0.04          # licon.5a
+DIFF_ENCLOSE_LICON_END = 0.06      # licon.5c
+TAP_ENCLOSE_LICON = 0.04           # licon.5a, taken for the tap as well
+TAP_ENCLOSE_LICON_END = 0.12       # licon.7
+POLY_ENCLOSE_LICON_END = 0.08      # licon.8a
+POLY_LICON_SPACE_PSDM = 0.11       # licon.9
+LICON_SPACE_GATE = 0.055           # licon.11
+NPC_SPACE_DIFF_LICON = 0.09        # licon.13
+POLY_LICON_SPACE_DIFF = 0.19       # licon.14
+NPC_ENCLOSE_POLY_LICON = 0.10      # licon.15
+NPC_SPACE = 0.27                   # npc.2
+NPC_SPACE_GATE = 0.09              # npc.4
+
+# Local interconnect
+LI_SPACE = 0.17                    # li.3
+LI_ENCLOSE_LICON_END = 0.08        # li.5
+
+# Metal 1 contact and metal 1
+MCON_SIZE = 0.17                   # ct.1
+MCON_SPACE = 0.19                  # ct.2
+M1_SPACE = 0.14                    # m1.2
+M1_ENCLOSE_MCON = 0.03             # m1.4
+M1_ENCLOSE_MCON_END = 0.06         # m1.5
+
+# Via 1 and metal 2
+VIA_SIZE = 0.15                    # via.1a
+VIA_SPACE = 0.17                   # via.2
+M1_ENCLOSE_VIA = 0.055             # via.4a
+M1_ENCLOSE_VIA_END = 0.085         # via.5a
+M2_WIDTH = 0.14                    # m2.1
+M2_SPACE = 0.14                    # m2.2
+M2_SPACE_WIDE = 0.28               # m2.3ab
+M2_ENCLOSE_VIA = 0.055             # m2.4
+M2_ENCLOSE_VIA_END = 0.085         # m2.5
+WIDE_METAL = 3.0                   # m2.3ab
+
+
+def nm(value):
+    """Return a length in um as whole nanometres."""
+    return int(round(value * 1000))
+
+
+def on_grid(value):
+    """Return whether a length in um lies on the manufacturing grid."""
+    scaled = value / GRID
+    return abs(scaled - round(scaled)) < 1e-6

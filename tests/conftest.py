@@ -1,0 +1,12 @@
+"""Shared test paths."""
+
+from pathlib import Path
+
+import pytest
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture
+def cases():
+    return CASES

@@ -1,0 +1,56 @@
+# doorstep-vga-sizer
+
+doorstep turns a transistor-level xschem schematic into the smallest SKY130 layout that still meets its specification. You draw the circuit with the kit's symbols and name its matched groups in a layout.toml. `doorstep size` reads the netlist that xschem writes and sizes every group with the layout equations of "Appendix A: Analog and Mixed-Signal Layout Rules" (folding, stacking on closed Euler trails, fold counts, areas). `doorstep draw` draws each cell with klayout.db from the project's own primitives. The machine's `signoff` command then runs the kit's DRC, LVS, parasitic extraction and the benches at every corner.
+
+The first design is a 1.2 V source-degenerated variable-gain amplifier (VGA). Its input pair and cascoded tail are drawn and signed off as cells; the rest of the block is listed in signoff/pending.
+
+## Commands on a fresh machine
+
+Build every netlist and layout and sign off the VGA:
+
+    make setup signoff
+
+Run the tests:
+
+    make setup test
+
+`make setup` installs the Debian packages that are missing (make, patch, rsync, python3-venv) and makes a Python venv in build/venv with the packages of requirements.txt. `.ci/run` does both steps and prints signoff/pending.
+
+## Tools
+
+| tool | use |
+|---|---|
+| xschem | netlists design/vga/*.sch in batch mode with the kit's xschemrc (it needs `$HOME/.xschem`, which the Makefile makes) |
+| Python 3.11 or newer, networkx, klayout | the sizer and the drawing |
+| ngspice | operating points and benches |
+| Magic, Netgen, KLayout | run by `signoff` |
+| signoff | the project's sign-off |
+
+`signoff` is the sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which CI prints. The specification is the locked pair signoff/vga.limits.toml and signoff/stacks.limits.toml, copied unchanged from the project's lock, and signoff/vga.toml includes it.
+
+Every Python package that the project imports is served by PyPI at the pinned version.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| doorstep/ | netlist reader, folding and sizing, sized netlist writer, layout primitives, command line |
+| design/vga/ | xschem schematics and layout.toml (groups, named nodes, rows) |
+| benches/vga/ | ngspice decks and their runners |
+| signoff/ | vga.toml, the locked limits, pending |
+| tests/ | pytest tests; tests/cases holds the project's own netlists and layouts |
+| doc/ | cell notes, the design review table |
+
+Build products go under build/ and are never committed.
+
+## Flow
+
+| step | output | command |
+|---|---|---|
+| netlist | build/vga/CELL.xschem.spice | `make netlists` |
+| size | build/vga/sizing.json, build/vga/vga.spice | `make size` |
+| draw | build/gds/CELL.gds | `make draw` |
+| sign off | build/signoff/vga/report.json | `signoff run signoff/vga.toml` |
+| operating points | a table on the terminal | `benches/vga/op_cells.sh` |
+
+The sized netlist build/vga/vga.spice is the LVS reference and the netlist of the schematic benches. It is written from the xschem connectivity and the sizing result, never from the drawn shapes, so a drawing error shows up in LVS.
