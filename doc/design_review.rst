@@ -30,9 +30,11 @@ Review of the plan
      - Input common mode 1.025 V, cascoded sinks, r_t above 8 R_s/2
        (40 kOhm) at code 0, branch values solved with r_t included.
      - r_t from ``benches/vga/op_cells.sh``: 65.7 kOhm at ss, 109.6 kOhm at
-       tt, 149.9 kOhm at ff (doc/vga_cells.rst). spec:gain_step at code 1
-       waits for the assembled VGA (``vga:spec:gain_step``), the crossings
-       run for ``plan:run:crossings``.
+       tt, 149.9 kOhm at ff, and 67.5 kOhm at the ss, -40 C crossing run by
+       hand ("VGA input pair and tail", Operating point and Crossings).
+       spec:gain_step at code 1 waits for the assembled VGA
+       (``vga:spec:gain_step``), the crossings of the VGA for
+       ``plan:run:crossings``.
    * - R2
      - R_out without the PMOS r_o gives 7.9 dB at code 7 with a 0.35 um
        PMOS source.
@@ -51,7 +53,8 @@ Review of the plan
      - high
      - 1.025 V input common mode, tail node of at least 0.28 V.
      - Tail node from ``benches/vga/op_cells.sh``: 0.343 V at ff, 0.344 V
-       at ss, 0.348 V at tt. The crossings wait for ``plan:run:crossings``.
+       at ss, 0.348 V at tt, and 0.297 V at the ss, -40 C crossing run by
+       hand. The crossings of the VGA wait for ``plan:run:crossings``.
    * - R5
      - One strip unit over the whole degeneration array needs about 194
        strips and 15,600 um2.
@@ -173,7 +176,7 @@ Second review of the plan
      - high
      - The offset deck is fixed at code 0 and prints the signed
        input-referred offset there.
-     - Not built yet (``plan:bench:offset_code0``).
+     - Not built yet (``plan:bench:offset``).
    * - Q3
      - The ABBA pair with separate sources gives the islands A, BB, A, so
        M1 gets four 25 um fingers and M2 two 50 um fingers, and every
@@ -213,15 +216,18 @@ Found while building the cells
      - high
      - A cascode replica M10 above M9, gate on vcas. The tail now carries
        0.480 to 0.486 mA per side.
-     - ``benches/vga/op_cells.sh`` at tt, ss and ff (doc/vga_cells.rst).
+     - ``benches/vga/op_cells.sh`` at tt, ss and ff ("VGA input pair and
+       tail", Operating point).
    * - F2
      - With M10, a cascode gate of 0.735 V left M5 only 14 mV above V_dsat
-       at ss, and r_t fell to 47 kOhm.
-     - medium
-     - The testbench holds vcas at 0.78 V, which gives M5 and M7 53 mV each
-       at ss. 0.78 V is the target of the bias cell.
-     - ``benches/vga/op_cells.sh``; the bias cell waits for
-       ``plan:cell:vga_bias``.
+       at ss, and r_t fell to 47 kOhm at ss and 85 C and to 30.7 kOhm at ss
+       and -40 C, under the 40 kOhm of R1.
+     - high
+     - The testbench holds vcas at 0.78 V (r_t at least 65.7 kOhm over the
+       corners and crossings). The final value is chosen with the hd3 bench
+       (C2).
+     - ``benches/vga/op_cells.sh`` and the vcas table of "Changes to the
+       plan", Cascode gate voltage; ``plan:cell:vga_bias``.
    * - F3
      - The plan says that the kit's models take at most 100 um per
        instance. The per-device model files under libs.ref do bin at
@@ -233,3 +239,75 @@ Found while building the cells
      - ``benches/vga/op_mult.sp`` (three 96 um instances against one
        288 um instance, 0.09% apart in drain current at tt);
        ``tests/test_sizing.py::test_wide_device_split_under_model_limit``.
+   * - F4
+     - A dummy gate tied to the row's body net while its diffusion sits on
+       another net (s1, t1) is a device with three distinct terminals, and
+       LVS counts it (4 devices in the layout of vga_pair against 2).
+     - high
+     - Every dummy gate is tied through li1 to its own outer diffusion, so
+       the dummy has one net on gate, drain and source and is dropped. A
+       dummy is still off, because its V_gs is zero.
+     - lvs of vga_pair and vga_tail in ``signoff run signoff/vga.toml``;
+       ``tests/test_draw.py::test_dummies_short_to_their_diffusion``.
+
+Review of the plan changes
+--------------------------
+
+The changes in "Changes to the plan" were reviewed once by a reviewer who got
+only the specification, the operating conditions, the plan and the changes,
+and who checked figures with short ngspice runs on a code 0 core with ideal
+loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - Read with the plan's 300 um sinks, M10 makes the mirror exactly 25:1
+       (0.50 mA), so PMOS sources set for the old mirror leave the output
+       common mode at 0.48 to 0.62 V and HD3 at code 0 at -28.8 dBc at the
+       ff, 85 C, 1.14 V crossing.
+     - high
+     - The change now states the widths. The sinks are 288 um against
+       12 um (24:1), the tail carries 0.480 to 0.486 mA per side, and the
+       PMOS sources and R_L are sized for 0.48 mA.
+     - ``benches/vga/op_cells.sh`` (tail current); the output common mode
+       waits for ``plan:cell:vga_sources`` and ``vga:spec:hd3``.
+   * - C2
+     - A cascode gate of 0.78 V was chosen by the quiescent margin. At the
+       negative peak of the code 0 swing the cascode leaves saturation, and
+       HD3 at ss and 85 C moves from -45.8 dBc (0.735 V) to -40.6 dBc
+       (0.78 V) in the ideal core, about -37 dBc in the full sketch.
+     - high
+     - vcas is chosen with the hd3 bench at every corner and crossing. The
+       window is bounded below by r_t (30.7 kOhm at 0.735 V at ss and
+       -40 C, 45.4 kOhm at 0.755 V).
+     - Not built yet (``vga:spec:hd3``, ``plan:cell:vga_bias``).
+   * - C3
+     - A fixed vcas in the testbench hides the spread of the bias cell,
+       whose window is about 25 mV wide.
+     - medium
+     - The benches of the VGA take vcas from the bias cell generated from
+       ibias, never from an ideal source.
+     - Not built yet (``plan:cell:vga_bias``).
+   * - C4
+     - "M found once for the whole group" gives M = 1 for the ABBA quad,
+       whose group-level degrees are all even.
+     - medium
+     - The wording now says that M is found on each island and the largest
+       is used, which is what the sizer does.
+     - ``tests/test_sizing.py::test_pair_is_four_equal_islands`` (M = 2,
+       W_d = 25 um).
+   * - C5
+     - Read with 300 um cascodes, W_g = gcd(150, 150, 12) = 6 um gives 3 um
+       fingers and a cascode row twice as long as the sink row.
+     - medium
+     - With 144 um halves and 12 um for M10, W_g = 12 um and every finger
+       is 6 um. The change now states the widths.
+     - ``tests/test_sizing.py::test_tail_rows``.
+

@@ -14,8 +14,9 @@ falls apart into several connected parts, every unit now becomes an island of
 its own, and the islands are placed in the pattern's order. Adjacent units of
 one device are no longer merged into one island.
 
-The fragmentation M is found once for the whole group, so every island has
-the same M and the same fold count N_F. For the input pair (pattern ABBA,
+The fragmentation M is found on each island after the split, and the
+largest is used for every island, so every island has the same M and the
+same fold count N_F. For the input pair (pattern ABBA,
 100 um devices) every island is one 50 um unit with M = 2, drawn as two 25 um
 fingers with the source at both ends and the drain inside. M1 and M2 then
 have the same finger widths, the same diffusion regions and the same dummies.
@@ -36,15 +37,56 @@ V_ds as the sinks M5 and M6 (about 0.18 V) instead of at its own V_gs
 the 0.48 mA of the 24:1 ratio, below the 0.45 mA target, because the sinks
 sit only tens of millivolts above V_dsat where g_ds is high.
 
-M10 has the current density of the cascodes M7 and M8 and is placed in the
-centre of the cascode row, as M9 is in the centre of the sink row. The
-cascode row is the group M7, M8, M10 with the pattern ABCBA.
+The sinks M5 and M6 are 288 um / 1 um (three instances of 96 um) against
+12 um for M9, a 24:1 ratio that gives 0.48 mA per side from 20 uA. The
+cascodes M7 and M8 are 288 um / 0.5 um and M10 is 12 um / 0.5 um, so M10 has
+the current density of M7 and M8. M10 is placed in the centre of the cascode
+row, as M9 is in the centre of the sink row. The cascode row is the group M7,
+M8, M10 with the pattern ABCBA. Its units are 144, 144 and 12 um, so
+W_g = 12 um, M10's island has odd degrees, M = 2 for every island and every
+finger is 6 um wide, the same as in the sink row. The PMOS sources and R_L
+are sized later for 0.48 mA per side, not for the 0.5 mA of the first sketch.
 
 Cascode gate voltage
 --------------------
 
-With the reference cascode in place, a cascode gate of 0.735 V leaves M5
-only 14 mV above V_dsat at ss and 85 C. At 0.78 V both M5 and M7 keep 53 mV
-at ss, and r_t rises from 47 kOhm to 66 kOhm. The operating-point testbench
-therefore holds vcas at 0.78 V, and 0.78 V at tt is the target of the bias
-cell that will generate vcas from ibias.
+The cascode gate is not fixed yet. A higher vcas gives the sinks more V_ds
+and raises r_t, while a lower one keeps the cascodes in saturation at the
+negative peak of the code 0 swing, which HD3 needs. The operating-point
+testbench of the cells was run at three values.
+
+.. list-table:: r_t at s1 (kOhm) from benches/vga/op_cells.sp
+   :header-rows: 1
+
+   * - vcas
+     - tt, 27 C
+     - ss, 85 C
+     - ss, -40 C
+     - ff, -40 C
+     - ff, 85 C
+   * - 0.735 V
+     - 74.7
+     - 47.0
+     - 30.7
+     - 99.8
+     - 120.1
+   * - 0.755 V
+     - 94.1
+     - 57.7
+     - 45.4
+     - 126.8
+     - 131.1
+   * - 0.78 V
+     - 109.6
+     - 65.7
+     - 67.5
+     - 149.9
+     - 129.3
+
+At 0.735 V r_t falls under 40 kOhm (8 R_s/2 at code 0) at ss and -40 C. The
+review of this change found, on a code 0 core with ideal loads, that HD3 at
+ss and 85 C moves from -45.8 dBc at 0.735 V to -40.6 dBc at 0.78 V. The
+window is therefore narrow, and vcas will be chosen with the hd3 bench at
+every corner and crossing once the VGA is assembled. The bias cell must
+generate it from ibias so that it tracks the corners. The cell testbench
+holds vcas at 0.78 V until then.

@@ -8,8 +8,8 @@ The VGA's input stage is drawn as two xschem cells in design/vga/. The cell
 the mirror's bias diode M9 and its cascode replica M10. The sinks are mirrored
 from M9 at 24:1, so 20 uA into ibias sets 0.48 mA per side. M10 keeps M9 at
 the V_ds of the sinks, so the ratio holds. The cascode gate vcas will come
-from a bias cell that is not built yet, and the testbench holds it at an ideal
-0.78 V, the target of that cell.
+from a bias cell that is not built yet. The testbench holds it at an ideal
+0.78 V until the hd3 bench of the assembled VGA chooses its value.
 
 Ports
 -----
@@ -394,6 +394,79 @@ ratio was lost. With M10 and vcas at 0.735 V, M5 kept only 14 mV above
 V_dsat at ss and r_t fell to 47 kOhm. At 0.78 V both stacked devices keep
 53 mV at ss. The tail node at ss and -40 C holds only 17 mV above its
 target, and that corner also leaves M5 with its least margin (38 mV).
+
+Layout
+------
+
+``make all`` sizes both cells from design/vga/layout.toml and draws them into
+build/gds/. The sizer prints one line per group.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - devices
+     - pattern
+     - W_g (um)
+     - M
+     - N_F
+     - W_d (um)
+     - islands
+   * - pair
+     - M1, M2
+     - ABBA
+     - 50
+     - 2
+     - 1
+     - 25
+     - 4, each source, drain, source
+   * - sink
+     - M5, M6, M9
+     - ABCBA
+     - 12
+     - 2
+     - 1
+     - 6
+     - 1 of 98 fingers, M9 in the centre
+   * - cascode
+     - M7, M8, M10
+     - ABCBA
+     - 12
+     - 2
+     - 1
+     - 6
+     - 5, M10 in the centre
+
+Each stack has a dummy gate at both ends at the active gate pitch (L plus
+0.28 um). The dummy's gate is tied to its own outer diffusion, so LVS drops it
+as shorted. Each row sits in a substrate tap ring of li1 on vss, and the nets
+run on met2 tracks in a channel above the pair's row and between the two
+rows of the tail.
+
+``signoff run signoff/vga.toml -v`` passes drc (the kit's KLayout deck and
+Magic's full rules), lvs and pex for both cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - size (um)
+     - area (um2)
+     - drc
+     - lvs
+     - wiring capacitance (fF)
+   * - vga_pair
+     - 14.32 x 29.63
+     - 424.3
+     - no violation
+     - 2 devices, 7 ports match
+     - 68.9
+   * - vga_tail
+     - 131.75 x 21.0
+     - 2766.8
+     - no violation
+     - 14 devices, 5 ports match
+     - 519.1
 
 Limits of these figures
 -----------------------

@@ -22,6 +22,7 @@ class Entry:
         return self.kind == "mos"
 
 
+# Smallest width (diff/tap.2) and the kit's smallest length (poly.1a, poly.1b) per model
 MOS_PINS = ("d", "g", "s", "b")
 DEVICES = {
     "nfet_01v8_lvt": Entry("nfet_01v8_lvt", "mos", MOS_PINS, ("W", "L"), 0.42, 0.15, "n"),

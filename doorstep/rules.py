@@ -1,14 +1,16 @@
 """SKY130 layout rules"""
 
+from doorstep import kit
+
 # Magic's full rules check several front-end rules that the KLayout deck leaves
 # out, so each value (um) is the stricter of the two decks, under its rule name.
 
 # Grid and devices
 GRID = 0.005                       # x.1b
-KIT_PREFIX = "sky130_fd_pr__"
-POLARITY = {"nfet_01v8_lvt": "n", "pfet_01v8_lvt": "p"}
-MIN_WIDTH = {"nfet_01v8_lvt": 0.42, "pfet_01v8_lvt": 0.42}       # diff/tap.2
-MIN_LENGTH_KIT = {"nfet_01v8_lvt": 0.15, "pfet_01v8_lvt": 0.35}  # poly.1a, poly.1b
+KIT_PREFIX = kit.PREFIX
+POLARITY = {name: kit.DEVICES[name].polarity for name in sorted(kit.DRAWN)}
+MIN_WIDTH = {name: kit.DEVICES[name].min_width for name in sorted(kit.DRAWN)}        # diff/tap.2
+MIN_LENGTH_KIT = {name: kit.DEVICES[name].min_length for name in sorted(kit.DRAWN)}  # poly.1a, poly.1b
 MIN_LENGTH = 0.35                  # the project's own floor for every MOS
 
 # Wells, implants and threshold adjust

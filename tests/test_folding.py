@@ -132,3 +132,11 @@ def test_small_graphs_always_get_a_trail():
             fingers = folding.euler_trail(edges, fragments, 1, closed=not open_trail)
             assert chained(fingers)
             assert len(fingers) == (n1 + n2) * fragments
+
+
+def test_smallest_width_just_admitted():
+    print("W_g = 0.84 um: 0.42 um fingers are admitted; W_g = 0.83 um: 0.415 um fingers are not")
+    assert folding.admissible_folds(0.84, 1, 0.42) == [1, 2]
+    assert folding.admissible_folds(0.83, 1, 0.42) == [1]
+    assert folding.fragmentation([Edge("M1", "s", "d")], 0.84, 0.42) == (2, False)
+    assert folding.fragmentation([Edge("M1", "s", "d")], 0.83, 0.42) == (1, True)

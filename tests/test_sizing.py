@@ -132,3 +132,35 @@ def test_bad_layout_fails(tmp_path, text, words):
     print(f"a bad layout.toml must fail with '{words}'")
     with pytest.raises(ValueError, match=words):
         sizing.size(sizing.read_plan(bad_layout(tmp_path, text)))
+
+
+def test_instances_at_model_limit():
+    print("100 um in one finger fits one instance; two fingers of 50.005 um need two")
+    assert sizing.instances(1, 100.0) == (1, 1)
+    assert sizing.instances(2, 50.005) == (2, 1)
+
+
+def test_matching_in_both_orders():
+    print("the merged centre island is refused whichever device the group names first")
+    for devices in (["M1", "M2"], ["M2", "M1"]):
+        group = sizing.Group("pair", "vga_pair", devices, pattern="ABBA")
+        result = result_with_islands(["A", "BB", "A"])
+        if devices[0] == "M2":
+            result["devices"].reverse()
+        with pytest.raises(sizing.LayoutError, match="drawn differently"):
+            sizing.check_matching(group, result)
+
+
+def test_matching_refuses_unequal_chirality():
+    print("M1 in islands of three fingers (two source-left) against M2 balanced, centroids equal")
+    group = sizing.Group("pair", "vga_pair", ["M1", "M2"], pattern="ABBA")
+    result = result_with_islands(["A", "B", "B", "A"])
+    for index in (0, 3):
+        result["stacks"][index] = result["stacks"][index] + [folding.Finger("M1", "s1", "outn")]
+    with pytest.raises(sizing.LayoutError, match="chirality"):
+        sizing.check_matching(group, result)
+
+
+def test_missing_layout_file_fails(tmp_path):
+    with pytest.raises(sizing.LayoutError, match="no such file"):
+        sizing.read_plan(tmp_path / "absent.toml")
