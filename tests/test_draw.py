@@ -242,11 +242,11 @@ def one_stack(fingers, device=NMOS):
 
 
 def test_refuses_short_gate():
-    refused(one_stack(chain("M1", "g", ["s", "d"], 2.0, 0.34)), r"M1 has L = 0\.34 um")
+    refused(one_stack(chain("M1", "g", ["s", "d"], 2.0, 0.345)), r"M1 has L = 0\.345 um")
 
 
 def test_refuses_narrow_finger():
-    refused(one_stack(chain("M1", "g", ["s", "d"], 0.40, 0.35)), r"M1 has a finger 0\.4 um wide")
+    refused(one_stack(chain("M1", "g", ["s", "d"], 0.415, 0.35)), r"M1 has a finger 0\.415 um wide")
 
 
 def test_refuses_finger_off_grid():
