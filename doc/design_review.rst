@@ -311,3 +311,53 @@ loads.
        is 6 um. The change now states the widths.
      - ``tests/test_sizing.py::test_tail_rows``.
 
+Review of the dummy gate tie
+----------------------------
+
+The section "Dummy gate tie" of "Changes to the plan" was reviewed once by a
+second reviewer, who got only the specification, the plan and that section,
+and measured gate capacitances with single-device ngspice runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - A PMOS load dummy whose gate leaves vdd puts its gate-to-well
+       capacitance on outp or outn, about 2.1 fF/um against 0.4 fF/um with
+       the gate on vdd (21.0 fF against 4.0 fF for 10 um at L = 1 um, 0.66 V,
+       tt). A 30 um unit would add about 51 fF per dummy.
+     - medium
+     - The PMOS source stacks must end on vdd (an even fold count per unit
+       gives vdd, out, vdd), or a dummy that must sit on an output gets a
+       diffusion of its own with every terminal on vdd.
+     - The PMOS sources are not drawn yet (``plan:cell:vga_sources``, whose
+       reason carries the rule); spec:bandwidth (``vga:spec:bandwidth``).
+   * - D2
+     - A closed trail starts and ends on one net, so an ABBA load stack
+       ending on a drain puts both dummies on one output.
+     - medium
+     - The nets at the two ends of a matched stack must mirror, with equal
+       dummy counts on the two outputs (the fix of D1 gives this).
+     - ``plan:cell:vga_sources``.
+   * - D3
+     - The fold-count cost counts only diffusion, while the dummy gate
+       capacitance grows with W_d. The benches and the diffusion prediction
+       would miss it if dummies were dropped before extraction.
+     - medium
+     - Only the LVS compare drops the shorted dummies; the extracted
+       netlist of the benches keeps them (lvs of vga_pair passes with the
+       dummies' bodies on vss). The fold choice will add the dummy gate
+       term.
+     - lvs and pex of vga_pair and vga_tail; the fold choice waits for
+       ``plan:sizer:fold_budget``.
+
+The reviewer found no conduction through a dummy (0.62 pA at every corner
+and crossing), less than 1 fF per 10 um of change on the pair and tail
+nets, and no way for a mis-tied dummy to pass LVS.
+

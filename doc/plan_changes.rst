@@ -90,3 +90,16 @@ window is therefore narrow, and vcas will be chosen with the hd3 bench at
 every corner and crossing once the VGA is assembled. The bias cell must
 generate it from ibias so that it tracks the corners. The cell testbench
 holds vcas at 0.78 V until then.
+
+Dummy gate tie
+--------------
+
+A dummy gate is no longer tied to the row's body net (vss for NMOS, vdd for
+PMOS). Its poly is brought out on the side away from the active gate contacts
+and tied through li1 to the contact column of its own outer diffusion region,
+whose net is that of its inner neighbour. Every dummy therefore has one net on
+gate, drain and source. LVS drops only such a device. A dummy whose gate sat
+on vss while its diffusion sat on s1 or t1 was counted as an extra device
+(4 devices in the layout of vga_pair against 2 in the schematic). The dummy
+stays off, because its V_gs is zero, and it adds its gate capacitance to the
+net of its outer region.
