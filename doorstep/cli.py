@@ -5,12 +5,11 @@ import json
 import sys
 from pathlib import Path
 
-from doorstep import netlist, sizing, spice
+from doorstep import draw, mos, sizing, spice
 
 
 def region_lengths(device, stack):
     """K_i and K_e of a stack as the MOS primitive draws them."""
-    from doorstep import mos
     drawn = mos.region_lengths(device, stack["fingers"][0]["length"], stack["end_columns"])
     return drawn["inner"], drawn["end"]
 
@@ -29,7 +28,6 @@ def run_size(arguments):
 
 
 def run_draw(arguments):
-    from doorstep import draw
     written = draw.draw(arguments.sizing, arguments.out)
     for path in written or []:
         print(f"draw: wrote {path}")
@@ -42,10 +40,10 @@ def parser():
     size.add_argument("layout")
     size.add_argument("--out", required=True)
     size.set_defaults(run=run_size)
-    draw = commands.add_parser("draw", help="draw every cell of sizing.json")
-    draw.add_argument("sizing")
-    draw.add_argument("--out", required=True)
-    draw.set_defaults(run=run_draw)
+    drawing = commands.add_parser("draw", help="draw every cell of sizing.json")
+    drawing.add_argument("sizing")
+    drawing.add_argument("--out", required=True)
+    drawing.set_defaults(run=run_draw)
     return top
 
 

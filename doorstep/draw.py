@@ -467,9 +467,7 @@ def read_sizing(sizing_path):
     """Return the cells of a sizing result as a name to cell mapping."""
     data = json.loads(Path(sizing_path).read_text())
     cells = data.get("cells") if isinstance(data, dict) else None
-    if isinstance(cells, list):
-        cells = {entry.get("name"): entry for entry in cells}
-    if not cells:
+    if not isinstance(cells, dict) or not cells:
         raise ValueError(f"{sizing_path}: no cells to draw")
     return cells
 

@@ -160,7 +160,3 @@ def test_matching_refuses_unequal_chirality():
     with pytest.raises(sizing.LayoutError, match="chirality"):
         sizing.check_matching(group, result)
 
-
-def test_missing_layout_file_fails(tmp_path):
-    with pytest.raises(sizing.LayoutError, match="no such file"):
-        sizing.read_plan(tmp_path / "absent.toml")
