@@ -24,6 +24,8 @@ def run_size(arguments):
     for name, group in sized["groups"].items():
         print(f"size: {name}: W_g = {group['unit_width']:g} um, M = {group['fragments']}, "
               f"N_F = {group['folds']}, W_d = {group['finger_width']:g} um, {group['islands']} island(s)")
+    for note in sized["notes"]:
+        print(f"size: note: {note}")
     print(f"size: wrote {out / 'sizing.json'} and {out / (sized['design'] + '.spice')}")
 
 

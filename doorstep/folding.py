@@ -80,13 +80,20 @@ def fragmentation(edges, unit_width, min_width):
     if not odd:
         return 1, False
     half = grid_units(unit_width) / 2
-    if half == int(half) and from_units(half) >= min_width - 1e-9:
+    on_grid = half == int(half)
+    if on_grid and from_units(half) >= min_width - 1e-9:
         return 2, False
     if len(odd) == 2:
         return 1, True
+
+    # Name the cause that rules out M = 2
     names = sorted({edge.device for edge in edges})
-    raise ValueError(f"devices {', '.join(names)}: {len(odd)} odd vertices ({', '.join(odd)}) "
-                     f"and W_g / 2 = {unit_width / 2:g} um is under the smallest width {min_width:g} um")
+    if on_grid:
+        cause = f"W_g / 2 = {unit_width / 2:g} um is under the smallest width {min_width:g} um"
+    else:
+        cause = f"W_g / 2 = {unit_width / 2:g} um is off the 5 nm grid (W_g = {unit_width:g} um is an odd number of steps)"
+    raise ValueError(f"devices {', '.join(names)}: {len(odd)} odd vertices ({', '.join(odd)}) need M = 2, "
+                     f"but {cause}")
 
 
 def admissible_folds(unit_width, fragments, min_width, limit=64):

@@ -14,6 +14,38 @@ NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?
 OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
              ast.Pow: operator.pow, ast.USub: operator.neg, ast.UAdd: operator.pos}
 FUNCTIONS = {"int": lambda x: float(int(x)), "sqrt": math.sqrt, "abs": abs, "min": min, "max": max}
+DEVICE_KEYS = {"w": "W", "l": "L", "nf": "nf", "m": "m", "mult": "mult"}
+INCLUDES = {".include", ".inc", ".lib"}
+AUTO_NET = re.compile(r"net\d+$", re.I)
+SYMBOL_HINT = ("; xschem writes the parameters of a cell's symbol only where the cell is instantiated, "
+               "so read the cell from the netlist of its testbench or of a parent, or set the value with .param")
+TESTBENCH = "sources belong in the testbench, so move it there and bring its net out as a port"
+
+# What each SPICE element is, and what a drawn cell holds instead
+ELEMENTS = {
+    "r": ("an ideal resistor", "draw a kit resistor such as sky130_fd_pr__res_xhigh_po_1p41 instead"),
+    "c": ("an ideal capacitor", "draw sky130_fd_pr__cap_mim_m3_1 instead, or move a load to the testbench"),
+    "l": ("an ideal inductor", "the sizer draws no inductor, so move it to the testbench"),
+    "k": ("an inductor coupling", "the sizer draws no inductor, so move it to the testbench"),
+    "v": ("a voltage source", TESTBENCH),
+    "i": ("a current source", TESTBENCH),
+    "e": ("a controlled source", TESTBENCH),
+    "f": ("a controlled source", TESTBENCH),
+    "g": ("a controlled source", TESTBENCH),
+    "h": ("a controlled source", TESTBENCH),
+    "b": ("a behavioural source", TESTBENCH),
+    "a": ("an XSPICE model", TESTBENCH),
+    "s": ("a switch", "draw a kit transistor instead, or move it to the testbench"),
+    "w": ("a switch", "draw a kit transistor instead, or move it to the testbench"),
+    "t": ("a transmission line", "move it to the testbench"),
+    "o": ("a transmission line", "move it to the testbench"),
+    "u": ("a transmission line", "move it to the testbench"),
+    "m": ("a MOSFET with a model of its own", "place the kit's symbol from sky130_fd_pr instead"),
+    "d": ("a diode with a model of its own", "place the kit's symbol from sky130_fd_pr instead"),
+    "q": ("a bipolar transistor with a model of its own", "place the kit's symbol from sky130_fd_pr instead"),
+    "j": ("a JFET with a model of its own", "the kit has no JFET, so move it to the testbench"),
+    "z": ("a MESFET with a model of its own", "the kit has no MESFET, so move it to the testbench"),
+}
 
 
 @dataclass
@@ -48,10 +80,33 @@ class Device:
 
 @dataclass
 class Instance:
-    """One instance of a subcircuit defined in the same file."""
+    """One instance of a subcircuit that is not a kit device."""
     name: str
     subcircuit: str
     nets: list
+    file: str
+    line: int
+    defined: bool = True
+
+
+@dataclass
+class Element:
+    """A SPICE element that is no kit device (a source, an ideal part), with what to draw instead."""
+    name: str
+    what: str
+    fix: str
+    file: str
+    line: int
+
+    def refusal(self):
+        return f"{self.file}:{self.line}: {self.name} is {self.what}; {self.fix}"
+
+
+@dataclass
+class Short:
+    """A 0 V source (xschem's ammeter), read as a wire between two nets."""
+    name: str
+    nets: tuple
     file: str
     line: int
 
@@ -62,9 +117,13 @@ class Circuit:
     ports: list
     devices: dict = field(default_factory=dict)
     instances: dict = field(default_factory=dict)
+    elements: list = field(default_factory=list)
+    shorts: list = field(default_factory=list)
     params: dict = field(default_factory=dict)
     file: str = ""
     line: int = 0
+    subckt: bool = True
+    pininfo: tuple = ()
 
     def nets(self):
         found = set(self.ports)
@@ -73,6 +132,18 @@ class Circuit:
         for instance in self.instances.values():
             found.update(instance.nets)
         return found
+
+
+@dataclass
+class Source:
+    """A circuit as written: its parameter assignments and element lines, not yet evaluated."""
+    name: str
+    ports: list
+    line: int
+    subckt: bool
+    assignments: list = field(default_factory=list)
+    elements: list = field(default_factory=list)
+    pininfo: tuple = ()
 
 
 class NetlistError(ValueError):
@@ -92,7 +163,43 @@ def parse_number(text):
     return value * SUFFIXES[match[2].lower()] if match[2] else value
 
 
-def evaluate(text, params, file, line):
+class Scope:
+    """Parameters of one level, evaluated on first use, whatever their order in the file."""
+
+    def __init__(self, assignments, parent=None, cell=None):
+        self.raw = {key.lower(): (text, file, line) for key, text, file, line in assignments}
+        self.values = {}
+        self.busy = set()
+        self.parent = parent
+        self.cell = cell
+
+    def lookup(self, name, file, line, asker=None):
+        asker = asker or self
+        key = name.lower()
+        if key in self.values:
+            return self.values[key]
+        if key in self.raw:
+            text, where, number = self.raw[key]
+            if key in self.busy:
+                fail(where, number, f"the parameter '{name}' is defined in terms of itself")
+            self.busy.add(key)
+            value = evaluate(text, self, where, number)
+            self.busy.discard(key)
+            self.values[key] = value
+            return value
+        if self.parent is not None:
+            return self.parent.lookup(name, file, line, asker)
+        hint = SYMBOL_HINT if asker.cell else ""
+        fail(file, line, f"the parameter '{name}' is not defined{hint}")
+
+    def evaluate_all(self):
+        for key in self.raw:
+            text, file, line = self.raw[key]
+            self.lookup(key, file, line)
+        return dict(self.values)
+
+
+def evaluate(text, scope, file, line):
     """Evaluate a parameter value: a number, a parameter name or an arithmetic expression of them."""
     text = text.strip()
     if len(text) >= 2 and text[0] in "'{\"" and text[-1] in "'}\"":
@@ -111,10 +218,7 @@ def evaluate(text, params, file, line):
         if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
             return float(node.value)
         if isinstance(node, ast.Name):
-            key = node.id.lower()
-            if key not in params:
-                fail(file, line, f"the parameter '{node.id}' is not defined")
-            return params[key]
+            return scope.lookup(node.id, file, line)
         if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
             return OPERATORS[type(node.op)](walk(node.left), walk(node.right))
         if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
@@ -130,10 +234,27 @@ def evaluate(text, params, file, line):
 
 
 def logical_lines(path):
-    """Join continuation lines and drop comments: [(first line number, text)]."""
-    lines, current, start = [], None, 0
+    """Join continuation lines, drop comments and .control blocks: [(first line number, text)].
+
+    xschem's *.PININFO comment is kept as a .pininfo line, because a flat netlist gives its ports only there.
+    """
+    lines, current, start, control = [], None, 0, None
     for number, raw in enumerate(path.read_text().splitlines(), 1):
         text = raw.strip()
+        lowered = text.lower()
+
+        # skip a simulator control block
+        if control is not None:
+            if lowered.startswith(".endc"):
+                control = None
+            continue
+        if lowered.startswith(".control"):
+            control = number
+            continue
+
+        if lowered.startswith("*.pininfo"):
+            lines.append((number, text[1:]))
+            continue
         if not text or text.startswith("*"):
             continue
         if text.startswith("+"):
@@ -144,9 +265,11 @@ def logical_lines(path):
         if current is not None:
             lines.append((start, current))
         current, start = text, number
+    if control is not None:
+        fail(path, control, ".control has no .endc")
     if current is not None:
         lines.append((start, current))
-    return lines
+    return sorted(lines)
 
 
 def split_words(text):
@@ -201,26 +324,48 @@ def split_assignments(words, file, line):
     return positional, named
 
 
-def read_params(words, params, file, line):
+def subckt_header(words, file, line):
+    """Name, ports and default parameters of a .subckt line, with or without params:."""
+    ports, defaults, seen_params = [], [], False
+    for word in words[1:]:
+        if word.lower() == "params:":
+            seen_params = True
+            continue
+        if "=" in word:
+            key, _, value = word.partition("=")
+            if not key or not value:
+                fail(file, line, f"garbled parameter '{word}'")
+            defaults.append((key, value, file, line))
+            seen_params = True
+        elif seen_params:
+            fail(file, line, f"'{word}' follows the parameters")
+        else:
+            ports.append(word)
+    if not ports:
+        fail(file, line, ".subckt without a name")
+    return ports[0], ports[1:], defaults
+
+
+def assignments_of(words, file, line):
     _, named = split_assignments(words, file, line)
-    for key, value in named.items():
-        params[key.lower()] = evaluate(value, params, file, line)
+    return [(key, value, file, line) for key, value in named.items()]
 
 
-def read_device(name, nets, model, named, params, file, line):
+def read_device(name, nets, model, named, scope, file, line):
     """A kit device line: its model, pins and evaluated W, L, nf, m."""
     entry = kit.device(model)
     if entry is None:
         fail(file, line, f"unknown device '{model}' for the kit {kit.NAME}")
     if len(nets) != len(entry.pins):
         fail(file, line, f"{name} has {len(nets)} nets, {entry.model} takes {len(entry.pins)}")
-    values = {}
+    given = {key.lower(): value for key, value in named.items()}
     for key in entry.required:
-        if key not in named:
+        if key.lower() not in given:
             fail(file, line, f"{name} has no {key}")
-    for key in ("W", "L", "nf", "m", "mult"):
-        if key in named:
-            values[key] = evaluate(named[key], params, file, line)
+    values = {}
+    for key, value in given.items():
+        if key in DEVICE_KEYS:
+            values[DEVICE_KEYS[key]] = evaluate(value, scope, file, line)
     if "m" in values and "mult" in values and values["m"] != values["mult"]:
         fail(file, line, f"{name} gives m={values['m']:g} and mult={values['mult']:g}")
     values["m"] = values.pop("mult", values.get("m", 1.0))
@@ -233,13 +378,77 @@ def read_device(name, nets, model, named, params, file, line):
     return Device(name, entry.model, dict(zip(entry.pins, nets)), values, str(file), line)
 
 
-def read(path):
-    """Read a netlist file: {name: Circuit}. The top level, if it holds devices, is named after the file."""
-    path = Path(path)
-    if not path.is_file():
-        raise NetlistError(f"{path}: no such netlist")
-    top = Circuit(path.stem, [], file=str(path), line=1)
-    circuits, current = {}, top
+def is_ammeter(words):
+    """A 0 V source with no other value, as xschem writes its ammeter."""
+    values = [word.lower() for word in words[3:]]
+    if values[:1] == ["dc"]:
+        values = values[1:]
+    return len(words) >= 4 and len(values) == 1 and parse_number(values[0]) == 0
+
+
+def read_element(circuit, words, scope, subcircuits, includes, file, line):
+    """Read one element line into its circuit."""
+    name, letter = words[0], words[0][0].lower()
+    if letter == "x":
+        positional, named = split_assignments(words, file, line)
+        if len(positional) < 2:
+            fail(file, line, f"'{name}' has no subcircuit")
+        nets, model = positional[1:-1], positional[-1]
+        if kit.is_kit_name(model):
+            circuit.devices[name] = read_device(name, nets, model, named, scope, file, line)
+        elif model.lower() in subcircuits:
+            circuit.instances[name] = Instance(name, subcircuits[model.lower()], nets, str(file), line)
+        elif includes:
+            circuit.instances[name] = Instance(name, model, nets, str(file), line, defined=False)
+        else:
+            fail(file, line, f"unknown device '{model}': neither a device of the kit {kit.NAME} "
+                             f"nor a subcircuit of this file")
+        return
+    if letter == "v" and is_ammeter(words):
+        circuit.shorts.append(Short(name, (words[1], words[2]), str(file), line))
+        return
+    if letter not in ELEMENTS:
+        fail(file, line, f"cannot read the element '{name}'")
+    what, fix = ELEMENTS[letter]
+    if letter in "mdqjz" and len(words) > 2:
+        positional, _ = split_assignments(words, file, line)
+        what = f"{what} ('{positional[-1]}')"
+    circuit.elements.append(Element(name, what, fix, str(file), line))
+
+
+def join_shorts(circuit):
+    """Merge the two nets of every ammeter, keeping a port's name, or else a name that xschem did not make up."""
+    parent = {}
+
+    def find(net):
+        while parent.get(net, net) != net:
+            net = parent[net]
+        return net
+
+    ports = set(circuit.ports)
+    for short in circuit.shorts:
+        first, second = (find(net) for net in short.nets)
+        if first == second:
+            continue
+        if first in ports and second in ports:
+            circuit.elements.append(Element(
+                short.name, f"an ammeter (a 0 V source) between the ports {short.nets[0]} and {short.nets[1]}",
+                "as a wire it would join two ports, so move it to the testbench", short.file, short.line))
+            continue
+        keep = first
+        if second in ports or (first not in ports and AUTO_NET.match(first) and not AUTO_NET.match(second)):
+            keep = second
+        parent[second if keep == first else first] = keep
+    for device in circuit.devices.values():
+        device.pins = {pin: find(net) for pin, net in device.pins.items()}
+    for instance in circuit.instances.values():
+        instance.nets = [find(net) for net in instance.nets]
+
+
+def read_sources(path):
+    """First pass: the circuits of a file as written, and whether it includes other files."""
+    top = Source(path.stem, [], 1, False)
+    sources, current, includes = [top], top, False
     for line, text in logical_lines(path):
         words = split_words(text)
         if words is None:
@@ -248,54 +457,90 @@ def read(path):
         if head == ".subckt":
             if current is not top:
                 fail(path, line, f".subckt inside {current.name}")
-            positional, _ = split_assignments(words[1:], path, line)
-            if not positional:
-                fail(path, line, ".subckt without a name")
-            current = Circuit(positional[0], positional[1:], params=dict(top.params), file=str(path), line=line)
+            name, ports, defaults = subckt_header(words, path, line)
+            current = Source(name, ports, line, True, defaults)
+            sources.append(current)
         elif head == ".ends":
             if current is top:
                 fail(path, line, ".ends without .subckt")
-            circuits[current.name] = current
             current = top
         elif head == ".param":
-            read_params(words[1:], current.params, path, line)
+            current.assignments += assignments_of(words[1:], path, line)
+        elif head == ".pininfo":
+            if not current.pininfo:
+                current.pininfo = (line, [word.split(":")[0] for word in words[1:]])
+            if current is top and not top.ports:
+                top.ports = list(current.pininfo[1])
         elif head == ".end":
             break
+        elif head in INCLUDES:
+            includes = True
         elif head.startswith("."):
             continue
-        elif head[0] == "x":
-            positional, named = split_assignments(words, path, line)
-            if len(positional) < 2:
-                fail(path, line, f"'{words[0]}' has no subcircuit")
-            name, nets, model = positional[0], positional[1:-1], positional[-1]
-            if kit.is_kit_name(model):
-                current.devices[name] = read_device(name, nets, model, named, current.params, path, line)
-            elif kit.device(model) is None and "__" in model:
-                fail(path, line, f"unknown device '{model}' for the kit {kit.NAME}")
-            else:
-                current.instances[name] = Instance(name, model, nets, str(path), line)
+        elif not head[0].isalpha():
+            fail(path, line, f"cannot read the line '{text}'")
         else:
-            fail(path, line, f"cannot read the element '{words[0]}'")
+            current.elements.append((line, words))
     if current is not top:
         fail(path, current.line, f".subckt {current.name} has no .ends")
-    if top.devices or top.instances:
-        circuits.setdefault(top.name, top)
-    for circuit in circuits.values():
-        for instance in circuit.instances.values():
-            if instance.subcircuit not in circuits:
-                fail(instance.file, instance.line, f"{instance.name} uses '{instance.subcircuit}', which is not defined")
+    return sources, includes
+
+
+def read(path):
+    """Read a netlist file: {name: Circuit}. The top level, if it holds anything, is named after the file."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path}: no such netlist")
+    sources, includes = read_sources(path)
+    subcircuits = {source.name.lower(): source.name for source in sources if source.subckt}
+    top_scope = Scope(sources[0].assignments)
+    top_scope.evaluate_all()
+    circuits = {}
+    for source in sources:
+        scope = Scope(source.assignments, top_scope, source.name) if source.subckt else top_scope
+        circuit = Circuit(source.name, source.ports, params=scope.evaluate_all(), file=str(path),
+                          line=source.line, subckt=source.subckt, pininfo=source.pininfo)
+        for line, words in source.elements:
+            read_element(circuit, words, scope, subcircuits, includes, path, line)
+        join_shorts(circuit)
+        if source.subckt or circuit.devices or circuit.instances or circuit.elements:
+            circuits[circuit.name] = circuit
     if not circuits:
         raise NetlistError(f"{path}: holds no circuit")
     return circuits
 
 
+def check_pininfo(circuit):
+    """Stop where the ports of the .subckt line are not those that xschem's *.PININFO lists."""
+    if not circuit.subckt or not circuit.pininfo:
+        return
+    line, listed = circuit.pininfo
+    if {port.lower() for port in listed} != {port.lower() for port in circuit.ports}:
+        fail(circuit.file, line, f"the .subckt line of {circuit.name} (line {circuit.line}) names the ports "
+                                 f"{', '.join(circuit.ports)}, but *.PININFO lists {', '.join(listed)}; xschem "
+                                 f"took the port list from a symbol named {circuit.name} in its library, "
+                                 f"so rename the cell")
+
+
 def read_cell(path, name=None):
-    """The one circuit a schematic netlist holds, or the named one."""
+    """The one circuit a schematic netlist holds, or the named one.
+
+    A file with no .subckt at all (xschem's flat netlist) is a cell at its top level, with the ports of *.PININFO.
+    """
     circuits = read(path)
     if name is None:
         if len(circuits) != 1:
             raise NetlistError(f"{path}: holds {len(circuits)} circuits, name one")
         return next(iter(circuits.values()))
-    if name not in circuits:
+    found = next((circuit for circuit in circuits.values() if circuit.name.lower() == name.lower()), None)
+    if found is None and not any(circuit.subckt for circuit in circuits.values()):
+        found = next(iter(circuits.values()))
+    if found is None:
         raise NetlistError(f"{path}: holds no circuit '{name}'")
-    return circuits[name]
+    check_pininfo(found)
+    if not found.subckt:
+        if not found.ports:
+            raise NetlistError(f"{path}: holds no .subckt {name}, and its top level names no ports "
+                               f"(no .subckt line and no *.PININFO), so it cannot be the cell")
+        found.name = name
+    return found

@@ -1,11 +1,12 @@
 """Group sizing from layout.toml and the schematic netlist."""
 
 import math
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from doorstep import diffusion, folding, kit, netlist
+from doorstep import diffusion, folding, kit, netlist, rules
 
 GROUP_KEYS = {"name", "cell", "devices", "pattern", "node", "dummies", "folds", "end_columns", "scenario"}
 CELL_KEYS = {"name", "netlist", "rows"}
@@ -27,6 +28,14 @@ class Group:
     folds: int = 1
     end_columns: int = 1
     scenario: int = 2
+    file: str = ""
+    line: int = 0
+
+    def origin(self):
+        """Where the group stands in layout.toml, or that its device is sized alone."""
+        if self.line:
+            return f"group {self.name} of {self.file}:{self.line}"
+        return f"sized alone, in no group of {self.file or 'layout.toml'}"
 
 
 @dataclass
@@ -35,6 +44,11 @@ class Cell:
     netlist: str
     rows: list
     groups: dict = field(default_factory=dict)
+    file: str = ""
+    line: int = 0
+
+    def origin(self):
+        return f"cell {self.name} of {self.file}:{self.line}"
 
 
 @dataclass
@@ -51,33 +65,55 @@ def unknown_keys(table, allowed, where):
         raise LayoutError(f"{where}: unknown key {', '.join(sorted(extra))}")
 
 
+def table_lines(text):
+    """{(table kind, name): line} of every [[cell]] and [[group]] of a layout.toml."""
+    found, kind = {}, None
+    for number, line in enumerate(text.splitlines(), 1):
+        header = re.match(r"\s*\[\[\s*(cell|group)\s*\]\]", line)
+        if header:
+            kind, start = header[1], number
+            continue
+        name = re.match(r"\s*name\s*=\s*\"([^\"]*)\"", line)
+        if kind and name:
+            found.setdefault((kind, name[1]), start)
+            kind = None
+    return found
+
+
 def read_plan(path):
     """Read layout.toml: cells, their rows and groups."""
     path = Path(path)
     if not path.is_file():
         raise LayoutError(f"{path}: no such file")
+    text = path.read_text()
     try:
-        data = tomllib.loads(path.read_text())
+        data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as problem:
         raise LayoutError(f"{path}: {problem}") from None
+    lines = table_lines(text)
     unknown_keys(data, TOP_KEYS, path)
     kit.check_name(data.get("kit", ""))
     cells = {}
     for table in data.get("cell", []):
-        unknown_keys(table, CELL_KEYS, f"{path}: cell {table.get('name', '?')}")
+        where = f"{path}:{lines.get(('cell', table.get('name')), 0)}: cell {table.get('name', '?')}"
+        unknown_keys(table, CELL_KEYS, where)
         for key in CELL_KEYS:
             if key not in table:
-                raise LayoutError(f"{path}: cell {table.get('name', '?')} has no {key}")
-        cells[table["name"]] = Cell(table["name"], table["netlist"], table["rows"])
+                raise LayoutError(f"{where} has no {key}")
+        if not 1 <= len(table["rows"]) <= 2:
+            raise LayoutError(f"{where} has {len(table['rows'])} rows; a cell is drawn in one or two rows")
+        cells[table["name"]] = Cell(table["name"], table["netlist"], table["rows"], file=str(path),
+                                    line=lines.get(("cell", table["name"]), 0))
     for table in data.get("group", []):
-        where = f"{path}: group {table.get('name', '?')}"
+        line = lines.get(("group", table.get("name")), 0)
+        where = f"{path}:{line}: group {table.get('name', '?')}"
         unknown_keys(table, GROUP_KEYS, where)
         for key in ("name", "cell", "devices"):
             if key not in table:
                 raise LayoutError(f"{where} has no {key}")
         if table["cell"] not in cells:
             raise LayoutError(f"{where} names the cell {table['cell']}, which is not defined")
-        group = Group(**table)
+        group = Group(**table, file=str(path), line=line)
         if group.end_columns not in (1, 2):
             raise LayoutError(f"{where}: end_columns must be 1 or 2")
         if group.folds < 1:
@@ -88,11 +124,32 @@ def read_plan(path):
     return Plan(str(path), data["kit"], data.get("design", path.parent.name), cells)
 
 
-def find_device(circuit, name):
-    for candidate in (name, "X" + name, "x" + name):
-        if candidate in circuit.devices:
-            return circuit.devices[candidate]
-    raise LayoutError(f"{circuit.file}: {circuit.name} has no device {name}")
+def find_device(circuit, name, group):
+    for device in circuit.devices.values():
+        if device.name.lower() in (name.lower(), "x" + name.lower()):
+            return device
+    raise LayoutError(f"{group.origin()}: names the device {name}, which the circuit {circuit.name} "
+                      f"of {circuit.file}:{circuit.line} does not hold")
+
+
+def located(group, device, cause):
+    """A refusal that names the device's netlist line and the group's place in layout.toml."""
+    return LayoutError(f"{device.where()}: {device.name} ({group.origin()}): {cause}")
+
+
+def refuse_foreign(cell, circuit):
+    """Stop on every element of a cell that is no kit device: sources, ideal parts, subcircuit instances."""
+    problems = [(element.line, element.refusal()) for element in circuit.elements]
+    for instance in circuit.instances.values():
+        made = "defined in this file" if instance.defined else "not defined in this file"
+        problems.append((instance.line, f"{instance.file}:{instance.line}: {instance.name} is an instance of the "
+                                        f"subcircuit '{instance.subcircuit}' ({made}); the sizer draws kit devices "
+                                        f"at one level, so netlist the cell flat (xschem's flat_netlist option) "
+                                        f"or size '{instance.subcircuit}' as a cell of its own"))
+    if problems:
+        lines = [text for _, text in sorted(problems)]
+        lines.append(f"{cell.origin()}: the cell holds elements that no layout draws (listed above)")
+        raise LayoutError("\n".join(lines))
 
 
 def short_name(device):
@@ -106,7 +163,7 @@ def unit_edges(group, devices):
     for letter, device in zip(letters, devices):
         units = group.pattern.count(letter) if group.pattern else 1
         if group.pattern and units == 0:
-            raise LayoutError(f"group {group.name}: pattern {group.pattern} leaves out {short_name(device)}")
+            raise located(group, device, f"the pattern {group.pattern} leaves it out")
         width = device.total_width / units
         for unit in range(units):
             edges.append((short_name(device), device.pins["s"], device.pins["d"], width, unit))
@@ -114,23 +171,29 @@ def unit_edges(group, devices):
 
 
 def check_group_devices(group, devices):
-    models = {device.model for device in devices}
-    if len(models) != 1:
-        raise LayoutError(f"group {group.name} mixes the devices {', '.join(sorted(models))}")
-    model = models.pop()
-    if model not in kit.DRAWN:
-        raise LayoutError(f"group {group.name}: {model} has no layout primitive")
-    lengths = {device.length for device in devices}
-    if len(lengths) != 1:
-        raise LayoutError(f"group {group.name} mixes the lengths {', '.join(f'{x:g}' for x in sorted(lengths))} um")
-    bodies = {}
+    first = devices[0]
+    for device in devices[1:]:
+        if device.model != first.model:
+            raise located(group, device, f"{device.model} in a group of {first.model} ({short_name(first)})")
+    if first.model not in kit.DRAWN:
+        drawn = " and ".join(sorted(kit.DRAWN))
+        raise located(group, first, f"{first.model} has no layout primitive (the sizer draws {drawn})")
+    least = max(rules.MIN_LENGTH, rules.MIN_LENGTH_KIT[first.model])
     for device in devices:
+        if device.length < least - 1e-9:
+            raise located(group, device, f"L = {device.length:g} um is under the least drawn length of "
+                                         f"{least:g} um")
+        if not rules.on_grid(device.length):
+            raise located(group, device, f"L = {device.length:g} um is off the 5 nm grid")
+        if device.length != first.length:
+            raise located(group, device, f"L = {device.length:g} um in a group of L = {first.length:g} um "
+                                         f"({short_name(first)})")
         if device.params.get("nf", 1) != 1:
-            raise LayoutError(f"{device.where()}: {device.name} gives nf; the sizer chooses the fingers")
-        bodies.setdefault(device.pins["b"], []).append(short_name(device))
-    if len(bodies) != 1:
-        raise LayoutError(f"group {group.name}: devices on different bodies {bodies}")
-    return kit.device(model)
+            raise located(group, device, "gives nf; the sizer chooses the fingers")
+        if device.pins["b"] != first.pins["b"]:
+            raise located(group, device, f"its body is {device.pins['b']}, while {short_name(first)} sits "
+                                         f"on {first.pins['b']}")
+    return kit.device(first.model)
 
 
 def islands_of(group, edges):
@@ -149,8 +212,18 @@ def islands_of(group, edges):
 
 def size_group(group, circuit):
     """Fold and stack one group: its fingers per island and the folding figures."""
-    devices = [find_device(circuit, name) for name in group.devices]
+    devices = [find_device(circuit, name, group) for name in group.devices]
     entry = check_group_devices(group, devices)
+    try:
+        return fold_group(group, devices, entry)
+    except LayoutError:
+        raise
+    except ValueError as problem:
+        raise located(group, devices[0], str(problem)) from None
+
+
+def fold_group(group, devices, entry):
+    """The folding figures and stacks of a group whose devices have been checked."""
     raw = unit_edges(group, devices)
     unit_width = folding.group_width([width for *_, width, _ in raw])
     counts = folding.multiplicities([width for *_, width, _ in raw], unit_width)
@@ -165,11 +238,11 @@ def size_group(group, circuit):
         fragments, open_trail = folding.fragmentation(odd[0], unit_width, entry.min_width)
         for island in odd[1:]:
             if folding.fragmentation(island, unit_width, entry.min_width) != (fragments, open_trail):
-                raise LayoutError(f"group {group.name}: islands need different fragmentations")
+                raise located(group, devices[0], "its islands need different fragmentations")
     admissible = folding.admissible_folds(unit_width, fragments, entry.min_width)
     if group.folds not in admissible:
-        raise LayoutError(f"group {group.name}: N_F = {group.folds} is not admissible for W_g = {unit_width:g} um "
-                          f"and M = {fragments} (admissible: {admissible[:12]})")
+        raise located(group, devices[0], f"N_F = {group.folds} is not admissible for W_g = {unit_width:g} um "
+                                         f"and M = {fragments} (admissible: {admissible[:12]})")
     width = folding.finger_width(unit_width, fragments, group.folds)
 
     # trails
@@ -226,18 +299,19 @@ def check_matching(group, result):
         shapes[name] = device_shape(result["stacks"], name, source, group.dummies)
     first = short_name(devices[0])
     widths = {short_name(device): device.total_width for device in devices}
+    named = {short_name(device): device for device in devices}
     for name in centroids:
         if abs(centroids[name] - centroids[first]) > 1e-9:
-            raise LayoutError(f"group {group.name}: common centroid broken, {first} at {centroids[first]:g} "
-                              f"and {name} at {centroids[name]:g} gate pitches")
+            raise located(group, named[name], f"common centroid broken, {first} at {centroids[first]:g} "
+                                              f"and {name} at {centroids[name]:g} gate pitches")
         left, right = chirality[name]
         if left * sum(chirality[first]) != chirality[first][0] * (left + right):
-            raise LayoutError(f"group {group.name}: chirality differs, {first} {chirality[first]} "
-                              f"and {name} {chirality[name]} (source left, source right)")
+            raise located(group, named[name], f"chirality differs, {first} {chirality[first]} "
+                                              f"and {name} {chirality[name]} (source left, source right)")
         twin = next(other for other in centroids if widths[other] == widths[name])
         if shapes[name] != shapes[twin]:
-            raise LayoutError(f"group {group.name}: {twin} and {name} are drawn differently "
-                              f"(islands and regions {shapes[twin]} against {shapes[name]})")
+            raise located(group, named[name], f"{twin} and {name} are drawn differently "
+                                              f"(islands and regions {shapes[twin]} against {shapes[name]})")
 
 
 def device_shape(stacks, name, source, dummies):
@@ -269,29 +343,29 @@ def instances(fingers, width):
 def size_cell(cell):
     """Size every group of a cell and lay out its rows."""
     circuit = netlist.read_cell(cell.netlist, cell.name)
-    grouped = {id(find_device(circuit, name)) for group in cell.groups.values() for name in group.devices}
+    refuse_foreign(cell, circuit)
+    grouped = {id(find_device(circuit, name, group)) for group in cell.groups.values() for name in group.devices}
     groups = dict(cell.groups)
     for device in circuit.devices.values():
         if id(device) not in grouped:
-            groups[short_name(device)] = Group(short_name(device), cell.name, [short_name(device)])
+            groups[short_name(device)] = Group(short_name(device), cell.name, [short_name(device)], file=cell.file)
     results = {}
     for name, group in groups.items():
         result = size_group(group, circuit)
         check_matching(group, result)
-        total = {short_name(d): d.total_width for d in result["devices"]}
-        for device, width in total.items():
-            fingers = sum(1 for stack in result["stacks"] for finger in stack if finger.device == device)
-            if abs(fingers * result["finger_width"] - width) > 1e-6:
-                raise LayoutError(f"{device}: {fingers} fingers of {result['finger_width']:g} um "
-                                  f"do not make its {width:g} um")
+        for device in result["devices"]:
+            fingers = sum(1 for stack in result["stacks"] for finger in stack if finger.device == short_name(device))
+            if abs(fingers * result["finger_width"] - device.total_width) > 1e-6:
+                raise located(group, device, f"{fingers} fingers of {result['finger_width']:g} um "
+                                             f"do not make its {device.total_width:g} um")
         results[name] = result
     placed = [name for row in cell.rows for name in row]
-    for name in groups:
+    for name, group in groups.items():
         if name not in placed:
-            raise LayoutError(f"cell {cell.name}: group or device {name} is in no row")
+            raise located(group, results[name]["devices"][0], f"is in no row of {cell.origin()}")
     for name in placed:
         if name not in groups:
-            raise LayoutError(f"cell {cell.name}: row names {name}, which is no group or device")
+            raise LayoutError(f"{cell.origin()}: a row names {name}, which is no group or device")
     return circuit, groups, results
 
 
@@ -314,7 +388,9 @@ def cell_dict(cell, circuit, groups, results):
         models = {results[name]["model"] for name in row}
         bodies = {d.pins["b"] for name in row for d in results[name]["devices"]}
         if len(models) != 1 or len(bodies) != 1:
-            raise LayoutError(f"cell {cell.name}: row {row} mixes devices or bodies")
+            found = ", ".join(f"{d.name} ({d.model} on {d.pins['b']}, {d.where()})"
+                              for name in row for d in results[name]["devices"])
+            raise LayoutError(f"{cell.origin()}: the row {row} mixes devices or bodies: {found}")
         stacks = [stack_dict(groups[name], results[name], index, fingers)
                   for name in row for index, fingers in enumerate(results[name]["stacks"])]
         rows.append({"device": models.pop(), "body": bodies.pop(), "stacks": stacks})
@@ -326,7 +402,10 @@ def group_summary(group, result):
     for device in result["devices"]:
         name = short_name(device)
         fingers = sum(1 for stack in result["stacks"] for finger in stack if finger.device == name)
-        count, per_instance = instances(fingers, result["finger_width"])
+        try:
+            count, per_instance = instances(fingers, result["finger_width"])
+        except LayoutError as problem:
+            raise located(group, device, str(problem)) from None
         devices[name] = {"total_width": device.total_width, "length": device.length, "fingers": fingers,
                          "instances": count, "fingers_per_instance": per_instance, "pins": device.pins}
     return {
@@ -348,9 +427,12 @@ def group_summary(group, result):
 
 def size(plan):
     """The sizing result of every cell of a plan, as one JSON-ready dict."""
-    sized = {"kit": plan.kit, "design": plan.design, "cells": {}, "groups": {}, "netlists": {}}
+    sized = {"kit": plan.kit, "design": plan.design, "cells": {}, "groups": {}, "netlists": {}, "notes": []}
     for cell in plan.cells.values():
         circuit, groups, results = size_cell(cell)
+        for short in circuit.shorts:
+            sized["notes"].append(f"{short.file}:{short.line}: {short.name} (a 0 V source, xschem's ammeter) is "
+                                  f"drawn as a wire between {short.nets[0]} and {short.nets[1]}")
         sized["cells"][cell.name] = cell_dict(cell, circuit, groups, results)
         for name, group in groups.items():
             sized["groups"][f"{cell.name}.{name}"] = group_summary(group, results[name])

@@ -81,6 +81,9 @@ def result_with_islands(islands):
             self.name, self.total_width = "X" + name, 100.0
             self.pins = {"s": nets[name][0], "d": nets[name][1]}
 
+        def where(self):
+            return "vga_cells.spice:1"
+
     stacks = []
     for island in islands:
         fingers = []
@@ -121,9 +124,9 @@ rows = [["pair"]]
 
 @pytest.mark.parametrize("text, words", [
     (HEADER.replace("sky130", "nokit"), "unknown kit 'nokit'"),
-    (HEADER + '[[group]]\nname = "pair"\ncell = "vga_pair"\ndevices = ["M1", "M3"]\n', "has no device M3"),
+    (HEADER + '[[group]]\nname = "pair"\ncell = "vga_pair"\ndevices = ["M1", "M3"]\n', "names the device M3"),
     (HEADER + '[[group]]\nname = "pair"\ncell = "vga_pair"\ndevices = ["M1", "M2"]\nfolds = 3\n', "not admissible"),
-    (HEADER + '[[group]]\nname = "pair"\ncell = "vga_pair"\ndevices = ["M1"]\n', "M2 is in no row"),
+    (HEADER + '[[group]]\nname = "pair"\ncell = "vga_pair"\ndevices = ["M1"]\n', "XM2 .* is in no row"),
     (HEADER + '[[group]]\nname = "pair"\ncell = "vga_pair"\ndevices = ["M1", "M2"]\ncolour = 1\n', "unknown key colour"),
     (HEADER + '[[group]]\nname = "pair"\ncell = "vga_pair"\ndevices = ["M1", "M2"]\npattern = "AAB"\n', "common centroid"),
     (HEADER + "[[group]\n", "layout.toml"),

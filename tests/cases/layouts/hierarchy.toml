@@ -1,0 +1,7 @@
+# Hand-written sizer case: a cell that instantiates a subcircuit of its own
+kit = "sky130"
+
+[[cell]]
+name = "hierarchy"
+netlist = "tests/cases/netlists/hierarchy.xschem.spice"
+rows = [["M3"]]

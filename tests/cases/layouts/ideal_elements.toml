@@ -1,0 +1,7 @@
+# Hand-written sizer case: ideal parts and sources inside a cell
+kit = "sky130"
+
+[[cell]]
+name = "ideal_elements"
+netlist = "tests/cases/netlists/ideal_elements.xschem.spice"
+rows = [["M1"]]

@@ -1,0 +1,7 @@
+# Hand-written sizer case: one device whose width is an odd number of 5 nm steps
+kit = "sky130"
+
+[[cell]]
+name = "odd_single"
+netlist = "tests/cases/netlists/odd_grid.spice"
+rows = [["M1"]]

@@ -1,0 +1,7 @@
+# Hand-written sizer case: a gate under the least drawn length
+kit = "sky130"
+
+[[cell]]
+name = "short_length"
+netlist = "tests/cases/netlists/short_length.spice"
+rows = [["M1"]]

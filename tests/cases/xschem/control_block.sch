@@ -1,0 +1,44 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {control_block} 100 -460 0 0 0.6 0.6 {}
+T {common-source stage with its own simulation block} 100 -420 0 0 0.3 0.3 {}
+C {devices/ipin.sym} 60 -200 0 0 {name=p1 lab=in}
+C {devices/ipin.sym} 60 -350 0 0 {name=p2 lab=vb}
+C {devices/opin.sym} 380 -270 0 0 {name=p3 lab=out}
+C {devices/iopin.sym} 380 -400 0 0 {name=p4 lab=vdd}
+C {devices/iopin.sym} 380 -120 0 0 {name=p5 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -200 0 0 {name=M1
+W=4
+L=0.5
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 -200 0 0 {name=l1 lab=in}
+C {devices/lab_pin.sym} 220 -230 0 0 {name=l2 lab=out}
+C {devices/lab_pin.sym} 220 -170 0 0 {name=l3 lab=vss}
+C {devices/lab_pin.sym} 220 -200 0 0 {name=l4 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -340 0 0 {name=M2
+W=2
+L=1
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 -340 0 0 {name=l5 lab=vb}
+C {devices/lab_pin.sym} 220 -370 0 0 {name=l6 lab=vdd}
+C {devices/lab_pin.sym} 220 -310 0 0 {name=l7 lab=out}
+C {devices/lab_pin.sym} 220 -340 0 0 {name=l8 lab=vdd}
+C {devices/code_shown.sym} 480 -360 0 0 {name=s1 only_toplevel=false value=".control
+save all
+op
+print v(out) @m.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
+echo M1's bias point
+.endc"}
