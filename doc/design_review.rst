@@ -361,3 +361,134 @@ The reviewer found no conduction through a dummy (0.62 pA at every corner
 and crossing), less than 1 fF per 10 um of change on the pair and tail
 nets, and no way for a mis-tied dummy to pass LVS.
 
+
+Repairs of the reader and the refusals
+--------------------------------------
+
+Netlists that xschem writes for ordinary analog cells stopped the reader, and
+several refusals named no cause or a wrong one. Each case below is an xschem
+schematic in tests/cases/xschem (netlisted by tests/cases/xschem/netlist.sh)
+or a hand-written netlist in tests/cases/netlists, with a layout.toml in
+tests/cases/layouts. Before the repair, ``pytest tests/test_xschem_cases.py``
+gave 18 failed, 2 passed and 2 errors. The two that passed were the check
+that the generated netlists are current and the open trail of E6, which the
+existing rule already gave.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - A ``.control`` block in a cell (control_block) was read as circuit
+       lines and stopped on "cannot read the element 'save'".
+     - high
+     - The block is skipped up to ``.endc``. A block without ``.endc``
+       stops the run at its first line.
+     - ``tests/test_xschem_cases.py::test_control_block_is_skipped`` and
+       ``test_control_block_without_end_fails``.
+   * - E2
+     - A source or an ideal R or C in a cell (ideal_elements) stopped with
+       "cannot read the element 'V1'", naming neither the cause nor the
+       fix, and a testbench with sources could not be read at all.
+     - medium
+     - Every element is read. In a cell that is sized, each one is listed
+       with its line, its kind and what to draw instead. A testbench keeps
+       its sources. A 0 V source is xschem's ammeter and is drawn as a
+       wire, and one between two ports is refused. The rule is in the
+       README, "Schematics the sizer reads".
+     - ``test_ideal_elements_are_refused_with_their_lines``,
+       ``test_testbench_sources_are_carried_and_defaults_apply``,
+       ``test_ammeter_is_a_wire``, ``test_ammeter_between_ports_is_refused``;
+       ``tests/test_netlist.py::test_ammeter_keeps_the_port_or_the_given_name``
+       and ``test_source_with_a_value_is_no_ammeter``.
+   * - E3
+     - The defaults of a ``.subckt`` line (``W_N=2 L_N=0.5``, as xschem
+       writes a child from its symbol's template) were dropped, so the
+       device's W was reported as undefined.
+     - high
+     - The defaults form the subcircuit's own parameter scope, also after
+       ``params:``. An undefined parameter inside a subcircuit gets a hint
+       that xschem writes a symbol's parameters only where the cell is
+       instantiated.
+     - ``test_testbench_sources_are_carried_and_defaults_apply``,
+       ``test_params_keyword_on_subckt_line``,
+       ``test_symbol_parameters_missing_when_netlisted_alone``.
+   * - E4
+     - A top-level ``.param`` that xschem writes after ``.ends`` (a code
+       block placed at the end) was reported as not defined.
+     - high
+     - Parameters are evaluated after the whole file is read, on first
+       use, with a stop on a parameter defined in terms of itself.
+     - ``test_param_after_ends``, ``test_parameter_cycle_fails``.
+   * - E5
+     - The sized netlist, which is the LVS reference, dropped every
+       instance of a non-kit subcircuit in a cell without a word.
+     - high
+     - The sizer refuses the instance with its line and the fix (netlist
+       the cell flat, or size the subcircuit as a cell). xschem's flat
+       netlist is read, with its top level as the cell and the ports of
+       ``*.PININFO``.
+     - ``test_hierarchy_is_refused_never_dropped``,
+       ``test_flat_netlist_top_level_is_the_cell``,
+       ``test_top_level_without_ports_fails``,
+       ``tests/test_netlist.py::test_undefined_subcircuit_with_an_include_is_carried``.
+   * - E6
+     - A group whose W_g is an odd number of 5 nm steps (three 1.005 um
+       devices from one source) was refused with "W_g / 2 = 0.5025 um is
+       under the smallest width 0.42 um", which is false.
+     - low
+     - Each cause has its own message (off the 5 nm grid, or under the
+       smallest width). The open-trail rule covers both, as "Changes to the
+       plan", Two causes that rule out M = 2, now says.
+     - ``test_odd_grid_half_is_named_off_grid``,
+       ``test_narrow_half_is_named_too_narrow``,
+       ``test_odd_single_is_an_open_trail``.
+   * - E7
+     - "group M5: nfet_01v8 has no layout primitive" named no file and no
+       line.
+     - medium
+     - Every refusal about a device names its netlist file and line and its
+       group with the group's line in layout.toml, or says that it is sized
+       alone.
+     - ``test_undrawn_device_names_file_line_and_layout``; the refusals of
+       ``tests/test_sizing.py::test_bad_layout_fails``.
+   * - E8
+     - The sizer accepted L under 0.35 um, and only the drawing refused it.
+     - medium
+     - The sizer refuses L under 0.35 um or off the 5 nm grid, with file
+       and line, and a cell of more than two rows.
+     - ``test_short_length_refused_by_the_sizer`` and
+       ``test_lengths_just_inside_and_outside`` (0.35 um passes,
+       0.345 um fails).
+   * - E9
+     - Found while writing the cases. A cell named ``ammeter`` was written
+       by xschem as ``.subckt ammeter plus minus savecurrent``, because
+       xschem took the ports from its own ammeter symbol. The cell's
+       devices then sat on nets that were no ports, and only the drawing
+       stopped, with "port plus is on no net of the rows".
+     - medium
+     - The reader compares the ports of the ``.subckt`` line with the
+       ``*.PININFO`` comment under it and stops with the cause and the fix
+       (rename the cell).
+     - ``test_cell_named_like_a_library_symbol_fails``.
+   * - E10
+     - Found while writing the cases. A kit device outside a short typed
+       table (``nfet_g5v0d10v5``, ``pfet_01v8_hvt``, ``cap_mim_m3_2``) was
+       reported as "unknown device for the kit sky130", which is false.
+     - medium
+     - The reader takes the kit's devices and their pins from the kit's
+       combined library under ``$PDK_ROOT``, and fails on a missing or
+       garbled library.
+     - ``test_kit_devices_the_sizer_does_not_draw_are_read``;
+       ``tests/test_netlist.py::test_missing_kit_library_fails`` and
+       ``test_garbled_kit_library_fails``.
+
+The five cells of tests/cases/layouts/xschem_cells.toml are sized and drawn
+by ``test_xschem_cells_are_sized_and_drawn``. They passed drc, lvs and pex
+in one ``signoff run`` of a scratch configuration outside CI. They are not
+signed off in CI yet (``plan:cell:xschem_cases``).

@@ -103,3 +103,69 @@ on vss while its diffusion sat on s1 or t1 was counted as an extra device
 (4 devices in the layout of vga_pair against 2 in the schematic). The dummy
 stays off, because its V_gs is zero, and it adds its gate capacitance to the
 net of its outer region.
+
+Reading the netlists that xschem writes
+---------------------------------------
+
+The reader now takes every netlist that xschem writes for a cell, whether
+from the cell itself, from its testbench or as a flat netlist, and it
+separates what it reads from what the sizer accepts.
+
+- A ``.control`` ... ``.endc`` block is skipped whole, as ngspice skips it.
+  A block without ``.endc`` stops the run at its ``.control`` line.
+- Parameters are evaluated once the whole file is read, so a top-level
+  ``.param`` that xschem writes after ``.ends`` (a code block placed at the
+  end) applies to every circuit of the file. The default parameters of a
+  ``.subckt`` line, with or without ``params:``, apply inside that
+  subcircuit, and a ``.param`` inside it overrides them. A parameter defined
+  in terms of itself stops the run.
+- xschem does not write the parameters of a cell's symbol on the
+  ``.subckt`` line when it netlists the cell alone. They appear only where
+  the cell is instantiated, so a cell that is sized by its symbol's
+  parameters is read from its testbench's netlist. The refusal of an
+  undefined parameter inside a subcircuit says so.
+- Every device of the kit's device library is read, with the pins that the
+  kit's own ``.subckt`` line gives. The list comes from the kit's combined
+  library under ``$PDK_ROOT``, so a kit device that the sizer does not draw
+  (``nfet_g5v0d10v5``, ``cap_mim_m3_2``) is read and then refused by the
+  sizer, not reported as unknown.
+- A line of another element kind (R, C, L, V, I, a controlled source, a
+  device with a model of its own) is read and kept with its circuit. At the
+  top level of a testbench it does no harm. In a cell that is sized, the
+  sizer stops and lists every such line with its kind and what to draw
+  instead (a kit resistor, ``cap_mim_m3_1``, or a move to the testbench).
+- A 0 V source with no other value is xschem's ammeter. It is read as a wire,
+  its two nets are joined under the port's name (or else under the name that
+  xschem did not number), and ``doorstep size`` prints a note for it. An
+  ammeter between two ports would join them, so the sizer refuses it.
+- An instance of a subcircuit that is not a kit device is read. The sizer
+  refuses it in a cell that it sizes and names the fix (netlist the cell flat
+  with xschem's ``flat_netlist`` option, or size the subcircuit as a cell of
+  its own). The sized netlist therefore never drops a line of the cell.
+- A file with no ``.subckt`` at all (xschem's flat netlist) is a cell at its
+  top level, with the ports of its ``*.PININFO`` comment. Names are compared
+  without regard to case, because the flat netlist is in upper case.
+- Where the ports of a ``.subckt`` line are not those of the ``*.PININFO``
+  comment that xschem writes under it, the run stops. xschem takes the port
+  list from a symbol of the cell's name when its library path has one, so a
+  cell named ``ammeter`` gets the ports of xschem's ammeter symbol.
+
+Two causes that rule out M = 2
+------------------------------
+
+A group whose diffusion graph has odd vertices needs M = 2, which halves
+W_g. Two different causes can forbid that half: W_g / 2 can fall under the
+model's smallest width (0.21 um for a 0.42 um inverter device), or W_g can
+be an odd number of 5 nm steps, so that its half lies off the grid
+(1.005 um gives 0.5025 um). The plan's open-trail rule covers both. A graph
+with exactly two odd vertices is drawn as an open trail with M = 1 in either
+case, and any other graph stops the sizer with the cause that applies.
+
+Refusals of the sizer
+---------------------
+
+Every refusal of ``doorstep size`` about a device names the netlist file and
+line of that device and the group with its file and line in layout.toml, or
+says that the device is sized alone. The sizer now refuses a gate length
+under 0.35 um or off the 5 nm grid itself, and a cell with more than two
+rows, so that every group it accepts can be drawn.

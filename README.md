@@ -30,6 +30,23 @@ Run the tests:
 
 Every Python package that the project imports is served by PyPI at the pinned version.
 
+## Schematics the sizer reads
+
+`doorstep size` reads the SPICE netlist that xschem writes for a cell, for its testbench, or flat. A cell is the `.subckt` of its name in the netlist that layout.toml gives. Where the file has no `.subckt` at all (xschem's `flat_netlist` option), its top level is the cell and its ports are those of the `*.PININFO` comment.
+
+| in the netlist | what the sizer does |
+|---|---|
+| a device of the kit (`sky130_fd_pr__...`) | reads it with the kit's own pins, draws nfet_01v8_lvt and pfet_01v8_lvt and refuses every other kit device with its line |
+| `.control` ... `.endc`, `.save`, `.include`, `.lib`, `.option` | skips it, as in ngspice |
+| `.param`, wherever it stands, and the defaults of a `.subckt` line | evaluates them before any device |
+| a 0 V source (xschem's ammeter) | draws a wire in its place and prints a note, but refuses one between two ports |
+| R, C, L, V, I, controlled sources, devices with models of their own | keeps them where they are harmless (a testbench's top level) and refuses them in a cell, naming what to draw instead |
+| an instance of a subcircuit that is not a kit device | refuses it in a cell, so netlist the cell flat or size the subcircuit as a cell of its own |
+
+Every refusal names the netlist file and line, and for a device also the group and its line in layout.toml.
+
+Two habits of xschem matter here. It writes the parameters of a cell's symbol only where the cell is instantiated, so a cell sized by its symbol's parameters is read from the netlist of its testbench or of a parent. Its values then come from the defaults of the `.subckt` line, not from the instance. It also takes a cell's port list from a symbol of the same name in its library path, so a cell named like a library symbol (`ammeter`, `res`) gets the wrong ports. The reader stops on such a cell, because its `*.PININFO` comment disagrees.
+
 ## Layout of the repository
 
 | folder | contents |
@@ -38,7 +55,7 @@ Every Python package that the project imports is served by PyPI at the pinned ve
 | design/vga/ | xschem schematics and layout.toml (groups, named nodes, rows) |
 | benches/vga/ | ngspice decks and their runners |
 | signoff/ | vga.toml, the locked limits, pending |
-| tests/ | pytest tests; tests/cases holds the project's own netlists and layouts |
+| tests/ | pytest tests; tests/cases holds the project's own netlists and layouts, and the xschem schematics from which tests/cases/xschem/netlist.sh writes the `*.xschem.spice` cases |
 | doc/ | cell notes, the design review table |
 
 Build products go under build/ and are never committed.
