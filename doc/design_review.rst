@@ -488,7 +488,136 @@ existing rule already gave.
        ``tests/test_netlist.py::test_missing_kit_library_fails`` and
        ``test_garbled_kit_library_fails``.
 
-The five cells of tests/cases/layouts/xschem_cells.toml are sized and drawn
-by ``test_xschem_cells_are_sized_and_drawn``. They passed drc, lvs and pex
-in one ``signoff run`` of a scratch configuration outside CI. They are not
-signed off in CI yet (``plan:cell:xschem_cases``).
+The five cells of tests/cases/layouts/xschem_cells.toml and the two of
+xschem_testbenches.toml are sized and drawn by
+``test_xschem_cells_are_sized_and_drawn`` and
+``test_testbench_cells_are_sized_and_drawn``. They passed drc, lvs and pex
+in two ``signoff run`` calls of scratch configurations outside CI. They are
+not signed off in CI yet (``plan:cell:xschem_cases``).
+
+Review of the reader change
+---------------------------
+
+The sections "Reading the netlists that xschem writes", "Two causes that
+rule out M = 2" and "Refusals of the sizer" of "Changes to the plan" were
+reviewed once by a reviewer who got only the specification, the plan, the
+product requirement and those sections, and who read none of the code. The
+reviewer ran xschem, ngspice and netgen on small cells of their own. The
+rows below were fixed in the change and its code afterwards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - A testbench writes ``x1 ... rcell W=10`` and ``.subckt rcell ...
+       W=5``. The cell was sized at the default 5 um, while ngspice
+       simulated 10 um. Two instances with 10 and 20 um left the size
+       undefined.
+     - high
+     - The cell takes the values of its instances in the same file, over
+       its defaults, with a note. Instances that differ stop the run with
+       both lines. The hint for an undefined parameter also names
+       ``only_toplevel=true`` code blocks.
+     - ``tests/test_xschem_cases.py::test_instance_values_over_defaults``
+       and ``test_instances_that_differ_are_refused``.
+   * - P2
+     - A port ``OUTP`` and a label ``outp`` are one net in ngspice, netgen
+       and xschem's flat netlist, but were two nets to the reader, so LVS
+       would fail on an accepted cell.
+     - high
+     - Net names are folded to one spelling (the port's, or the first),
+       with a note.
+     - ``test_nets_differing_in_case_are_one_net``; the cell case_nets
+       passed drc, lvs and pex in a scratch signoff run outside CI.
+   * - P3
+     - A flat testbench has no ``.subckt`` and carries the cell's
+       ``*.PININFO`` inside each expanded instance, so it was read as a
+       cell with the cell's ports and its sources were refused with a false
+       cause. A flat netlist written with ``top_is_subckt 0`` has only
+       ``*.ipin`` comments.
+     - high
+     - Ports of a flat file come only from its own port comments ahead of
+       the first ``*--------BEGIN_`` marker, and ``*.ipin``, ``*.opin`` and
+       ``*.iopin`` are read too. A flat testbench is refused as no cell.
+     - ``test_flat_testbench_is_no_cell``,
+       ``test_flat_netlist_top_level_is_the_cell``.
+   * - P4
+     - ngspice looks a name up on the device's own line first (``ad``
+       uses the line's ``W`` and ``nf``), and ``W=W`` in a sub-schematic
+       refers to the level above.
+     - high
+     - Each device line is a scope of its own over its subcircuit's, and a
+       name on its own right side is looked up one level out.
+     - ``test_values_from_the_line_and_from_a_default_of_the_same_name``.
+   * - P5
+     - ``GND`` inside a subcircuit is ngspice's node 0, so a device on a
+       ``gnd`` label was read as on a local net and drawn unconnected.
+     - high
+     - A device of a sized cell on ``0``, ``gnd`` or a ``.global`` net is
+       refused with the advice to bring the net out as a port.
+     - ``test_global_nets_are_refused``.
+   * - P6
+     - With instances refused and at most two rows per cell, the VGA could
+       not be sized as one flat cell.
+     - high
+     - None in the reader. The VGA is sized as signed-off cells, each of
+       one or two rows, and placing cells in a block is a step that is not
+       built yet. An instance of another cell of the same layout.toml is
+       refused with that reason.
+     - ``test_instance_of_a_cell_of_the_same_layout``; the assembly waits
+       for ``plan:cell:vga``.
+   * - P7
+     - W_g = gcd(0.42, 0.63) = 0.21 um is under the smallest width, and a
+       pattern unit of a 10.005 um device is off the grid. Neither had a
+       refusal of its own.
+     - high
+     - W_g is checked against the smallest width before M is chosen, and a
+       device width or pattern unit off the grid is refused with the device
+       named.
+     - ``test_group_width_under_the_smallest_finger``,
+       ``test_width_off_grid``, ``test_pattern_unit_off_grid``.
+   * - P8
+     - xschem writes the ``*.PININFO`` ports in another order than the
+       ``.subckt`` line, and a testbench's child has only ``*.ipin``
+       comments, so an ordered check refuses good cells and a check on
+       ``*.PININFO`` alone skips the child.
+     - medium
+     - The ports are compared as sets, and the pin comments are read too.
+     - ``test_pin_comments_that_disagree_fail``,
+       ``test_cell_named_like_a_library_symbol_fails``.
+   * - P9
+     - The kit's metal resistors are written as R lines with a kit model,
+       and were refused as ideal resistors with the advice to draw a kit
+       resistor.
+     - low
+     - A kit model on a plain element line is named as a kit device that
+       the sizer does not draw.
+     - ``test_kit_model_on_a_plain_element``.
+   * - P10
+     - A chain of ammeters can join two ports, and a node that layout.toml
+       names can be joined away.
+     - medium
+     - Joins are followed through the chain before the port check, and a
+       group whose node was joined away is refused with the net's new name.
+     - ``tests/test_netlist.py::test_ammeter_keeps_the_port_or_the_given_name``,
+       ``test_node_joined_away_by_an_ammeter``.
+   * - P11
+     - A refusal names the device's line, while the value at fault may come
+       from a ``.param``, a default or an instance line.
+     - low
+     - None yet. The device line shows the expression, and a value from an
+       instance is named in a note of ``doorstep size``.
+     - Listed here only.
+   * - P12
+     - A bench that reads the current of an ammeter (``i(vmeas)``) loses
+       it once the sized netlist draws the ammeter as a wire.
+     - low
+     - None. The sized netlist is the LVS reference, and the project's
+       benches probe with their own sources.
+     - Listed here only.

@@ -115,15 +115,23 @@ separates what it reads from what the sizer accepts.
   A block without ``.endc`` stops the run at its ``.control`` line.
 - Parameters are evaluated once the whole file is read, so a top-level
   ``.param`` that xschem writes after ``.ends`` (a code block placed at the
-  end) applies to every circuit of the file. The default parameters of a
-  ``.subckt`` line, with or without ``params:``, apply inside that
-  subcircuit, and a ``.param`` inside it overrides them. A parameter defined
-  in terms of itself stops the run.
-- xschem does not write the parameters of a cell's symbol on the
-  ``.subckt`` line when it netlists the cell alone. They appear only where
-  the cell is instantiated, so a cell that is sized by its symbol's
-  parameters is read from its testbench's netlist. The refusal of an
-  undefined parameter inside a subcircuit says so.
+  end) applies to every circuit of the file. Where a name is defined twice
+  at one level, the last definition wins, as in ngspice. A name is looked up
+  on the device's own line first, then in its subcircuit (the instance's
+  values, the subcircuit's ``.param`` and the defaults of its ``.subckt``
+  line, in that order), then at the top level. The right side of ``W=W``
+  is looked up one level out. A parameter defined in terms of itself stops
+  the run.
+- A cell is sized with the values that its instances in the same file give
+  it. xschem writes a symbol's parameters on the instance and its defaults
+  on the ``.subckt`` line, so a testbench that sets ``W_N=4`` on the
+  instance sizes the cell at 4 um, and ``doorstep size`` prints a note. Two
+  instances with different values stop the run, because a cell has one
+  layout. When xschem netlists the cell alone it writes neither, and the
+  refusal of the undefined parameter says so.
+- Net names are compared without regard to case, because ngspice and
+  netgen ignore it. A label ``out`` on the port ``OUT`` is one net, drawn
+  and written as ``OUT``, and ``doorstep size`` prints a note.
 - Every device of the kit's device library is read, with the pins that the
   kit's own ``.subckt`` line gives. The list comes from the kit's combined
   library under ``$PDK_ROOT``, so a kit device that the sizer does not draw
@@ -133,22 +141,35 @@ separates what it reads from what the sizer accepts.
   device with a model of its own) is read and kept with its circuit. At the
   top level of a testbench it does no harm. In a cell that is sized, the
   sizer stops and lists every such line with its kind and what to draw
-  instead (a kit resistor, ``cap_mim_m3_1``, or a move to the testbench).
+  instead (a kit resistor, ``cap_mim_m3_1``, or a move to the testbench). A
+  kit model on such a line (the metal resistors, which xschem writes as R
+  lines) is named as a kit device that the sizer does not draw.
 - A 0 V source with no other value is xschem's ammeter. It is read as a wire,
   its two nets are joined under the port's name (or else under the name that
-  xschem did not number), and ``doorstep size`` prints a note for it. An
-  ammeter between two ports would join them, so the sizer refuses it.
+  xschem did not number), and ``doorstep size`` prints a note. Joins are
+  followed through chains of ammeters, and one that would join two ports is
+  refused. A group whose named node was joined away is refused with the
+  name that it now has.
+- ``0``, ``gnd`` (in any case) and the nets of ``.global`` are global in
+  ngspice, so a device of a sized cell on one of them is refused with the
+  advice to bring the net out as a port.
 - An instance of a subcircuit that is not a kit device is read. The sizer
   refuses it in a cell that it sizes and names the fix (netlist the cell flat
   with xschem's ``flat_netlist`` option, or size the subcircuit as a cell of
-  its own). The sized netlist therefore never drops a line of the cell.
+  its own). The sized netlist therefore never drops a line of the cell. An
+  instance of another cell of the same layout.toml is refused as well,
+  because placing signed-off cells in a block (the assembled VGA) is a step
+  of its own that is not built yet.
 - A file with no ``.subckt`` at all (xschem's flat netlist) is a cell at its
-  top level, with the ports of its ``*.PININFO`` comment. Names are compared
-  without regard to case, because the flat netlist is in upper case.
+  top level, with the ports of its own ``*.PININFO`` (or ``*.ipin``,
+  ``*.opin`` and ``*.iopin``) comments ahead of the first expanded instance.
+  A flat testbench has none of its own and is refused as no cell.
 - Where the ports of a ``.subckt`` line are not those of the ``*.PININFO``
-  comment that xschem writes under it, the run stops. xschem takes the port
-  list from a symbol of the cell's name when its library path has one, so a
-  cell named ``ammeter`` gets the ports of xschem's ammeter symbol.
+  or pin comments that xschem writes under it (compared as sets, because the
+  order may differ), the run stops. xschem takes the port list from a symbol
+  of the cell's name when its library path has one, so a cell named
+  ``ammeter`` gets the ports of xschem's ammeter symbol, and a symbol that
+  lacks a new pin of its schematic gives a stale port list.
 
 Two causes that rule out M = 2
 ------------------------------
@@ -161,11 +182,18 @@ be an odd number of 5 nm steps, so that its half lies off the grid
 with exactly two odd vertices is drawn as an open trail with M = 1 in either
 case, and any other graph stops the sizer with the cause that applies.
 
+W_g itself is checked first. Where the greatest common divisor of a group's
+widths is under the smallest width (0.42 um and 0.63 um give 0.21 um), no
+fold count can draw the group, and the sizer stops with the widths and their
+divisor. A device width off the 5 nm grid, and a pattern unit off it (a
+10.005 um device split in two by ABBA), stop the sizer as well.
+
 Refusals of the sizer
 ---------------------
 
 Every refusal of ``doorstep size`` about a device names the netlist file and
 line of that device and the group with its file and line in layout.toml, or
 says that the device is sized alone. The sizer now refuses a gate length
-under 0.35 um or off the 5 nm grid itself, and a cell with more than two
-rows, so that every group it accepts can be drawn.
+under 0.35 um or off the 5 nm grid itself, and a cell of more than two rows,
+which the drawing does not take yet, so that every group it accepts can be
+drawn.

@@ -18,7 +18,9 @@ DEVICE_KEYS = {"w": "W", "l": "L", "nf": "nf", "m": "m", "mult": "mult"}
 INCLUDES = {".include", ".inc", ".lib"}
 AUTO_NET = re.compile(r"net\d+$", re.I)
 SYMBOL_HINT = ("; xschem writes the parameters of a cell's symbol only where the cell is instantiated, "
-               "so read the cell from the netlist of its testbench or of a parent, or set the value with .param")
+               "and leaves out a code block marked only_toplevel=true there, so read the cell from the "
+               "netlist of its testbench or of a parent, or set the value with .param")
+GROUNDS = {"0", "gnd"}
 TESTBENCH = "sources belong in the testbench, so move it there and bring its net out as a port"
 
 # What each SPICE element is, and what a drawn cell holds instead
@@ -124,6 +126,9 @@ class Circuit:
     line: int = 0
     subckt: bool = True
     pininfo: tuple = ()
+    grounds: list = field(default_factory=list)
+    joined: dict = field(default_factory=dict)
+    notes: list = field(default_factory=list)
 
     def nets(self):
         found = set(self.ports)
@@ -144,6 +149,29 @@ class Source:
     assignments: list = field(default_factory=list)
     elements: list = field(default_factory=list)
     pininfo: tuple = ()
+    flat: bool = False
+
+
+@dataclass
+class Parsed:
+    """A netlist file after the first pass: its circuits as written and its top-level parameters."""
+    path: Path
+    sources: list
+    includes: bool
+    globals: set
+    scope: object
+
+    def subcircuits(self):
+        return {source.name.lower(): source.name for source in self.sources if source.subckt}
+
+    def scope_of(self, source, overrides=None):
+        """The parameter scope of a circuit: the line's defaults and .param, then the instance's values."""
+        if not source.subckt:
+            return self.scope
+        scope = Scope(source.assignments, self.scope, source.name)
+        for key, value in (overrides or {}).items():
+            scope.raw[key] = (repr(value), str(self.path), source.line)
+        return scope
 
 
 class NetlistError(ValueError):
@@ -178,6 +206,8 @@ class Scope:
         key = name.lower()
         if key in self.values:
             return self.values[key]
+        if key in self.raw and key in self.busy and self.parent is not None:
+            return self.parent.lookup(name, file, line, asker)
         if key in self.raw:
             text, where, number = self.raw[key]
             if key in self.busy:
@@ -236,7 +266,8 @@ def evaluate(text, scope, file, line):
 def logical_lines(path):
     """Join continuation lines, drop comments and .control blocks: [(first line number, text)].
 
-    xschem's *.PININFO comment is kept as a .pininfo line, because a flat netlist gives its ports only there.
+    xschem's port comments (*.PININFO, *.ipin, *.opin, *.iopin) are kept as .pininfo and .pin lines, because a
+    flat netlist gives its ports only there, and the first *--------BEGIN_ of a flat netlist as .flat.
     """
     lines, current, start, control = [], None, 0, None
     for number, raw in enumerate(path.read_text().splitlines(), 1):
@@ -254,6 +285,12 @@ def logical_lines(path):
 
         if lowered.startswith("*.pininfo"):
             lines.append((number, text[1:]))
+            continue
+        if lowered.startswith(("*.ipin ", "*.opin ", "*.iopin ")):
+            lines.append((number, ".pin " + text.split(None, 1)[1]))
+            continue
+        if lowered.startswith("*--------begin_"):
+            lines.append((number, ".flat"))
             continue
         if not text or text.startswith("*"):
             continue
@@ -362,10 +399,13 @@ def read_device(name, nets, model, named, scope, file, line):
     for key in entry.required:
         if key.lower() not in given:
             fail(file, line, f"{name} has no {key}")
+
+    # Evaluate in the line's own scope, as ngspice does for W/nf in ad='...'
+    own = Scope([(key, value, file, line) for key, value in given.items()], scope, scope.cell)
     values = {}
-    for key, value in given.items():
+    for key in given:
         if key in DEVICE_KEYS:
-            values[DEVICE_KEYS[key]] = evaluate(value, scope, file, line)
+            values[DEVICE_KEYS[key]] = own.lookup(key, file, line)
     if "m" in values and "mult" in values and values["m"] != values["mult"]:
         fail(file, line, f"{name} gives m={values['m']:g} and mult={values['mult']:g}")
     values["m"] = values.pop("mult", values.get("m", 1.0))
@@ -410,6 +450,12 @@ def read_element(circuit, words, scope, subcircuits, includes, file, line):
     if letter not in ELEMENTS:
         fail(file, line, f"cannot read the element '{name}'")
     what, fix = ELEMENTS[letter]
+    model = next((word for word in words[1:] if kit.is_kit_name(word)), None)
+    if model is not None:
+        circuit.elements.append(Element(name, f"the kit's {model} written as a plain {letter.upper()} element",
+                                        "the sizer does not draw it, so leave it out of the cell or move it to "
+                                        "the testbench", str(file), line))
+        return
     if letter in "mdqjz" and len(words) > 2:
         positional, _ = split_assignments(words, file, line)
         what = f"{what} ('{positional[-1]}')"
@@ -439,16 +485,40 @@ def join_shorts(circuit):
         if second in ports or (first not in ports and AUTO_NET.match(first) and not AUTO_NET.match(second)):
             keep = second
         parent[second if keep == first else first] = keep
+        circuit.joined[second if keep == first else first] = keep
     for device in circuit.devices.values():
         device.pins = {pin: find(net) for pin, net in device.pins.items()}
     for instance in circuit.instances.values():
         instance.nets = [find(net) for net in instance.nets]
 
 
+def fold_case(circuit):
+    """Give every net one spelling, because ngspice and netgen ignore case in net names."""
+    spelling, seen = {}, {}
+    for port in circuit.ports:
+        spelling.setdefault(port.lower(), port)
+    places = [(device.pins.values(), device.file, device.line) for device in circuit.devices.values()]
+    places += [(instance.nets, instance.file, instance.line) for instance in circuit.instances.values()]
+    places += [(short.nets, short.file, short.line) for short in circuit.shorts]
+    for nets, file, line in places:
+        for net in nets:
+            known = spelling.setdefault(net.lower(), net)
+            if known != net and (net, known) not in seen:
+                seen[net, known] = f"{file}:{line}: the net {net} is {known}, because SPICE ignores case"
+    circuit.notes += list(seen.values())
+    for device in circuit.devices.values():
+        device.pins = {pin: spelling[net.lower()] for pin, net in device.pins.items()}
+    for instance in circuit.instances.values():
+        instance.nets = [spelling[net.lower()] for net in instance.nets]
+    for short in circuit.shorts:
+        short.nets = tuple(spelling[net.lower()] for net in short.nets)
+
+
 def read_sources(path):
-    """First pass: the circuits of a file as written, and whether it includes other files."""
+    """First pass: the circuits of a file as written."""
     top = Source(path.stem, [], 1, False)
-    sources, current, includes = [top], top, False
+    sources, current, includes, names = [top], top, False, set()
+    pins = {}
     for line, text in logical_lines(path):
         words = split_words(text)
         if words is None:
@@ -466,11 +536,19 @@ def read_sources(path):
             current = top
         elif head == ".param":
             current.assignments += assignments_of(words[1:], path, line)
-        elif head == ".pininfo":
-            if not current.pininfo:
-                current.pininfo = (line, [word.split(":")[0] for word in words[1:]])
-            if current is top and not top.ports:
-                top.ports = list(current.pininfo[1])
+        elif head in (".pininfo", ".pin"):
+            # Take the ports of a flat file only from its own lines, ahead of the first expanded instance
+            if current.flat:
+                continue
+            listed = [word.split(":")[0] for word in words[1:]]
+            if head == ".pininfo" and not current.pininfo:
+                current.pininfo = (line, listed)
+            elif head == ".pin":
+                pins.setdefault(id(current), (line, []))[1].extend(listed)
+        elif head == ".flat":
+            current.flat = True
+        elif head == ".global":
+            names.update(word.lower() for word in words[1:])
         elif head == ".end":
             break
         elif head in INCLUDES:
@@ -483,31 +561,84 @@ def read_sources(path):
             current.elements.append((line, words))
     if current is not top:
         fail(path, current.line, f".subckt {current.name} has no .ends")
-    return sources, includes
+    for source in sources:
+        if not source.pininfo and id(source) in pins:
+            source.pininfo = pins[id(source)]
+    if not top.ports and top.pininfo:
+        top.ports = list(top.pininfo[1])
+    return Parsed(path, sources, includes, names, Scope(top.assignments))
+
+
+def parse(path):
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path}: no such netlist")
+    parsed = read_sources(path)
+    parsed.scope.evaluate_all()
+    return parsed
+
+
+def elaborate(parsed, source, overrides=None):
+    """The circuit of one source, its parameters evaluated and its ammeters joined."""
+    scope = parsed.scope_of(source, overrides)
+    circuit = Circuit(source.name, source.ports, params=scope.evaluate_all(), file=str(parsed.path),
+                      line=source.line, subckt=source.subckt, pininfo=source.pininfo)
+    for line, words in source.elements:
+        read_element(circuit, words, scope, parsed.subcircuits(), parsed.includes, parsed.path, line)
+    fold_case(circuit)
+    join_shorts(circuit)
+    grounds = GROUNDS | parsed.globals
+    circuit.grounds = [(device, pin, net) for device in circuit.devices.values()
+                       for pin, net in device.pins.items() if net.lower() in grounds]
+    return circuit
 
 
 def read(path):
     """Read a netlist file: {name: Circuit}. The top level, if it holds anything, is named after the file."""
-    path = Path(path)
-    if not path.is_file():
-        raise NetlistError(f"{path}: no such netlist")
-    sources, includes = read_sources(path)
-    subcircuits = {source.name.lower(): source.name for source in sources if source.subckt}
-    top_scope = Scope(sources[0].assignments)
-    top_scope.evaluate_all()
+    parsed = parse(path)
     circuits = {}
-    for source in sources:
-        scope = Scope(source.assignments, top_scope, source.name) if source.subckt else top_scope
-        circuit = Circuit(source.name, source.ports, params=scope.evaluate_all(), file=str(path),
-                          line=source.line, subckt=source.subckt, pininfo=source.pininfo)
-        for line, words in source.elements:
-            read_element(circuit, words, scope, subcircuits, includes, path, line)
-        join_shorts(circuit)
+    for source in parsed.sources:
+        circuit = elaborate(parsed, source)
         if source.subckt or circuit.devices or circuit.instances or circuit.elements:
             circuits[circuit.name] = circuit
     if not circuits:
-        raise NetlistError(f"{path}: holds no circuit")
+        raise NetlistError(f"{parsed.path}: holds no circuit")
     return circuits
+
+
+def instance_values(parsed, cell):
+    """The parameters that the instances of a cell in the same file give it, when they all agree."""
+    found = []
+    for source in parsed.sources:
+        if source is cell:
+            continue
+        scope = None
+        for line, words in source.elements:
+            if words[0][0].lower() != "x":
+                continue
+            positional, named = split_assignments(words, parsed.path, line)
+            if positional[-1].lower() != cell.name.lower():
+                continue
+            scope = scope or parsed.scope_of(source)
+            values = {key.lower(): evaluate(text, scope, parsed.path, line)
+                      for key, text in named.items() if key.lower() != "m"}
+            found.append((line, words[0], values))
+    def shown(value):
+        return "nothing" if value is None else f"{value:g}"
+
+    for line, name, values in found[1:]:
+        first_line, first_name, first = found[0]
+        for key in sorted(set(values) | set(first)):
+            if values.get(key) != first.get(key):
+                fail(parsed.path, line, f"{name} gives {cell.name} {key} = {shown(values.get(key))}, while "
+                                        f"{first_name} (line {first_line}) gives {shown(first.get(key))}; the cell "
+                                        f"has one layout, so make two cells or give every instance the same values")
+    if not found:
+        return {}, []
+    line, name, values = found[0]
+    notes = [f"{parsed.path}:{line}: {cell.name} takes {', '.join(f'{k} = {v:g}' for k, v in values.items())} "
+             f"from its instance {name}"] if values else []
+    return values, notes
 
 
 def check_pininfo(circuit):
@@ -525,22 +656,29 @@ def check_pininfo(circuit):
 def read_cell(path, name=None):
     """The one circuit a schematic netlist holds, or the named one.
 
-    A file with no .subckt at all (xschem's flat netlist) is a cell at its top level, with the ports of *.PININFO.
+    A cell takes the values that its instances in the same file give it. A file with no .subckt at all
+    (xschem's flat netlist) is a cell at its top level, with the ports of its own *.PININFO.
     """
-    circuits = read(path)
+    parsed = parse(path)
     if name is None:
+        circuits = read(path)
         if len(circuits) != 1:
             raise NetlistError(f"{path}: holds {len(circuits)} circuits, name one")
         return next(iter(circuits.values()))
-    found = next((circuit for circuit in circuits.values() if circuit.name.lower() == name.lower()), None)
-    if found is None and not any(circuit.subckt for circuit in circuits.values()):
-        found = next(iter(circuits.values()))
-    if found is None:
+    source = next((source for source in parsed.sources if source.subckt and source.name.lower() == name.lower()),
+                  None)
+    if source is None and not any(source.subckt for source in parsed.sources):
+        source = parsed.sources[0]
+    if source is None:
         raise NetlistError(f"{path}: holds no circuit '{name}'")
-    check_pininfo(found)
-    if not found.subckt:
-        if not found.ports:
-            raise NetlistError(f"{path}: holds no .subckt {name}, and its top level names no ports "
-                               f"(no .subckt line and no *.PININFO), so it cannot be the cell")
-        found.name = name
-    return found
+    values, notes = instance_values(parsed, source)
+    circuit = elaborate(parsed, source, values)
+    circuit.notes = notes + circuit.notes
+    check_pininfo(circuit)
+    if not circuit.subckt:
+        if not circuit.ports:
+            raise NetlistError(f"{path}: holds no .subckt {name}, and its top level names no ports of its own "
+                               f"(no .subckt line and no *.PININFO ahead of the first expanded instance), so it "
+                               f"is no cell; a flat testbench is one such file")
+        circuit.name = name
+    return circuit

@@ -137,19 +137,38 @@ def located(group, device, cause):
     return LayoutError(f"{device.where()}: {device.name} ({group.origin()}): {cause}")
 
 
-def refuse_foreign(cell, circuit):
-    """Stop on every element of a cell that is no kit device: sources, ideal parts, subcircuit instances."""
+def refuse_foreign(cell, circuit, cells):
+    """Stop on every line of a cell that no layout draws: sources, ideal parts, instances, global nets."""
     problems = [(element.line, element.refusal()) for element in circuit.elements]
     for instance in circuit.instances.values():
-        made = "defined in this file" if instance.defined else "not defined in this file"
-        problems.append((instance.line, f"{instance.file}:{instance.line}: {instance.name} is an instance of the "
-                                        f"subcircuit '{instance.subcircuit}' ({made}); the sizer draws kit devices "
-                                        f"at one level, so netlist the cell flat (xschem's flat_netlist option) "
-                                        f"or size '{instance.subcircuit}' as a cell of its own"))
+        where = f"{instance.file}:{instance.line}: {instance.name} is an instance of"
+        if instance.subcircuit in cells:
+            text = (f"{where} {instance.subcircuit}, a cell of {cell.file}; the sizer sizes and draws every "
+                    f"cell alone, and placing cells in a block is not built yet")
+        else:
+            made = "defined in this file" if instance.defined else "not defined in this file"
+            text = (f"{where} the subcircuit '{instance.subcircuit}' ({made}); the sizer draws kit devices at "
+                    f"one level, so netlist the cell flat (xschem's flat_netlist option) or size "
+                    f"'{instance.subcircuit}' as a cell of its own")
+        problems.append((instance.line, text))
+    for device, pin, net in circuit.grounds:
+        problems.append((device.line, f"{device.where()}: {device.name} has its {pin} on {net}, which ngspice "
+                                      f"takes as a global net; bring it out as a port of the cell (vss) instead"))
     if problems:
         lines = [text for _, text in sorted(problems)]
         lines.append(f"{cell.origin()}: the cell holds elements that no layout draws (listed above)")
         raise LayoutError("\n".join(lines))
+
+
+def check_nodes(cell, circuit):
+    """Stop where a group names a node that is no net of its cell."""
+    nets = {net.lower(): net for net in circuit.nets()}
+    joined = {old.lower(): new for old, new in circuit.joined.items()}
+    for group in cell.groups.values():
+        if group.node and group.node.lower() not in nets:
+            reason = f", because an ammeter joined it to {joined[group.node.lower()]}" \
+                if group.node.lower() in joined else ""
+            raise LayoutError(f"{group.origin()}: the node {group.node} is no net of the cell {cell.name}{reason}")
 
 
 def short_name(device):
@@ -165,6 +184,9 @@ def unit_edges(group, devices):
         if group.pattern and units == 0:
             raise located(group, device, f"the pattern {group.pattern} leaves it out")
         width = device.total_width / units
+        if not rules.on_grid(width):
+            raise located(group, device, f"the pattern {group.pattern} splits its {device.total_width:g} um into "
+                                         f"{units} units of {width:g} um, off the 5 nm grid")
         for unit in range(units):
             edges.append((short_name(device), device.pins["s"], device.pins["d"], width, unit))
     return edges
@@ -180,6 +202,8 @@ def check_group_devices(group, devices):
         raise located(group, first, f"{first.model} has no layout primitive (the sizer draws {drawn})")
     least = max(rules.MIN_LENGTH, rules.MIN_LENGTH_KIT[first.model])
     for device in devices:
+        if not rules.on_grid(device.width):
+            raise located(group, device, f"W = {device.width:g} um is off the 5 nm grid")
         if device.length < least - 1e-9:
             raise located(group, device, f"L = {device.length:g} um is under the least drawn length of "
                                          f"{least:g} um")
@@ -226,6 +250,11 @@ def fold_group(group, devices, entry):
     """The folding figures and stacks of a group whose devices have been checked."""
     raw = unit_edges(group, devices)
     unit_width = folding.group_width([width for *_, width, _ in raw])
+    if unit_width < entry.min_width - 1e-9:
+        widths = ", ".join(f"{width:g}" for width in dict.fromkeys(width for *_, width, _ in raw))
+        raise located(group, devices[0], f"W_g = gcd({widths}) = {unit_width:g} um is under the smallest width "
+                                         f"{entry.min_width:g} um, so its devices cannot share one finger width; "
+                                         f"choose widths with a larger common divisor or size them apart")
     counts = folding.multiplicities([width for *_, width, _ in raw], unit_width)
     edges = [folding.Edge(name, source, drain, count, unit)
              for (name, source, drain, _, unit), count in zip(raw, counts)]
@@ -340,10 +369,11 @@ def instances(fingers, width):
     return count, fingers // count
 
 
-def size_cell(cell):
+def size_cell(cell, cells=()):
     """Size every group of a cell and lay out its rows."""
     circuit = netlist.read_cell(cell.netlist, cell.name)
-    refuse_foreign(cell, circuit)
+    refuse_foreign(cell, circuit, cells)
+    check_nodes(cell, circuit)
     grouped = {id(find_device(circuit, name, group)) for group in cell.groups.values() for name in group.devices}
     groups = dict(cell.groups)
     for device in circuit.devices.values():
@@ -429,7 +459,8 @@ def size(plan):
     """The sizing result of every cell of a plan, as one JSON-ready dict."""
     sized = {"kit": plan.kit, "design": plan.design, "cells": {}, "groups": {}, "netlists": {}, "notes": []}
     for cell in plan.cells.values():
-        circuit, groups, results = size_cell(cell)
+        circuit, groups, results = size_cell(cell, set(plan.cells))
+        sized["notes"] += circuit.notes
         for short in circuit.shorts:
             sized["notes"].append(f"{short.file}:{short.line}: {short.name} (a 0 V source, xschem's ammeter) is "
                                   f"drawn as a wire between {short.nets[0]} and {short.nets[1]}")

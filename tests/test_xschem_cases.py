@@ -34,7 +34,7 @@ def test_generated_netlists_are_current(tmp_path):
     print("running tests/cases/xschem/netlist.sh into a scratch folder")
     subprocess.run(["bash", "tests/cases/xschem/netlist.sh", str(tmp_path)], check=True)
     written = sorted(path.name for path in tmp_path.glob("*.spice"))
-    assert len(written) == 9
+    assert len(written) == 13
     for name in written:
         assert filecmp.cmp(tmp_path / name, f"{NETLISTS}/{name}", shallow=False), f"{name} differs"
 
@@ -229,3 +229,95 @@ def test_cell_named_like_a_library_symbol_fails():
     print(message)
     assert message.startswith(f"{path}:5:")
     assert "plus, minus, savecurrent" in message and "in, out, vss" in message and "rename the cell" in message
+
+
+# Findings of the review of the reader change
+
+def test_instance_values_over_defaults():
+    print("the one instance x1 gives W_N = 4 and W_P = 8 over the defaults 2 and 4")
+    circuit = netlist.read_cell(f"{NETLISTS}/tb_instance_values.xschem.spice", "amp_defaults")
+    assert (circuit.devices["XM1"].width, circuit.devices["XM2"].width) == (4.0, 8.0)
+    assert any("from its instance x1" in note for note in circuit.notes)
+
+
+def test_instances_that_differ_are_refused():
+    path = f"{NETLISTS}/tb_two_sizes.xschem.spice"
+    with pytest.raises(netlist.NetlistError) as caught:
+        netlist.read_cell(path, "amp_defaults")
+    message = str(caught.value)
+    print(message)
+    assert message.startswith(f"{path}:")
+    assert "x2 gives amp_defaults w_n = 6, while x1 (line 4) gives 4" in message
+
+
+def test_nets_differing_in_case_are_one_net():
+    circuit = netlist.read_cell(f"{NETLISTS}/case_nets.xschem.spice", "case_nets")
+    assert circuit.devices["XM2"].pins["d"] == "OUT"
+    assert any("the net out is OUT" in note for note in circuit.notes)
+
+
+def test_flat_testbench_is_no_cell():
+    print("a flat testbench has no ports of its own ahead of its first expanded instance")
+    with pytest.raises(netlist.NetlistError, match="names no ports of its own"):
+        netlist.read_cell(f"{NETLISTS}/tb_defaults_flat.xschem.spice", "amp_defaults")
+
+
+def test_pin_comments_that_disagree_fail():
+    path = f"{NETLISTS}/pin_comments.spice"
+    with pytest.raises(netlist.NetlistError, match=r"pin_comments.spice:3: .*ibias"):
+        netlist.read_cell(path, "pin_comments")
+
+
+def test_values_from_the_line_and_from_a_default_of_the_same_name():
+    print("W = 4 L on the line itself; W = W takes the .subckt default 3, not the top-level 10")
+    circuit = netlist.read_cell(f"{NETLISTS}/line_scope.spice", "line_scope")
+    assert (circuit.devices["XM1"].width, circuit.devices["XM2"].width) == (2.0, 3.0)
+
+
+def test_global_nets_are_refused():
+    message = refusal("global_nets.toml")
+    path = f"{NETLISTS}/global_nets.spice"
+    assert f"{path}:4: XM1 has its s on GND" in message
+    assert f"{path}:5: XM2 has its s on vpwr" in message
+    assert "XM3" not in message
+
+
+def test_group_width_under_the_smallest_finger():
+    message = refusal("series_gcd.toml")
+    assert message.startswith(f"{NETLISTS}/widths.spice:3: XM1 (group stack of")
+    assert "W_g = gcd(0.42, 0.63) = 0.21 um is under the smallest width 0.42 um" in message
+
+
+def test_width_off_grid():
+    assert "W = 1.0025 um is off the 5 nm grid" in refusal("off_grid.toml")
+
+
+def test_pattern_unit_off_grid():
+    message = refusal("pattern_off_grid.toml")
+    assert message.startswith(f"{NETLISTS}/widths.spice:10: XM1 ")
+    assert "splits its 10.005 um into 2 units of 5.0025 um, off the 5 nm grid" in message
+
+
+def test_kit_model_on_a_plain_element():
+    circuit = netlist.read_cell(f"{NETLISTS}/metal_resistor.spice", "metal_resistor")
+    assert "sky130_fd_pr__res_generic_m1 written as a plain R element" in circuit.elements[0].refusal()
+
+
+def test_node_joined_away_by_an_ammeter():
+    message = refusal("lost_node.toml")
+    assert "the node net1 is no net of the cell source_ammeter, because an ammeter joined it to vss" in message
+
+
+def test_instance_of_a_cell_of_the_same_layout():
+    message = refusal("hierarchy_cells.toml")
+    assert "x1 is an instance of amp_defaults, a cell of" in message
+    assert "placing cells in a block is not built yet" in message
+
+
+def test_testbench_cells_are_sized_and_drawn(tmp_path):
+    sized = sizing.size(sizing.read_plan(f"{LAYOUTS}/xschem_testbenches.toml"))
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(sized))
+    assert len(draw.draw(path, tmp_path / "gds")) == 2
+    print("\n".join(sized["notes"]))
+    assert sized["groups"]["amp_defaults.M2"]["devices"]["M2"]["total_width"] == 8.0

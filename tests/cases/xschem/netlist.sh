@@ -23,8 +23,11 @@ netlist() {
     rm -rf "$work"
 }
 
-for cell in control_block ideal_elements ammeter source_ammeter param_after_ends hierarchy amp_defaults; do
+for cell in control_block ideal_elements ammeter source_ammeter param_after_ends hierarchy amp_defaults case_nets; do
     netlist "$cell" "$cell.xschem" "set top_is_subckt 1"
 done
-netlist tb_defaults tb_defaults.xschem "set top_is_subckt 0"
+for bench in tb_defaults tb_instance_values tb_two_sizes; do
+    netlist "$bench" "$bench.xschem" "set top_is_subckt 0"
+done
+netlist tb_defaults tb_defaults_flat.xschem "set top_is_subckt 0; set flat_netlist 1"
 netlist hierarchy hierarchy_flat.xschem "set top_is_subckt 1; set flat_netlist 1"

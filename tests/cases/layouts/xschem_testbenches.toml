@@ -1,0 +1,15 @@
+# Hand-written sizer case: cells read from the netlists of their testbenches
+kit = "sky130"
+design = "xschem_testbenches"
+
+# Values of the one instance, over the symbol's defaults
+[[cell]]
+name = "amp_defaults"
+netlist = "tests/cases/netlists/tb_instance_values.xschem.spice"
+rows = [["M1"], ["M2"]]
+
+# Output port and label spelled in different case
+[[cell]]
+name = "case_nets"
+netlist = "tests/cases/netlists/case_nets.xschem.spice"
+rows = [["M1"], ["M2"]]

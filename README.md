@@ -42,10 +42,12 @@ Every Python package that the project imports is served by PyPI at the pinned ve
 | a 0 V source (xschem's ammeter) | draws a wire in its place and prints a note, but refuses one between two ports |
 | R, C, L, V, I, controlled sources, devices with models of their own | keeps them where they are harmless (a testbench's top level) and refuses them in a cell, naming what to draw instead |
 | an instance of a subcircuit that is not a kit device | refuses it in a cell, so netlist the cell flat or size the subcircuit as a cell of its own |
+| a device on `0`, `gnd` or a `.global` net | refuses it in a cell, because ngspice takes the net as global |
+| net names that differ only in case | reads them as one net, as ngspice and netgen do, and prints a note |
 
 Every refusal names the netlist file and line, and for a device also the group and its line in layout.toml.
 
-Two habits of xschem matter here. It writes the parameters of a cell's symbol only where the cell is instantiated, so a cell sized by its symbol's parameters is read from the netlist of its testbench or of a parent. Its values then come from the defaults of the `.subckt` line, not from the instance. It also takes a cell's port list from a symbol of the same name in its library path, so a cell named like a library symbol (`ammeter`, `res`) gets the wrong ports. The reader stops on such a cell, because its `*.PININFO` comment disagrees.
+Two habits of xschem matter here. It writes the parameters of a cell's symbol only where the cell is instantiated, so a cell sized by its symbol's parameters is read from the netlist of its testbench or of a parent. The cell then takes the values of its instance there, over the defaults of its `.subckt` line, and two instances with different values are refused because a cell has one layout. It also takes a cell's port list from a symbol of the same name in its library path, so a cell named like a library symbol (`ammeter`, `res`) gets the wrong ports. The reader stops on such a cell, because its `*.PININFO` comment disagrees.
 
 ## Layout of the repository
 
