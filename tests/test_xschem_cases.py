@@ -22,6 +22,22 @@ def refusal(layout):
     return message
 
 
+def read_refusal(path, name):
+    """The message with which reading a cell stops."""
+    with pytest.raises(netlist.NetlistError) as caught:
+        netlist.read_cell(path, name)
+    message = str(caught.value)
+    print(message)
+    return message
+
+
+def drawn(sized, folder):
+    """Draw a sizing result and return the GDS files."""
+    path = folder / "sizing.json"
+    path.write_text(json.dumps(sized))
+    return draw.draw(path, folder / "gds")
+
+
 @pytest.fixture(scope="module")
 def sized():
     print("sizing every cell of xschem_cells.toml")
@@ -210,9 +226,7 @@ def test_lengths_just_inside_and_outside(tmp_path):
 
 def test_xschem_cells_are_sized_and_drawn(sized, tmp_path):
     assert set(sized["cells"]) == {"control_block", "source_ammeter", "amp_defaults", "param_after_ends", "hierarchy"}
-    path = tmp_path / "sizing.json"
-    path.write_text(json.dumps(sized))
-    written = draw.draw(path, tmp_path / "gds")
+    written = drawn(sized, tmp_path)
     print(f"drew {len(written)} cells")
     assert len(written) == 5
     spice.write(sized, tmp_path / "cells.spice", lambda device, stack: (0.29, 0.29))
@@ -223,10 +237,7 @@ def test_xschem_cells_are_sized_and_drawn(sized, tmp_path):
 def test_cell_named_like_a_library_symbol_fails():
     print("a cell named ammeter gets the ports of xschem's ammeter symbol, and *.PININFO shows it")
     path = f"{NETLISTS}/ammeter.xschem.spice"
-    with pytest.raises(netlist.NetlistError) as caught:
-        netlist.read_cell(path, "ammeter")
-    message = str(caught.value)
-    print(message)
+    message = read_refusal(path, "ammeter")
     assert message.startswith(f"{path}:5:")
     assert "plus, minus, savecurrent" in message and "in, out, vss" in message and "rename the cell" in message
 
@@ -242,10 +253,7 @@ def test_instance_values_over_defaults():
 
 def test_instances_that_differ_are_refused():
     path = f"{NETLISTS}/tb_two_sizes.xschem.spice"
-    with pytest.raises(netlist.NetlistError) as caught:
-        netlist.read_cell(path, "amp_defaults")
-    message = str(caught.value)
-    print(message)
+    message = read_refusal(path, "amp_defaults")
     assert message.startswith(f"{path}:")
     assert "x2 gives amp_defaults w_n = 6, while x1 (line 4) gives 4" in message
 
@@ -258,8 +266,8 @@ def test_nets_differing_in_case_are_one_net():
 
 def test_flat_testbench_is_no_cell():
     print("a flat testbench has no ports of its own ahead of its first expanded instance")
-    with pytest.raises(netlist.NetlistError, match="names no ports of its own"):
-        netlist.read_cell(f"{NETLISTS}/tb_defaults_flat.xschem.spice", "amp_defaults")
+    message = read_refusal(f"{NETLISTS}/tb_defaults_flat.xschem.spice", "amp_defaults")
+    assert "names no ports of its own" in message
 
 
 def test_pin_comments_that_disagree_fail():
@@ -316,8 +324,6 @@ def test_instance_of_a_cell_of_the_same_layout():
 
 def test_testbench_cells_are_sized_and_drawn(tmp_path):
     sized = sizing.size(sizing.read_plan(f"{LAYOUTS}/xschem_testbenches.toml"))
-    path = tmp_path / "sizing.json"
-    path.write_text(json.dumps(sized))
-    assert len(draw.draw(path, tmp_path / "gds")) == 2
+    assert len(drawn(sized, tmp_path)) == 2
     print("\n".join(sized["notes"]))
     assert sized["groups"]["amp_defaults.M2"]["devices"]["M2"]["total_width"] == 8.0
