@@ -197,7 +197,7 @@ class Scope:
     def __init__(self, assignments, parent=None, cell=None):
         self.raw = {key.lower(): (text, file, line) for key, text, file, line in assignments}
         self.values = {}
-        self.busy = set()
+        self.busy = []
         self.parent = parent
         self.cell = cell
 
@@ -206,15 +206,16 @@ class Scope:
         key = name.lower()
         if key in self.values:
             return self.values[key]
-        if key in self.raw and key in self.busy and self.parent is not None:
+        # Look up W in W=W one level out, as ngspice does, but stop on a longer cycle
+        if self.busy and self.busy[-1] == key and self.parent is not None:
             return self.parent.lookup(name, file, line, asker)
         if key in self.raw:
             text, where, number = self.raw[key]
             if key in self.busy:
                 fail(where, number, f"the parameter '{name}' is defined in terms of itself")
-            self.busy.add(key)
+            self.busy.append(key)
             value = evaluate(text, self, where, number)
-            self.busy.discard(key)
+            self.busy.pop()
             self.values[key] = value
             return value
         if self.parent is not None:
@@ -484,8 +485,11 @@ def join_shorts(circuit):
         keep = first
         if second in ports or (first not in ports and AUTO_NET.match(first) and not AUTO_NET.match(second)):
             keep = second
-        parent[second if keep == first else first] = keep
-        circuit.joined[second if keep == first else first] = keep
+        gone = second if keep == first else first
+        parent[gone] = keep
+        circuit.joined[gone] = keep
+        circuit.notes.append(f"{short.file}:{short.line}: {short.name} (a 0 V source, xschem's ammeter) is "
+                             f"drawn as a wire, so {gone} is {keep}")
     for device in circuit.devices.values():
         device.pins = {pin: find(net) for pin, net in device.pins.items()}
     for instance in circuit.instances.values():

@@ -461,9 +461,6 @@ def size(plan):
     for cell in plan.cells.values():
         circuit, groups, results = size_cell(cell, set(plan.cells))
         sized["notes"] += circuit.notes
-        for short in circuit.shorts:
-            sized["notes"].append(f"{short.file}:{short.line}: {short.name} (a 0 V source, xschem's ammeter) is "
-                                  f"drawn as a wire between {short.nets[0]} and {short.nets[1]}")
         sized["cells"][cell.name] = cell_dict(cell, circuit, groups, results)
         for name, group in groups.items():
             sized["groups"][f"{cell.name}.{name}"] = group_summary(group, results[name])

@@ -327,3 +327,17 @@ def test_testbench_cells_are_sized_and_drawn(tmp_path):
     assert len(drawn(sized, tmp_path)) == 2
     print("\n".join(sized["notes"]))
     assert sized["groups"]["amp_defaults.M2"]["devices"]["M2"]["total_width"] == 8.0
+
+
+def test_cycle_inside_a_subcircuit_fails(tmp_path):
+    print("a = b + 1 and b = a + 1 inside a subcircuit is a cycle, not a name to look up one level out")
+    path = tmp_path / "cycle.spice"
+    path.write_text("* two defaults defined by each other\n.subckt c x vss a='b + 1' b='a + 1'\n"
+                    "XM1 x x vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=a\n.ends\n")
+    with pytest.raises(netlist.NetlistError, match="defined in terms of itself"):
+        netlist.read(path)
+
+
+def test_ammeter_note_names_the_joined_nets(sized):
+    assert any("Vmeas (a 0 V source, xschem's ammeter) is drawn as a wire, so net1 is vss" in note
+               for note in sized["notes"])
