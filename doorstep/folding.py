@@ -159,63 +159,125 @@ def euler_trail(edges, fragments, folds, start=None, closed=True):
     return fingers
 
 
-def hub(edges):
-    """The vertex every edge touches while each other vertex belongs to one device, or None."""
-    common = set.intersection(*[{edge.source, edge.drain} for edge in edges])
-    for net in sorted(common):
-        others = {}
-        for edge in edges:
-            if edge.source == edge.drain:
-                return None
-            other = edge.drain if edge.source == net else edge.source
-            others.setdefault(other, set()).add(edge.device)
-        if all(len(devices) == 1 for devices in others.values()):
-            return net
-    return None
+def finger_counts(edges, fragments, folds):
+    """{(device, source, drain): fingers} of a group, the units of each device taken together."""
+    counts = Counter()
+    for edge in edges:
+        counts[(edge.device, edge.source, edge.drain)] += edge.count * fragments * folds
+    return counts
+
+
+def pattern_sequence(half, pattern):
+    """The device order wanted in the left half of a stack, from the pattern's letters.
+
+    The letters are taken in turn, each giving two fingers of its device while two are left, and the single
+    fingers that remain go next to the centre.
+    """
+    order = list(half)
+    letters = [order[ord(letter) - ord("A")] for letter in pattern if 0 <= ord(letter) - ord("A") < len(order)]
+    letters = letters or order
+    left = dict(half)
+    wanted = []
+    while any(left[device] >= 2 for device in letters):
+        for device in letters:
+            if left[device] >= 2:
+                wanted += [device, device]
+                left[device] -= 2
+    for device in dict.fromkeys(letters + order):
+        wanted += [device] * left[device]
+    return wanted
+
+
+def reachable(counts, start):
+    """The nets that the remaining fingers connect to start."""
+    seen, todo = {start}, [start]
+    while todo:
+        net = todo.pop()
+        for (_, a, b), number in counts.items():
+            if number and net in (a, b):
+                other = b if net == a else a
+                if other not in seen:
+                    seen.add(other)
+                    todo.append(other)
+    return seen
+
+
+def guided_trail(counts, start, wanted, order):
+    """An Euler trail of counts from start (Fleury), taking the wanted device at each place where it can."""
+    counts = Counter(counts)
+    net, fingers = start, []
+    while sum(counts.values()):
+        place = len(fingers)
+        choices = [key for key, number in counts.items() if number and net in key[1:]]
+        choices.sort(key=lambda key: (place >= len(wanted) or key[0] != wanted[place], order.index(key[0]), key))
+        chosen = choices[0]
+        for key in choices:
+            other = key[2] if net == key[1] else key[1]
+            counts[key] -= 1
+            bridge = other != net and counts[key] == 0 and net not in reachable(counts, other)
+            counts[key] += 1
+            if not bridge:
+                chosen = key
+                break
+        other = chosen[2] if net == chosen[1] else chosen[1]
+        counts[chosen] -= 1
+        fingers.append(Finger(chosen[0], net, other))
+        net = other
+    return fingers
+
+
+def mirrored(fingers):
+    """True where the finger at each place from one end is the mirror image of the one at that place from the other."""
+    count = len(fingers)
+    return count % 2 == 0 and all(
+        fingers[index].device == fingers[count - 1 - index].device
+        and (fingers[index].left, fingers[index].right) == (fingers[count - 1 - index].right, fingers[count - 1 - index].left)
+        for index in range(count // 2))
 
 
 def symmetric_trail(edges, fragments, folds, pattern):
-    """A closed trail of two-finger petals around the group's hub, mirror-symmetric about the stack centre.
+    """A closed trail that is the mirror image of itself about the stack centre.
 
-    Each device keeps half of its petals on either side; a device with an odd petal count sits in the centre.
-    The left half follows the pattern's letters (A for the first device, B for the second ...).
+    Its left half runs from the stack end to the centre over half of every device's fingers, and its right half
+    retraces that path. Such a trail therefore exists exactly when every device has an even number of fingers
+    and the half graph has no more than two odd vertices (one at the end, one at the centre).
     """
-    centre_net = hub(edges)
-    if centre_net is None:
-        raise ValueError(f"devices {', '.join(sorted({e.device for e in edges}))}: no symmetric trail "
-                         "(the group has no common net with one device on every other net)")
+    names = ", ".join(sorted({edge.device for edge in edges}))
+    counts = finger_counts(edges, fragments, folds)
+    per_device = Counter()
+    for (device, _, _), number in counts.items():
+        per_device[device] += number
+    uneven = [f"{device} has {number} finger{'s' if number > 1 else ''}"
+              for device, number in per_device.items() if number % 2]
+    if uneven:
+        raise ValueError(f"devices {names}: no mirror-symmetric trail, because {', '.join(uneven)}, and every "
+                         f"device needs an even count, half on each side of the centre")
+    half = {key: number // 2 for key, number in counts.items()}
+    degree = Counter()
+    for (_, source, drain), number in half.items():
+        degree[source] += number
+        degree[drain] += number
+    odd = sorted(net for net, value in degree.items() if value % 2)
+    if len(odd) > 2:
+        shares = ", ".join(f"{device} {number // 2}" for device, number in per_device.items())
+        raise ValueError(f"devices {names}: no mirror-symmetric trail, because half of every device's fingers "
+                         f"({shares}) leaves {len(odd)} odd vertices ({', '.join(odd)}) and a path from the stack "
+                         f"end to its centre allows two; a pattern with twice the units of every device has one")
+
+    # Follow the pattern from every admissible stack end and keep the closest match
     order = list(dict.fromkeys(edge.device for edge in edges))
-    petals, outer = Counter(), {}
-    for edge in edges:
-        fingers = edge.count * fragments * folds
-        if fingers % 2:
-            raise ValueError(f"{edge.device}: {fingers} fingers cannot form two-finger petals")
-        petals[edge.device] += fingers // 2
-        outer[edge.device] = edge.drain if edge.source == centre_net else edge.source
-    centre = [device for device in order if petals[device] % 2]
-    if len(centre) > 1:
-        raise ValueError(f"devices {', '.join(centre)} all have an odd number of petals; only one can sit in the centre")
-    remaining = {device: petals[device] // 2 for device in order}
-    letters = [order[ord(letter) - ord("A")] for letter in pattern if 0 <= ord(letter) - ord("A") < len(order)]
-    left = []
-    while any(remaining.values()):
-        placed = False
-        for device in letters or order:
-            if remaining[device]:
-                left.append(device)
-                remaining[device] -= 1
-                placed = True
-        if not placed:
-            for device in order:
-                while remaining[device]:
-                    left.append(device)
-                    remaining[device] -= 1
-    sequence = left + centre + left[::-1]
-    fingers = []
-    for device in sequence:
-        fingers.append(Finger(device, centre_net, outer[device]))
-        fingers.append(Finger(device, outer[device], centre_net))
-    return fingers
+    halves = Counter()
+    for (device, _, _), number in half.items():
+        halves[device] += number
+    wanted = pattern_sequence({device: halves[device] for device in order}, pattern)
+    starts = odd or sorted(degree, key=lambda net: (-degree[net], net))
+    best, score = None, -1
+    for start in starts:
+        left = guided_trail(half, start, wanted, order)
+        matched = sum(finger.device == device for finger, device in zip(left, wanted))
+        if matched > score:
+            best, score = left, matched
+    return best + [Finger(finger.device, finger.right, finger.left) for finger in reversed(best)]
 
 
 def centroid(fingers, device):

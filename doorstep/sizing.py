@@ -248,6 +248,12 @@ def size_group(group, circuit):
 
 def fold_group(group, devices, entry):
     """The folding figures and stacks of a group whose devices have been checked."""
+    plan = fold_plan(group, devices, entry)
+    return dict(plan, stacks=island_trails(group, plan))
+
+
+def fold_plan(group, devices, entry):
+    """The diffusion graph of a group, its islands, M and the finger width at the group's N_F."""
     raw = unit_edges(group, devices)
     unit_width = folding.group_width([width for *_, width, _ in raw])
     if unit_width < entry.min_width - 1e-9:
@@ -273,19 +279,6 @@ def fold_group(group, devices, entry):
         raise located(group, devices[0], f"N_F = {group.folds} is not admissible for W_g = {unit_width:g} um "
                                          f"and M = {fragments} (admissible: {admissible[:12]})")
     width = folding.finger_width(unit_width, fragments, group.folds)
-
-    # trails
-    stacks = []
-    for island in islands:
-        closed = not (open_trail and folding.odd_vertices(island))
-        if group.pattern and len(islands) == 1 and closed:
-            fingers = folding.symmetric_trail(island, fragments, group.folds, group.pattern)
-        else:
-            start = island[0].source if closed else None
-            if not closed:
-                start = min(folding.odd_vertices(island), key=lambda net: net != island[0].source)
-            fingers = folding.euler_trail(island, fragments, group.folds, start=start, closed=closed)
-        stacks.append(fingers)
     return {
         "devices": devices,
         "model": entry.model,
@@ -297,8 +290,25 @@ def fold_group(group, devices, entry):
         "folds": group.folds,
         "admissible_folds": admissible,
         "finger_width": width,
-        "stacks": stacks,
+        "islands": islands,
     }
+
+
+def island_trails(group, plan):
+    """The fingers of every island in gate order, mirror-symmetric where a pattern group is one island."""
+    stacks = []
+    islands, fragments = plan["islands"], plan["fragments"]
+    for island in islands:
+        closed = not (plan["open"] and folding.odd_vertices(island))
+        if group.pattern and len(islands) == 1 and closed:
+            fingers = folding.symmetric_trail(island, fragments, group.folds, group.pattern)
+        else:
+            start = island[0].source if closed else None
+            if not closed:
+                start = min(folding.odd_vertices(island), key=lambda net: net != island[0].source)
+            fingers = folding.euler_trail(island, fragments, group.folds, start=start, closed=closed)
+        stacks.append(fingers)
+    return stacks
 
 
 def finger_positions(stacks, dummies):

@@ -108,10 +108,43 @@ def test_symmetric_trail_of_sinks():
         assert folding.orientation_count(fingers, name, "vss")[0] == folding.orientation_count(fingers, name, "vss")[1]
 
 
-def test_symmetric_trail_refuses_two_odd_centres():
+def test_symmetric_trail_of_one_finger_per_half():
+    print("MA and MB with two fingers each: the trail a-MA-vss-MB-b-MB-vss-MA-a")
     edges = [Edge("MA", "vss", "a", 1), Edge("MB", "vss", "b", 1)]
-    with pytest.raises(ValueError, match="odd number of petals"):
-        folding.symmetric_trail(edges, 2, 1, "AB")
+    fingers = folding.symmetric_trail(edges, 2, 1, "AB")
+    assert [(f.device, f.left, f.right) for f in fingers] == [
+        ("MA", "a", "vss"), ("MB", "vss", "b"), ("MB", "b", "vss"), ("MA", "vss", "a")]
+    assert folding.mirrored(fingers)
+
+
+def test_symmetric_trail_follows_the_pattern():
+    edges = [Edge("MA", "vss", "a", 1), Edge("MB", "vss", "b", 1)]
+    fingers = folding.symmetric_trail(edges, 2, 1, "BA")
+    assert [f.device for f in fingers] == ["MB", "MA", "MA", "MB"]
+
+
+def test_symmetric_trail_refuses_uneven_device():
+    print("MB with three fingers cannot be split half and half about the centre")
+    edges = [Edge("MA", "vss", "a", 2), Edge("MB", "a", "vss", 3), Edge("MC", "vss", "a", 1)]
+    with pytest.raises(ValueError, match="MB has 3 fingers, MC has 1 finger, and"):
+        folding.symmetric_trail(edges, 1, 1, "ABC")
+
+
+def test_symmetric_trail_refuses_three_leaves():
+    print("three sinks on vss, two fingers each: half of them leaves a, b, c and vss odd")
+    edges = [Edge("M1", "vss", "a", 2), Edge("M2", "vss", "b", 2), Edge("M3", "vss", "c", 2)]
+    with pytest.raises(ValueError, match=r"4 odd vertices \(a, b, c, vss\)"):
+        folding.symmetric_trail(edges, 1, 1, "ABC")
+    print("four fingers each give vss-a-vss-b-vss-c-vss and back")
+    edges = [Edge("M1", "vss", "a", 4), Edge("M2", "vss", "b", 4), Edge("M3", "vss", "c", 4)]
+    assert folding.mirrored(folding.symmetric_trail(edges, 1, 1, "ABC"))
+
+
+def test_mirrored_needs_reversed_nets():
+    forward = [folding.Finger("M1", "a", "s"), folding.Finger("M1", "s", "a")]
+    assert folding.mirrored(forward)
+    assert not folding.mirrored([folding.Finger("M1", "a", "s"), folding.Finger("M2", "s", "a")])
+    assert not folding.mirrored([folding.Finger("M1", "a", "s")])
 
 
 def test_components_of_degenerated_pair():

@@ -1,0 +1,15 @@
+# Hand-written sizer case: three matched sinks on one net, which no mirror-symmetric trail can hold
+kit = "sky130"
+design = "star"
+
+[[cell]]
+name = "star"
+netlist = "tests/cases/netlists/trails.spice"
+rows = [["sinks"]]
+
+[[group]]
+name = "sinks"
+cell = "star"
+devices = ["M1", "M2", "M3"]
+pattern = "ABC"
+node = "vss"

@@ -1,0 +1,151 @@
+"""Symmetric trails of common-centroid groups, against every closed trail"""
+
+import itertools
+from collections import Counter
+
+import pytest
+
+from doorstep import folding, netlist, sizing
+from doorstep.folding import Edge
+
+MOST_FINGERS = 12
+
+# Every pattern group of tests/cases whose islands hold up to MOST_FINGERS fingers
+CASES = [
+    ("tests/cases/layouts/trails.toml", "cs_pair", "pair"),
+    ("tests/cases/layouts/trails.toml", "mirror", "mirror"),
+    ("tests/cases/layouts/trails.toml", "chain", "chain"),
+    ("tests/cases/layouts/trails.toml", "degenerated", "pair"),
+    ("tests/cases/layouts/star.toml", "star", "sinks"),
+    ("tests/cases/layouts/vga_cells.toml", "vga_pair", "pair"),
+]
+
+
+def closed_trails(counts):
+    """Every closed trail over counts {(device, net, net): fingers}, from every start, as (device, left, right)."""
+    total = sum(counts.values())
+    found = []
+
+    def walk(net, start, path, left):
+        if len(path) == total:
+            if net == start:
+                found.append(tuple(path))
+            return
+        for key in list(left):
+            if left[key] and net in key[1:]:
+                other = key[2] if net == key[1] else key[1]
+                left[key] -= 1
+                path.append((key[0], net, other))
+                walk(other, start, path, left)
+                path.pop()
+                left[key] += 1
+
+    for start in sorted({net for key in counts for net in key[1:]}):
+        walk(start, start, [], Counter(counts))
+    return found
+
+
+def is_mirror(trail):
+    count = len(trail)
+    return count % 2 == 0 and all(
+        trail[index][0] == trail[count - 1 - index][0]
+        and trail[index][1:] == trail[count - 1 - index][:0:-1]
+        for index in range(count // 2))
+
+
+def group_plan(layout, cell_name, group_name):
+    plan = sizing.read_plan(layout)
+    cell = plan.cells[cell_name]
+    group = cell.groups[group_name]
+    circuit = netlist.read_cell(cell.netlist, cell.name)
+    devices = [sizing.find_device(circuit, name, group) for name in group.devices]
+    entry = sizing.check_group_devices(group, devices)
+    return group, circuit, sizing.fold_plan(group, devices, entry)
+
+
+def test_is_mirror_of_hand_trails():
+    print("D1-A-S-B-D2-B-S-A-D1 is its own mirror image; D1-A-S-B-D2-B-S-A-D1 read as ABAB is not a trail")
+    assert is_mirror((("A", "d1", "s"), ("B", "s", "d2"), ("B", "d2", "s"), ("A", "s", "d1")))
+    assert not is_mirror((("A", "d1", "s"), ("B", "s", "d2"), ("B", "d2", "s"), ("A", "d1", "s")))
+    assert not is_mirror((("A", "s", "a"), ("A", "a", "s"), ("B", "s", "b")))
+
+
+@pytest.mark.parametrize("layout, cell_name, group_name", CASES)
+def test_sizer_finds_a_mirror_trail_whenever_one_exists(layout, cell_name, group_name):
+    group, circuit, plan = group_plan(layout, cell_name, group_name)
+    islands = plan["islands"]
+    counts = [folding.finger_counts(island, plan["fragments"], plan["folds"]) for island in islands]
+    fingers = sum(sum(count.values()) for count in counts)
+    print(f"{cell_name}.{group_name}: {len(islands)} island(s), {fingers} fingers")
+    assert max(sum(count.values()) for count in counts) <= MOST_FINGERS
+    trails = [closed_trails(count) for count in counts]
+    exists = [any(is_mirror(trail) for trail in found) for found in trails]
+    print(f"  closed trails per island {[len(found) for found in trails]}, with a mirror image {exists}")
+    if all(exists):
+        stacks = sizing.island_trails(group, plan)
+        for stack, found in zip(stacks, trails):
+            sequence = tuple((finger.device, finger.left, finger.right) for finger in stack)
+            assert sequence in found
+            assert is_mirror(sequence)
+    else:
+        with pytest.raises(ValueError, match="no mirror-symmetric trail"):
+            sizing.size_group(group, circuit)
+
+
+def test_cases_cover_both_answers():
+    answers = set()
+    for layout, cell_name, group_name in CASES:
+        _, _, plan = group_plan(layout, cell_name, group_name)
+        counts = [folding.finger_counts(island, plan["fragments"], plan["folds"]) for island in plan["islands"]]
+        answers.add(all(any(is_mirror(trail) for trail in closed_trails(count)) for count in counts))
+    assert answers == {True, False}
+
+
+def test_small_graphs_match_enumeration():
+    print("every connected even-degree group of one to three devices on four nets, up to eight fingers")
+    pairs = list(itertools.combinations("abcd", 2))
+    checked = 0
+    for size in (1, 2, 3):
+        for nets in itertools.product(pairs, repeat=size):
+            for numbers in itertools.product(range(1, 5), repeat=size):
+                if sum(numbers) > 8:
+                    continue
+                edges = [Edge(f"M{index + 1}", a, b, number)
+                         for index, ((a, b), number) in enumerate(zip(nets, numbers))]
+                if len(folding.components(edges)) > 1 or folding.odd_vertices(edges):
+                    continue
+                exists = any(is_mirror(trail) for trail in closed_trails(folding.finger_counts(edges, 1, 1)))
+                if exists:
+                    found = folding.symmetric_trail(edges, 1, 1, "")
+                    assert is_mirror(tuple((f.device, f.left, f.right) for f in found)), edges
+                else:
+                    with pytest.raises(ValueError, match="no mirror-symmetric trail"):
+                        folding.symmetric_trail(edges, 1, 1, "")
+                checked += 1
+    print(f"  {checked} groups")
+    assert checked > 500
+
+
+def test_trail_cases_are_sized():
+    print("sizing tests/cases/layouts/trails.toml")
+    sized = sizing.size(sizing.read_plan("tests/cases/layouts/trails.toml"))
+    stacks = {name: [[(f["left"], f["device"]) for f in stack["fingers"]] + [stack["fingers"][-1]["right"]]
+                     for row in cell["rows"] for stack in row["stacks"]]
+              for name, cell in sized["cells"].items()}
+    print(f"  cs_pair: {stacks['cs_pair']}")
+    assert stacks["cs_pair"] == [[("d1", "M1"), ("s", "M2"), ("d2", "M2"), ("s", "M1"), "d1"]]
+    assert stacks["mirror"] == [[("d1", "M1"), ("vss", "M2"), ("d2", "M2"), ("vss", "M1"), "d1"]]
+    chain = [device for device, in [pair[1:] for pair in stacks["chain"][0][:-1]]]
+    print(f"  chain: {chain}")
+    assert chain == ["M3", "M3", "M1", "M2", "M4", "M4", "M4", "M4", "M2", "M1", "M3", "M3"]
+    assert len(stacks["degenerated"]) == 4
+
+
+def test_star_is_refused_plainly():
+    with pytest.raises(ValueError) as refusal:
+        sizing.size(sizing.read_plan("tests/cases/layouts/star.toml"))
+    print(refusal.value)
+    text = str(refusal.value)
+    assert text.startswith("tests/cases/netlists/trails.spice:")
+    assert "group sinks of tests/cases/layouts/star.toml:" in text
+    assert "no mirror-symmetric trail" in text and "4 odd vertices" in text
