@@ -2,6 +2,7 @@
 
 import itertools
 from collections import Counter
+from pathlib import Path
 
 import pytest
 
@@ -149,3 +150,28 @@ def test_star_is_refused_plainly():
     assert text.startswith("tests/cases/netlists/trails.spice:")
     assert "group sinks of tests/cases/layouts/star.toml:" in text
     assert "no mirror-symmetric trail" in text and "4 odd vertices" in text
+
+
+def test_cases_list_every_small_pattern_group():
+    print("every pattern group of tests/cases/layouts that reaches the trail step with up to 12 fingers per island")
+    found = set()
+    for layout in sorted(Path("tests/cases/layouts").glob("*.toml")):
+        try:
+            plan = sizing.read_plan(layout)
+        except ValueError as problem:
+            print(f"  {layout.name}: refused before any group ({str(problem).splitlines()[0][:80]})")
+            continue
+        for cell in plan.cells.values():
+            for group in cell.groups.values():
+                if not group.pattern:
+                    continue
+                try:
+                    _, _, result = group_plan(str(layout), cell.name, group.name)
+                except ValueError as problem:
+                    print(f"  {layout.name} {cell.name}.{group.name}: refused before its trail ({str(problem)[:80]})")
+                    continue
+                counts = [folding.finger_counts(island, result["fragments"], result["folds"])
+                          for island in result["islands"]]
+                if max(sum(count.values()) for count in counts) <= MOST_FINGERS:
+                    found.add((str(layout), cell.name, group.name))
+    assert found == set(CASES)
