@@ -6,9 +6,12 @@ CELLS = vga_pair vga_tail
 NETLISTS = $(CELLS:%=build/vga/%.xschem.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 SOURCES = $(wildcard doorstep/*.py)
+STACK_CASES = trails xschem_cells xschem_testbenches
+STACK_DRAWN = $(STACK_CASES:%=build/stacks/%/drawn)
 
-.PHONY: all setup netlists size draw test signoff stacks clean
+.PHONY: all setup netlists size draw test signoff stacks signoff-stacks clean
 .DELETE_ON_ERROR:
+.PRECIOUS: build/stacks/%/sizing.json
 
 all: $(LAYOUTS)
 
@@ -37,8 +40,21 @@ $(LAYOUTS) &: build/vga/sizing.json $(SOURCES)
 test:
 	$(PYTHON) -m pytest -q
 
+# Test stacks and case cells, each layout file in a folder of its own
+stacks: $(STACK_DRAWN)
+
+build/stacks/%/sizing.json: tests/cases/layouts/%.toml $(SOURCES)
+	$(PYTHON) -m doorstep size $< --out build/stacks/$*
+
+build/stacks/%/drawn: build/stacks/%/sizing.json $(SOURCES)
+	$(PYTHON) -m doorstep draw $< --out build/stacks/$*/gds
+	touch $@
+
+signoff-stacks: stacks
+	signoff run signoff/stacks.toml
+
 signoff: all
 	signoff run signoff/vga.toml
 
 clean:
-	rm -rf build/vga build/gds build/signoff
+	rm -rf build/vga build/gds build/stacks build/signoff

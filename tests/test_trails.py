@@ -54,6 +54,18 @@ def is_mirror(trail):
         for index in range(count // 2))
 
 
+def common_centroid(trail, edges):
+    """True where every device has the same centroid and as many fingers with the source left as right."""
+    places, sides = {}, {}
+    sources = {edge.device: edge.source for edge in edges}
+    for place, (device, left, right) in enumerate(trail):
+        places.setdefault(device, []).append(place)
+        left_count, right_count = sides.get(device, (0, 0))
+        sides[device] = (left_count + (left == sources[device]), right_count + (right == sources[device]))
+    centroids = {round(sum(found) / len(found), 9) for found in places.values()}
+    return len(centroids) == 1 and all(left == right for left, right in sides.values())
+
+
 def group_plan(layout, cell_name, group_name):
     plan = sizing.read_plan(layout)
     cell = plan.cells[cell_name]
@@ -62,6 +74,12 @@ def group_plan(layout, cell_name, group_name):
     devices = [sizing.find_device(circuit, name, group) for name in group.devices]
     entry = sizing.check_group_devices(group, devices)
     return group, circuit, sizing.fold_plan(group, devices, entry)
+
+
+def test_common_centroid_of_hand_trails():
+    edges = [Edge("A", "s", "d1"), Edge("B", "s", "d2")]
+    assert common_centroid((("A", "d1", "s"), ("B", "s", "d2"), ("B", "d2", "s"), ("A", "s", "d1")), edges)
+    assert not common_centroid((("A", "d1", "s"), ("A", "s", "d1"), ("B", "d1", "s")), edges)
 
 
 def test_is_mirror_of_hand_trails():
@@ -103,7 +121,8 @@ def test_cases_cover_both_answers():
 
 
 def test_small_graphs_match_enumeration():
-    print("every connected even-degree group of one to three devices on four nets, up to eight fingers")
+    print("every connected even-degree group of one to three devices on four nets, up to eight fingers;")
+    print("where no mirror image exists, no closed trail is common-centroid with equal chirality either")
     pairs = list(itertools.combinations("abcd", 2))
     checked = 0
     for size in (1, 2, 3):
@@ -122,6 +141,8 @@ def test_small_graphs_match_enumeration():
                 else:
                     with pytest.raises(ValueError, match="no mirror-symmetric trail"):
                         folding.symmetric_trail(edges, 1, 1, "")
+                    trails = closed_trails(folding.finger_counts(edges, 1, 1))
+                    assert not any(common_centroid(trail, edges) for trail in trails), edges
                 checked += 1
     print(f"  {checked} groups")
     assert checked > 500
