@@ -197,3 +197,36 @@ says that the device is sized alone. The sizer now refuses a gate length
 under 0.35 um or off the 5 nm grid itself, and a cell of more than two rows,
 which the drawing does not take yet, so that every group it accepts can be
 drawn.
+
+Mirror-symmetric trails
+-----------------------
+
+The plan asks for the trail of a common-centroid group to be symmetric about
+the stack centre. The sizer now takes this in its geometric sense. The finger
+at each place from the left end and the finger at the same place from the
+right end belong to the same device and face opposite ways, so the net
+sequence of the stack reads the same from both ends (D1-A-S-B-D2-B-S-A-D1 for
+a common-source pair in ABBA with one unit per half). Every device then has
+its centroid at the stack centre and as many fingers with the source on the
+left as on the right.
+
+The left half of such a trail runs from the stack end to the centre over half
+of every device's fingers, and the right half retraces it. A mirror-symmetric
+trail therefore exists exactly when every device has an even number of
+fingers and the graph of the half counts has no more than two odd vertices.
+The sizer builds the left half as an Euler trail of that graph (Fleury's
+rule), taking at each place the device that the pattern's letters ask for
+where it can, and tries every admissible stack end. The earlier builder only
+made two-finger petals around one net that every device touches, so it
+refused the common-source pair, the mirror with its diode and the stacking
+example of Figure 6 of the appendix. It gives the same trail as before for
+the tail's sink row.
+
+Where no mirror-symmetric trail exists, the sizer stops and says why (a
+device with an odd finger count, or the odd vertices of the half graph).
+Three matched sinks on one net with two fingers each are such a group, and
+four fingers each draw it. The tests enumerate every closed trail of every
+small pattern group in tests/cases, and of every connected group of up to
+three devices on four nets with up to eight fingers. Where no mirror image
+exists, none of those trails gives every device the same centroid and equal
+chirality either, so the refusal loses no common-centroid layout among them.
