@@ -55,3 +55,21 @@ def device_diffusion(fingers, width, dummies, inner, end):
             totals[gate]["a" + side] += area / len(region.neighbours)
             totals[gate]["p" + side] += perimeter / len(region.neighbours)
     return totals
+
+
+def dummy_diffusion(fingers, width, dummies, inner, end):
+    """[(side, net, {"ad", "as", "pd", "ps"})] of the left and right dummy gates of one stack, or [] without dummies.
+
+    A dummy takes its outer region whole and half of the region it shares with the first or last active gate.
+    Magic extracts a shorted dummy with a single diffusion terminal, its drain, over both sides and leaves its
+    source terminal empty, so both sides are given as ad and pd, and as and ps stay 0.
+    """
+    if not dummies:
+        return []
+    found = regions([f[:3] for f in fingers], dummies, inner, end)
+    result = []
+    for side, touched, outer in (("left", found[:2], found[0]), ("right", found[-2:], found[-1])):
+        area = sum(width * region.length / len(region.neighbours) for region in touched)
+        perimeter = sum((2 * width + 2 * region.length) / len(region.neighbours) for region in touched)
+        result.append((side, outer.net, {"ad": area, "as": 0.0, "pd": perimeter, "ps": 0.0}))
+    return result

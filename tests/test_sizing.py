@@ -2,9 +2,16 @@
 
 import pytest
 
-from doorstep import diffusion, folding, sizing, spice
+from doorstep import cli, diffusion, folding, sizing, spice
 
 LAYOUT = "tests/cases/layouts/vga_cells.toml"
+
+# Region lengths of one contact column by hand (um)
+LICON_SIZE = 0.17             # licon.1
+LICON_SPACE_GATE = 0.055      # licon.11
+DIFF_ENCLOSE_LICON = 0.04     # licon.5a
+INNER = 2 * LICON_SPACE_GATE + LICON_SIZE
+END = LICON_SPACE_GATE + LICON_SIZE + DIFF_ENCLOSE_LICON
 
 
 @pytest.fixture(scope="module")
@@ -58,6 +65,19 @@ def test_hand_calculated_diffusion():
     found = diffusion.device_diffusion(fingers, 2.0, True, 0.29, 0.5)["M1"]
     assert found["as"] == pytest.approx(0.58)
     assert found["ps"] == pytest.approx(4.58)
+    print("each dummy: its end region whole and half an inner one, all on its drain")
+    dummies = diffusion.dummy_diffusion(fingers, 2.0, True, 0.29, 0.5)
+    assert [(side, net) for side, net, _ in dummies] == [("left", "s"), ("right", "s")]
+    for _, _, figures in dummies:
+        assert figures == pytest.approx({"ad": 2.0 * 0.5 + 0.29, "as": 0.0, "pd": 2 * 2.0 + 2 * 0.5 + 2.29, "ps": 0.0})
+    assert diffusion.dummy_diffusion(fingers, 2.0, False, 0.29, 0.5) == []
+
+
+def test_single_finger_dummies_take_each_side():
+    print("one finger s | d: the left dummy sits on s and the right one on d")
+    dummies = diffusion.dummy_diffusion([("M1", "s", "d", "s")], 2.0, True, 0.29, 0.5)
+    assert [(side, net) for side, net, _ in dummies] == [("left", "s"), ("right", "d")]
+    assert dummies[0][2]["ad"] == pytest.approx(dummies[1][2]["ad"]) == pytest.approx(1.29)
 
 
 def test_sized_netlist(sized, tmp_path):
@@ -69,6 +89,90 @@ def test_sized_netlist(sized, tmp_path):
     assert "XM1 outn inp s1 vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=100 nf=4 ad=14.5 as=14.5" in text
     assert text.count("sky130_fd_pr__nfet_01v8_lvt L=1 W=96 nf=16") == 6
     assert "m=3" not in text
+
+
+@pytest.fixture(scope="module")
+def sized_netlist(tmp_path_factory):
+    out = tmp_path_factory.mktemp("cells")
+    print(f"running doorstep size on {LAYOUT}")
+    assert cli.main(["size", LAYOUT, "--out", str(out)]) == 0
+    return out / "cells.spice"
+
+
+def hand_totals(width, inner_regions, end_regions):
+    """Area and perimeter of a node with the given inner (K_i) and end (K_e) regions, every edge counted."""
+    area = width * (inner_regions * INNER + end_regions * END)
+    perimeter = inner_regions * (2 * width + 2 * INNER) + end_regions * (2 * width + 2 * END)
+    return area, perimeter
+
+
+def check_totals(found, expected):
+    for net, (area, perimeter) in expected.items():
+        print(f"{net}: {found.get(net, {}).get('area', 0):g} um2 and {found.get(net, {}).get('perimeter', 0):g} um, "
+              f"{area:g} um2 and {perimeter:g} um by hand")
+    for net, (area, perimeter) in expected.items():
+        assert found[net] == pytest.approx({"area": area, "perimeter": perimeter}), net
+    assert set(found) == set(expected)
+
+
+def test_pair_node_totals_by_hand(sized_netlist):
+    print(f"K_i = {INNER:g} um, K_e = {END:g} um, W_d = 25 um, islands dummy | M | M | dummy over s-d-s")
+    print("each device has two islands: on its source two inner and two end regions each, on its drain one inner")
+    source = hand_totals(25.0, 2 * 2, 2 * 2)
+    drain = hand_totals(25.0, 2 * 1, 0)
+    found = spice.node_totals(sized_netlist)["vga_pair"]
+    check_totals(found, {"s1": source, "s2": source, "outn": drain, "outp": drain})
+
+
+def test_tail_node_totals_by_hand(sized_netlist):
+    print("sink row: one closed trail of 98 fingers of 6 um from vss, a dummy at each end")
+    print("vss: 98 / 2 + 1 = 50 inner regions and 2 end regions; t1, t2: 48 / 2 = 24 inner; t0: 1 inner")
+    print("cascode row: islands M7 | M8 | M10 | M8 | M7, each dummy | source-drain-...-source | dummy")
+    print("24 fingers: 13 inner source regions, 12 inner drain regions, 2 end regions on the source")
+    print("2 fingers (M10): 2 inner source regions on t0, 1 inner drain region on ibias, 2 end regions on t0")
+    side = hand_totals(6.0, 24 + 2 * 13, 2 * 2)
+    cascode = hand_totals(6.0, 2 * 12, 0)
+    found = spice.node_totals(sized_netlist)["vga_tail"]
+    check_totals(found, {"vss": hand_totals(6.0, 50, 2), "t1": side, "t2": side, "t0": hand_totals(6.0, 1 + 2, 2),
+                         "s1": cascode, "s2": cascode, "ibias": hand_totals(6.0, 1, 0)})
+
+
+def test_dummy_gates_written(sized_netlist):
+    text = sized_netlist.read_text()
+    print("the left dummy of the pair's first island: shorted to s1, body vss, L and W of the fingers, nf=1")
+    area = 25.0 * END + 25.0 * INNER / 2
+    perimeter = 2 * 25.0 + 2 * END + 25.0 + INNER
+    assert (f"Xdummy_pair_0_left s1 s1 s1 vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=25 nf=1 "
+            f"ad={area:.6g} as=0 pd={perimeter:.6g} ps=0 m=1") in text
+    print("eight dummies in the pair, two in the sink row and ten in the cascode row")
+    pair, tail = text.split(".subckt vga_tail")
+    assert pair.count("\nXdummy_pair_") == 8
+    assert tail.count("\nXdummy_sink_") == 2
+    assert tail.count("\nXdummy_cascode_") == 10
+    assert "Xdummy_sink_0_right vss vss vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=6 nf=1" in tail
+
+
+def test_stacks_without_dummies_unchanged(tmp_path):
+    plan = sizing.read_plan(LAYOUT)
+    plan.cells["vga_pair"].groups["pair"].dummies = False
+    path = tmp_path / "cells.spice"
+    spice.write(sizing.size(plan), path, cli.region_lengths)
+    text, tail = path.read_text().split(".subckt vga_tail")
+    print("pair without dummies: no dummy lines, and each island's two end regions on s1 go to M1 whole")
+    assert "dummy" not in text
+    assert tail.count("\nXdummy_") == 12
+    source = hand_totals(25.0, 0, 2 * 2)
+    assert (f"XM1 outn inp s1 vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=100 nf=4 ad=14 as={source[0]:.6g} "
+            f"pd=101.12 ps={source[1]:.6g} m=1") in text
+
+
+def test_dummy_name_taken_fails(tmp_path):
+    print("a device named DUMMY_PAIR_0_LEFT takes the name of the dummy Xdummy_pair_0_left, whatever the case")
+    sized = sizing.size(sizing.read_plan("tests/cases/layouts/dummy_name.toml"))
+    with pytest.raises(ValueError, match="cell dummy_name: the dummy gate Xdummy_pair_0_left and the device "
+                                         "DUMMY_PAIR_0_LEFT"):
+        spice.write(sized, tmp_path / "dummy_name.spice", cli.region_lengths)
+    assert not (tmp_path / "dummy_name.spice").exists()
 
 
 def result_with_islands(islands):

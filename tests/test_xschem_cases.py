@@ -231,7 +231,11 @@ def test_xschem_cells_are_sized_and_drawn(sized, tmp_path):
     assert len(written) == 5
     spice.write(sized, tmp_path / "cells.spice", lambda device, stack: (0.29, 0.29))
     text = (tmp_path / "cells.spice").read_text()
-    assert text.count("sky130_fd_pr__") == 10
+    devices = [line for line in text.splitlines() if "sky130_fd_pr__" in line]
+    stacks = [stack for cell in sized["cells"].values() for row in cell["rows"] for stack in row["stacks"]]
+    print(f"{len(devices)} kit devices written for {len(stacks)} stacks")
+    assert sum(not line.startswith("Xdummy_") for line in devices) == 10
+    assert sum(line.startswith("Xdummy_") for line in devices) == 2 * sum(stack["dummies"] for stack in stacks)
 
 
 def test_cell_named_like_a_library_symbol_fails():

@@ -1,0 +1,4 @@
+** hand-written node totals case: m = 0
+.subckt no_instances d g s vss
+XM1 d g s vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=0
+.ends

@@ -1,0 +1,4 @@
+** hand-written node totals case: a MOS device with three pins
+.subckt three_pins d g s
+XM1 d g s sky130_fd_pr__nfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+.ends
