@@ -337,16 +337,20 @@ def check_matching(group, result):
                            sum(f.right == source for s in result["stacks"] for f in s if f.device == name))
         shapes[name] = device_shape(result["stacks"], name, source, group.dummies)
     first = short_name(devices[0])
+    why = ""
+    if result["open"] and len(result["stacks"]) == 1:
+        why = (f"; M = 2 is ruled out at W_g = {result['unit_width']:g} um, so the group is one open trail, "
+               f"whose two ends lie on different nets and which therefore has no mirror image")
     widths = {short_name(device): device.total_width for device in devices}
     named = {short_name(device): device for device in devices}
     for name in centroids:
         if abs(centroids[name] - centroids[first]) > 1e-9:
             raise located(group, named[name], f"common centroid broken, {first} at {centroids[first]:g} "
-                                              f"and {name} at {centroids[name]:g} gate pitches")
+                                              f"and {name} at {centroids[name]:g} gate pitches{why}")
         left, right = chirality[name]
         if left * sum(chirality[first]) != chirality[first][0] * (left + right):
             raise located(group, named[name], f"chirality differs, {first} {chirality[first]} "
-                                              f"and {name} {chirality[name]} (source left, source right)")
+                                              f"and {name} {chirality[name]} (source left, source right){why}")
         twin = next(other for other in centroids if widths[other] == widths[name])
         if shapes[name] != shapes[twin]:
             raise located(group, named[name], f"{twin} and {name} are drawn differently "

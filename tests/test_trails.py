@@ -11,8 +11,8 @@ from doorstep.folding import Edge
 
 MOST_FINGERS = 12
 
-# Every pattern group of tests/cases whose islands hold up to MOST_FINGERS fingers
-CASES = [
+# Cases that the enumeration must hold, beside every other pattern group found in tests/cases
+NAMED = [
     ("tests/cases/layouts/trails.toml", "cs_pair", "pair"),
     ("tests/cases/layouts/trails.toml", "mirror", "mirror"),
     ("tests/cases/layouts/trails.toml", "chain", "chain"),
@@ -76,6 +76,33 @@ def group_plan(layout, cell_name, group_name):
     return group, circuit, sizing.fold_plan(group, devices, entry)
 
 
+def pattern_groups():
+    """Every pattern group of tests/cases/layouts that reaches the trail step with small islands, once each."""
+    found, seen = [], set()
+    for layout in sorted(Path("tests/cases/layouts").glob("*.toml")):
+        try:
+            plan = sizing.read_plan(layout)
+        except ValueError:
+            continue
+        for cell in plan.cells.values():
+            for group in cell.groups.values():
+                if not group.pattern or (cell.netlist, cell.name, group.name) in seen:
+                    continue
+                try:
+                    _, _, result = group_plan(str(layout), cell.name, group.name)
+                except ValueError:
+                    continue
+                counts = [folding.finger_counts(island, result["fragments"], result["folds"])
+                          for island in result["islands"]]
+                if max(sum(count.values()) for count in counts) <= MOST_FINGERS:
+                    seen.add((cell.netlist, cell.name, group.name))
+                    found.append((str(layout), cell.name, group.name))
+    return found
+
+
+CASES = pattern_groups()
+
+
 def test_common_centroid_of_hand_trails():
     edges = [Edge("A", "s", "d1"), Edge("B", "s", "d2")]
     assert common_centroid((("A", "d1", "s"), ("B", "s", "d2"), ("B", "d2", "s"), ("A", "s", "d1")), edges)
@@ -100,7 +127,13 @@ def test_sizer_finds_a_mirror_trail_whenever_one_exists(layout, cell_name, group
     trails = [closed_trails(count) for count in counts]
     exists = [any(is_mirror(trail) for trail in found) for found in trails]
     print(f"  closed trails per island {[len(found) for found in trails]}, with a mirror image {exists}")
-    if all(exists):
+    if plan["open"] and len(islands) == 1:
+        print("  M = 2 is ruled out, so the group is one open trail, which has no mirror image")
+        try:
+            sizing.check_matching(group, dict(plan, stacks=sizing.island_trails(group, plan)))
+        except ValueError as refusal:
+            assert "open trail" in str(refusal) and "no mirror image" in str(refusal)
+    elif all(exists):
         stacks = sizing.island_trails(group, plan)
         for stack, found in zip(stacks, trails):
             sequence = tuple((finger.device, finger.left, finger.right) for finger in stack)
@@ -113,7 +146,7 @@ def test_sizer_finds_a_mirror_trail_whenever_one_exists(layout, cell_name, group
 
 def test_cases_cover_both_answers():
     answers = set()
-    for layout, cell_name, group_name in CASES:
+    for layout, cell_name, group_name in NAMED:
         _, _, plan = group_plan(layout, cell_name, group_name)
         counts = [folding.finger_counts(island, plan["fragments"], plan["folds"]) for island in plan["islands"]]
         answers.add(all(any(is_mirror(trail) for trail in closed_trails(count)) for count in counts))
@@ -173,26 +206,6 @@ def test_star_is_refused_plainly():
     assert "no mirror-symmetric trail" in text and "4 odd vertices" in text
 
 
-def test_cases_list_every_small_pattern_group():
-    print("every pattern group of tests/cases/layouts that reaches the trail step with up to 12 fingers per island")
-    found = set()
-    for layout in sorted(Path("tests/cases/layouts").glob("*.toml")):
-        try:
-            plan = sizing.read_plan(layout)
-        except ValueError as problem:
-            print(f"  {layout.name}: refused before any group ({str(problem).splitlines()[0][:80]})")
-            continue
-        for cell in plan.cells.values():
-            for group in cell.groups.values():
-                if not group.pattern:
-                    continue
-                try:
-                    _, _, result = group_plan(str(layout), cell.name, group.name)
-                except ValueError as problem:
-                    print(f"  {layout.name} {cell.name}.{group.name}: refused before its trail ({str(problem)[:80]})")
-                    continue
-                counts = [folding.finger_counts(island, result["fragments"], result["folds"])
-                          for island in result["islands"]]
-                if max(sum(count.values()) for count in counts) <= MOST_FINGERS:
-                    found.add((str(layout), cell.name, group.name))
-    assert found == set(CASES)
+def test_cases_hold_the_named_groups():
+    print(f"{len(CASES)} pattern groups of tests/cases enumerated")
+    assert set(NAMED) <= set(CASES)

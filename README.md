@@ -14,6 +14,8 @@ Run the tests:
 
     make setup test
 
+`.ci/run` also sizes, draws and signs off the project's test stacks and case cells (`make signoff-stacks`, with signoff/stacks.toml).
+
 `make setup` installs the Debian packages that are missing (make, patch, rsync, python3-venv) and makes a Python venv in build/venv with the packages of requirements.txt. `.ci/run` does both steps and prints signoff/pending.
 
 ## Tools
@@ -49,6 +51,23 @@ Every refusal names the netlist file and line, and for a device also the group a
 
 Two habits of xschem matter here. It writes the parameters of a cell's symbol only where the cell is instantiated, so a cell sized by its symbol's parameters is read from the netlist of its testbench or of a parent. The cell then takes the values of its instance there, over the defaults of its `.subckt` line, and two instances with different values are refused because a cell has one layout. It also takes a cell's port list from a symbol of the same name in its library path, so a cell named like a library symbol (`ammeter`, `res`) gets the wrong ports. The reader stops on such a cell, because its `*.PININFO` comment disagrees.
 
+## Groups and stacks
+
+layout.toml names the cells, their rows and the matched groups. A device in no group is sized alone.
+
+| key of a group | meaning |
+|---|---|
+| devices | the devices of the group, by their names in the netlist |
+| pattern | the common-centroid pattern (ABBA splits each device of a pair in two units) |
+| node | the net whose capacitance the fold count is chosen for |
+| folds | the extra fold count N_F |
+| dummies | a dummy gate at each end of every stack (default true) |
+| end_columns | contact columns in each end region, 1 or 2 |
+
+A pattern group whose units form one diffusion island is drawn as one mirror-symmetric stack. The finger at each place from the left end is the mirror image of the finger at that place from the right end, so every device has its centroid at the stack centre and equal chirality. Such a stack exists exactly when every device has an even number of fingers and half of those fingers leave no more than two odd vertices. Where it does not exist, `doorstep size` says which condition fails (three matched sinks on one net with two fingers each need four). A pattern group whose units fall apart into several islands (a degenerated pair) gets one stack for every unit, placed in the pattern's order.
+
+A stack may hold gates on several nets (a common-source pair in one island, a series stack of a NAND gate). Each gate net gets its own strap and riser.
+
 ## Layout of the repository
 
 | folder | contents |
@@ -56,8 +75,8 @@ Two habits of xschem matter here. It writes the parameters of a cell's symbol on
 | doorstep/ | netlist reader, folding and sizing, sized netlist writer, layout primitives, command line |
 | design/vga/ | xschem schematics and layout.toml (groups, named nodes, rows) |
 | benches/vga/ | ngspice decks and their runners |
-| signoff/ | vga.toml, the locked limits, pending |
-| tests/ | pytest tests; tests/cases holds the project's own netlists and layouts, and the xschem schematics from which tests/cases/xschem/netlist.sh writes the `*.xschem.spice` cases |
+| signoff/ | vga.toml, stacks.toml, the locked limits, pending |
+| tests/ | pytest tests; tests/cases holds the project's own netlists and layouts, the xschem schematics from which tests/cases/xschem/netlist.sh writes the `*.xschem.spice` cases, and tests/cases/random/make_groups.py, which writes the random groups from a fixed seed |
 | doc/ | cell notes, the design review table |
 
 Build products go under build/ and are never committed.
@@ -70,6 +89,7 @@ Build products go under build/ and are never committed.
 | size | build/vga/sizing.json, build/vga/vga.spice | `make size` |
 | draw | build/gds/CELL.gds | `make draw` |
 | sign off | build/signoff/vga/report.json | `signoff run signoff/vga.toml` |
+| test stacks and case cells | build/stacks/CASE/, build/signoff/stacks/report.json | `make signoff-stacks` |
 | operating points | a table on the terminal | `benches/vga/op_cells.sh` |
 
 The sized netlist build/vga/vga.spice is the LVS reference and the netlist of the schematic benches. It is written from the xschem connectivity and the sizing result, never from the drawn shapes, so a drawing error shows up in LVS.
