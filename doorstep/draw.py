@@ -9,8 +9,8 @@ import klayout.db as kdb
 
 from . import rules
 from .layers import LAYERS, ORDER
-from .mos import (Riser, build_stack, column_pitch, contact_offset, gate_pitch, li_overhang,
-                  model_name, poly_contact_space, riser_width, snap, spread)
+from .mos import (Riser, build_stack, column_pitch, contact_height, contact_offset, gate_pitch,
+                  li_overhang, model_name, poly_contact_space, riser_width, snap, spread)
 from .rules import nm
 
 STACK_SPACING = {
@@ -132,7 +132,7 @@ def build_row(index, row):
         layout.stacks.append(stack)
     stacks = layout.stacks
 
-    # Find the ring's inner edges
+    # Find the ring's inner edges, the near one above every stack's top strap level
     size = nm(rules.LICON_SIZE)
     tap = tap_width()
     inset = nm(rules.TAP_ENCLOSE_LICON)
@@ -140,12 +140,12 @@ def build_row(index, row):
         contact_tap = nm(rules.POLY_LICON_SPACE_PSDM) + nm(rules.IMPLANT_ENCLOSE_TAP)
     else:
         contact_tap = nm(rules.POLY_LICON_SPACE_DIFF)
-    head = contact_offset(polarity) + size
+    heads = [contact_height(polarity, s.levels) for s in stacks]
     near = max(s.width + max(head + contact_tap,
                              head + nm(rules.POLY_ENCLOSE_LICON_END) + nm(rules.POLY_SPACE_TAP),
                              head + nm(rules.LI_SPACE) + inset,
                              nm(rules.DIFF_SPACE))
-               for s in stacks)
+               for s, head in zip(stacks, heads))
     far_limits = [nm(rules.DIFF_SPACE),
                   nm(rules.POLY_EXTEND_GATE) + nm(rules.POLY_SPACE_TAP),
                   li_overhang() + nm(rules.LI_SPACE) + inset]
@@ -230,7 +230,7 @@ def build_row(index, row):
     # List the row's nets, body first
     layout.nets = [layout.body]
     for stack in stacks:
-        for net in [stack.gate_net] + [r.net for r in stack.regions]:
+        for net in stack.gate_nets + [r.net for r in stack.regions]:
             if net not in layout.nets:
                 layout.nets.append(net)
     return layout
@@ -422,7 +422,7 @@ def drawn_facts(name, rows, placements, move, tracks, extent):
                 "name": stack.name,
                 "group": stack.group,
                 "device": stack.model,
-                "gate": stack.gate_net,
+                "gate": list(stack.gate_nets),
                 "devices": sorted({f.device for f in stack.fingers}),
                 "fingers": len(stack.fingers),
                 "width_um": stack.width / 1000,

@@ -79,6 +79,18 @@ def contact_offset(polarity):
     return max(poly_contact_space(polarity), li_overhang() + nm(rules.LI_SPACE), clear_npc)
 
 
+def strap_pitch():
+    """Return the pitch of the li gate straps, one level for each gate net."""
+    return nm(rules.LICON_SIZE) + max(nm(rules.LI_SPACE), nm(rules.LICON_SPACE))
+
+
+def contact_height(polarity, levels=1):
+    """Return the height of the topmost gate contact's top above the diffusion."""
+    if levels < 1:
+        raise ValueError(f"{levels} gate strap levels; a stack needs at least one")
+    return contact_offset(polarity) + (levels - 1) * strap_pitch() + nm(rules.LICON_SIZE)
+
+
 def region_lengths(device, length, end_columns=1):
     """Return the drawn region lengths and gate pitch in um for a device and L in um."""
     model_name(device)
@@ -132,7 +144,7 @@ class StackLayout:
     group: str
     model: str
     polarity: str
-    gate_net: str
+    gate_nets: list
     width: int
     length: int
     dummies: bool
@@ -176,6 +188,10 @@ class StackLayout:
     @property
     def diffusion(self):
         return self.shapes["diff"][0]
+
+    @property
+    def levels(self):
+        return len(self.gate_nets)
 
 
 def read_finger(stack_name, index, entry, model):
@@ -228,14 +244,7 @@ def read_stack(stack, model):
                 f"stack {name}: {a.device} ends on net {a.right} but the next finger "
                 f"({b.device}) starts on net {b.left}; the fingers do not chain")
 
-    # Check one gate net, one length and one width
-    gate_nets = sorted({f.gate for f in fingers})
-    if len(gate_nets) > 1:
-        owners = ", ".join(f"{device} on {gate}"
-                           for device, gate in dict.fromkeys((f.device, f.gate) for f in fingers))
-        raise ValueError(
-            f"stack {name} holds the gate nets {' and '.join(gate_nets)} ({owners}); "
-            f"each gate net needs a stack of its own")
+    # Check one length and one width
     if len({f.length for f in fingers}) > 1:
         raise ValueError(f"stack {name}: fingers of different L share one diffusion")
     if len({f.width for f in fingers}) > 1:
@@ -288,6 +297,11 @@ def spread(low, high, size, pitch):
     return [start + k * pitch for k in range(count)]
 
 
+def gate_order(fingers):
+    """Return the gate nets of a stack in the order they first occur, left to right."""
+    return list(dict.fromkeys(f.gate for f in fingers))
+
+
 def build_stack(stack, model):
     """Return the shapes of one stack, with the diffusion's lower left corner at 0, 0."""
     name, fingers, end_columns, dummies = read_stack(stack, model)
@@ -295,7 +309,7 @@ def build_stack(stack, model):
     width = fingers[0].width
     length = fingers[0].length
     layout = StackLayout(name, str(stack.get("group", name)), model, polarity,
-                         fingers[0].gate, width, length, dummies, end_columns, fingers)
+                         gate_order(fingers), width, length, dummies, end_columns, fingers)
 
     size = nm(rules.LICON_SIZE)
     mcon = nm(rules.MCON_SIZE)
@@ -332,17 +346,21 @@ def build_stack(stack, model):
         layout.risers.append(Riser(region.net, left - margin, right + margin, bottom))
         region.mcons = len(columns) * len(mcon_rows)
 
-    # Draw active gates with their poly contacts
+    # Draw active gates, each contacted at its own net's strap level
     head = width + contact_offset(polarity)
-    poly_top = head + size + nm(rules.POLY_ENCLOSE_LICON_END)
+    pitch = strap_pitch()
+    strap_bottom = {net: head + k * pitch for k, net in enumerate(layout.gate_nets)}
+    active = [gx for gx, kind in layout.gates if kind == "active"]
     heads = []
-    for gx, kind in layout.gates:
-        if kind != "active":
-            continue
+    straps = {net: [] for net in layout.gate_nets}
+    for gx, finger in zip(active, fingers):
+        low = strap_bottom[finger.gate]
         cx = gx + snap((length - size) // 2)
-        layout.add("poly", gx, -nm(rules.POLY_EXTEND_GATE), gx + length, poly_top)
-        layout.add("licon", cx, head, cx + size, head + size)
-        heads.append(kdb.Box(cx, head, cx + size, head + size))
+        layout.add("poly", gx, -nm(rules.POLY_EXTEND_GATE), gx + length,
+                   low + size + nm(rules.POLY_ENCLOSE_LICON_END))
+        layout.add("licon", cx, low, cx + size, low + size)
+        heads.append(kdb.Box(cx, low, cx + size, low + size))
+        straps[finger.gate].append(heads[-1])
     layout.poly_contacts.extend(heads)
 
     # Draw dummy gates and short each one to its own diffusion net
@@ -367,15 +385,21 @@ def build_stack(stack, model):
             layout.add("li", cx - enclose, low, column.right, high)
         layout.add("li", column.left, low, column.right, column.bottom)
 
-    # Strap the gate contacts in li and lift them at the right end
-    first, last = heads[0], heads[-1]
-    layout.add("npc", first.left - npc, head - npc, last.right + npc, head + size + npc)
+    # Strap each gate net in li at its level and lift it at the right end
+    # A higher level's poly passes under the lower straps with no licon there, so only
+    # the contact at its own level joins it.
+    top = max(b.top for b in heads)
+    layout.add("npc", min(b.left for b in heads) - npc, head - npc,
+               max(b.right for b in heads) + npc, top + npc)
     riser_left = max(r.x1 for r in layout.risers) + nm(rules.M1_SPACE)
-    riser_right = riser_left + riser_width()
-    mcon_left = riser_left + (riser_width() - mcon) // 2
-    layout.add("mcon", mcon_left, head, mcon_left + mcon, head + mcon)
-    layout.add("li", first.left - nm(rules.LI_ENCLOSE_LICON_END), head, mcon_left + mcon,
-               head + size)
-    layout.risers.append(Riser(layout.gate_net, riser_left, riser_right,
-                               head - nm(rules.M1_ENCLOSE_MCON_END)))
+    for net in layout.gate_nets:
+        low = strap_bottom[net]
+        riser_right = riser_left + riser_width()
+        mcon_left = riser_left + (riser_width() - mcon) // 2
+        layout.add("mcon", mcon_left, low, mcon_left + mcon, low + mcon)
+        layout.add("li", straps[net][0].left - nm(rules.LI_ENCLOSE_LICON_END), low,
+                   mcon_left + mcon, low + size)
+        layout.risers.append(Riser(net, riser_left, riser_right,
+                                   low - nm(rules.M1_ENCLOSE_MCON_END)))
+        riser_left = riser_right + nm(rules.M1_SPACE)
     return layout

@@ -1,12 +1,14 @@
 """Layout drawing tests"""
 
+import hashlib
+
 import klayout.db as kdb
 import pytest
 
-from doorstep import rules
+from doorstep import netlist, rules, sizing
 from doorstep.draw import draw_cell, write_gds
 from doorstep.layers import LAYERS
-from doorstep.mos import region_lengths
+from doorstep.mos import contact_height, region_lengths
 
 NMOS = "nfet_01v8_lvt"
 PMOS = "pfet_01v8_lvt"
@@ -75,6 +77,79 @@ def ends_cell():
 CELLS = {"pair": pair_cell, "tail": tail_cell, "pstack": pmos_cell, "nends": ends_cell}
 
 
+# Stacks with more than one gate net
+
+def trail(sequence, gates, width, length):
+    """Return the fingers of a trail written as net, device, net, device, ..., net."""
+    words = sequence.split()
+    return [{"device": words[i], "gate": gates[words[i]], "left": words[i - 1],
+             "right": words[i + 1], "width": width, "length": length}
+            for i in range(1, len(words), 2)]
+
+
+def one_row(device, body, stacks, ports):
+    return {"ports": ports, "rows": [{"device": device, "body": body, "stacks": stacks}]}
+
+
+def island_pair_cell():
+    """Return a common-source pair in one ABBA island, one unit per half."""
+    fingers = trail("d1 M1 s M2 d2 M2 s M1 d1", {"M1": "inp", "M2": "inn"}, 4.0, 0.35)
+    return one_row(NMOS, "vss", [stack("pair.0", "pair", fingers)],
+                   ["inp", "inn", "d1", "d2", "s", "vss"])
+
+
+def nand2_stack_cell():
+    """Return the series stack of a two-input NAND gate, two contact columns at the ends."""
+    fingers = trail("out M1 x M2 vss M2 x M1 out", {"M1": "a", "M2": "b"}, 1.0, 0.35)
+    return one_row(NMOS, "vss", [stack("nand.0", "nand", fingers, dummies=False, end_columns=2)],
+                   ["a", "b", "out", "vss"])
+
+
+def stacked_cell():
+    """Return the twelve-finger stack of M1 to M4 with two gate nets."""
+    gates = {"M1": "g12", "M2": "g12", "M3": "g34", "M4": "g34"}
+    sequence = "d1 M3 d3 M3 d1 M1 s M2 d2 M4 d4 M4 d2 M4 d4 M4 d2 M2 s M1 d1 M3 d3 M3 d1"
+    fingers = trail(sequence, gates, 2.0, 0.5)
+    return one_row(NMOS, "vss", [stack("quad.0", "quad", fingers, end_columns=2)],
+                   ["g12", "g34", "d1", "d2", "d3", "d4", "s", "vss"])
+
+
+def series3_cell():
+    """Return the PMOS pull-up of a three-input NOR gate, one series stack."""
+    fingers = trail("vdd M1 x1 M2 x2 M3 out", {"M1": "a", "M2": "b", "M3": "c"}, 2.0, 0.35)
+    return one_row(PMOS, "vdd", [stack("pull.0", "pull", fingers)],
+                   ["a", "b", "c", "out", "vdd"])
+
+
+def nand2_cell():
+    """Return a whole NAND gate, its parallel PMOS pull-up in the mirrored upper row."""
+    lower = trail("out M1 x M2 vss", {"M1": "a", "M2": "b"}, 1.0, 0.35)
+    upper = trail("vdd M3 out M4 vdd", {"M3": "a", "M4": "b"}, 1.0, 0.35)
+    return {"ports": ["a", "b", "out", "vdd", "vss"],
+            "rows": [{"device": NMOS, "body": "vss", "stacks": [stack("down.0", "down", lower)]},
+                     {"device": PMOS, "body": "vdd",
+                      "stacks": [stack("up.0", "up", upper, dummies=False, end_columns=2)]}]}
+
+
+def diode_mirror_cell():
+    """Return a diode-connected mirror with an enable switch in series with its output."""
+    fingers = trail("out M3 x M2 vss M1 d1", {"M1": "d1", "M2": "d1", "M3": "en"}, 2.0, 0.5)
+    return one_row(NMOS, "vss", [stack("mirror.0", "mirror", fingers)],
+                   ["d1", "en", "out", "vss"])
+
+
+def sized_nand2_cell():
+    """Return the sizer's own cell for the series stack of a two-input NAND gate."""
+    return sizing.size(sizing.read_plan("tests/cases/layouts/nand2_sized.toml"))["cells"]["nand2_sized"]
+
+
+HAND_CELLS = {"island_pair": island_pair_cell, "nand2_stack": nand2_stack_cell,
+              "stacked": stacked_cell, "series3": series3_cell, "nand2": nand2_cell,
+              "diode_mirror": diode_mirror_cell}
+GATE_CELLS = {**HAND_CELLS, "nand2_sized": sized_nand2_cell}
+ALL_CELLS = {**CELLS, **GATE_CELLS}
+
+
 # Helpers
 
 def region_of(layout, layer):
@@ -95,10 +170,10 @@ def pieces_along(region):
     return sorted((p.bbox() for p in region.each()), key=lambda b: b.left)
 
 
-@pytest.fixture(scope="module", params=sorted(CELLS))
+@pytest.fixture(scope="module", params=sorted(ALL_CELLS))
 def drawn_cell(request):
     name = request.param
-    layout, drawn = draw_cell(name, CELLS[name]())
+    layout, drawn = draw_cell(name, ALL_CELLS[name]())
     print(f"drew {name}: {drawn['area_um2']} um2")
     return name, layout, drawn
 
@@ -134,7 +209,7 @@ def test_ports_labelled_on_met2(drawn_cell):
         point = shape.text.trans.disp
         labels[shape.text.string] = met2.interacting(kdb.Region(kdb.Box(point, point).enlarged(1))).count()
     print(f"{name}: labels {sorted(labels)}")
-    assert sorted(labels) == sorted(CELLS[name]()["ports"])
+    assert sorted(labels) == sorted(ALL_CELLS[name]()["ports"])
     assert all(count == 1 for count in labels.values())
 
 
@@ -228,6 +303,283 @@ def test_region_lengths_follow_the_rules():
     assert end_two / inner > 1.5
 
 
+# Gate straps
+
+CONDUCTORS = ("sd", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2")
+JOINS = [("sd", "licon"), ("tap", "licon"), ("poly", "licon"), ("licon", "li"), ("li", "mcon"),
+         ("mcon", "met1"), ("met1", "via"), ("via", "met2")]
+STRAP_LAYERS = ("poly", "licon", "li", "mcon", "met1")
+
+
+def gate_nets_of(entry):
+    """Return the gate nets of a stack entry in the order they first occur."""
+    return list(dict.fromkeys(f["gate"] for f in entry["fingers"]))
+
+
+def expected_pieces(entry):
+    """Return the nets of a stack's regions and gates, left to right, dummies included."""
+    fingers = entry["fingers"]
+    regions = [fingers[0]["left"]] + [f["right"] for f in fingers]
+    gates = [f["gate"] for f in fingers]
+    if entry.get("dummies", True):
+        gates = [regions[0]] + gates + [regions[-1]]
+        regions = [regions[0]] + regions + [regions[-1]]
+    return regions, gates
+
+
+def stack_entries(cell):
+    """Yield (row index, row, stack entry) of a cell dict."""
+    for index, row in enumerate(cell["rows"]):
+        for entry in row["stacks"]:
+            yield index, row, entry
+
+
+def extract(layout, names=CONDUCTORS):
+    """Return a klayout net extraction over the given layers and its layer regions."""
+    top = layout.top_cell()
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+    layers = {"diff": l2n.make_layer(layout.layer(*LAYERS["diff"]), "diff")}
+    for name in names:
+        if name != "sd":
+            layers[name] = l2n.make_layer(layout.layer(*LAYERS[name]), name)
+    if "sd" in names:
+        layers["sd"] = layers["diff"] - layers["poly"]
+        l2n.register(layers["sd"], "sd")
+    for name in names:
+        l2n.connect(layers[name])
+    for a, b in JOINS:
+        if a in names and b in names:
+            l2n.connect(layers[a], layers[b])
+    if "met2" in names:
+        labels = l2n.make_text_layer(layout.layer(*LAYERS["met2_label"]), "labels")
+        l2n.connect(layers["met2"], labels)
+    l2n.extract_netlist()
+    return l2n, layers
+
+
+def probe(l2n, region, box):
+    """Return the extracted net under the centre of a box, which must lie on one."""
+    net = l2n.probe_net(region, box.center())
+    assert net is not None, f"no net under {box}"
+    return net
+
+
+def stack_pieces(layout, drawn_stack):
+    """Return the region and gate boxes of a drawn stack, left to right."""
+    diff = region_of(layout, "diff")
+    poly = region_of(layout, "poly")
+    window = kdb.Region(um_box(drawn_stack["diffusion_bbox"]))
+    return pieces_along((diff & window) - poly), pieces_along(diff & window & poly)
+
+
+def track_band(drawn, row, net):
+    track = next(t for t in drawn["tracks"] if t["row"] == row and t["net"] == net)
+    low, high = (rules.nm(y) for y in track["y_um"])
+    return kdb.Region(kdb.Box(-10**8, low, 10**8, high))
+
+
+@pytest.fixture(scope="module", params=sorted(GATE_CELLS))
+def gate_cell(request):
+    name = request.param
+    cell = GATE_CELLS[name]()
+    layout, drawn = draw_cell(name, cell)
+    print(f"drew {name}: {drawn['width_um']:g} x {drawn['height_um']:g} um")
+    return name, cell, layout, drawn
+
+
+def test_each_gate_net_strapped_to_its_own_riser(gate_cell):
+    name, cell, layout, drawn = gate_cell
+    l2n, layers = extract(layout, STRAP_LAYERS)
+    via = region_of(layout, "via")
+    drawn_stacks = {s["name"]: s for s in stacks_of(drawn)}
+    for row, _, entry in stack_entries(cell):
+        _, gates = stack_pieces(layout, drawn_stacks[entry["name"]])
+        _, expected = expected_pieces(entry)
+        assert len(gates) == len(expected)
+        offset = 1 if entry.get("dummies", True) else 0
+        active = list(zip(gates, expected))[offset:len(gates) - offset]
+        clusters = {}
+        for box, net in active:
+            clusters.setdefault(net, set()).add(probe(l2n, layers["poly"], box).cluster_id)
+        print(f"{name} {entry['name']}: gate nets {list(clusters)} on li clusters {clusters}")
+        assert list(clusters) == gate_nets_of(entry)
+        assert all(len(ids) == 1 for ids in clusters.values())
+        assert len({ids.pop() for ids in clusters.values()}) == len(clusters)
+        for box, net in active:
+            strap = probe(l2n, layers["poly"], box)
+            risers = l2n.shapes_of_net(strap, layers["met1"], True).merged()
+            assert risers.count() == 1, f"{net} strap meets {risers.count()} risers"
+            cuts = via & risers
+            assert not cuts.is_empty()
+            assert (cuts - track_band(drawn, row, net)).is_empty(), f"{net} riser lands off its track"
+
+
+def test_every_net_whole_and_apart(gate_cell):
+    name, cell, layout, drawn = gate_cell
+    l2n, layers = extract(layout)
+    tap = region_of(layout, "tap")
+    met2 = region_of(layout, "met2")
+    seen = []
+    drawn_stacks = {s["name"]: s for s in stacks_of(drawn)}
+    for _, _, entry in stack_entries(cell):
+        regions, gates = stack_pieces(layout, drawn_stacks[entry["name"]])
+        region_nets, gate_nets = expected_pieces(entry)
+        assert (len(regions), len(gates)) == (len(region_nets), len(gate_nets))
+        seen += [(net, probe(l2n, layers["sd"], box)) for box, net in zip(regions, region_nets)]
+        seen += [(net, probe(l2n, layers["poly"], box)) for box, net in zip(gates, gate_nets)]
+    for index, row in enumerate(drawn["rows"]):
+        ring = tap & kdb.Region(um_box(row["bbox"]))
+        for piece in ring.each():
+            corner = piece.bbox().p1
+            seen.append((row["body"], probe(l2n, layers["tap"], kdb.Box(corner, corner + kdb.Vector(2, 2)))))
+    for track in drawn["tracks"]:
+        band = met2 & track_band(drawn, track["row"], track["net"])
+        seen.append((track["net"], probe(l2n, layers["met2"], band.bbox())))
+
+    # Check one extracted net per schematic net and back
+    names, ids = {}, {}
+    for net, found in seen:
+        names.setdefault(net, set()).add(found.cluster_id)
+        ids.setdefault(found.cluster_id, set()).add(net)
+    print(f"{name}: {len(seen)} probes, nets {sorted(names)}")
+    assert all(len(found) == 1 for found in names.values()), names
+    assert all(len(found) == 1 for found in ids.values()), ids
+    labelled = {net: found.name for net, found in seen if net in cell["ports"]}
+    assert labelled == {net: net for net in cell["ports"]}
+
+
+def test_tracks_and_facts_hold_every_gate_net(gate_cell):
+    name, cell, layout, drawn = gate_cell
+    drawn_stacks = {s["name"]: s for s in stacks_of(drawn)}
+    for index, row in enumerate(cell["rows"]):
+        needed = {row["body"]}
+        for entry in row["stacks"]:
+            needed |= set(gate_nets_of(entry))
+            needed |= {f[side] for f in entry["fingers"] for side in ("left", "right")}
+            assert drawn_stacks[entry["name"]]["gate"] == gate_nets_of(entry)
+        tracks = {t["net"] for t in drawn["tracks"] if t["row"] == index}
+        print(f"{name} row {index}: tracks {sorted(tracks)}")
+        assert tracks == needed
+
+
+def shape_digest(layout):
+    """Return a SHA-256 over every shape and label of a flat cell."""
+    top = layout.top_cell()
+    lines = []
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                point = shape.text.trans.disp
+                lines.append(f"{info.layer}/{info.datatype} text {shape.text.string} {point.x} {point.y}")
+            elif shape.is_box():
+                box = shape.box
+                lines.append(f"{info.layer}/{info.datatype} box {box.left} {box.bottom} {box.right} {box.top}")
+            else:
+                points = " ".join(sorted(f"{p.x},{p.y}" for p in shape.polygon.each_point_hull()))
+                lines.append(f"{info.layer}/{info.datatype} polygon {points}")
+    return hashlib.sha256("\n".join(sorted(lines)).encode()).hexdigest()
+
+
+# Digests of the single-gate cells as drawn before stacks took more than one gate net
+SINGLE_GATE_DIGESTS = {
+    "nends": "1645b8892628b440ab0b5c7df76ebdb0b852d7198fd65513f54c58263e5989d4",
+    "pair": "479a21a99aad7c6839dcbc563143c52167f07a1aa9d4b4727e55e35ad257dc76",
+    "pstack": "1ae7cf2e66d8b020fe04bae938899bfdff190654046e4e6f83273b0861d1e5f2",
+    "tail": "c3aa4711a096ff563d31848456482930afd6bafc0322009a30873dfa2f2ce728",
+    "vga_pair": "479a21a99aad7c6839dcbc563143c52167f07a1aa9d4b4727e55e35ad257dc76",
+    "vga_tail": "58a003a1ce87c240adcdcff7719c73b852645a2f0f06560aa4b4eedd8f3c4ccb",
+}
+
+
+def test_single_gate_cells_unchanged():
+    sized = sizing.size(sizing.read_plan("tests/cases/layouts/vga_cells.toml"))
+    cells = {name: make() for name, make in CELLS.items()}
+    cells.update(sized["cells"])
+    for name, cell in sorted(cells.items()):
+        layout, _ = draw_cell(name, cell)
+        found = shape_digest(layout)
+        print(f"{name}: {found[:16]}")
+        assert found == SINGLE_GATE_DIGESTS[name]
+
+
+def series_stack(gates, width=2.0, dummies=True):
+    fingers = trail("s M1 x1 M2 x2 M3 d", dict(zip(("M1", "M2", "M3"), gates)), width, 0.35)
+    return one_row(NMOS, "vss", [stack("n.0", "n", fingers, dummies=dummies)], [])
+
+
+def test_strap_level_cost():
+    # Hand calculation: a level is licon.1 + li.3 = 0.34 um higher, and a gate riser is
+    # ct.1 + 2 x 0.045 (via.4a over a 0.15 um via) + m1.2 = 0.40 um further right.
+    rows = {}
+    for gates in (("g", "g", "g"), ("a", "b", "b"), ("a", "b", "c")):
+        _, drawn = draw_cell("series", series_stack(gates))
+        left, bottom, right, top = drawn["rows"][0]["bbox"]
+        rows[len(set(gates))] = (right - left, top - bottom)
+        print(f"{len(set(gates))} gate nets: row {right - left:g} x {top - bottom:g} um, "
+              f"cell {drawn['area_um2']} um2")
+    for levels in (2, 3):
+        assert rows[levels][0] - rows[1][0] == pytest.approx(0.40 * (levels - 1), abs=1e-9)
+        assert rows[levels][1] - rows[1][1] == pytest.approx(0.34 * (levels - 1), abs=1e-9)
+
+
+def test_latchup_reach_counts_strap_levels():
+    # Hand calculation for nfet with dummies: the ring's near edge sits 0.19 + 0.17 + 0.235
+    # = 0.595 um above the diffusion for one level and 0.34 um more for each further one,
+    # its far edge 0.595 um below, so the reach is (W + 1.19 + 0.08 + 0.34 (levels - 1)) / 2.
+    cases = [(28.7, ("g", "g", "g"), 14.985), (28.7, ("a", "b", "b"), 15.155),
+             (28.36, ("a", "b", "b"), 14.985), (28.36, ("a", "b", "c"), 15.155),
+             (28.02, ("a", "b", "c"), 14.985)]
+    for width, gates, reach in cases:
+        cell = series_stack(gates, width)
+        if reach <= rules.LATCHUP_REACH:
+            _, drawn = draw_cell("series", cell)
+            print(f"W = {width} um, {len(set(gates))} gate nets: reach {reach} um, drawn")
+        else:
+            with pytest.raises(ValueError, match=rf"diffusion lies {reach:g} um from the tap ring"):
+                draw_cell("series", cell)
+            print(f"W = {width} um, {len(set(gates))} gate nets: reach {reach} um, refused")
+
+
+def test_contact_height_refuses_no_levels():
+    assert contact_height("n", 1) == rules.nm(0.19 + 0.17)
+    assert contact_height("p", 3) == rules.nm(0.235 + 2 * 0.34 + 0.17)
+    with pytest.raises(ValueError, match="0 gate strap levels"):
+        contact_height("n", 0)
+
+
+def test_gate_schematics_match_cells():
+    path = "tests/cases/gates/gate_cells.spice"
+    for name, make in sorted(HAND_CELLS.items()):
+        cell = make()
+        circuit = netlist.read_cell(path, name)
+        assert circuit.ports == cell["ports"]
+        devices = {}
+        for _, row, entry in stack_entries(cell):
+            for finger in entry["fingers"]:
+                devices.setdefault(finger["device"], []).append((row, finger))
+        assert sorted(circuit.devices) == sorted(f"XM{d[1:]}" for d in devices)
+        for device, fingers in devices.items():
+            found = circuit.devices[f"XM{device[1:]}"]
+            row = fingers[0][0]
+            assert found.model.endswith(row["device"])
+            assert found.pins["b"] == row["body"]
+            assert {found.pins["g"]} == {f["gate"] for _, f in fingers}
+            assert {found.pins["d"], found.pins["s"]} == {f[side] for _, f in fingers
+                                                          for side in ("left", "right")}
+            assert found.width == pytest.approx(sum(f["width"] for _, f in fingers))
+            assert found.params["nf"] == len(fingers)
+            assert found.length == fingers[0][1]["length"]
+        print(f"{name}: {len(devices)} devices agree with {path}")
+
+
+def test_sized_series_stack_keeps_both_gate_nets():
+    _, drawn = draw_cell("nand2_sized", sized_nand2_cell())
+    stacks = stacks_of(drawn)
+    print(f"nand2_sized: gate nets {[s['gate'] for s in stacks]}, {drawn['area_um2']} um2")
+    assert [sorted(s["gate"]) for s in stacks] == [["a", "b"]]
+
+
 # Refusals
 
 def refused(cell, pattern):
@@ -258,9 +610,14 @@ def test_refuses_unchained_fingers():
     refused(one_stack(fingers), r"M1 ends on net d .*\(M2\) starts on net x")
 
 
-def test_refuses_two_gate_nets():
-    fingers = chain("M1", "a", ["s", "d"], 2.0, 0.35) + chain("M2", "b", ["d", "s"], 2.0, 0.35)
-    refused(one_stack(fingers), r"gate nets a and b \(M1 on a, M2 on b\)")
+def test_refuses_two_lengths():
+    fingers = chain("M1", "a", ["s", "d"], 2.0, 0.35) + chain("M2", "b", ["d", "s"], 2.0, 0.5)
+    refused(one_stack(fingers), r"fingers of different L share one diffusion")
+
+
+def test_refuses_two_widths():
+    fingers = chain("M1", "a", ["s", "d"], 2.0, 0.35) + chain("M2", "b", ["d", "s"], 1.0, 0.35)
+    refused(one_stack(fingers), r"fingers of different width share one diffusion")
 
 
 def test_refuses_unknown_device():
