@@ -6,7 +6,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from doorstep import diffusion, folding, kit, netlist, rules
+from doorstep import diffusion, draw, folding, kit, netlist, rules
 
 GROUP_KEYS = {"name", "cell", "devices", "pattern", "node", "dummies", "folds", "end_columns", "scenario"}
 CELL_KEYS = {"name", "netlist", "rows"}
@@ -469,6 +469,23 @@ def group_summary(group, result):
     }
 
 
+def check_drawable(cell, entry, groups, results):
+    """Stop where the drawing cannot take a sized cell, naming the groups of the row at fault."""
+    try:
+        draw.draw_cell(cell.name, entry)
+    except ValueError as problem:
+        text = str(problem)
+        row = re.match(r"row (\d+):", text)
+        names = cell.rows[int(row[1])] if row else [name for names in cell.rows for name in names]
+        widest = max(names, key=lambda name: results[name]["finger_width"])
+        hint = ""
+        if "LU.2" in text:
+            hint = (f"; the fingers of {widest} are {results[widest]['finger_width']:g} um wide, so a larger N_F "
+                    f"(folds in layout.toml) draws them narrower")
+        raise located(groups[widest], results[widest]["devices"][0],
+                      f"{cell.origin()} cannot be drawn: {text}{hint}") from None
+
+
 def size(plan):
     """The sizing result of every cell of a plan, as one JSON-ready dict."""
     sized = {"kit": plan.kit, "design": plan.design, "cells": {}, "groups": {}, "netlists": {}, "notes": []}
@@ -476,6 +493,7 @@ def size(plan):
         circuit, groups, results = size_cell(cell, set(plan.cells))
         sized["notes"] += circuit.notes
         sized["cells"][cell.name] = cell_dict(cell, circuit, groups, results)
+        check_drawable(cell, sized["cells"][cell.name], groups, results)
         for name, group in groups.items():
             sized["groups"][f"{cell.name}.{name}"] = group_summary(group, results[name])
     return sized

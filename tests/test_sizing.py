@@ -195,7 +195,7 @@ def result_with_islands(islands):
             source, drain = nets[devices[letter]]
             fingers += [folding.Finger(devices[letter], source, drain), folding.Finger(devices[letter], drain, source)]
         stacks.append(fingers)
-    return {"devices": [Device("M1"), Device("M2")], "stacks": stacks}
+    return {"devices": [Device("M1"), Device("M2")], "stacks": stacks, "open": False, "unit_width": 50.0}
 
 
 def test_matching_refuses_merged_centre_island():

@@ -9,7 +9,7 @@ import pytest
 from doorstep import folding, netlist, sizing
 from doorstep.folding import Edge
 
-MOST_FINGERS = 12
+MOST_FINGERS = 24
 
 # Cases that the enumeration must hold, beside every other pattern group found in tests/cases
 NAMED = [
@@ -86,7 +86,8 @@ def pattern_groups():
             continue
         for cell in plan.cells.values():
             for group in cell.groups.values():
-                if not group.pattern or (cell.netlist, cell.name, group.name) in seen:
+                key = (cell.netlist, cell.name, group.name, group.pattern, group.folds)
+                if not group.pattern or key in seen:
                     continue
                 try:
                     _, _, result = group_plan(str(layout), cell.name, group.name)
@@ -95,7 +96,7 @@ def pattern_groups():
                 counts = [folding.finger_counts(island, result["fragments"], result["folds"])
                           for island in result["islands"]]
                 if max(sum(count.values()) for count in counts) <= MOST_FINGERS:
-                    seen.add((cell.netlist, cell.name, group.name))
+                    seen.add(key)
                     found.append((str(layout), cell.name, group.name))
     return found
 
@@ -192,7 +193,8 @@ def test_trail_cases_are_sized():
     assert stacks["mirror"] == [[("d1", "M1"), ("vss", "M2"), ("d2", "M2"), ("vss", "M1"), "d1"]]
     chain = [device for device, in [pair[1:] for pair in stacks["chain"][0][:-1]]]
     print(f"  chain: {chain}")
-    assert chain == ["M3", "M3", "M1", "M2", "M4", "M4", "M4", "M4", "M2", "M1", "M3", "M3"]
+    half = ["M3"] * 4 + ["M1"] * 2 + ["M2"] * 2 + ["M4"] * 4
+    assert sorted(chain[:12]) == sorted(half) and chain[12:] == chain[:12][::-1]
     assert len(stacks["degenerated"]) == 4
 
 
@@ -209,3 +211,14 @@ def test_star_is_refused_plainly():
 def test_cases_hold_the_named_groups():
     print(f"{len(CASES)} pattern groups of tests/cases enumerated")
     assert set(NAMED) <= set(CASES)
+
+
+def test_chain_beyond_latchup_reach_is_refused():
+    print("the Figure 6 chain at N_F = 1 has 50 um fingers, which the tap ring cannot reach")
+    with pytest.raises(ValueError) as refusal:
+        sizing.size(sizing.read_plan("tests/cases/layouts/latchup.toml"))
+    text = str(refusal.value)
+    print(text)
+    assert text.startswith("tests/cases/netlists/trails.spice:16: XM1 (group chain of tests/cases/layouts/latchup.toml:10)")
+    assert "cell chain of tests/cases/layouts/latchup.toml:5 cannot be drawn" in text
+    assert "LU.2" in text and "larger N_F" in text

@@ -43,13 +43,14 @@ devices = ["M1", "M2"]
 pattern = "ABBA"
 node = "d1"
 
-# Figure 6 chain, M = 2 because D1 and D2 have degree 3
+# Figure 6 chain, M = 2 because D1 and D2 have degree 3, and N_F = 2 for 25 um fingers within the latch-up reach
 [[group]]
 name = "chain"
 cell = "chain"
 devices = ["M1", "M2", "M3", "M4"]
 pattern = "ABCD"
 node = "d1"
+folds = 2
 
 # Degenerated pair, one island per unit
 [[group]]
