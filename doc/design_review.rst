@@ -491,9 +491,10 @@ existing rule already gave.
 The five cells of tests/cases/layouts/xschem_cells.toml and the two of
 xschem_testbenches.toml are sized and drawn by
 ``test_xschem_cells_are_sized_and_drawn`` and
-``test_testbench_cells_are_sized_and_drawn``. They passed drc, lvs and pex
-in two ``signoff run`` calls of scratch configurations outside CI. They are
-not signed off in CI yet (``plan:cell:xschem_cases``).
+``test_testbench_cells_are_sized_and_drawn``. They are signed off with drc,
+lvs and pex in CI by signoff/stacks.toml, except the testbench case
+amp_defaults, which shares its name with the cell case amp_defaults
+(``plan:cell:xschem_cases``).
 
 Review of the reader change
 ---------------------------
@@ -621,3 +622,128 @@ rows below were fixed in the change and its code afterwards.
      - None. The sized netlist is the LVS reference, and the project's
        benches probe with their own sources.
      - Listed here only.
+
+Repairs of trails, gate straps and node diffusion
+-------------------------------------------------
+
+Random groups were sized and drawn, and the signed-off cells were extracted
+and compared node by node. Each fault below has its own case in tests/cases
+and a test that failed before its repair. ``doorstep size`` gave the first
+two refusals on tests/cases/layouts/trails.toml and star.toml before the
+repair, and ten tests of tests/test_trails.py and tests/test_folding.py
+failed on the earlier trail builder. The cells of signoff/stacks.toml
+(the trail cases, the thirteen random groups that the sizer accepts and the
+xschem case cells) pass drc, lvs and pex in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - A common-source pair in ABBA with one unit per half (cs_pair) and
+       the mirror with its diode were refused with "M1: 1 fingers cannot
+       form two-finger petals", although D1-A-S-B-D2-B-S-A-D1 is symmetric.
+     - high
+     - The symmetric trail is searched in general: the left half is an
+       Euler trail of half of every device's fingers, guided by the
+       pattern, and the right half retraces it.
+     - ``tests/test_trails.py::test_trail_cases_are_sized``,
+       ``test_sizer_finds_a_mirror_trail_whenever_one_exists`` (every
+       closed trail of every pattern group of tests/cases with up to 24
+       fingers per island), ``test_small_graphs_match_enumeration``;
+       cs_pair and mirror in signoff/stacks.toml.
+   * - T2
+     - The stacking example of Figure 6 of the appendix (chain, widths 100,
+       100, 200 and 200 um) was refused with any pattern, because the
+       builder needed one net that every device touches.
+     - high
+     - Same search as T1, which needs no common net.
+     - ``test_trail_cases_are_sized`` (chain, N_F = 2),
+       ``test_sizer_finds_a_mirror_trail_whenever_one_exists`` at N_F = 1
+       and 2; chain in signoff/stacks.toml.
+   * - T3
+     - Three matched sinks on one net (star, pattern ABC) were refused with
+       "all have an odd number of petals; only one can sit in the centre",
+       which gives no cause a designer can act on.
+     - low
+     - The refusal names the condition that fails: a device with an odd
+       finger count, or the odd vertices of the half graph, with the
+       pattern that works.
+     - ``test_star_is_refused_plainly``,
+       ``tests/test_folding.py::test_symmetric_trail_refuses_three_leaves``
+       and ``test_symmetric_trail_refuses_uneven_device``.
+   * - T4
+     - A pattern group that must be one open trail (random_01, random_10)
+       was refused only with "common centroid broken".
+     - low
+     - The refusal adds that M = 2 is ruled out and that an open trail has
+       no mirror image.
+     - ``test_sizer_finds_a_mirror_trail_whenever_one_exists`` on
+       random_01 and random_10.
+   * - T5
+     - A stack with more than one gate net (cs_pair, nand2_stack, the
+       chain, five of the random groups) was sized and then stopped in
+       ``doorstep draw`` with "each gate net needs a stack of its own".
+     - high
+     - One li strap level, mcon and met1 riser per gate net, 0.34 um apart;
+       the tap ring and the latch-up reach follow the level count. Stacks
+       with one gate net keep their shapes.
+     - ``tests/test_draw.py::test_each_gate_net_strapped_to_its_own_riser``,
+       ``test_every_net_whole_and_apart``,
+       ``test_single_gate_cells_unchanged``,
+       ``test_latchup_reach_counts_strap_levels``,
+       ``tests/test_random_groups.py::test_every_accepted_group_is_drawn``;
+       cs_pair, nand2_stack, chain and random_03, 04, 08, 14 and 16 in
+       signoff/stacks.toml.
+   * - T6
+     - The sizer accepted cells that the drawing refuses. The chain at
+       N_F = 1 has 50 um fingers whose centre lies 25.8 um from the tap
+       ring (LU.2 allows 15 um), and the refusal came from ``doorstep
+       draw`` without a netlist or layout.toml line.
+     - high
+     - ``doorstep size`` draws every cell in memory and refuses one that
+       the drawing cannot take, naming the group of the row with its
+       netlist and layout.toml lines, and advises a larger N_F for LU.2.
+     - ``tests/test_trails.py::test_chain_beyond_latchup_reach_is_refused``
+       (tests/cases/layouts/latchup.toml).
+   * - T7
+     - The sized netlist left out the diffusion beside and under the
+       dummies: 14.0 of 54.5 um2 on s1 and s2 of vga_pair, and 11 to 60%
+       missing on t0, t1, t2 and vss of vga_tail. Schematic benches that
+       read build/vga/vga.spice saw too little capacitance there.
+     - high
+     - Every dummy gate is written as a shorted kit device with its own
+       ``ad`` and ``pd``, which LVS drops; a dummy name that would clash
+       with a device is refused.
+     - ``tests/test_sizing.py::test_pair_node_totals_by_hand`` and
+       ``test_tail_node_totals_by_hand`` (hand calculation from licon.1,
+       licon.11 and licon.5a), ``test_dummy_name_taken_fails``; lvs of
+       vga_pair and vga_tail in signoff/vga.toml.
+   * - T8
+     - The extracted netlist that signoff simulates writes a node's whole
+       diffusion on the empty source of one shorted dummy while every other
+       device keeps its own figures, so a sum per net gives 88.75 um2 on s1
+       of vga_pair against the 54.5 um2 of the node (t1 of vga_tail 175.86
+       against 90.36 um2).
+     - medium
+     - None in the project, because the extraction belongs to signoff. The
+       row ``plan:tool:extracted_dummy_area`` stays in signoff/pending, and
+       the diffusion bench must read Magic's node totals.
+     - ``signoff extract signoff/vga.toml vga_pair vga_tail`` of this change,
+       compared with ``spice.node_totals`` of the sized netlist.
+   * - T9
+     - In a matched pair drawn as one island with two gate nets (the
+       drawing test cell island_pair), the higher gate net's poly runs under
+       the lower strap, so the gate wiring is not symmetric. Its extraction
+       gave d1 to inn 0.85 fF against d2 to inp 0.07 fF.
+     - medium
+     - None yet. The VGA pair is drawn as separate islands and is not
+       affected. A symmetric strap order, or the two nets on opposite sides
+       of the row, is the candidate.
+     - Listed with no test. The figures come from the scratch extraction
+       of the drawing test cells, outside CI.

@@ -230,3 +230,55 @@ small pattern group in tests/cases, and of every connected group of up to
 three devices on four nets with up to eight fingers. Where no mirror image
 exists, none of those trails gives every device the same centroid and equal
 chirality either, so the refusal loses no common-centroid layout among them.
+
+A pattern group whose only island must be an open trail (M = 2 is ruled out
+by the smallest width or the grid) has no mirror image, because its two ends
+lie on different nets. The matching check refuses it where its centroids or
+chirality differ, and says that the open trail is the cause.
+
+Gate straps
+-----------
+
+A stack may now hold gates on several nets, such as a common-source pair in
+one island (inp and inn) or the series stack of a NAND gate (a and b). Each
+gate net has a li strap of its own. The first net from the left keeps the
+strap next to the diffusion, and each further net is placed 0.34 um higher
+(licon.1 plus li.3). The poly of a gate runs up to its own net's strap and is
+contacted only there, passing under the lower straps without a contact. Every
+gate net has one mcon and one met1 riser to its own track, to the right of the
+region risers, and one npc box covers the contacts of every level. The tap
+ring's near edge and the latch-up reach follow the number of levels. Each
+extra gate net makes the cell about 0.74 um taller (its strap level and its
+met2 track) and 0.40 um wider (its riser). A stack with one gate net is drawn
+exactly as before.
+
+Dummies in the sized netlist
+----------------------------
+
+The sized netlist now carries the whole diffusion of every node. Every dummy
+gate is written as a shorted kit device of its own (drain, gate and source on
+the net of its outer region, body on the row's body, the stack's L and W,
+``nf=1``) with the outer region whole and half of the region it shares with
+the first or last active gate. Magic extracts such a dummy with one diffusion
+terminal, so both sides are written on ``ad`` and ``pd``. LVS drops the
+shorted dummies on both sides. Before the change, vga_pair's sized netlist
+carried 14.0 um2 of the 54.5 um2 that Magic finds on each of s1 and s2.
+
+The extracted netlist that ``signoff extract signoff/vga.toml vga_pair``
+wrote for this change puts each such node's whole area on the empty source
+of one shorted dummy while the other devices keep
+their own ``ad`` and ``as``. A sum of the extracted figures per net therefore
+counts those nodes 1.6 to 2 times (s1 of vga_pair sums to 88.75 um2 against
+54.5 um2). The per-node totals of Magic's own extraction agree with the sized
+netlist on every node of vga_pair and vga_tail. The diffusion bench must
+therefore take Magic's node totals, not a sum over the extracted devices.
+
+Every sized cell is drawn
+-------------------------
+
+``doorstep size`` now builds the layout of every cell in memory before it
+writes its result, and a cell that the drawing cannot take is refused with the
+group of the row at fault, its netlist line and its line in layout.toml. The
+stacking example of Figure 6 of the appendix at N_F = 1 has 50 um fingers,
+whose centre lies 25.8 um from the tap ring against the 15 um of LU.2, so it
+is refused with the advice to raise N_F. At N_F = 2 it is drawn.
