@@ -92,4 +92,4 @@ Build products go under build/ and are never committed.
 | test stacks and case cells | build/stacks/CASE/, build/signoff/stacks/report.json | `make signoff-stacks` |
 | operating points | a table on the terminal | `benches/vga/op_cells.sh` |
 
-The sized netlist build/vga/vga.spice is the LVS reference and the netlist of the schematic benches. It is written from the xschem connectivity and the sizing result, never from the drawn shapes, so a drawing error shows up in LVS.
+The sized netlist build/vga/vga.spice is the LVS reference and the netlist of the schematic benches. It is written from the xschem connectivity and the sizing result, never from the drawn shapes, so a drawing error shows up in LVS. Every dummy gate is written in it as a shorted device with its own diffusion, so the schematic benches see the whole junction area of every node, and LVS drops those devices on both sides.
