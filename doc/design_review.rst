@@ -747,3 +747,15 @@ xschem case cells) pass drc, lvs and pex in CI.
        of the row, is the candidate.
      - Listed with no test. The figures come from the scratch extraction
        of the drawing test cells, outside CI.
+   * - T10
+     - The first mirror-symmetric trail of the Figure 6 chain at N_F = 2
+       started on D1, so the matched internal nodes D1 and D2 carried 42 and
+       62.25 um2 of diffusion. The common-source pair at N_F = 1 has 1.09
+       against 0.28 um2 on its drains, and no mirror trail avoids it.
+     - medium
+     - Among the stack ends, the one that balances the own nets of devices
+       with equal finger counts is taken first. An imbalance that remains is
+       printed by ``doorstep size`` as a note with both areas.
+     - ``tests/test_trails.py::test_chain_start_balances_its_branches``,
+       ``test_folded_pair_is_balanced``, ``test_unbalanced_drains_are_noted``
+       and ``test_imbalance_counts_twin_nets``.

@@ -222,6 +222,16 @@ refused the common-source pair, the mirror with its diode and the stacking
 example of Figure 6 of the appendix. It gives the same trail as before for
 the tail's sink row.
 
+Among the admissible stack ends, the sizer first takes the one that gives the
+own drain and source nets of devices with equal finger counts the same number
+of regions, and then the one that follows the pattern best. The Figure 6
+chain at N_F = 2 then starts and ends on S, and D1 and D2 carry the same
+diffusion (42 and 62.25 um2 when it started on D1). Where the balance cannot
+be had, ``doorstep size`` prints a note with the two areas. A common-source
+pair in ABBA with one unit per half must end on a drain, so D1 carries
+1.09 um2 against 0.28 um2 on D2 for 1 um fingers, while at N_F = 2 the trail
+S-A-D1-A-S-B-D2-B-S-B-D2-B-S-A-D1-A-S balances them.
+
 Where no mirror-symmetric trail exists, the sizer stops and says why (a
 device with an odd finger count, or the odd vertices of the half graph).
 Three matched sinks on one net with two fingers each are such a group, and

@@ -271,13 +271,31 @@ def symmetric_trail(edges, fragments, folds, pattern):
         halves[device] += number
     wanted = pattern_sequence({device: halves[device] for device in order}, pattern)
     starts = odd or sorted(degree, key=lambda net: (-degree[net], net))
-    best, score = None, -1
+    best, score = None, None
     for start in starts:
         left = guided_trail(half, start, wanted, order)
+        fingers = left + [Finger(finger.device, finger.right, finger.left) for finger in reversed(left)]
         matched = sum(finger.device == device for finger, device in zip(left, wanted))
-        if matched > score:
-            best, score = left, matched
-    return best + [Finger(finger.device, finger.right, finger.left) for finger in reversed(best)]
+        found = (imbalance(fingers, edges, per_device), -matched)
+        if score is None or found < score:
+            best, score = fingers, found
+    return best
+
+
+def imbalance(fingers, edges, per_device):
+    """How unequally the own drain and source nets of devices with equal finger counts appear along a stack."""
+    visits = Counter([fingers[0].left] + [finger.right for finger in fingers])
+    pins = {edge.device: (edge.drain, edge.source) for edge in edges}
+    names = list(pins)
+    total = 0
+    for index, first in enumerate(names):
+        for second in names[index + 1:]:
+            if per_device[first] != per_device[second]:
+                continue
+            for one, other in zip(pins[first], pins[second]):
+                if one != other:
+                    total += abs(visits[one] - visits[other])
+    return total
 
 
 def centroid(fingers, device):

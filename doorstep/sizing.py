@@ -6,7 +6,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from doorstep import diffusion, draw, folding, kit, netlist, rules
+from doorstep import diffusion, draw, folding, kit, mos, netlist, rules
 
 GROUP_KEYS = {"name", "cell", "devices", "pattern", "node", "dummies", "folds", "end_columns", "scenario"}
 CELL_KEYS = {"name", "netlist", "rows"}
@@ -469,6 +469,38 @@ def group_summary(group, result):
     }
 
 
+def net_diffusion(group, result):
+    """{net: diffusion area in um2} of a group's stacks as drawn, dummies' regions included."""
+    lengths = mos.region_lengths(result["model"], result["length"], group.end_columns)
+    areas = {}
+    for fingers in result["stacks"]:
+        chain = [(finger.device, finger.left, finger.right) for finger in fingers]
+        for region in diffusion.regions(chain, group.dummies, lengths["inner"], lengths["end"]):
+            areas[region.net] = areas.get(region.net, 0.0) + region.length * result["finger_width"]
+    return areas
+
+
+def balance_notes(group, result):
+    """Notes on matched devices whose own drain or source nets carry unequal diffusion."""
+    if not group.pattern:
+        return []
+    areas = net_diffusion(group, result)
+    devices = result["devices"]
+    notes = []
+    for index, first in enumerate(devices):
+        for second in devices[index + 1:]:
+            if abs(first.total_width - second.total_width) > 1e-9:
+                continue
+            for pin, kind in (("d", "drain"), ("s", "source")):
+                one, other = first.pins[pin], second.pins[pin]
+                if one == other or abs(areas[one] - areas[other]) <= 1e-6:
+                    continue
+                notes.append(f"{group.origin()}: the {kind} nets {one} of {short_name(first)} and {other} of "
+                             f"{short_name(second)} carry {areas[one]:.4g} and {areas[other]:.4g} um2 of diffusion; "
+                             f"another N_F (folds) may balance them")
+    return notes
+
+
 def check_drawable(cell, entry, groups, results):
     """Stop where the drawing cannot take a sized cell, naming the groups of the row at fault."""
     try:
@@ -494,6 +526,8 @@ def size(plan):
         sized["notes"] += circuit.notes
         sized["cells"][cell.name] = cell_dict(cell, circuit, groups, results)
         check_drawable(cell, sized["cells"][cell.name], groups, results)
+        for name, group in groups.items():
+            sized["notes"] += balance_notes(group, results[name])
         for name, group in groups.items():
             sized["groups"][f"{cell.name}.{name}"] = group_summary(group, results[name])
     return sized

@@ -222,3 +222,52 @@ def test_chain_beyond_latchup_reach_is_refused():
     assert text.startswith("tests/cases/netlists/trails.spice:16: XM1 (group chain of tests/cases/layouts/latchup.toml:10)")
     assert "cell chain of tests/cases/layouts/latchup.toml:5 cannot be drawn" in text
     assert "LU.2" in text and "larger N_F" in text
+
+
+def notes_of(layout):
+    sized = sizing.size(sizing.read_plan(layout))
+    for note in sized["notes"]:
+        print(f"  note: {note}")
+    return sized
+
+
+def test_unbalanced_drains_are_noted():
+    print("cs_pair at N_F = 1: d1 at both ends, 2 x 0.28 + 2 x 0.265 = 1.09 um2 on 1 um fingers; d2 inside, 0.28 um2")
+    sized = notes_of("tests/cases/layouts/trails.toml")
+    pair = [note for note in sized["notes"] if "group pair of tests/cases/layouts/trails.toml" in note]
+    assert len(pair) == 1
+    assert "drain nets d1 of M1 and d2 of M2 carry 1.09 and 0.28 um2" in pair[0]
+    assert not [note for note in sized["notes"] if "group chain" in note]
+
+
+def test_folded_pair_is_balanced():
+    print("cs_pair at N_F = 2: the trail starts on s, so d1 and d2 appear twice each")
+    sized = notes_of("tests/cases/layouts/trails_folded.toml")
+    assert sized["notes"] == []
+    stack = sized["cells"]["cs_pair"]["rows"][0]["stacks"][0]["fingers"]
+    nets = [stack[0]["left"]] + [finger["right"] for finger in stack]
+    assert nets == ["s", "d1", "s", "d2", "s", "d2", "s", "d1", "s"]
+
+
+def test_chain_start_balances_its_branches():
+    print("chain at N_F = 2: starting on s gives d1 and d2, and d3 and d4, equal visits")
+    sized = sizing.size(sizing.read_plan("tests/cases/layouts/trails.toml"))
+    stack = sized["cells"]["chain"]["rows"][0]["stacks"][0]["fingers"]
+    nets = [stack[0]["left"]] + [finger["right"] for finger in stack]
+    visits = Counter(nets)
+    print(f"  visits {dict(visits)}")
+    assert nets[0] == nets[-1] == "s"
+    assert visits["d1"] == visits["d2"] and visits["d3"] == visits["d4"]
+
+
+def test_imbalance_counts_twin_nets():
+    edges = [Edge("M1", "s", "d1", 1), Edge("M2", "s", "d2", 1)]
+    counts = Counter({"M1": 2, "M2": 2})
+    ends_on_d1 = [folding.Finger("M1", "d1", "s"), folding.Finger("M2", "s", "d2"),
+                  folding.Finger("M2", "d2", "s"), folding.Finger("M1", "s", "d1")]
+    ends_on_s = [folding.Finger("M1", "s", "d1"), folding.Finger("M1", "d1", "s"),
+                 folding.Finger("M2", "s", "d2"), folding.Finger("M2", "d2", "s")]
+    assert folding.imbalance(ends_on_d1, edges, counts) == 1
+    assert folding.imbalance(ends_on_s, edges, counts) == 0
+    print("unequal finger counts are no twins")
+    assert folding.imbalance(ends_on_d1, edges, Counter({"M1": 2, "M2": 4})) == 0
