@@ -110,6 +110,15 @@ def stack_offset(previous, stack, contact_space):
     return offset
 
 
+def ring_reach(box, left, right, bottom, top):
+    """Return the largest distance from a point of box to the nearest side of a ring with these inner edges."""
+    def farthest(low, high, start, end):
+        middle = min(max((start + end) // 2, low), high)
+        return min(middle - start, end - middle)
+
+    return min(farthest(box.left, box.right, left, right), farthest(box.bottom, box.top, bottom, top))
+
+
 def build_row(index, row):
     """Return the stacks of a row inside their tap ring, gate contacts facing up."""
     for key in ("device", "body", "stacks"):
@@ -171,8 +180,8 @@ def build_row(index, row):
                 rights.append(extent[1] + clearance)
     left, right = min(lefts), max(rights)
 
-    # Check the latch-up reach of the ring
-    reach = (near - far + 2 * inset) // 2
+    # Check the latch-up reach of the ring from the farthest point of every diffusion
+    reach = max(ring_reach(s.diffusion, left, right, far, near) for s in stacks) + inset
     if reach > nm(rules.LATCHUP_REACH):
         raise ValueError(f"row {index}: diffusion lies {reach / 1000:g} um from the tap ring, "
                          f"more than the {rules.LATCHUP_REACH:g} um of LU.2")

@@ -235,34 +235,106 @@ def mirrored(fingers):
         for index in range(count // 2))
 
 
-def symmetric_trail(edges, fragments, folds, pattern):
+SEARCH_STEPS = 200_000
+
+
+def mirror_obstacle(counts, per_device):
+    """Why no mirror-symmetric trail exists, or None where one does."""
+    uneven = [f"{device} has {number} finger{'s' if number > 1 else ''}"
+              for device, number in per_device.items() if number % 2]
+    if uneven:
+        return f"{', '.join(uneven)}, and every device needs an even count, half on each side of the centre"
+    degree = Counter()
+    for (_, source, drain), number in counts.items():
+        degree[source] += number // 2
+        degree[drain] += number // 2
+    odd = sorted(net for net, value in degree.items() if value % 2)
+    if len(odd) > 2:
+        shares = ", ".join(f"{device} {number // 2}" for device, number in per_device.items())
+        return (f"half of every device's fingers ({shares}) leaves {len(odd)} odd vertices ({', '.join(odd)}), "
+                f"and a path from the stack end to its centre allows two")
+    return None
+
+
+def balanced_centroid(fingers, sources):
+    """True where every device has the same centroid and as many fingers with the source left as right."""
+    places, sides = {}, Counter()
+    for place, finger in enumerate(fingers):
+        places.setdefault(finger.device, []).append(place)
+        sides[finger.device] += (finger.left == sources[finger.device]) - (finger.right == sources[finger.device])
+    centroids = {round(sum(found) / len(found), 9) for found in places.values()}
+    return len(centroids) == 1 and not any(sides.values())
+
+
+def centroid_trail(edges, fragments, folds, accept, budget):
+    """(fingers, complete): the first closed trail in search order that is common-centroid and accepted.
+
+    complete tells whether every closed trail was tried; the search stops after budget finger placements.
+    """
+    counts = Counter(finger_counts(edges, fragments, folds))
+    sources = {edge.device: edge.source for edge in edges}
+    total = sum(counts.values())
+    keys = sorted(counts)
+    steps = 0
+
+    def walk(net, start, fingers):
+        nonlocal steps
+        if len(fingers) == total:
+            return net == start and balanced_centroid(fingers, sources) and accept(fingers)
+        for key in keys:
+            if counts[key] and net in key[1:]:
+                steps += 1
+                if steps > budget:
+                    return False
+                other = key[2] if net == key[1] else key[1]
+                counts[key] -= 1
+                fingers.append(Finger(key[0], net, other))
+                if walk(other, start, fingers):
+                    return True
+                fingers.pop()
+                counts[key] += 1
+        return False
+
+    for start in sorted({net for key in keys for net in key[1:]}):
+        fingers = []
+        if walk(start, start, fingers):
+            return fingers, True
+    return None, steps <= budget
+
+
+def symmetric_trail(edges, fragments, folds, pattern, accept=lambda fingers: True, admissible=(),
+                    budget=SEARCH_STEPS):
     """A closed trail that is the mirror image of itself about the stack centre.
 
     Its left half runs from the stack end to the centre over half of every device's fingers, and its right half
     retraces that path. Such a trail therefore exists exactly when every device has an even number of fingers
-    and the half graph has no more than two odd vertices (one at the end, one at the centre).
+    and the half graph has no more than two odd vertices (one at the end, one at the centre). Where it does not
+    exist, the closed trails are searched for one with a common centroid and equal chirality that accept takes.
     """
     names = ", ".join(sorted({edge.device for edge in edges}))
     counts = finger_counts(edges, fragments, folds)
     per_device = Counter()
     for (device, _, _), number in counts.items():
         per_device[device] += number
-    uneven = [f"{device} has {number} finger{'s' if number > 1 else ''}"
-              for device, number in per_device.items() if number % 2]
-    if uneven:
-        raise ValueError(f"devices {names}: no mirror-symmetric trail, because {', '.join(uneven)}, and every "
-                         f"device needs an even count, half on each side of the centre")
+    obstacle = mirror_obstacle(counts, per_device)
+    if obstacle:
+        found, complete = centroid_trail(edges, fragments, folds, accept, budget)
+        if found:
+            return found
+        if complete:
+            searched = "and no other closed trail gives every device the same centroid and chirality"
+        else:
+            searched = (f"and a search of {budget} finger placements found no other closed trail with the same "
+                        f"centroid and chirality for every device")
+        hint = (f"; N_F = {2 * folds} gives every device a mirror-symmetric trail" if 2 * folds in admissible
+                else "; a pattern with twice the units of every device gives one")
+        raise ValueError(f"devices {names}: no mirror-symmetric trail, because {obstacle}, {searched}{hint}")
     half = {key: number // 2 for key, number in counts.items()}
     degree = Counter()
     for (_, source, drain), number in half.items():
         degree[source] += number
         degree[drain] += number
     odd = sorted(net for net, value in degree.items() if value % 2)
-    if len(odd) > 2:
-        shares = ", ".join(f"{device} {number // 2}" for device, number in per_device.items())
-        raise ValueError(f"devices {names}: no mirror-symmetric trail, because half of every device's fingers "
-                         f"({shares}) leaves {len(odd)} odd vertices ({', '.join(odd)}) and a path from the stack "
-                         f"end to its centre allows two; a pattern with twice the units of every device has one")
 
     # Follow the pattern from every admissible stack end and keep the closest match
     order = list(dict.fromkeys(edge.device for edge in edges))

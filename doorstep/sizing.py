@@ -66,17 +66,21 @@ def unknown_keys(table, allowed, where):
 
 
 def table_lines(text):
-    """{(table kind, name): line} of every [[cell]] and [[group]] of a layout.toml."""
-    found, kind = {}, None
+    """{("cell", name): line} of every [[cell]] and {("group", cell, name): line} of every [[group]]."""
+    found, tables = {}, []
     for number, line in enumerate(text.splitlines(), 1):
-        header = re.match(r"\s*\[\[\s*(cell|group)\s*\]\]", line)
+        header = re.match(r"\s*\[\[?\s*([A-Za-z_]+)\s*\]", line)
         if header:
-            kind, start = header[1], number
+            tables.append([header[1], number, {}])
             continue
-        name = re.match(r"\s*name\s*=\s*\"([^\"]*)\"", line)
-        if kind and name:
-            found.setdefault((kind, name[1]), start)
-            kind = None
+        value = re.match(r"\s*(name|cell)\s*=\s*\"([^\"]*)\"", line)
+        if tables and value:
+            tables[-1][2].setdefault(value[1], value[2])
+    for kind, number, keys in tables:
+        if kind == "cell" and "name" in keys:
+            found.setdefault(("cell", keys["name"]), number)
+        elif kind == "group" and "name" in keys:
+            found.setdefault(("group", keys.get("cell"), keys["name"]), number)
     return found
 
 
@@ -105,7 +109,7 @@ def read_plan(path):
         cells[table["name"]] = Cell(table["name"], table["netlist"], table["rows"], file=str(path),
                                     line=lines.get(("cell", table["name"]), 0))
     for table in data.get("group", []):
-        line = lines.get(("group", table.get("name")), 0)
+        line = lines.get(("group", table.get("cell"), table.get("name")), 0)
         where = f"{path}:{line}: group {table.get('name', '?')}"
         unknown_keys(table, GROUP_KEYS, where)
         for key in ("name", "cell", "devices"):
@@ -294,6 +298,15 @@ def fold_plan(group, devices, entry):
     }
 
 
+def matched(group, plan, fingers):
+    """True where a one-island group drawn as fingers passes the matching check."""
+    try:
+        check_matching(group, dict(plan, stacks=[fingers]))
+    except LayoutError:
+        return False
+    return True
+
+
 def island_trails(group, plan):
     """The fingers of every island in gate order, mirror-symmetric where a pattern group is one island."""
     stacks = []
@@ -301,7 +314,9 @@ def island_trails(group, plan):
     for island in islands:
         closed = not (plan["open"] and folding.odd_vertices(island))
         if group.pattern and len(islands) == 1 and closed:
-            fingers = folding.symmetric_trail(island, fragments, group.folds, group.pattern)
+            fingers = folding.symmetric_trail(island, fragments, group.folds, group.pattern,
+                                              accept=lambda found: matched(group, plan, found),
+                                              admissible=plan["admissible_folds"])
         else:
             start = island[0].source if closed else None
             if not closed:

@@ -6,7 +6,7 @@ import klayout.db as kdb
 import pytest
 
 from doorstep import netlist, rules, sizing
-from doorstep.draw import draw_cell, write_gds
+from doorstep.draw import draw_cell, ring_reach, write_gds
 from doorstep.layers import LAYERS
 from doorstep.mos import contact_height, region_lengths
 
@@ -523,15 +523,25 @@ def test_strap_level_cost():
         assert rows[levels][1] - rows[1][1] == pytest.approx(0.34 * (levels - 1), abs=1e-9)
 
 
+def series_row(gates, width, copies=15):
+    """Return a row of copies of the series stack, wide enough that the ring's top and bottom set the reach."""
+    stacks = []
+    for index in range(copies):
+        fingers = trail("s M1 x1 M2 x2 M3 d", dict(zip(("M1", "M2", "M3"), gates)), width, 0.35)
+        stacks.append(stack(f"n.{index}", "n", fingers))
+    return one_row(NMOS, "vss", stacks, [])
+
+
 def test_latchup_reach_counts_strap_levels():
     # Hand calculation for nfet with dummies: the ring's near edge sits 0.19 + 0.17 + 0.235
     # = 0.595 um above the diffusion for one level and 0.34 um more for each further one,
-    # its far edge 0.595 um below, so the reach is (W + 1.19 + 0.08 + 0.34 (levels - 1)) / 2.
+    # its far edge 0.595 um below, so the reach is (W + 1.19 + 0.08 + 0.34 (levels - 1)) / 2
+    # in a row wide enough that the ring's sides lie farther.
     cases = [(28.7, ("g", "g", "g"), 14.985), (28.7, ("a", "b", "b"), 15.155),
              (28.36, ("a", "b", "b"), 14.985), (28.36, ("a", "b", "c"), 15.155),
              (28.02, ("a", "b", "c"), 14.985)]
     for width, gates, reach in cases:
-        cell = series_stack(gates, width)
+        cell = series_row(gates, width)
         if reach <= rules.LATCHUP_REACH:
             _, drawn = draw_cell("series", cell)
             print(f"W = {width} um, {len(set(gates))} gate nets: reach {reach} um, drawn")
@@ -539,6 +549,27 @@ def test_latchup_reach_counts_strap_levels():
             with pytest.raises(ValueError, match=rf"diffusion lies {reach:g} um from the tap ring"):
                 draw_cell("series", cell)
             print(f"W = {width} um, {len(set(gates))} gate nets: reach {reach} um, refused")
+
+
+def test_narrow_tall_stack_is_reached_from_the_sides():
+    print("one series stack 40 um tall: its centre lies about 1.7 um from the ring's sides, so it is drawn")
+    _, drawn = draw_cell("series", series_stack(("a", "b", "c"), 40.0))
+    left, _, right, _ = drawn["rows"][0]["bbox"]
+    assert right - left < 6.0
+    print("fifteen of them side by side: (40 + 1.19 + 0.08 + 2 x 0.34) / 2 = 20.975 um from the top and bottom")
+    with pytest.raises(ValueError, match="diffusion lies 20.975 um from the tap ring"):
+        draw_cell("series", series_row(("a", "b", "c"), 40.0))
+
+
+def test_ring_reach_takes_the_nearer_side():
+    box = kdb.Box(0, 0, 2000, 40000)
+    print("2 um x 40 um diffusion, ring 1 um to each side and 0.6 um above and below")
+    assert ring_reach(box, -1000, 3000, -600, 40600) == 2000
+    print("the same ring turned: the top and bottom are nearer")
+    turned = kdb.Box(0, 0, 40000, 2000)
+    assert ring_reach(turned, -600, 40600, -1000, 3000) == 2000
+    print("a box off the ring's centre line is measured at its point nearest that line")
+    assert ring_reach(kdb.Box(0, 0, 1000, 1000), -500, 9500, -500, 9500) == 1500
 
 
 def test_contact_height_refuses_no_levels():

@@ -267,3 +267,15 @@ def test_matching_refuses_unequal_chirality():
     with pytest.raises(sizing.LayoutError, match="chirality"):
         sizing.check_matching(group, result)
 
+
+
+def test_group_lines_per_cell():
+    print("trails.toml has three groups named pair, in cs_pair, degenerated and cs_pair_folded")
+    text = open("tests/cases/layouts/trails.toml").read().splitlines()
+    plan = sizing.read_plan("tests/cases/layouts/trails.toml")
+    lines = {name: plan.cells[name].groups["pair"].line for name in ("cs_pair", "degenerated", "cs_pair_folded")}
+    print(f"  {lines}")
+    assert len(set(lines.values())) == 3
+    for name, line in lines.items():
+        assert text[line - 1].strip() == "[[group]]"
+        assert f'cell = "{name}"' in text[line + 1]

@@ -19,6 +19,8 @@ NAMED = [
     ("tests/cases/layouts/trails.toml", "degenerated", "pair"),
     ("tests/cases/layouts/star.toml", "star", "sinks"),
     ("tests/cases/layouts/vga_cells.toml", "vga_pair", "pair"),
+    ("tests/cases/layouts/trails.toml", "mirror331", "mirror"),
+    ("tests/cases/layouts/trails.toml", "cs_pair_folded", "pair"),
 ]
 
 
@@ -141,8 +143,18 @@ def test_sizer_finds_a_mirror_trail_whenever_one_exists(layout, cell_name, group
             assert sequence in found
             assert is_mirror(sequence)
     else:
-        with pytest.raises(ValueError, match="no mirror-symmetric trail"):
-            sizing.size_group(group, circuit)
+        edges = islands[0]
+        centred = [trail for trail in trails[0] if common_centroid(trail, edges)]
+        print(f"  no mirror image; {len(centred)} closed trails with a common centroid and equal chirality")
+        try:
+            stacks = sizing.island_trails(group, plan)
+        except ValueError as refusal:
+            print(f"  refused: {refusal}")
+            assert "no mirror-symmetric trail" in str(refusal)
+            assert "no other closed trail" in str(refusal)
+            return
+        sequence = tuple((finger.device, finger.left, finger.right) for finger in stacks[0])
+        assert sequence in centred
 
 
 def test_cases_cover_both_answers():
@@ -173,10 +185,10 @@ def test_small_graphs_match_enumeration():
                     found = folding.symmetric_trail(edges, 1, 1, "")
                     assert is_mirror(tuple((f.device, f.left, f.right) for f in found)), edges
                 else:
-                    with pytest.raises(ValueError, match="no mirror-symmetric trail"):
-                        folding.symmetric_trail(edges, 1, 1, "")
                     trails = closed_trails(folding.finger_counts(edges, 1, 1))
                     assert not any(common_centroid(trail, edges) for trail in trails), edges
+                    with pytest.raises(ValueError, match="no other closed trail gives every device"):
+                        folding.symmetric_trail(edges, 1, 1, "")
                 checked += 1
     print(f"  {checked} groups")
     assert checked > 500
@@ -213,15 +225,22 @@ def test_cases_hold_the_named_groups():
     assert set(NAMED) <= set(CASES)
 
 
-def test_chain_beyond_latchup_reach_is_refused():
-    print("the Figure 6 chain at N_F = 1 has 50 um fingers, which the tap ring cannot reach")
+def test_wide_device_beyond_latchup_reach_is_refused():
+    print("60 fingers of 50 um: the centre lies about 20 um from the ring on every side")
     with pytest.raises(ValueError) as refusal:
         sizing.size(sizing.read_plan("tests/cases/layouts/latchup.toml"))
     text = str(refusal.value)
     print(text)
-    assert text.startswith("tests/cases/netlists/trails.spice:16: XM1 (group chain of tests/cases/layouts/latchup.toml:10)")
-    assert "cell chain of tests/cases/layouts/latchup.toml:5 cannot be drawn" in text
+    assert text.startswith("tests/cases/netlists/latchup.spice:3: XM1 (group M1 of tests/cases/layouts/latchup.toml:10)")
+    assert "cell wide of tests/cases/layouts/latchup.toml:5 cannot be drawn" in text
     assert "LU.2" in text and "larger N_F" in text
+
+
+def test_chain_at_one_fold_is_drawn():
+    print("the Figure 6 chain at N_F = 1: 50 um fingers, but the row is narrow, so the ring's sides reach them")
+    sized = sizing.size(sizing.read_plan("tests/cases/layouts/trails.toml"))
+    stack = sized["cells"]["chain_unfolded"]["rows"][0]["stacks"][0]["fingers"]
+    assert len(stack) == 12 and stack[0]["width"] == 50.0
 
 
 def notes_of(layout):
@@ -237,14 +256,18 @@ def test_unbalanced_drains_are_noted():
     pair = [note for note in sized["notes"] if "group pair of tests/cases/layouts/trails.toml" in note]
     assert len(pair) == 1
     assert "drain nets d1 of M1 and d2 of M2 carry 1.09 and 0.28 um2" in pair[0]
-    assert not [note for note in sized["notes"] if "group chain" in note]
+    line = sizing.read_plan("tests/cases/layouts/trails.toml").cells["chain"].groups["chain"].line
+    assert not [note for note in sized["notes"] if f"group chain of tests/cases/layouts/trails.toml:{line}:" in note]
+    print("the chain at N_F = 1 must end on d1 or d2, so it is noted")
+    assert [note for note in sized["notes"] if "group chain of" in note and "82.5 and 42 um2" in note]
 
 
 def test_folded_pair_is_balanced():
-    print("cs_pair at N_F = 2: the trail starts on s, so d1 and d2 appear twice each")
-    sized = notes_of("tests/cases/layouts/trails_folded.toml")
-    assert sized["notes"] == []
-    stack = sized["cells"]["cs_pair"]["rows"][0]["stacks"][0]["fingers"]
+    print("cs_pair_folded at N_F = 2: the trail starts on s, so d1 and d2 appear twice each")
+    sized = notes_of("tests/cases/layouts/trails.toml")
+    line = sizing.read_plan("tests/cases/layouts/trails.toml").cells["cs_pair_folded"].groups["pair"].line
+    assert not [note for note in sized["notes"] if f"group pair of tests/cases/layouts/trails.toml:{line}:" in note]
+    stack = sized["cells"]["cs_pair_folded"]["rows"][0]["stacks"][0]["fingers"]
     nets = [stack[0]["left"]] + [finger["right"] for finger in stack]
     assert nets == ["s", "d1", "s", "d2", "s", "d2", "s", "d1", "s"]
 
@@ -271,3 +294,38 @@ def test_imbalance_counts_twin_nets():
     assert folding.imbalance(ends_on_s, edges, counts) == 0
     print("unequal finger counts are no twins")
     assert folding.imbalance(ends_on_d1, edges, Counter({"M1": 2, "M2": 4})) == 0
+
+
+def test_common_centroid_trail_without_a_mirror_image():
+    print("mirror331: 6, 6 and 2 fingers; half of them leaves four odd vertices, yet a common-centroid trail exists")
+    sized = sizing.size(sizing.read_plan("tests/cases/layouts/trails.toml"))
+    stack = sized["cells"]["mirror331"]["rows"][0]["stacks"][0]["fingers"]
+    found = [folding.Finger(f["device"], f["left"], f["right"]) for f in stack]
+    print("  " + " ".join(f"{finger.left}-{finger.device}" for finger in found) + f"-{found[-1].right}")
+    assert not folding.mirrored(found)
+    for name in ("M1", "M2", "M3"):
+        assert folding.centroid(found, name) == pytest.approx(6.5)
+        left, right = folding.orientation_count(found, name, "vss")
+        assert left == right
+
+
+def test_search_budget_is_reported():
+    edges = [Edge("M1", "vss", "a", 2), Edge("M2", "vss", "b", 2), Edge("M3", "vss", "c", 2)]
+    with pytest.raises(ValueError, match="a search of 3 finger placements found no other closed trail"):
+        folding.symmetric_trail(edges, 1, 1, "ABC", budget=3)
+    print("the full search says that no closed trail serves, and names N_F = 2 where it is admissible")
+    with pytest.raises(ValueError, match=r"no other closed trail gives .*; N_F = 2 gives every device"):
+        folding.symmetric_trail(edges, 1, 1, "ABC", admissible=[1, 2])
+
+
+def test_balanced_centroid_both_ways():
+    sources = {"A": "s", "B": "s"}
+    good = [folding.Finger("A", "d1", "s"), folding.Finger("B", "s", "d2"),
+            folding.Finger("B", "d2", "s"), folding.Finger("A", "s", "d1")]
+    assert folding.balanced_centroid(good, sources)
+    shifted = [folding.Finger("A", "d1", "s"), folding.Finger("A", "s", "d1"),
+               folding.Finger("B", "d1", "s"), folding.Finger("B", "s", "d2")]
+    assert not folding.balanced_centroid(shifted, sources)
+    one_way = [folding.Finger("A", "s", "d1"), folding.Finger("B", "s", "d2"),
+               folding.Finger("B", "s", "d2"), folding.Finger("A", "s", "d1")]
+    assert not folding.balanced_centroid(one_way, sources)

@@ -1,15 +1,15 @@
-# Hand-written sizer case: the Figure 6 chain at N_F = 1, whose 50 um fingers lie beyond the latch-up reach
+# Hand-written sizer case: 60 fingers of 50 um, whose centre lies beyond the latch-up reach of the tap ring
 kit = "sky130"
 design = "latchup"
 
 [[cell]]
-name = "chain"
-netlist = "tests/cases/netlists/trails.spice"
-rows = [["chain"]]
+name = "wide"
+netlist = "tests/cases/netlists/latchup.spice"
+rows = [["M1"]]
 
 [[group]]
-name = "chain"
-cell = "chain"
-devices = ["M1", "M2", "M3", "M4"]
-pattern = "ABCD"
-node = "d1"
+name = "M1"
+cell = "wide"
+devices = ["M1"]
+node = "d"
+folds = 30

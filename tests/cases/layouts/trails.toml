@@ -18,7 +18,22 @@ netlist = "tests/cases/netlists/trails.spice"
 rows = [["chain"]]
 
 [[cell]]
+name = "chain_unfolded"
+netlist = "tests/cases/netlists/trails.spice"
+rows = [["chain"]]
+
+[[cell]]
 name = "degenerated"
+netlist = "tests/cases/netlists/trails.spice"
+rows = [["pair"]]
+
+[[cell]]
+name = "mirror331"
+netlist = "tests/cases/netlists/trails.spice"
+rows = [["mirror"]]
+
+[[cell]]
+name = "cs_pair_folded"
 netlist = "tests/cases/netlists/trails.spice"
 rows = [["pair"]]
 
@@ -43,7 +58,7 @@ devices = ["M1", "M2"]
 pattern = "ABBA"
 node = "d1"
 
-# Figure 6 chain, M = 2 because D1 and D2 have degree 3, and N_F = 2 for 25 um fingers within the latch-up reach
+# Figure 6 chain, M = 2 because D1 and D2 have degree 3, at N_F = 2
 [[group]]
 name = "chain"
 cell = "chain"
@@ -52,6 +67,14 @@ pattern = "ABCD"
 node = "d1"
 folds = 2
 
+# Figure 6 chain at N_F = 1, 50 um fingers in a row narrow enough for the ring's sides to reach
+[[group]]
+name = "chain"
+cell = "chain_unfolded"
+devices = ["M1", "M2", "M3", "M4"]
+pattern = "ABCD"
+node = "d1"
+
 # Degenerated pair, one island per unit
 [[group]]
 name = "pair"
@@ -59,6 +82,23 @@ cell = "degenerated"
 devices = ["M1", "M2"]
 pattern = "ABBA"
 node = "d1"
+
+# Mirror 3:3:1, M = 2 gives 6, 6 and 2 fingers
+[[group]]
+name = "mirror"
+cell = "mirror331"
+devices = ["M1", "M2", "M3"]
+pattern = "ABC"
+node = "da"
+
+# Common-source pair at N_F = 2, whose drains can be balanced
+[[group]]
+name = "pair"
+cell = "cs_pair_folded"
+devices = ["M1", "M2"]
+pattern = "ABBA"
+node = "s"
+folds = 2
 
 # Two series gates in one stack
 [[group]]

@@ -37,3 +37,24 @@ XM1 a ibias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 m=1
 XM2 b ibias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 m=1
 XM3 c ibias vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 m=1
 .ends
+
+* Two 3x outputs of a mirror with its diode, 3:3:1, which has a common-centroid trail and no mirror image
+.subckt mirror331 da db dc vss
+XM1 da dc vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=3 nf=1 m=1
+XM2 db dc vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=3 nf=1 m=1
+XM3 dc dc vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 m=1
+.ends
+
+* The common-source pair again, sized at N_F = 2
+.subckt cs_pair_folded inp inn d1 d2 s vss
+XM1 d1 inp s vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=2 nf=1 m=1
+XM2 d2 inn s vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=2 nf=1 m=1
+.ends
+
+* The Figure 6 chain again, sized at N_F = 1 with 50 um fingers
+.subckt chain_unfolded g12 g34 s d3 d4 vss
+XM1 d1 g12 s vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=100 nf=1 m=1
+XM2 d2 g12 s vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=100 nf=1 m=1
+XM3 d3 g34 d1 vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=200 nf=1 m=1
+XM4 d4 g34 d2 vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=200 nf=1 m=1
+.ends
