@@ -701,15 +701,15 @@ xschem case cells) pass drc, lvs and pex in CI.
        cs_pair, nand2_stack, chain and random_03, 04, 08, 14 and 16 in
        signoff/stacks.toml.
    * - T6
-     - The sizer accepted cells that the drawing refuses. The chain at
-       N_F = 1 has 50 um fingers whose centre lies 25.8 um from the tap
-       ring (LU.2 allows 15 um), and the refusal came from ``doorstep
-       draw`` without a netlist or layout.toml line.
+     - The sizer accepted cells that the drawing refuses, and the refusal
+       came from ``doorstep draw`` without a netlist or layout.toml line.
+       One nfet of 3000 um in 60 fingers of 50 um lies about 20 um from the
+       tap ring on every side (LU.2 allows 15 um).
      - high
      - ``doorstep size`` draws every cell in memory and refuses one that
        the drawing cannot take, naming the group of the row with its
        netlist and layout.toml lines, and advises a larger N_F for LU.2.
-     - ``tests/test_trails.py::test_chain_beyond_latchup_reach_is_refused``
+     - ``tests/test_trails.py::test_wide_device_beyond_latchup_reach_is_refused``
        (tests/cases/layouts/latchup.toml).
    * - T7
      - The sized netlist left out the diffusion beside and under the
@@ -729,7 +729,9 @@ xschem case cells) pass drc, lvs and pex in CI.
        diffusion on the empty source of one shorted dummy while every other
        device keeps its own figures, so a sum per net gives 88.75 um2 on s1
        of vga_pair against the 54.5 um2 of the node (t1 of vga_tail 175.86
-       against 90.36 um2).
+       against 90.36 um2). The excess is not even the same on two nodes that
+       are mirror images: in a cell of the review below, 3.5 against
+       3.0 um2 on nodes of 2.0 um2 each.
      - medium
      - None in the project, because the extraction belongs to signoff. The
        row ``plan:tool:extracted_dummy_area`` stays in signoff/pending, and
@@ -759,3 +761,114 @@ xschem case cells) pass drc, lvs and pex in CI.
      - ``tests/test_trails.py::test_chain_start_balances_its_branches``,
        ``test_folded_pair_is_balanced``, ``test_unbalanced_drains_are_noted``
        and ``test_imbalance_counts_twin_nets``.
+
+Review of the trail, strap and dummy change
+-------------------------------------------
+
+The sections "Mirror-symmetric trails", "Gate straps", "Dummies in the sized
+netlist" and "Every sized cell is drawn" of "Changes to the plan" were
+reviewed once by a reviewer who got only the specification, the plan, the
+appendix, the product requirement and those sections, and who read none of
+the code. The reviewer ran ngspice, netgen and Magic on small cells of their
+own and enumerated trails with scripts of their own. The paragraph on
+balanced stack ends was added while the review ran and was not part of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - The mirror trail D1-A-S-B-D2-B-S-A-D1 puts both end regions and both
+       dummies on D1. The reviewer's ngspice run gave 8.24 fF on D1 against
+       2.54 fF on D2 for 2 um fingers, and 2.55 fF on both drains with four
+       fingers each ending on S.
+     - high
+     - The sizer takes the stack end that balances matched nets (T10) and
+       prints a note with both areas where no end does. It does not refuse
+       the pair, because the mirror with its diode is drawn this way on
+       purpose (the ends on the diode node) and the issue's own trail is
+       this one. A designer who needs equal drains sets N_F = 2, as
+       cs_pair_folded does.
+     - ``test_unbalanced_drains_are_noted``, ``test_folded_pair_is_balanced``;
+       cs_pair and cs_pair_folded in signoff/stacks.toml.
+   * - V2
+     - The latch-up check took only the top and bottom of the ring. The
+       reviewer's DRC run of a 50 um tall, 12 um wide diffusion between
+       contacted tap columns gave no LU.2 error, so the Figure 6 chain at
+       N_F = 1 was refused although LU.2 allows it.
+     - high
+     - The reach is measured to the nearest side of the ring (``ring_reach``).
+       The chain at N_F = 1 is drawn and signed off.
+     - ``tests/test_draw.py::test_ring_reach_takes_the_nearer_side``,
+       ``test_narrow_tall_stack_is_reached_from_the_sides``,
+       ``test_latchup_reach_counts_strap_levels``; chain_unfolded in
+       signoff/stacks.toml (drc passes).
+   * - V3
+     - The extracted netlist counts dummy nodes twice and unevenly (T8).
+     - medium
+     - None in the project. When a bench reads the extracted netlist, the
+       configuration's ``extracted`` setting can hand signoff a netlist
+       with the node totals instead (``plan:tool:extracted_dummy_area``).
+     - T8.
+   * - V4
+     - Magic's node totals are easy to misread. Tap diffusion shares a resist
+       class with the opposite device type, vss is written as a substrate
+       record, and the totals do not separate AD from AS.
+     - medium
+     - Carried to the diffusion bench, which is not built yet
+       (``stacks:spec:diffusion_prediction``): it must read substrate and
+       merge records and leave the tap ring out of the device nets.
+     - The diffusion bench, when built.
+   * - V5
+     - A 3:3:1 mirror with 6, 6 and 2 fingers has a common-centroid trail
+       with equal chirality but no mirror image, and was refused.
+     - medium
+     - Where no mirror image exists, the closed trails are searched (up to
+       200,000 finger placements) for one that is common-centroid and passes
+       the matching check. A refusal names N_F = 2 N_F where admissible.
+     - ``tests/test_trails.py::test_common_centroid_trail_without_a_mirror_image``
+       (mirror331), ``test_search_budget_is_reported``,
+       ``test_balanced_centroid_both_ways``; mirror331 in
+       signoff/stacks.toml.
+   * - V6
+     - "LVS drops the shorted dummies on both sides" did not describe the
+       run. LVS compares the dummies of the sized netlist with the drawn
+       ones.
+     - low
+     - The plan change and the README say that LVS compares them. A stack
+       has one L, so every dummy takes the L of its stack.
+     - lvs of vga_pair (10 devices) and vga_tail (26 devices) in
+       signoff/vga.toml.
+   * - V7
+     - Both sides of a dummy on ``ad``/``pd`` give 4.154 fF against 4.091 fF
+       split over both terminals. New dummy instances can move the kit's
+       mismatch draws.
+     - low
+     - Kept in Magic's convention, because the extracted netlist is what
+       signoff simulates. The dummies follow the active devices of their
+       cell, and no mismatch figure of the VGA exists yet to compare.
+     - None needed.
+   * - V8
+     - The second gate net's poly is longer and crosses the lower strap, and
+       every net takes a full-width strap level even when the gates do not
+       overlap (a and b of a NAND).
+     - low
+     - None yet; listed with T9. Levels could be assigned by overlap and
+       two nets placed on opposite sides of the diffusion.
+     - Listed with no test.
+   * - V9
+     - Refusals did not name the N_F that works, and "drawn" does not show
+       "clean".
+     - low
+     - The trail refusal names N_F = 2 N_F where admissible, and the
+       latch-up refusal advises a larger N_F. Cleanliness is shown by the
+       signed-off test stacks and random groups, as "Every sized cell is
+       drawn" now says.
+     - ``test_search_budget_is_reported``,
+       ``test_wide_device_beyond_latchup_reach_is_refused``.
+

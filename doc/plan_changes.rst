@@ -232,14 +232,20 @@ pair in ABBA with one unit per half must end on a drain, so D1 carries
 1.09 um2 against 0.28 um2 on D2 for 1 um fingers, while at N_F = 2 the trail
 S-A-D1-A-S-B-D2-B-S-B-D2-B-S-A-D1-A-S balances them.
 
-Where no mirror-symmetric trail exists, the sizer stops and says why (a
-device with an odd finger count, or the odd vertices of the half graph).
-Three matched sinks on one net with two fingers each are such a group, and
-four fingers each draw it. The tests enumerate every closed trail of every
-small pattern group in tests/cases, and of every connected group of up to
-three devices on four nets with up to eight fingers. Where no mirror image
-exists, none of those trails gives every device the same centroid and equal
-chirality either, so the refusal loses no common-centroid layout among them.
+Where no mirror-symmetric trail exists (a device with an odd finger count, or
+more than two odd vertices in the half graph), the sizer searches the closed
+trails in a fixed order for one that gives every device the same centroid and
+as many fingers with the source on the left as on the right, and that passes
+the matching check. The search stops after 200,000 finger placements. A
+mirror with its diode and two 3x outputs (3:3:1, so M = 2 gives 6, 6 and 2
+fingers) has no mirror image but such a trail, and is drawn with it. Where
+the search finds none, the sizer stops, names the condition that fails, says
+whether the search was complete, and names N_F = 2 N_F where that is
+admissible, because every half degree is then even and a mirror image exists.
+Three matched sinks on one net with two fingers each are refused this way.
+The tests enumerate every closed trail of every pattern group in tests/cases
+with up to 24 fingers per island, and of every connected group of up to three
+devices on four nets with up to eight fingers.
 
 A pattern group whose only island must be an open trail (M = 2 is ruled out
 by the smallest width or the grid) has no mirror image, because its two ends
@@ -253,7 +259,7 @@ A stack may now hold gates on several nets, such as a common-source pair in
 one island (inp and inn) or the series stack of a NAND gate (a and b). Each
 gate net has a li strap of its own. The first net from the left keeps the
 strap next to the diffusion, and each further net is placed 0.34 um higher
-(licon.1 plus li.3). The poly of a gate runs up to its own net's strap and is
+(li.1 plus li.3). The poly of a gate runs up to its own net's strap and is
 contacted only there, passing under the lower straps without a contact. Every
 gate net has one mcon and one met1 riser to its own track, to the right of the
 region risers, and one npc box covers the contacts of every level. The tap
@@ -270,14 +276,17 @@ gate is written as a shorted kit device of its own (drain, gate and source on
 the net of its outer region, body on the row's body, the stack's L and W,
 ``nf=1``) with the outer region whole and half of the region it shares with
 the first or last active gate. Magic extracts such a dummy with one diffusion
-terminal, so both sides are written on ``ad`` and ``pd``. LVS drops the
-shorted dummies on both sides. Before the change, vga_pair's sized netlist
+terminal, so both sides are written on ``ad`` and ``pd`` (writing half on each
+terminal gives 1.5% less junction capacitance on a 2 um device). The dummies
+follow the active devices of their cell in the netlist. LVS now compares them
+with the drawn dummies, and vga_pair matches with 10 devices (its two active
+devices and eight dummies). Before the change, vga_pair's sized netlist
 carried 14.0 um2 of the 54.5 um2 that Magic finds on each of s1 and s2.
 
 The extracted netlist that ``signoff extract signoff/vga.toml vga_pair``
 wrote for this change puts each such node's whole area on the empty source
-of one shorted dummy while the other devices keep
-their own ``ad`` and ``as``. A sum of the extracted figures per net therefore
+of one shorted dummy while the other devices keep their own ``ad`` and
+``as``. A sum of the extracted figures per net therefore
 counts those nodes 1.6 to 2 times (s1 of vga_pair sums to 88.75 um2 against
 54.5 um2). The per-node totals of Magic's own extraction agree with the sized
 netlist on every node of vga_pair and vga_tail. The diffusion bench must
@@ -288,7 +297,15 @@ Every sized cell is drawn
 
 ``doorstep size`` now builds the layout of every cell in memory before it
 writes its result, and a cell that the drawing cannot take is refused with the
-group of the row at fault, its netlist line and its line in layout.toml. The
-stacking example of Figure 6 of the appendix at N_F = 1 has 50 um fingers,
-whose centre lies 25.8 um from the tap ring against the 15 um of LU.2, so it
-is refused with the advice to raise N_F. At N_F = 2 it is drawn.
+group of the row at fault, its netlist line and its line in layout.toml. This
+shows that the drawing takes the cell. That what it draws is clean in DRC and
+LVS is shown by the sign-off of the test stacks, the random groups that the
+sizer accepts and the case cells (signoff/stacks.toml).
+
+The drawing's latch-up check now measures from the farthest point of every
+diffusion to the nearest side of the tap ring, sides included. It took only
+the top and bottom before, so it refused a tall and narrow stack that LU.2
+allows. The stacking example of Figure 6 of the appendix at N_F = 1 (twelve
+fingers of 50 um in a row 11 um wide) is now drawn and passes DRC. One device
+of 3000 um in 60 fingers of 50 um lies about 20 um from the ring on every
+side, and it is refused with the advice to raise N_F.

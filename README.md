@@ -64,7 +64,7 @@ layout.toml names the cells, their rows and the matched groups. A device in no g
 | dummies | a dummy gate at each end of every stack (default true) |
 | end_columns | contact columns in each end region, 1 or 2 |
 
-A pattern group whose units form one diffusion island is drawn as one mirror-symmetric stack. The finger at each place from the left end is the mirror image of the finger at that place from the right end, so every device has its centroid at the stack centre and equal chirality. Such a stack exists exactly when every device has an even number of fingers and half of those fingers leave no more than two odd vertices. Where it does not exist, `doorstep size` says which condition fails (three matched sinks on one net with two fingers each need four). Among such stacks the sizer takes the one that gives the matched devices' own drain and source nets equal diffusion, and prints a note with both areas where none does (a common-source pair in ABBA with one unit per half ends on one drain, and N_F = 2 balances it). A pattern group whose units fall apart into several islands (a degenerated pair) gets one stack for every unit, placed in the pattern's order.
+A pattern group whose units form one diffusion island is drawn as one mirror-symmetric stack. The finger at each place from the left end is the mirror image of the finger at that place from the right end, so every device has its centroid at the stack centre and equal chirality. Such a stack exists exactly when every device has an even number of fingers and half of those fingers leave no more than two odd vertices. Where it does not exist, the sizer takes another closed trail that gives every device the same centroid and equal chirality (a 3:3:1 mirror with 6, 6 and 2 fingers has one), and where none exists `doorstep size` says which condition fails and which N_F gives a mirror image (three matched sinks on one net with two fingers each need four). Among such stacks the sizer takes the one that gives the matched devices' own drain and source nets equal diffusion, and prints a note with both areas where none does (a common-source pair in ABBA with one unit per half ends on one drain, and N_F = 2 balances it). A pattern group whose units fall apart into several islands (a degenerated pair) gets one stack for every unit, placed in the pattern's order.
 
 A stack may hold gates on several nets (a common-source pair in one island, a series stack of a NAND gate). Each gate net gets its own strap and riser.
 
@@ -92,4 +92,4 @@ Build products go under build/ and are never committed.
 | test stacks and case cells | build/stacks/CASE/, build/signoff/stacks/report.json | `make signoff-stacks` |
 | operating points | a table on the terminal | `benches/vga/op_cells.sh` |
 
-The sized netlist build/vga/vga.spice is the LVS reference and the netlist of the schematic benches. It is written from the xschem connectivity and the sizing result, never from the drawn shapes, so a drawing error shows up in LVS. Every dummy gate is written in it as a shorted device with its own diffusion, so the schematic benches see the whole junction area of every node, and LVS drops those devices on both sides.
+The sized netlist build/vga/vga.spice is the LVS reference and the netlist of the schematic benches. It is written from the xschem connectivity and the sizing result, never from the drawn shapes, so a drawing error shows up in LVS. Every dummy gate is written in it as a shorted device with its own diffusion, so the schematic benches see the whole junction area of every node, and LVS compares those devices with the drawn dummies.
