@@ -791,9 +791,9 @@ balanced stack ends was added while the review ran and was not part of it.
      - The sizer takes the stack end that balances matched nets (T10) and
        prints a note with both areas where no end does. It does not refuse
        the pair, because the mirror with its diode is drawn this way on
-       purpose (the ends on the diode node) and the issue's own trail is
-       this one. A designer who needs equal drains sets N_F = 2, as
-       cs_pair_folded does.
+       purpose (the ends on the diode node), and a pair with one unit per
+       half has no other mirror trail. A designer who needs equal drains
+       sets N_F = 2, as cs_pair_folded does.
      - ``test_unbalanced_drains_are_noted``, ``test_folded_pair_is_balanced``;
        cs_pair and cs_pair_folded in signoff/stacks.toml.
    * - V2
