@@ -19,8 +19,8 @@ def run_size(arguments):
     sized = sizing.size(plan)
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
-    (out / "sizing.json").write_text(json.dumps(sized, indent=1) + "\n")
     spice.write(sized, out / f"{sized['design']}.spice", region_lengths)
+    (out / "sizing.json").write_text(json.dumps(sized, indent=1) + "\n")
     for name, group in sized["groups"].items():
         print(f"size: {name}: W_g = {group['unit_width']:g} um, M = {group['fragments']}, "
               f"N_F = {group['folds']}, W_d = {group['finger_width']:g} um, {group['islands']} island(s)")

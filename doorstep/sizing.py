@@ -117,6 +117,9 @@ def read_plan(path):
                 raise LayoutError(f"{where} has no {key}")
         if table["cell"] not in cells:
             raise LayoutError(f"{where} names the cell {table['cell']}, which is not defined")
+        if not isinstance(table["name"], str) or not re.match(r"[A-Za-z_][A-Za-z0-9_]*$", table["name"]):
+            raise LayoutError(f"{where}: the name must be a plain identifier, because the sized netlist "
+                              f"names the group's dummy gates after it")
         group = Group(**table, file=str(path), line=line)
         if group.end_columns not in (1, 2):
             raise LayoutError(f"{where}: end_columns must be 1 or 2")

@@ -234,6 +234,8 @@ rows = [["pair"]]
     (HEADER + '[[group]]\nname = "pair"\ncell = "vga_pair"\ndevices = ["M1", "M2"]\ncolour = 1\n', "unknown key colour"),
     (HEADER + '[[group]]\nname = "pair"\ncell = "vga_pair"\ndevices = ["M1", "M2"]\npattern = "AAB"\n', "common centroid"),
     (HEADER + "[[group]\n", "layout.toml"),
+    (HEADER + '[[group]]\nname = "input pair"\ncell = "vga_pair"\ndevices = ["M1", "M2"]\n', "plain identifier"),
+    (HEADER + '[[group]]\nname = "pair.1"\ncell = "vga_pair"\ndevices = ["M1", "M2"]\n', "plain identifier"),
 ])
 def test_bad_layout_fails(tmp_path, text, words):
     print(f"a bad layout.toml must fail with '{words}'")
