@@ -761,6 +761,14 @@ xschem case cells) pass drc, lvs and pex in CI.
      - ``tests/test_trails.py::test_chain_start_balances_its_branches``,
        ``test_folded_pair_is_balanced``, ``test_unbalanced_drains_are_noted``
        and ``test_imbalance_counts_twin_nets``.
+   * - T11
+     - A group name that SPICE cannot take (``input pair``) would have given
+       dummy instance names that break the sized netlist, and a name clash
+       found by the netlist writer left a sizing.json behind.
+     - low
+     - layout.toml refuses a group name that is no plain identifier, and
+       ``doorstep size`` writes the sized netlist before sizing.json.
+     - ``tests/test_sizing.py::test_bad_layout_fails`` (two cases).
 
 Review of the trail, strap and dummy change
 -------------------------------------------
@@ -871,11 +879,3 @@ balanced stack ends was added while the review ran and was not part of it.
        drawn" now says.
      - ``test_search_budget_is_reported``,
        ``test_wide_device_beyond_latchup_reach_is_refused``.
-   * - V10
-     - A group name that SPICE cannot take (``input pair``) would have given
-       dummy instance names that break the sized netlist, and a name clash
-       found by the netlist writer left a sizing.json behind.
-     - low
-     - layout.toml refuses a group name that is no plain identifier, and
-       ``doorstep size`` writes the sized netlist before sizing.json.
-     - ``tests/test_sizing.py::test_bad_layout_fails`` (two cases).
