@@ -26,6 +26,15 @@ STACK_SPACING = {
 CELL_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 
 
+class RowError(ValueError):
+    """A row that cannot be drawn, with its index and whether the latch-up reach was exceeded."""
+
+    def __init__(self, row, message, latchup=False):
+        super().__init__(f"row {row}: {message}")
+        self.row = row
+        self.latchup = latchup
+
+
 @dataclass
 class RowLayout:
     model: str
@@ -127,7 +136,7 @@ def build_row(index, row):
     try:
         model = model_name(row["device"])
     except ValueError as error:
-        raise ValueError(f"row {index}: {error}") from None
+        raise RowError(index, error) from None
     polarity = rules.POLARITY[model]
     if not row["stacks"]:
         raise ValueError(f"row {index} has no stacks")
@@ -135,7 +144,10 @@ def build_row(index, row):
 
     # Place the stacks side by side
     for entry in row["stacks"]:
-        stack = build_stack(entry, model)
+        try:
+            stack = build_stack(entry, model)
+        except ValueError as error:
+            raise RowError(index, error) from None
         if layout.stacks:
             stack.translate(stack_offset(layout.stacks[-1], stack, poly_contact_space(polarity)))
         layout.stacks.append(stack)
@@ -183,8 +195,8 @@ def build_row(index, row):
     # Check the latch-up reach of the ring from the farthest point of every diffusion
     reach = max(ring_reach(s.diffusion, left, right, far, near) for s in stacks) + inset
     if reach > nm(rules.LATCHUP_REACH):
-        raise ValueError(f"row {index}: diffusion lies {reach / 1000:g} um from the tap ring, "
-                         f"more than the {rules.LATCHUP_REACH:g} um of LU.2")
+        raise RowError(index, f"diffusion lies {reach / 1000:g} um from the tap ring, more than the "
+                              f"{rules.LATCHUP_REACH:g} um of LU.2", latchup=True)
 
     # Draw the tap ring
     x0, x1, y0, y1 = left - tap, right + tap, far - tap, near + tap

@@ -188,18 +188,12 @@ def pattern_sequence(half, pattern):
     return wanted
 
 
-def reachable(counts, start):
-    """The nets that the remaining fingers connect to start."""
-    seen, todo = {start}, [start]
-    while todo:
-        net = todo.pop()
-        for (_, a, b), number in counts.items():
-            if number and net in (a, b):
-                other = b if net == a else a
-                if other not in seen:
-                    seen.add(other)
-                    todo.append(other)
-    return seen
+def connected(counts, first, second):
+    """True where the remaining fingers still join two nets."""
+    graph = nx.MultiGraph()
+    graph.add_nodes_from([first, second])
+    graph.add_edges_from((key[1], key[2]) for key, number in counts.items() if number)
+    return nx.has_path(graph, first, second)
 
 
 def guided_trail(counts, start, wanted, order):
@@ -214,7 +208,7 @@ def guided_trail(counts, start, wanted, order):
         for key in choices:
             other = key[2] if net == key[1] else key[1]
             counts[key] -= 1
-            bridge = other != net and counts[key] == 0 and net not in reachable(counts, other)
+            bridge = other != net and counts[key] == 0 and not connected(counts, net, other)
             counts[key] += 1
             if not bridge:
                 chosen = key
@@ -238,17 +232,12 @@ def mirrored(fingers):
 SEARCH_STEPS = 200_000
 
 
-def mirror_obstacle(counts, per_device):
-    """Why no mirror-symmetric trail exists, or None where one does."""
+def mirror_obstacle(per_device, odd):
+    """Why no mirror-symmetric trail exists, given the odd vertices of the half graph, or None where one does."""
     uneven = [f"{device} has {number} finger{'s' if number > 1 else ''}"
               for device, number in per_device.items() if number % 2]
     if uneven:
         return f"{', '.join(uneven)}, and every device needs an even count, half on each side of the centre"
-    degree = Counter()
-    for (_, source, drain), number in counts.items():
-        degree[source] += number // 2
-        degree[drain] += number // 2
-    odd = sorted(net for net, value in degree.items() if value % 2)
     if len(odd) > 2:
         shares = ", ".join(f"{device} {number // 2}" for device, number in per_device.items())
         return (f"half of every device's fingers ({shares}) leaves {len(odd)} odd vertices ({', '.join(odd)}), "
@@ -258,12 +247,10 @@ def mirror_obstacle(counts, per_device):
 
 def balanced_centroid(fingers, sources):
     """True where every device has the same centroid and as many fingers with the source left as right."""
-    places, sides = {}, Counter()
-    for place, finger in enumerate(fingers):
-        places.setdefault(finger.device, []).append(place)
-        sides[finger.device] += (finger.left == sources[finger.device]) - (finger.right == sources[finger.device])
-    centroids = {round(sum(found) / len(found), 9) for found in places.values()}
-    return len(centroids) == 1 and not any(sides.values())
+    devices = sorted({finger.device for finger in fingers})
+    centroids = {round(centroid(fingers, device), 9) for device in devices}
+    sides = [orientation_count(fingers, device, sources[device]) for device in devices]
+    return len(centroids) == 1 and all(left == right for left, right in sides)
 
 
 def centroid_trail(edges, fragments, folds, accept, budget):
@@ -316,7 +303,13 @@ def symmetric_trail(edges, fragments, folds, pattern, accept=lambda fingers: Tru
     per_device = Counter()
     for (device, _, _), number in counts.items():
         per_device[device] += number
-    obstacle = mirror_obstacle(counts, per_device)
+    half = {key: number // 2 for key, number in counts.items()}
+    degree = Counter()
+    for (_, source, drain), number in half.items():
+        degree[source] += number
+        degree[drain] += number
+    odd = sorted(net for net, value in degree.items() if value % 2)
+    obstacle = mirror_obstacle(per_device, odd)
     if obstacle:
         found, complete = centroid_trail(edges, fragments, folds, accept, budget)
         if found:
@@ -329,12 +322,6 @@ def symmetric_trail(edges, fragments, folds, pattern, accept=lambda fingers: Tru
         hint = (f"; N_F = {2 * folds} gives every device a mirror-symmetric trail" if 2 * folds in admissible
                 else "; a pattern with twice the units of every device gives one")
         raise ValueError(f"devices {names}: no mirror-symmetric trail, because {obstacle}, {searched}{hint}")
-    half = {key: number // 2 for key, number in counts.items()}
-    degree = Counter()
-    for (_, source, drain), number in half.items():
-        degree[source] += number
-        degree[drain] += number
-    odd = sorted(net for net, value in degree.items() if value % 2)
 
     # Follow the pattern from every admissible stack end and keep the closest match
     order = list(dict.fromkeys(edge.device for edge in edges))

@@ -524,16 +524,15 @@ def check_drawable(cell, entry, groups, results):
     try:
         draw.draw_cell(cell.name, entry)
     except ValueError as problem:
-        text = str(problem)
-        row = re.match(r"row (\d+):", text)
-        names = cell.rows[int(row[1])] if row else [name for names in cell.rows for name in names]
+        row = isinstance(problem, draw.RowError)
+        names = cell.rows[problem.row] if row else [name for names in cell.rows for name in names]
         widest = max(names, key=lambda name: results[name]["finger_width"])
         hint = ""
-        if "LU.2" in text:
+        if row and problem.latchup:
             hint = (f"; the fingers of {widest} are {results[widest]['finger_width']:g} um wide, so a larger N_F "
                     f"(folds in layout.toml) draws them narrower")
         raise located(groups[widest], results[widest]["devices"][0],
-                      f"{cell.origin()} cannot be drawn: {text}{hint}") from None
+                      f"{cell.origin()} cannot be drawn: {problem}{hint}") from None
 
 
 def size(plan):
