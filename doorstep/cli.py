@@ -5,13 +5,12 @@ import json
 import sys
 from pathlib import Path
 
-from doorstep import draw, mos, sizing, spice
+from doorstep import draw, predict, sizing, spice
 
 
 def region_lengths(device, stack):
-    """K_i and K_e of a stack as the MOS primitive draws them."""
-    drawn = mos.region_lengths(device, stack["fingers"][0]["length"], stack["end_columns"])
-    return drawn["inner"], drawn["end"]
+    """K_i and K_e that the sized netlist's AD, AS, PD and PS take for a stack."""
+    return predict.constants(device, stack["fingers"][0]["length"], stack["end_columns"])
 
 
 def run_size(arguments):

@@ -6,7 +6,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from doorstep import diffusion, draw, folding, kit, mos, netlist, rules
+from doorstep import diffusion, draw, folding, kit, netlist, predict, rules
 
 GROUP_KEYS = {"name", "cell", "devices", "pattern", "node", "dummies", "folds", "end_columns", "scenario"}
 CELL_KEYS = {"name", "netlist", "rows"}
@@ -489,11 +489,11 @@ def group_summary(group, result):
 
 def net_diffusion(group, result):
     """{net: diffusion area in um2} of a group's stacks as drawn, dummies' regions included."""
-    lengths = mos.region_lengths(result["model"], result["length"], group.end_columns)
+    inner, end = predict.constants(result["model"], result["length"], group.end_columns)
     areas = {}
     for fingers in result["stacks"]:
         chain = [(finger.device, finger.left, finger.right) for finger in fingers]
-        for region in diffusion.regions(chain, group.dummies, lengths["inner"], lengths["end"]):
+        for region in diffusion.regions(chain, group.dummies, inner, end):
             areas[region.net] = areas.get(region.net, 0.0) + region.length * result["finger_width"]
     return areas
 
@@ -543,6 +543,7 @@ def size(plan):
         sized["notes"] += circuit.notes
         sized["cells"][cell.name] = cell_dict(cell, circuit, groups, results)
         check_drawable(cell, sized["cells"][cell.name], groups, results)
+        sized["cells"][cell.name]["prediction"] = predict.cell_prediction(sized["cells"][cell.name])
         for name, group in groups.items():
             sized["notes"] += balance_notes(group, results[name])
         for name, group in groups.items():
