@@ -253,7 +253,7 @@ def balanced_centroid(fingers, sources):
     return len(centroids) == 1 and all(left == right for left, right in sides)
 
 
-def centroid_trail(edges, fragments, folds, accept, budget):
+def centroid_trail(edges, fragments, folds, accept, budget, ends=lambda net: True):
     """(fingers, complete): the first closed trail in search order that is common-centroid and accepted.
 
     complete tells whether every closed trail was tried; the search stops after budget finger placements.
@@ -282,7 +282,7 @@ def centroid_trail(edges, fragments, folds, accept, budget):
                 counts[key] += 1
         return False
 
-    for start in sorted({net for key in keys for net in key[1:]}):
+    for start in sorted(net for net in {net for key in keys for net in key[1:]} if ends(net)):
         fingers = []
         if walk(start, start, fingers):
             return fingers, True
@@ -290,13 +290,14 @@ def centroid_trail(edges, fragments, folds, accept, budget):
 
 
 def symmetric_trail(edges, fragments, folds, pattern, accept=lambda fingers: True, admissible=(),
-                    budget=SEARCH_STEPS):
+                    budget=SEARCH_STEPS, ends=lambda net: True):
     """A closed trail that is the mirror image of itself about the stack centre.
 
     Its left half runs from the stack end to the centre over half of every device's fingers, and its right half
     retraces that path. Such a trail therefore exists exactly when every device has an even number of fingers
     and the half graph has no more than two odd vertices (one at the end, one at the centre). Where it does not
     exist, the closed trails are searched for one with a common centroid and equal chirality that accept takes.
+    Only nets that ends takes may lie at the stack ends.
     """
     names = ", ".join(sorted({edge.device for edge in edges}))
     counts = finger_counts(edges, fragments, folds)
@@ -311,7 +312,7 @@ def symmetric_trail(edges, fragments, folds, pattern, accept=lambda fingers: Tru
     odd = sorted(net for net, value in degree.items() if value % 2)
     obstacle = mirror_obstacle(per_device, odd)
     if obstacle:
-        found, complete = centroid_trail(edges, fragments, folds, accept, budget)
+        found, complete = centroid_trail(edges, fragments, folds, accept, budget, ends)
         if found:
             return found
         if complete:
@@ -329,7 +330,9 @@ def symmetric_trail(edges, fragments, folds, pattern, accept=lambda fingers: Tru
     for (device, _, _), number in half.items():
         halves[device] += number
     wanted = pattern_sequence({device: halves[device] for device in order}, pattern)
-    starts = odd or sorted(degree, key=lambda net: (-degree[net], net))
+    starts = [net for net in odd or sorted(degree, key=lambda net: (-degree[net], net)) if ends(net)]
+    if not starts:
+        raise ValueError(f"devices {names}: no mirror-symmetric trail ends on the nets asked for")
     best, score = None, None
     for start in starts:
         left = guided_trail(half, start, wanted, order)

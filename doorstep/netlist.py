@@ -194,7 +194,8 @@ def parse_number(text):
 class Scope:
     """Parameters of one level, evaluated on first use, whatever their order in the file."""
 
-    def __init__(self, assignments, parent=None, cell=None):
+    def __init__(self, assignments, parent=None, cell=None, functions=None):
+        self.functions = functions or (parent.functions if parent is not None else FUNCTIONS)
         self.raw = {key.lower(): (text, file, line) for key, text, file, line in assignments}
         self.values = {}
         self.busy = []
@@ -254,8 +255,8 @@ def evaluate(text, scope, file, line):
             return OPERATORS[type(node.op)](walk(node.left), walk(node.right))
         if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
             return OPERATORS[type(node.op)](walk(node.operand))
-        if isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and node.func.id in FUNCTIONS:
-            return FUNCTIONS[node.func.id](*[walk(argument) for argument in node.args])
+        if isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and node.func.id in scope.functions:
+            return scope.functions[node.func.id](*[walk(argument) for argument in node.args])
         fail(file, line, f"cannot evaluate '{text}'")
 
     try:

@@ -6,9 +6,10 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from doorstep import diffusion, draw, folding, kit, netlist, predict, rules
+from doorstep import capacitance, diffusion, draw, folding, junction, kit, netlist, predict, rules
 
-GROUP_KEYS = {"name", "cell", "devices", "pattern", "node", "dummies", "folds", "end_columns", "scenario"}
+GROUP_KEYS = {"name", "cell", "devices", "pattern", "node", "bias", "dummies", "folds", "end_columns", "scenario"}
+CHOICE_ATTEMPTS = 8
 CELL_KEYS = {"name", "netlist", "rows"}
 TOP_KEYS = {"kit", "design", "cell", "group"}
 
@@ -24,10 +25,11 @@ class Group:
     devices: list
     pattern: str = ""
     node: str = ""
+    bias: float = 0.0
     dummies: bool = True
-    folds: int = 1
+    folds: int = None
     end_columns: int = 1
-    scenario: int = 2
+    scenario: int = None
     file: str = ""
     line: int = 0
 
@@ -123,8 +125,24 @@ def read_plan(path):
         group = Group(**table, file=str(path), line=line)
         if group.end_columns not in (1, 2):
             raise LayoutError(f"{where}: end_columns must be 1 or 2")
-        if group.folds < 1:
-            raise LayoutError(f"{where}: folds must be at least 1")
+        if group.folds is not None and (not isinstance(group.folds, int) or group.folds < 1):
+            raise LayoutError(f"{where}: folds must be a whole number, at least 1")
+        if not isinstance(group.dummies, bool):
+            raise LayoutError(f"{where}: dummies must be true or false")
+        if group.scenario is None:
+            group.scenario = 2 if group.dummies else 4
+        if group.scenario not in capacitance.SCENARIOS:
+            raise LayoutError(f"{where}: scenario must be 1, 2, 3 or 4")
+        if capacitance.SCENARIOS[group.scenario][0] != group.dummies:
+            raise LayoutError(f"{where}: scenario {group.scenario} is for stacks "
+                              f"{'with' if capacitance.SCENARIOS[group.scenario][0] else 'without'} dummies, "
+                              f"while dummies is {str(group.dummies).lower()} (1 and 2 with dummies, 3 and 4 without)")
+        try:
+            junction.check_bias(group.bias)
+        except ValueError as problem:
+            raise LayoutError(f"{where}: {problem}") from None
+        if group.bias and not group.node:
+            raise LayoutError(f"{where}: bias is given, but no node")
         cells[group.cell].groups[group.name] = group
     if not cells:
         raise LayoutError(f"{path}: defines no cell")
@@ -254,9 +272,65 @@ def size_group(group, circuit):
 
 
 def fold_group(group, devices, entry):
-    """The folding figures and stacks of a group whose devices have been checked."""
+    """The folding figures and stacks of a group whose devices have been checked.
+
+    Where layout.toml names a node and gives no N_F, the choices are tried in order of capacitance, and the
+    first that gives a trail and passes the matching check is kept.
+    """
     plan = fold_plan(group, devices, entry)
-    return dict(plan, stacks=island_trails(group, plan))
+    least = node_choices(group, plan)
+    if group.folds is not None or not least:
+        folds = group.folds or 1
+        if folds not in plan["admissible_folds"]:
+            raise located(group, devices[0], f"N_F = {folds} is not admissible for W_g = {plan['unit_width']:g} um "
+                                             f"and M = {plan['fragments']} (admissible: {plan['admissible_folds'][:12]})")
+        result = with_folds(plan, folds, None, "layout.toml" if group.folds else "default")
+        result["stacks"] = island_trails(group, result)
+        return dict(result, least=least[0] if least else None)
+    first = None
+    for choice in least[:CHOICE_ATTEMPTS]:
+        result = with_folds(plan, choice.folds, choice.position, "capacitance")
+        try:
+            result["stacks"] = island_trails(group, result)
+            check_matching(group, result)
+        except ValueError as problem:
+            first = first or problem
+            continue
+        return dict(result, least=least[0], chosen=choice)
+    raise first
+
+
+def with_folds(plan, folds, position, chosen_by):
+    return dict(plan, folds=folds, position=position, chosen_by=chosen_by,
+                finger_width=folding.finger_width(plan["unit_width"], plan["fragments"], folds))
+
+
+def junction_of(group, plan):
+    """(C_A, C_P) of the group's model at tt and at the named node's bias, in fF/um2 and fF/um."""
+    try:
+        found = junction.junction(plan["model"], "tt")
+    except (junction.ModelError, kit.KitError) as problem:
+        raise located(group, plan["devices"][0], f"cannot read the kit's junction capacitance: {problem}") from None
+    return found.per_area(group.bias), found.per_perimeter(group.bias)
+
+
+def island_closed(plan, island):
+    return not (plan["open"] and folding.odd_vertices(island))
+
+
+def node_choices(group, plan):
+    """Every N_F and position of the named node, least capacitance first, or [] for a group without one."""
+    if not group.node:
+        return []
+    per_area, per_perimeter = junction_of(group, plan)
+    inner, end = predict.constants(plan["model"], plan["length"], group.end_columns)
+    node = next((net for island in plan["islands"] for edge in island for net in (edge.source, edge.drain)
+                 if net.lower() == group.node.lower()), None)
+    if node is None:
+        raise located(group, plan["devices"][0], f"the node {group.node} is no drain or source of the group")
+    return capacitance.choices(plan["islands"], [island_closed(plan, island) for island in plan["islands"]], node,
+                               plan["fragments"], plan["unit_width"], plan["admissible_folds"], plan["length"],
+                               group.scenario, inner, end, per_area, per_perimeter)
 
 
 def fold_plan(group, devices, entry):
@@ -282,10 +356,6 @@ def fold_plan(group, devices, entry):
             if folding.fragmentation(island, unit_width, entry.min_width) != (fragments, open_trail):
                 raise located(group, devices[0], "its islands need different fragmentations")
     admissible = folding.admissible_folds(unit_width, fragments, entry.min_width)
-    if group.folds not in admissible:
-        raise located(group, devices[0], f"N_F = {group.folds} is not admissible for W_g = {unit_width:g} um "
-                                         f"and M = {fragments} (admissible: {admissible[:12]})")
-    width = folding.finger_width(unit_width, fragments, group.folds)
     return {
         "devices": devices,
         "model": entry.model,
@@ -294,9 +364,7 @@ def fold_plan(group, devices, entry):
         "multiplicities": {f"{edge.device}.{edge.unit}": edge.count for edge in edges},
         "fragments": fragments,
         "open": open_trail,
-        "folds": group.folds,
         "admissible_folds": admissible,
-        "finger_width": width,
         "islands": islands,
     }
 
@@ -310,21 +378,38 @@ def matched(group, plan, fingers):
     return True
 
 
+def stack_ends(plan, island):
+    """Which nets may end a closed trail, so that the named node takes its chosen position."""
+    node = plan.get("node")
+    if plan["position"] == "closed_end":
+        return lambda net: net == node
+    if plan["position"] == "inner":
+        return lambda net: net != node
+    return lambda net: True
+
+
 def island_trails(group, plan):
     """The fingers of every island in gate order, mirror-symmetric where a pattern group is one island."""
     stacks = []
-    islands, fragments = plan["islands"], plan["fragments"]
+    islands, fragments, folds = plan["islands"], plan["fragments"], plan["folds"]
+    plan = dict(plan, node=next((net for island in islands for edge in island for net in (edge.source, edge.drain)
+                                 if net.lower() == group.node.lower()), None) if group.node else None)
     for island in islands:
-        closed = not (plan["open"] and folding.odd_vertices(island))
+        closed = island_closed(plan, island)
+        ends = stack_ends(plan, island)
         if group.pattern and len(islands) == 1 and closed:
-            fingers = folding.symmetric_trail(island, fragments, group.folds, group.pattern,
+            fingers = folding.symmetric_trail(island, fragments, folds, group.pattern,
                                               accept=lambda found: matched(group, plan, found),
-                                              admissible=plan["admissible_folds"])
+                                              admissible=plan["admissible_folds"], ends=ends)
+        elif closed:
+            nets = list(dict.fromkeys(net for edge in island for net in (edge.source, edge.drain)))
+            start = next((net for net in nets if ends(net)), None)
+            if start is None:
+                raise ValueError(f"no net of the island {', '.join(nets)} can end its stack")
+            fingers = folding.euler_trail(island, fragments, folds, start=start, closed=True)
         else:
-            start = island[0].source if closed else None
-            if not closed:
-                start = min(folding.odd_vertices(island), key=lambda net: net != island[0].source)
-            fingers = folding.euler_trail(island, fragments, group.folds, start=start, closed=closed)
+            start = min(folding.odd_vertices(island), key=lambda net: net != island[0].source)
+            fingers = folding.euler_trail(island, fragments, folds, start=start, closed=False)
         stacks.append(fingers)
     return stacks
 
@@ -480,11 +565,48 @@ def group_summary(group, result):
         "fragments": result["fragments"],
         "open_trail": result["open"],
         "folds": result["folds"],
+        "folds_from": result["chosen_by"],
         "admissible_folds": result["admissible_folds"],
         "finger_width": result["finger_width"],
         "islands": len(result["stacks"]),
+        "node_capacitance": node_summary(group, result),
         "devices": devices,
     }
+
+
+def drawn_capacitance(group, result):
+    """The named node's junction capacitance in fF, counted on the stacks as drawn."""
+    per_area, per_perimeter = junction_of(group, result)
+    inner, end = predict.constants(result["model"], result["length"], group.end_columns)
+    regions = capacitance.scenario_regions(group.scenario, result["finger_width"], inner, end)
+    node = next((net for island in result["islands"] for edge in island for net in (edge.source, edge.drain)
+                 if net.lower() == group.node.lower()))
+    chains = [[(f.device, f.left, f.right) for f in fingers] for fingers in result["stacks"]]
+    return capacitance.counted_capacitance(chains, node, group.dummies, regions, per_area, per_perimeter)
+
+
+def node_summary(group, result):
+    """The named node's capacitance as drawn and at the least choice, or None without a named node."""
+    least = result.get("least")
+    if least is None:
+        return None
+    return {
+        "node": group.node,
+        "scenario": group.scenario,
+        "bias_v": group.bias,
+        "capacitance_ff": round(drawn_capacitance(group, result), 4),
+        "least": {"folds": least.folds, "position": least.position, "capacitance_ff": round(least.capacitance, 4),
+                  "area_um2": round(least.area, 4)},
+    }
+
+
+def fold_notes(group, result):
+    """A note where layout.toml sets an N_F other than the one of least capacitance at the named node."""
+    least = result.get("least")
+    if least is None or result["chosen_by"] == "capacitance" or least.folds == result["folds"]:
+        return []
+    return [f"{group.origin()}: folds = {result['folds']} is set, while N_F = {least.folds} gives the node "
+            f"{group.node} its least junction capacitance, {least.capacitance:.4g} fF"]
 
 
 def net_diffusion(group, result):
@@ -545,7 +667,7 @@ def size(plan):
         check_drawable(cell, sized["cells"][cell.name], groups, results)
         sized["cells"][cell.name]["prediction"] = predict.cell_prediction(sized["cells"][cell.name])
         for name, group in groups.items():
-            sized["notes"] += balance_notes(group, results[name])
+            sized["notes"] += fold_notes(group, results[name]) + balance_notes(group, results[name])
         for name, group in groups.items():
             sized["groups"][f"{cell.name}.{name}"] = group_summary(group, results[name])
     return sized

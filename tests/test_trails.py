@@ -75,7 +75,11 @@ def group_plan(layout, cell_name, group_name):
     circuit = netlist.read_cell(cell.netlist, cell.name)
     devices = [sizing.find_device(circuit, name, group) for name in group.devices]
     entry = sizing.check_group_devices(group, devices)
-    return group, circuit, sizing.fold_plan(group, devices, entry)
+    try:
+        folds = sizing.fold_group(group, devices, entry)["folds"]
+    except ValueError:
+        folds = group.folds or 1
+    return group, circuit, sizing.with_folds(sizing.fold_plan(group, devices, entry), folds, None, "test")
 
 
 def pattern_groups():
@@ -258,8 +262,8 @@ def test_unbalanced_drains_are_noted():
     assert "drain nets d1 of M1 and d2 of M2 carry 1.09 and 0.28 um2" in pair[0]
     line = sizing.read_plan("tests/cases/layouts/trails.toml").cells["chain"].groups["chain"].line
     assert not [note for note in sized["notes"] if f"group chain of tests/cases/layouts/trails.toml:{line}:" in note]
-    print("the chain at N_F = 1 must end on d1 or d2, so it is noted")
-    assert [note for note in sized["notes"] if "group chain of" in note and "82.5 and 42 um2" in note]
+    print("the chain at N_F = 1 must end on d1 or d2; the named node d1 is kept inside, so d2 carries the ends")
+    assert [note for note in sized["notes"] if "group chain of" in note and "42 and 82.5 um2" in note]
 
 
 def test_folded_pair_is_balanced():

@@ -50,13 +50,13 @@ devices = ["M1", "M2"]
 pattern = "ABBA"
 node = "s"
 
-# Mirror with its diode
+# Mirror with its diode, the output d2 inside the stack
 [[group]]
 name = "mirror"
 cell = "mirror"
 devices = ["M1", "M2"]
 pattern = "ABBA"
-node = "d1"
+node = "d2"
 
 # Figure 6 chain, M = 2 because D1 and D2 have degree 3, at N_F = 2
 [[group]]

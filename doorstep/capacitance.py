@@ -1,0 +1,160 @@
+"""Junction capacitance of a named node and the fold count"""
+
+from collections import Counter
+from dataclasses import dataclass
+
+POSITIONS = ("inner", "closed_end", "open_end")
+SCENARIOS = {1: (True, False), 2: (True, True), 3: (False, False), 4: (False, True)}
+
+
+@dataclass(frozen=True)
+class Regions:
+    """Area (um2) and perimeter (um) of one internal and one external region, and of a dummy's outer region."""
+
+    inner_area: float
+    inner_perimeter: float
+    end_area: float
+    end_perimeter: float
+    outer_area: float = 0.0
+    outer_perimeter: float = 0.0
+
+
+def scenario_regions(scenario, width, inner, end):
+    """The regions of the scenario table (Eq. 4 inputs) for finger width W_d, K_i and K_e in um.
+
+    With dummies the region beside the last active gate is internal, and the dummy's outer region, on the same
+    net, is given apart. The fringe perimeter leaves the gate edges out, the full perimeter takes every edge.
+    """
+    if scenario not in SCENARIOS:
+        raise ValueError(f"scenario {scenario!r} is not 1, 2, 3 or 4")
+    dummies, full = SCENARIOS[scenario]
+    gate_edges = 2 * width if full else 0.0
+    inner_perimeter = gate_edges + 2 * inner
+    if dummies:
+        outer_perimeter = (2 * width if full else width) + 2 * end
+        return Regions(width * inner, inner_perimeter, width * inner, inner_perimeter, width * end, outer_perimeter)
+    end_perimeter = (2 * width if full else width) + 2 * end
+    return Regions(width * inner, inner_perimeter, width * end, end_perimeter)
+
+
+def region_capacitance(area, perimeter, per_area, per_perimeter):
+    """C = A C_A + P C_P (Eq. 4), in fF for um2, um, fF/um2 and fF/um."""
+    return area * per_area + perimeter * per_perimeter
+
+
+def region_counts(position, degree, fragments, folds, dummies):
+    """(internal, external, dummy outer) regions of a vertex of degree D at its place in the trail (Eqs. 7 to 9)."""
+    ends = degree * fragments * folds
+    if position == "inner":
+        if ends % 2:
+            raise ValueError(f"a vertex with {ends} finger ends cannot lie inside the trail only")
+        return ends / 2, 0, 0
+    if position == "closed_end":
+        if ends % 2 or ends < 2:
+            raise ValueError(f"a vertex with {ends} finger ends cannot start and end a closed trail")
+        return ends / 2 - 1, 2, 2 if dummies else 0
+    if position == "open_end":
+        if ends % 2 == 0:
+            raise ValueError(f"a vertex with {ends} finger ends cannot end an open trail")
+        return ends / 2 - 0.5, 1, 1 if dummies else 0
+    raise ValueError(f"position {position!r} is not one of {', '.join(POSITIONS)}")
+
+
+def node_capacitance(position, degree, fragments, folds, regions, per_area, per_perimeter, dummies):
+    """The junction capacitance in fF of one island's vertex (Eqs. 7 to 9, dummies' outer regions added)."""
+    internal, external, outer = region_counts(position, degree, fragments, folds, dummies)
+    c_inner = region_capacitance(regions.inner_area, regions.inner_perimeter, per_area, per_perimeter)
+    c_end = region_capacitance(regions.end_area, regions.end_perimeter, per_area, per_perimeter)
+    c_outer = region_capacitance(regions.outer_area, regions.outer_perimeter, per_area, per_perimeter)
+    return internal * c_inner + external * c_end + outer * c_outer
+
+
+def degree_of(island, node):
+    """D(v): the finger ends of a vertex at M = N_F = 1, each edge counted with its multiplicity."""
+    degree = Counter()
+    for edge in island:
+        degree[edge.source] += edge.count
+        degree[edge.drain] += edge.count
+    return degree[node]
+
+
+def positions(island, node, closed):
+    """The places that a vertex can take in an island's trail."""
+    degree = degree_of(island, node)
+    if not degree:
+        return ()
+    if not closed:
+        return ("open_end",) if degree % 2 else ("inner",)
+    return ("inner", "closed_end")
+
+
+@dataclass(frozen=True)
+class Choice:
+    folds: int
+    position: str
+    capacitance: float
+    area: float
+
+
+def diffusion_area(island_fingers, width, length, inner, end, dummies):
+    """Diffusion area of a stack with dummies (Eq. 25) or without (Eq. 26), in um2."""
+    gates = island_fingers * width * length
+    if dummies:
+        return inner * (island_fingers + 1) * width + 2 * end * width + gates + 2 * width * length
+    return inner * (island_fingers - 1) * width + 2 * end * width + gates
+
+
+def choices(islands, closed, node, fragments, unit_width, admissible, length, scenario, inner, end,
+            per_area, per_perimeter):
+    """Every (N_F, position) of a named node with its capacitance and stack area, least capacitance first.
+
+    islands are lists of edges, closed tells for each whether its trail is closed. The named node takes one
+    position in every island that holds it, so that matched islands are drawn alike. Ties in capacitance go to
+    the smaller diffusion area (Eqs. 25, 26).
+    """
+    dummies = SCENARIOS[scenario][0]
+    held = [(island, shut) for island, shut in zip(islands, closed) if degree_of(island, node)]
+    if not held:
+        raise ValueError(f"the node {node} is no drain or source of the group")
+    places = set.intersection(*(set(positions(island, node, shut)) for island, shut in held))
+    if not places:
+        places = {"mixed"}
+    found = []
+    for folds in admissible:
+        width = unit_width / (fragments * folds)
+        regions = scenario_regions(scenario, width, inner, end)
+        area = sum(diffusion_area(sum(edge.count for edge in island) * fragments * folds, width, length, inner, end,
+                                  dummies) for island in islands)
+        for place in sorted(places):
+            total = 0.0
+            for island, shut in held:
+                where = place if place != "mixed" else positions(island, node, shut)[0]
+                total += node_capacitance(where, degree_of(island, node), fragments, folds, regions, per_area,
+                                          per_perimeter, dummies)
+            found.append(Choice(folds, place, total, area))
+    found.sort(key=lambda choice: (round(choice.capacitance, 9), round(choice.area, 9), choice.folds,
+                                   POSITIONS.index(choice.position) if choice.position in POSITIONS else 9))
+    return found
+
+
+def counted_capacitance(chains, node, dummies, regions, per_area, per_perimeter):
+    """The capacitance in fF of a node, counted region by region on stacks given as (device, left, right) chains.
+
+    Without dummies the first and last regions of a stack are external. With dummies they are the dummies' outer
+    regions, and every other region is internal.
+    """
+    c_inner = region_capacitance(regions.inner_area, regions.inner_perimeter, per_area, per_perimeter)
+    c_end = region_capacitance(regions.end_area, regions.end_perimeter, per_area, per_perimeter)
+    c_outer = region_capacitance(regions.outer_area, regions.outer_perimeter, per_area, per_perimeter)
+    total = 0.0
+    for chain in chains:
+        nets = [chain[0][1]] + [right for _, _, right in chain]
+        for left, right in zip(chain, chain[1:]):
+            if left[2] != right[1]:
+                raise ValueError(f"fingers of {left[0]} and {right[0]} share no diffusion")
+        for index, net in enumerate(nets):
+            if net != node:
+                continue
+            at_end = index in (0, len(nets) - 1)
+            total += (c_inner + c_outer if dummies else c_end) if at_end else c_inner
+    return total
