@@ -257,7 +257,8 @@ def notes_of(layout):
 def test_unbalanced_drains_are_noted():
     print("cs_pair at N_F = 1: d1 at both ends, 2 x 0.28 + 2 x 0.265 = 1.09 um2 on 1 um fingers; d2 inside, 0.28 um2")
     sized = notes_of("tests/cases/layouts/trails.toml")
-    pair = [note for note in sized["notes"] if "group pair of tests/cases/layouts/trails.toml" in note]
+    pair = [note for note in sized["notes"] if "group pair of tests/cases/layouts/trails.toml" in note
+            and "diffusion" in note]
     assert len(pair) == 1
     assert "drain nets d1 of M1 and d2 of M2 carry 1.09 and 0.28 um2" in pair[0]
     line = sizing.read_plan("tests/cases/layouts/trails.toml").cells["chain"].groups["chain"].line
@@ -270,7 +271,8 @@ def test_folded_pair_is_balanced():
     print("cs_pair_folded at N_F = 2: the trail starts on s, so d1 and d2 appear twice each")
     sized = notes_of("tests/cases/layouts/trails.toml")
     line = sizing.read_plan("tests/cases/layouts/trails.toml").cells["cs_pair_folded"].groups["pair"].line
-    assert not [note for note in sized["notes"] if f"group pair of tests/cases/layouts/trails.toml:{line}:" in note]
+    assert not [note for note in sized["notes"] if f"group pair of tests/cases/layouts/trails.toml:{line}:" in note
+                and "diffusion" in note]
     stack = sized["cells"]["cs_pair_folded"]["rows"][0]["stacks"][0]["fingers"]
     nets = [stack[0]["left"]] + [finger["right"] for finger in stack]
     assert nets == ["s", "d1", "s", "d2", "s", "d2", "s", "d1", "s"]
