@@ -6,7 +6,7 @@ CELLS = vga_pair vga_tail
 NETLISTS = $(CELLS:%=build/vga/%.xschem.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 SOURCES = $(wildcard doorstep/*.py)
-STACK_CASES = trails random_accepted xschem_cells xschem_testbenches
+STACK_CASES = test_stacks trails random_accepted xschem_cells xschem_testbenches
 STACK_DRAWN = $(STACK_CASES:%=build/stacks/%/drawn)
 
 .PHONY: all setup netlists size draw test signoff stacks signoff-stacks clean
