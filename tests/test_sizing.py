@@ -281,3 +281,23 @@ def test_group_lines_per_cell():
     for name, line in lines.items():
         assert text[line - 1].strip() == "[[group]]"
         assert f'cell = "{name}"' in text[line + 1]
+
+
+def test_free_stack_regions_by_hand():
+    print("stack_free: two end columns, so K_e = 0.055 + 0.17 + 0.19 + 0.17 + 0.04 = 0.625 um (licon.11, licon.1, "
+          "ct.2, licon.5a) against K_i = 0.28 um")
+    columns = LICON_SPACE_GATE + LICON_SIZE + 0.19 + LICON_SIZE + DIFF_ENCLOSE_LICON
+    assert columns == pytest.approx(0.625)
+    sized = sizing.size(sizing.read_plan("tests/cases/layouts/test_stacks.toml"))
+    devices = {d["name"]: d for d in sized["cells"]["stack_free"]["prediction"]["devices"]}
+    print("trail d1-M1-s-M2-d2-M2-s-M1-d1 on 1 um fingers, no dummies")
+    print("external region on d1: A = 1 x 0.625 = 0.625 um2, P = 2 x 1 + 2 x 0.625 = 3.25 um, M1's own")
+    print("internal region on s: A = 1 x 0.28 = 0.28 um2, P = 2 x 1 + 2 x 0.28 = 2.56 um, half to M1, half to M2")
+    external = {"area": 1 * columns, "perimeter": 2 * 1 + 2 * columns}
+    internal = {"area": 1 * INNER, "perimeter": 2 * 1 + 2 * INNER}
+    m1, m2 = devices["M1"], devices["M2"]
+    assert (m1["ad"], m1["pd"]) == pytest.approx((2 * external["area"], 2 * external["perimeter"]))
+    assert (m1["as"], m1["ps"]) == pytest.approx((internal["area"], internal["perimeter"]))
+    assert (m2["ad"], m2["pd"]) == pytest.approx((internal["area"], internal["perimeter"]))
+    assert (m2["as"], m2["ps"]) == pytest.approx((internal["area"], internal["perimeter"]))
+    assert (m1["ad"], m1["pd"]) == pytest.approx((1.25, 6.5))
