@@ -9,7 +9,10 @@ SCENARIOS = {1: (True, False), 2: (True, True), 3: (False, False), 4: (False, Tr
 
 @dataclass(frozen=True)
 class Regions:
-    """Area (um2) and perimeter (um) of one internal and one external region, and of a dummy's outer region."""
+    """Area (um2) and perimeter (um) of one internal and one external region, and of a dummy's outer region.
+
+    The gate-edge lengths are the parts of each perimeter that run along a gate.
+    """
 
     inner_area: float
     inner_perimeter: float
@@ -17,6 +20,18 @@ class Regions:
     end_perimeter: float
     outer_area: float = 0.0
     outer_perimeter: float = 0.0
+    inner_gate: float = 0.0
+    end_gate: float = 0.0
+    outer_gate: float = 0.0
+
+    def capacitances(self, per_area, per_perimeter, per_gate=None):
+        """(C_i, C_e, C_outer) in fF by Eq. 4."""
+        return (region_capacitance(self.inner_area, self.inner_perimeter, per_area, per_perimeter, self.inner_gate,
+                                   per_gate),
+                region_capacitance(self.end_area, self.end_perimeter, per_area, per_perimeter, self.end_gate,
+                                   per_gate),
+                region_capacitance(self.outer_area, self.outer_perimeter, per_area, per_perimeter, self.outer_gate,
+                                   per_gate))
 
 
 def scenario_regions(scenario, width, inner, end):
@@ -28,18 +43,24 @@ def scenario_regions(scenario, width, inner, end):
     if scenario not in SCENARIOS:
         raise ValueError(f"scenario {scenario!r} is not 1, 2, 3 or 4")
     dummies, full = SCENARIOS[scenario]
-    gate_edges = 2 * width if full else 0.0
-    inner_perimeter = gate_edges + 2 * inner
+    edge = width if full else 0.0
+    inner_perimeter = 2 * edge + 2 * inner
     if dummies:
-        outer_perimeter = (2 * width if full else width) + 2 * end
-        return Regions(width * inner, inner_perimeter, width * inner, inner_perimeter, width * end, outer_perimeter)
-    end_perimeter = (2 * width if full else width) + 2 * end
-    return Regions(width * inner, inner_perimeter, width * end, end_perimeter)
+        return Regions(width * inner, inner_perimeter, width * inner, inner_perimeter, width * end,
+                       width + edge + 2 * end, 2 * edge, 2 * edge, edge)
+    return Regions(width * inner, inner_perimeter, width * end, width + edge + 2 * end, inner_gate=2 * edge,
+                   end_gate=edge)
 
 
-def region_capacitance(area, perimeter, per_area, per_perimeter):
-    """C = A C_A + P C_P (Eq. 4), in fF for um2, um, fF/um2 and fF/um."""
-    return area * per_area + perimeter * per_perimeter
+def region_capacitance(area, perimeter, per_area, per_perimeter, gate=0.0, per_gate=None):
+    """C = A C_A + P C_P (Eq. 4), in fF for um2, um, fF/um2 and fF/um.
+
+    Where per_gate is given, the gate-edge part of the perimeter takes it instead of C_P, as the kit's models
+    do with the gate edge that pd and ps include.
+    """
+    if per_gate is None:
+        return area * per_area + perimeter * per_perimeter
+    return area * per_area + (perimeter - gate) * per_perimeter + gate * per_gate
 
 
 def region_counts(position, degree, fragments, folds, dummies):
@@ -60,12 +81,10 @@ def region_counts(position, degree, fragments, folds, dummies):
     raise ValueError(f"position {position!r} is not one of {', '.join(POSITIONS)}")
 
 
-def node_capacitance(position, degree, fragments, folds, regions, per_area, per_perimeter, dummies):
+def node_capacitance(position, degree, fragments, folds, regions, per_area, per_perimeter, dummies, per_gate=None):
     """The junction capacitance in fF of one island's vertex (Eqs. 7 to 9, dummies' outer regions added)."""
     internal, external, outer = region_counts(position, degree, fragments, folds, dummies)
-    c_inner = region_capacitance(regions.inner_area, regions.inner_perimeter, per_area, per_perimeter)
-    c_end = region_capacitance(regions.end_area, regions.end_perimeter, per_area, per_perimeter)
-    c_outer = region_capacitance(regions.outer_area, regions.outer_perimeter, per_area, per_perimeter)
+    c_inner, c_end, c_outer = regions.capacitances(per_area, per_perimeter, per_gate)
     return internal * c_inner + external * c_end + outer * c_outer
 
 
@@ -105,7 +124,7 @@ def diffusion_area(island_fingers, width, length, inner, end, dummies):
 
 
 def choices(islands, closed, node, fragments, unit_width, admissible, length, scenario, inner, end,
-            per_area, per_perimeter):
+            per_area, per_perimeter, per_gate=None):
     """Every (N_F, position) of a named node with its capacitance and stack area, least capacitance first.
 
     islands are lists of edges, closed tells for each whether its trail is closed. The named node takes one
@@ -130,22 +149,20 @@ def choices(islands, closed, node, fragments, unit_width, admissible, length, sc
             for island, shut in held:
                 where = place if place != "mixed" else positions(island, node, shut)[0]
                 total += node_capacitance(where, degree_of(island, node), fragments, folds, regions, per_area,
-                                          per_perimeter, dummies)
+                                          per_perimeter, dummies, per_gate)
             found.append(Choice(folds, place, total, area))
     found.sort(key=lambda choice: (round(choice.capacitance, 9), round(choice.area, 9), choice.folds,
                                    POSITIONS.index(choice.position) if choice.position in POSITIONS else 9))
     return found
 
 
-def counted_capacitance(chains, node, dummies, regions, per_area, per_perimeter):
+def counted_capacitance(chains, node, dummies, regions, per_area, per_perimeter, per_gate=None):
     """The capacitance in fF of a node, counted region by region on stacks given as (device, left, right) chains.
 
     Without dummies the first and last regions of a stack are external. With dummies they are the dummies' outer
     regions, and every other region is internal.
     """
-    c_inner = region_capacitance(regions.inner_area, regions.inner_perimeter, per_area, per_perimeter)
-    c_end = region_capacitance(regions.end_area, regions.end_perimeter, per_area, per_perimeter)
-    c_outer = region_capacitance(regions.outer_area, regions.outer_perimeter, per_area, per_perimeter)
+    c_inner, c_end, c_outer = regions.capacitances(per_area, per_perimeter, per_gate)
     total = 0.0
     for chain in chains:
         nets = [chain[0][1]] + [right for _, _, right in chain]

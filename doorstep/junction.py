@@ -10,7 +10,7 @@ from doorstep import kit, netlist
 
 LIBRARY = "sky130.lib.spice"
 FET_MODELS = "continuous/models_fet.spice"
-KEYS = ("cjs", "mjs", "pbs", "cjsws", "mjsws", "pbsws")
+KEYS = ("cjs", "mjs", "pbs", "cjsws", "mjsws", "pbsws", "cjswgs", "mjswgs", "pbswgs")
 ASSIGNMENT = re.compile(r"([A-Za-z_][\w.]*)\s*=\s*")
 
 
@@ -20,7 +20,10 @@ class ModelError(ValueError):
 
 @dataclass(frozen=True)
 class Junction:
-    """Bottom-wall and sidewall junction capacitance of one device model at one corner (fF/um2, fF/um, V)."""
+    """Bottom-wall, sidewall and gate-edge sidewall junction capacitance of one model at one corner.
+
+    Capacitances are in fF/um2 and fF/um, potentials in V.
+    """
 
     model: str
     corner: str
@@ -30,6 +33,9 @@ class Junction:
     perimeter: float
     perimeter_grading: float
     perimeter_potential: float
+    gate: float
+    gate_grading: float
+    gate_potential: float
 
     def per_area(self, bias=0.0):
         """C_A in fF/um2 at a reverse bias in V."""
@@ -38,6 +44,10 @@ class Junction:
     def per_perimeter(self, bias=0.0):
         """C_P in fF/um at a reverse bias in V."""
         return self.perimeter / (1 + check_bias(bias) / self.perimeter_potential) ** self.perimeter_grading
+
+    def per_gate_edge(self, bias=0.0):
+        """C_P along the gate edge in fF/um at a reverse bias in V, which the models take for W per finger of pd."""
+        return self.gate / (1 + check_bias(bias) / self.gate_potential) ** self.gate_grading
 
 
 def check_bias(bias):
@@ -170,7 +180,8 @@ def junction(model, corner="tt"):
                              f"of {model}, so one junction capacitance cannot stand for the model")
     value = {key: next(iter(values.values())) for key, values in found.items()}
     return Junction(model, corner, value["cjs"] * 1e3, value["mjs"], value["pbs"],
-                    value["cjsws"] * 1e9, value["mjsws"], value["pbsws"])
+                    value["cjsws"] * 1e9, value["mjsws"], value["pbsws"],
+                    value["cjswgs"] * 1e9, value["mjswgs"], value["pbswgs"])
 
 
 def evaluate(text, scope, path, number):

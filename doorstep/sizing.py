@@ -306,12 +306,12 @@ def with_folds(plan, folds, position, chosen_by):
 
 
 def junction_of(group, plan):
-    """(C_A, C_P) of the group's model at tt and at the named node's bias, in fF/um2 and fF/um."""
+    """(C_A, C_P, C_P along the gate) of the group's model at tt and the node's bias, in fF/um2 and fF/um."""
     try:
         found = junction.junction(plan["model"], "tt")
     except (junction.ModelError, kit.KitError) as problem:
         raise located(group, plan["devices"][0], f"cannot read the kit's junction capacitance: {problem}") from None
-    return found.per_area(group.bias), found.per_perimeter(group.bias)
+    return found.per_area(group.bias), found.per_perimeter(group.bias), found.per_gate_edge(group.bias)
 
 
 def island_closed(plan, island):
@@ -322,7 +322,7 @@ def node_choices(group, plan):
     """Every N_F and position of the named node, least capacitance first, or [] for a group without one."""
     if not group.node:
         return []
-    per_area, per_perimeter = junction_of(group, plan)
+    per_area, per_perimeter, per_gate = junction_of(group, plan)
     inner, end = predict.constants(plan["model"], plan["length"], group.end_columns)
     node = next((net for island in plan["islands"] for edge in island for net in (edge.source, edge.drain)
                  if net.lower() == group.node.lower()), None)
@@ -330,7 +330,7 @@ def node_choices(group, plan):
         raise located(group, plan["devices"][0], f"the node {group.node} is no drain or source of the group")
     return capacitance.choices(plan["islands"], [island_closed(plan, island) for island in plan["islands"]], node,
                                plan["fragments"], plan["unit_width"], plan["admissible_folds"], plan["length"],
-                               group.scenario, inner, end, per_area, per_perimeter)
+                               group.scenario, inner, end, per_area, per_perimeter, per_gate)
 
 
 def fold_plan(group, devices, entry):
@@ -576,13 +576,13 @@ def group_summary(group, result):
 
 def drawn_capacitance(group, result):
     """The named node's junction capacitance in fF, counted on the stacks as drawn."""
-    per_area, per_perimeter = junction_of(group, result)
+    per_area, per_perimeter, per_gate = junction_of(group, result)
     inner, end = predict.constants(result["model"], result["length"], group.end_columns)
     regions = capacitance.scenario_regions(group.scenario, result["finger_width"], inner, end)
     node = next((net for island in result["islands"] for edge in island for net in (edge.source, edge.drain)
                  if net.lower() == group.node.lower()))
     chains = [[(f.device, f.left, f.right) for f in fingers] for fingers in result["stacks"]]
-    return capacitance.counted_capacitance(chains, node, group.dummies, regions, per_area, per_perimeter)
+    return capacitance.counted_capacitance(chains, node, group.dummies, regions, per_area, per_perimeter, per_gate)
 
 
 def node_summary(group, result):
