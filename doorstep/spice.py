@@ -1,6 +1,7 @@
 """Sized netlist writer and node totals."""
 
 import math
+from dataclasses import dataclass
 from pathlib import Path
 
 from doorstep import diffusion, kit, netlist
@@ -96,17 +97,39 @@ def write(sized, path, lengths):
 SKIPPED_CARDS = {".pininfo", ".pin", ".flat", ".end"}
 
 
-def add_device(nets, words, path, number):
-    """Add one device line's drain and source figures to the nets of its cell."""
+@dataclass(frozen=True)
+class MosLine:
+    """One MOS device line of a flat netlist, with its pins in the kit's order d g s b."""
+    name: str
+    pins: tuple
+    model: str
+    figures: dict
+    values: dict
+    line: int
+
+
+def plain_number(path, number, name, key, text):
+    """A value in um or um2 written without suffix or expression, or a stop with the line."""
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        netlist.fail(path, number, f"{name} has {key}={text}, which is no plain number (um and um2, no suffix)")
+    return value
+
+
+def read_mos(words, path, number):
+    """The MosLine of one X line, or None for a kit device without diffusion."""
     positional, named = netlist.split_assignments(words, path, number)
     if len(positional) < 2:
         netlist.fail(path, number, f"{words[0]} names no subcircuit")
     name, pins, model = positional[0], positional[1:-1], positional[-1]
     if not kit.is_kit_name(model):
-        netlist.fail(path, number, f"{name} is an instance of the subcircuit {model}, whose devices the node "
-                                   f"totals would leave out; they read flat cells only")
+        netlist.fail(path, number, f"{name} is an instance of the subcircuit {model}, whose devices would be "
+                                   f"left out; only flat cells are read")
     if kit.kind_of(model.lower()[len(kit.PREFIX):]) != "mos":
-        return
+        return None
     if len(pins) != 4:
         netlist.fail(path, number, f"{name} has {len(pins)} pins, while {model} has four (d g s b)")
 
@@ -123,36 +146,24 @@ def add_device(nets, words, path, number):
                 figures[key] = 1.0
                 continue
             netlist.fail(path, number, f"{name} gives no {key}")
-        try:
-            value = float(values[key])
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            netlist.fail(path, number, f"{name} has {key}={values[key]}, which is no plain number "
-                                       f"(um and um2, no suffix)")
+        value = plain_number(path, number, name, key, values[key])
         if value < 0 or (key == "m" and value == 0):
             netlist.fail(path, number, f"{name} has {key}={values[key]}, while {key} must be "
                                        f"{'positive' if key == 'm' else 'zero or more'}")
         figures[key] = value
-
-    # Add the drain and source sides, m times over
-    for net, area, perimeter in ((pins[0], "ad", "pd"), (pins[2], "as", "ps")):
-        total = nets.setdefault(net.lower(), {"area": 0.0, "perimeter": 0.0})
-        total["area"] += figures["m"] * figures[area]
-        total["perimeter"] += figures["m"] * figures[perimeter]
+    return MosLine(name, tuple(pin.lower() for pin in pins), model.lower(), figures, values, number)
 
 
-def node_totals(path):
-    """{cell: {net: {"area", "perimeter"}}} of a flat netlist, summed over every MOS drain and source.
+def mos_lines(path):
+    """{cell: [MosLine]} of a flat netlist, with every device line checked.
 
-    A drain takes its device's ad and pd and a source its as and ps, each times m. The kit's mult scales only
-    the mismatch, so it multiplies nothing here. Cell and net names are read in lower case, as ngspice reads
-    them, and devices outside every .subckt are summed under the cell "".
+    Cell and net names are read in lower case, as ngspice reads them, and devices outside every .subckt are
+    listed under the cell "".
     """
     path = Path(path)
     if not path.is_file():
         raise netlist.NetlistError(f"{path}: no such file")
-    totals, cell, opened = {}, "", 0
+    cells, cell, opened = {}, "", 0
     for number, text in netlist.logical_lines(path):
         words = netlist.split_words(text)
         if words is None:
@@ -165,10 +176,10 @@ def node_totals(path):
                 netlist.fail(path, number, f".subckt inside the .subckt {cell} of line {opened}")
             if len(words) < 2:
                 netlist.fail(path, number, ".subckt without a name")
-            if words[1].lower() in totals:
+            if words[1].lower() in cells:
                 netlist.fail(path, number, f".subckt {words[1]} is defined twice")
             cell, opened = words[1].lower(), number
-            totals[cell] = {}
+            cells[cell] = []
             continue
         if card == ".ends":
             if not opened:
@@ -178,14 +189,34 @@ def node_totals(path):
         if card in SKIPPED_CARDS:
             continue
         if card.startswith("."):
-            netlist.fail(path, number, f"{words[0]} is not read for node totals, which take .subckt, .ends and "
+            netlist.fail(path, number, f"{words[0]} is not read in a flat netlist, which holds .subckt, .ends and "
                                        f"device lines only")
 
-        # Sum kit devices and skip elements without diffusion
+        # Keep kit MOS devices and skip elements without diffusion
         if card.startswith("m"):
-            netlist.fail(path, number, f"{words[0]} is a bare MOSFET; node totals read the kit's X devices only")
+            netlist.fail(path, number, f"{words[0]} is a bare MOSFET; only the kit's X devices are read")
         if card.startswith("x"):
-            add_device(totals.setdefault(cell, {}), words, path, number)
+            found = cells.setdefault(cell, [])
+            device = read_mos(words, path, number)
+            if device is not None:
+                found.append(device)
     if opened:
         netlist.fail(path, opened, f".subckt {cell} has no .ends")
+    return cells
+
+
+def node_totals(path):
+    """{cell: {net: {"area", "perimeter"}}} of a flat netlist, summed over every MOS drain and source.
+
+    A drain takes its device's ad and pd and a source its as and ps, each times m. The kit's mult scales only
+    the mismatch, so it multiplies nothing here.
+    """
+    totals = {}
+    for cell, devices in mos_lines(path).items():
+        nets = totals.setdefault(cell, {})
+        for device in devices:
+            for net, area, perimeter in ((device.pins[0], "ad", "pd"), (device.pins[2], "as", "ps")):
+                total = nets.setdefault(net, {"area": 0.0, "perimeter": 0.0})
+                total["area"] += device.figures["m"] * device.figures[area]
+                total["perimeter"] += device.figures["m"] * device.figures[perimeter]
     return totals
