@@ -5,7 +5,7 @@ import json
 import sys
 from pathlib import Path
 
-from doorstep import draw, predict, sizing, spice
+from doorstep import check_diffusion, draw, predict, sizing, spice
 
 
 def region_lengths(device, stack):
@@ -45,6 +45,11 @@ def parser():
     drawing.add_argument("sizing")
     drawing.add_argument("--out", required=True)
     drawing.set_defaults(run=run_draw)
+
+    # Benches that compare predictions with the built cells
+    check = commands.add_parser("check", help="compare the sizer's predictions with the built cells")
+    checks = check.add_subparsers(dest="check", required=True)
+    check_diffusion.add_command(checks)
     return top
 
 
