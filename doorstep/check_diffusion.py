@@ -58,8 +58,8 @@ def read_device(path, cell, index, device):
 
 
 def read_predictions(paths):
-    """{cell in lower case: (cell, [device], path)} of every sizing file."""
-    cells = {}
+    """{cell in lower case: (cell, [device], path)} of every sizing file, and {cell: paths} of cells given twice."""
+    cells, twice = {}, {}
     for path in map(Path, paths):
         if not path.is_file():
             raise DiffusionError(f"{path}: no such file")
@@ -73,10 +73,12 @@ def read_predictions(paths):
             devices = facts.get("prediction", {}).get("devices") if isinstance(facts, dict) else None
             if not isinstance(devices, list):
                 garbled(path, f"cell {cell} has no predicted devices; size it again with doorstep size")
+            found = (cell, [read_device(path, cell, n, d) for n, d in enumerate(devices)], path)
             if cell.lower() in cells:
-                raise DiffusionError(f"cell {cell} is predicted in {cells[cell.lower()][2]} and in {path}")
-            cells[cell.lower()] = (cell, [read_device(path, cell, n, d) for n, d in enumerate(devices)], path)
-    return cells
+                twice.setdefault(cell.lower(), [cells[cell.lower()][2]]).append(path)
+                continue
+            cells[cell.lower()] = found
+    return cells, twice
 
 
 # Extracted fingers
@@ -269,7 +271,7 @@ def plural(count, noun):
 
 def run(sizing_paths, netlist_path):
     """[printed line] of the bench, ending in error_pct; a DiffusionError lists every problem found."""
-    predictions = read_predictions(sizing_paths)
+    predictions, twice = read_predictions(sizing_paths)
     extracted = read_fingers(netlist_path)
     lines, results, problems = [], [], []
 
@@ -280,6 +282,10 @@ def run(sizing_paths, netlist_path):
         if cell not in predictions:
             where = ("devices outside every .subckt" if cell == "" else f"the .subckt {cell}")
             problems.append(f"{netlist_path}: {where} is predicted in no sizing file")
+            continue
+        if cell in twice:
+            problems.append(f"cell {predictions[cell][0]} is predicted in {' and in '.join(map(str, twice[cell]))}, "
+                            f"so the bench cannot tell which prediction was drawn")
             continue
         name, predicted, _ = predictions[cell]
         start = len(results)

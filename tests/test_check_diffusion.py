@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import tomllib
+from pathlib import Path
 
 import pytest
 
@@ -168,6 +169,19 @@ def test_bad_sizing_fails(capsys, names, words):
     code, _, err = bench(capsys, f"{CASES}/total_left.spice", *[f"{CASES}/{name}" for name in names])
     assert code == 1
     assert words in err
+
+
+def test_cell_predicted_twice_and_not_compared_passes(capsys, tmp_path):
+    print("a cell in two sizing files stops the bench only where the netlist holds it")
+    other = tmp_path / "other.json"
+    sized = json.loads(Path(f"{CASES}/cs_pair.json").read_text())
+    sized["cells"]["buffer"] = sized["cells"]["cs_pair"]
+    other.write_text(json.dumps({"cells": {"buffer": sized["cells"]["buffer"]}}))
+    twice = tmp_path / "twice.json"
+    twice.write_text(json.dumps({"cells": {"buffer": sized["cells"]["buffer"]}}))
+    code, out, _ = bench(capsys, f"{CASES}/total_left.spice", f"{CASES}/cs_pair.json", str(other), str(twice))
+    assert code == 0
+    assert "buffer is predicted and not in" in out
 
 
 # The VGA input pair
