@@ -181,7 +181,7 @@ def test_cell_predicted_twice_and_not_compared_passes(capsys, tmp_path):
     twice.write_text(json.dumps({"cells": {"buffer": sized["cells"]["buffer"]}}))
     code, out, _ = bench(capsys, f"{CASES}/total_left.spice", f"{CASES}/cs_pair.json", str(other), str(twice))
     assert code == 0
-    assert "buffer is predicted and not in" in out
+    assert any("buffer is predicted and not in" in line for line in out)
 
 
 # The VGA input pair
