@@ -132,9 +132,14 @@ def choices(islands, closed, node, fragments, unit_width, admissible, length, sc
                 total += node_capacitance(where, degree_of(island, node), fragments, folds, regions, per_area,
                                           per_perimeter, dummies)
             found.append(Choice(folds, place, total, area))
-    found.sort(key=lambda choice: (round(choice.capacitance, 9), round(choice.area, 9), choice.folds,
-                                   POSITIONS.index(choice.position) if choice.position in POSITIONS else 9))
-    return found
+    return ranked(found)
+
+
+def ranked(found):
+    """Choices by least capacitance, then by smaller diffusion area, fewer folds and position."""
+    return sorted(found, key=lambda choice: (round(choice.capacitance, 9), round(choice.area, 9), choice.folds,
+                                             POSITIONS.index(choice.position) if choice.position in POSITIONS
+                                             else 9))
 
 
 def counted_capacitance(chains, node, dummies, regions, per_area, per_perimeter):

@@ -139,9 +139,8 @@ def model_cards(path, model):
     return cards
 
 
-@functools.cache
-def junction(model, corner="tt"):
-    """The Junction of a kit MOS model at a corner of the kit's library, read from its own files."""
+def model_values(model, keys, corner="tt"):
+    """{key: {bin name: value}} of parameters of every .model card of a kit MOS model, at a corner of the library."""
     root = kit.library_root()
     parameters, includes = library_section(root, corner)
     for path in includes:
@@ -155,12 +154,19 @@ def junction(model, corner="tt"):
         raise ModelError(f"{root / LIBRARY}: the section .lib {corner} does not include {FET_MODELS}")
     found = {}
     for name, card in model_cards(fets, model).items():
-        for key in KEYS:
+        for key in keys:
             if key not in card:
                 raise ModelError(f"{fets}: the model card {name} gives no {key}")
             text, number = card[key]
-            value = evaluate(text, scope, fets, number)
-            found.setdefault(key, {})[name] = value
+            found.setdefault(key, {})[name] = evaluate(text, scope, fets, number)
+    return found
+
+
+@functools.cache
+def junction(model, corner="tt"):
+    """The Junction of a kit MOS model at a corner of the kit's library, read from its own files."""
+    found = model_values(model, KEYS, corner)
+    fets = kit.library_root() / FET_MODELS
     for key, values in found.items():
         low, high = min(values.values()), max(values.values())
         if high - low > 1e-9 * abs(high):
