@@ -281,3 +281,30 @@ def test_group_lines_per_cell():
     for name, line in lines.items():
         assert text[line - 1].strip() == "[[group]]"
         assert f'cell = "{name}"' in text[line + 1]
+
+
+BOOLEAN = "TOML reads true as a boolean, and the check takes it for 1 because bool is a subclass of int"
+
+
+@pytest.mark.parametrize("name, words", [
+    ("scenario_dummies", "scenario 3 is for stacks without dummies, while dummies is true"),
+    ("bias_without_node", "bias is given, but no node"),
+    ("negative_bias", "the bias -0.1 V forward-biases the junction"),
+    ("zero_folds", "folds must be a whole number, at least 1"),
+    ("fractional_folds", "folds must be a whole number, at least 1"),
+    ("true_end_columns", "end_columns is True, not 1 or 2"),
+    pytest.param("true_folds", "folds must be a whole number, at least 1",
+                 marks=pytest.mark.xfail(strict=True, reason=f"folds = true is drawn at N_F = 1; {BOOLEAN}")),
+    pytest.param("true_scenario", "scenario must be 1, 2, 3 or 4",
+                 marks=pytest.mark.xfail(strict=True, reason=f"scenario = true is taken as scenario 1; {BOOLEAN}")),
+])
+def test_group_key_refused_with_its_line(name, words):
+    path = f"tests/cases/layouts/{name}.toml"
+    line = open(path).read().splitlines().index("[[group]]") + 1
+    print(f"{path}: the group at line {line} must be refused with '{words}'")
+    with pytest.raises(ValueError) as caught:
+        sizing.size(sizing.read_plan(path))
+    message = str(caught.value)
+    print(f"  {message}")
+    assert f"{path}:{line}" in message
+    assert words in message

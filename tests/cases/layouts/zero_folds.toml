@@ -1,0 +1,15 @@
+# Hand-written sizer case: folds = 0, under the least N_F of 1
+kit = "sky130"
+
+[[cell]]
+name = "cs_pair"
+netlist = "tests/cases/netlists/trails.spice"
+rows = [["pair"]]
+
+[[group]]
+name = "pair"
+cell = "cs_pair"
+devices = ["M1", "M2"]
+pattern = "ABBA"
+node = "s"
+folds = 0

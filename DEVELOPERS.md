@@ -14,7 +14,7 @@ signoff/pending lists every row, cell and planted fault that is not built or not
 
 ## Tests
 
-`make test` runs pytest. Test inputs written by the project are in tests/cases, files taken from elsewhere in tests/fixtures and planted faults (patches that a test applies to a copy) in tests/faults. A test that needs Magic or a signoff run is marked `magic`.
+`make test` runs pytest. Test inputs written by the project are in tests/cases, files taken from elsewhere in tests/fixtures and planted faults (patches that a test applies to a copy) in tests/faults. A test that needs Magic or a signoff run is marked `magic`. A test that runs ngspice is marked `ngspice`, and it fails rather than skips where ngspice is missing. The made-up kit trees of tests/cases/kit stand in for $PDK_ROOT in the junction reader's tests.
 
 ## Runs
 
