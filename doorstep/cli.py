@@ -5,7 +5,7 @@ import json
 import sys
 from pathlib import Path
 
-from doorstep import draw, predict, sizing, spice
+from doorstep import check_prediction, draw, predict, sizing, spice
 
 
 def region_lengths(device, stack):
@@ -34,6 +34,10 @@ def run_draw(arguments):
         print(f"draw: wrote {path}")
 
 
+def run_check_prediction(arguments):
+    check_prediction.run(arguments.sizing, arguments.gds, arguments.cell, arguments.netlist)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="doorstep", description="Size and draw SKY130 analog cells.")
     commands = top.add_subparsers(dest="command", required=True)
@@ -45,6 +49,16 @@ def parser():
     drawing.add_argument("sizing")
     drawing.add_argument("--out", required=True)
     drawing.set_defaults(run=run_draw)
+
+    # Checks of the built cells
+    check = commands.add_parser("check", help="compare the sizer's predictions with what was built")
+    checks = check.add_subparsers(dest="check", required=True)
+    prediction = checks.add_parser("prediction", help="predicted against built bounding box of every cell")
+    prediction.add_argument("--sizing", action="append", required=True, help="sizing.json (repeatable)")
+    prediction.add_argument("--gds", action="append", required=True, help="folder of CELL.gds (repeatable)")
+    prediction.add_argument("--cell", action="append", help="check this cell only (repeatable)")
+    prediction.add_argument("--netlist", help="extracted netlist that must hold every cell with its ports")
+    prediction.set_defaults(run=run_check_prediction)
     return top
 
 

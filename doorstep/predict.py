@@ -1,10 +1,10 @@
-"""What the sizer predicts of a drawn cell: per-device AD, AS, PD and PS in Magic's convention.
+"""What the sizer predicts of a drawn cell: per-device AD, AS, PD and PS in Magic's convention, and its footprint.
 
 Every prediction takes the region lengths K_i and K_e from `constants`, as separate arguments. The drawing
 derives its own region lengths from the rules (doorstep.mos) and never reads them from here.
 """
 
-from doorstep import diffusion, mos
+from doorstep import diffusion, draw, mos, rules
 
 FIGURES = ("ad", "as", "pd", "ps")
 
@@ -56,6 +56,230 @@ def devices(cell):
     return [found[name] for name in order]
 
 
+# Areas
+
+def transistor_area(width, length, end):
+    """A = W L + 2 W K_e of an unfolded transistor in um2 (Eq. 23)."""
+    return width * length + 2 * width * end
+
+
+def folded_area(width, length, fingers, inner, end):
+    """A = W L + 2 (W/m) K_e + (W/m)(m - 1) K_i of a transistor folded into m fingers, in um2 (Eq. 24)."""
+    finger_width = width / fingers
+    return width * length + 2 * finger_width * end + finger_width * (fingers - 1) * inner
+
+
+def stack_area(finger_width, lengths, inner, end, dummies, dummy_length=None):
+    """Diffusion area in um2 of one stack of fingers W_d wide, with dummies (Eq. 25) or without (Eq. 26).
+
+    lengths holds the gate length of every active finger, so its count is M N_F S. A dummy gate takes the
+    first finger's length unless dummy_length is given.
+    """
+    if not lengths:
+        raise ValueError("a stack needs at least one finger")
+    count = len(lengths)
+    gates = sum(finger_width * length for length in lengths)
+    if not dummies:
+        return inner * (count - 1) * finger_width + 2 * end * finger_width + gates
+    if dummy_length is None:
+        dummy_length = lengths[0]
+    return inner * (count + 1) * finger_width + 2 * end * finger_width + gates + 2 * finger_width * dummy_length
+
+
+# Footprint
+
+def um(value):
+    """Return a length in nm as um."""
+    return value / 1000
+
+
+def riser_margin():
+    """How far a met1 riser of one contact column reaches past the column on either side."""
+    return um(mos.riser_width() - rules.nm(rules.MCON_SIZE)) / 2
+
+
+def riser_overhang():
+    """How far a region's met1 riser reaches past the diffusion end beside its contact column."""
+    return riser_margin() - rules.DIFF_ENCLOSE_LICON
+
+
+def gate_risers(levels):
+    """Width of the gate-net risers right of a stack's last region riser, one for each gate net."""
+    return levels * (rules.M1_SPACE + um(mos.riser_width()))
+
+
+def stack_sides(levels):
+    """(met1, li) reach of a stack past the right end of its diffusion, with its gate-net risers."""
+    metal = riser_overhang() + gate_risers(levels)
+    return metal, metal - riser_margin()
+
+
+def stack_gap(levels):
+    """Space between the diffusions of two stacks in a row, the left one with this many gate nets."""
+    metal, strap = stack_sides(levels)
+    return max(rules.DIFF_SPACE,
+               metal + rules.M1_SPACE + riser_overhang(),
+               strap + rules.LI_SPACE - rules.DIFF_ENCLOSE_LICON)
+
+
+def ring_sides(levels):
+    """(left, right) space inside the tap ring beside the first and the last diffusion of a row."""
+    metal, strap = stack_sides(levels)
+    metal_clear = rules.M1_SPACE + um(mos.riser_width() - draw.tap_width()) / 2
+    li_clear = rules.LI_SPACE + rules.TAP_ENCLOSE_LICON
+    left = max(rules.DIFF_SPACE, riser_overhang() + metal_clear, li_clear - rules.DIFF_ENCLOSE_LICON)
+    right = max(rules.DIFF_SPACE, metal + metal_clear, strap + li_clear)
+    return left, right
+
+
+def contact_tap_space(polarity):
+    """Least space from a poly contact to the tap ring."""
+    if polarity == "n":
+        return rules.POLY_LICON_SPACE_PSDM + rules.IMPLANT_ENCLOSE_TAP
+    return rules.POLY_LICON_SPACE_DIFF
+
+
+def ring_above(polarity, levels):
+    """Space inside the tap ring above a diffusion, over the gate contacts of every strap level."""
+    head = um(mos.contact_height(polarity, levels))
+    return max(head + contact_tap_space(polarity),
+               head + rules.POLY_ENCLOSE_LICON_END + rules.POLY_SPACE_TAP,
+               head + rules.LI_SPACE + rules.TAP_ENCLOSE_LICON,
+               rules.DIFF_SPACE)
+
+
+def ring_below(polarity, dummies):
+    """Space inside the tap ring below the diffusions, over the dummy gate ties where there are dummies."""
+    limits = [rules.DIFF_SPACE,
+              rules.POLY_EXTEND_GATE + rules.POLY_SPACE_TAP,
+              um(mos.li_overhang()) + rules.LI_SPACE + rules.TAP_ENCLOSE_LICON]
+    if dummies:
+        tie = um(mos.contact_offset(polarity)) + rules.LICON_SIZE
+        limits += [tie + contact_tap_space(polarity),
+                   tie + rules.POLY_ENCLOSE_LICON_END + rules.POLY_SPACE_TAP]
+    return max(limits)
+
+
+def outline_margin(polarity):
+    """How far the implant around the tap ring, or the n-well of a PMOS row, reaches past the ring."""
+    if polarity == "n":
+        return rules.IMPLANT_ENCLOSE_TAP
+    return max(rules.IMPLANT_ENCLOSE_TAP, rules.NWELL_ENCLOSE_NTAP)
+
+
+def row_nets(row):
+    """Nets of a row in track order: the body, then every gate and diffusion net of each stack."""
+    nets = [row["body"]]
+    for stack in row["stacks"]:
+        fingers = stack["fingers"]
+        found = [f["gate"] for f in fingers] + [fingers[0]["left"]] + [f["right"] for f in fingers]
+        nets += [net for net in dict.fromkeys(found) if net not in nets]
+    return nets
+
+
+def row_footprint(row, constants_of):
+    """Predicted outline of one row in um: its tap ring, implant or well, and the stacks inside.
+
+    Returns {"left", "right", "ring_left", "height", "nets", "diffusion"} (diffusion in um2), with x measured
+    from the first diffusion's left end. constants_of(model, length, end_columns) gives (K_i, K_e).
+    """
+    model = mos.model_name(row["device"])
+    polarity = rules.POLARITY[model]
+    stacks = row["stacks"]
+    if not stacks:
+        raise ValueError(f"a row of {model} has no stacks")
+
+    # Find each stack's diffusion length from its area
+    areas, lengths, levels, heights = [], [], [], []
+    for stack in stacks:
+        fingers = stack["fingers"]
+        first = fingers[0]
+        inner, end = constants_of(model, first["length"], stack["end_columns"])
+        width = first["width"]
+        areas.append(stack_area(width, [f["length"] for f in fingers], inner, end, stack["dummies"]))
+        lengths.append(areas[-1] / width)
+        levels.append(len(dict.fromkeys(f["gate"] for f in fingers)))
+        heights.append(width + ring_above(polarity, levels[-1]))
+
+    # Add the spaces between stacks and the ring's inner sides
+    left, right = ring_sides(levels[-1])
+    span = sum(lengths) + sum(stack_gap(level) for level in levels[:-1])
+    below = ring_below(polarity, any(stack["dummies"] for stack in stacks))
+    inner_height = max(heights) + below
+
+    # Add the tap ring and the implant or well around it
+    ring = um(draw.tap_width())
+    outside = ring + outline_margin(polarity)
+    return {"left": -(left + outside), "right": span + right + outside, "ring_left": -(left + ring),
+            "height": inner_height + 2 * outside, "nets": row_nets(row), "diffusion": sum(areas)}
+
+
+def riser_end(track):
+    """How far a met1 riser reaches past the far edge of a track this many um wide, over its via1 cuts.
+
+    The cuts are centred in the track at the via pitch, so a wide track leaves slack beside them and the riser
+    end stays inside it.
+    """
+    size, enclose = rules.nm(rules.VIA_SIZE), rules.nm(rules.M2_ENCLOSE_VIA)
+    room = rules.nm(track) - 2 * enclose
+    pitch = size + rules.nm(rules.VIA_SPACE)
+    span = (room - size) // pitch * pitch + size
+    slack = room - span - mos.snap((room - span) // 2)
+    return max(0.0, um(rules.nm(rules.M1_ENCLOSE_VIA_END) - enclose - slack))
+
+
+def track_heights(nets, wires):
+    """Height of the met2 tracks of one group of nets, spaces between them included."""
+    widths = [um(draw.track_width(net, wires)) for net in nets]
+    spaces = [um(draw.track_space(rules.nm(a), rules.nm(b))) for a, b in zip(widths, widths[1:])]
+    return sum(widths) + sum(spaces), widths
+
+
+def footprint(cell, constants_of=constants):
+    """Predicted bounding box of a sized cell: {"width_um", "height_um", "area_um2", "diffusion_um2"}.
+
+    Each stack's diffusion length is its area (Eq. 25 or 26) over W_d, and the rows add the rule-derived
+    margins of the MOS primitive: gate-net risers, spaces between stacks, contact and strap levels, the tap
+    ring with its clearances, implant and well, the met2 tracks of every net and the second row. No shape
+    is built. constants_of(model, length, end_columns) gives (K_i, K_e).
+    """
+    entries = cell.get("rows") or []
+    if not 1 <= len(entries) <= 2:
+        raise ValueError(f"{len(entries)} rows given, the drawing takes 1 or 2")
+    wires = cell.get("wires") or {}
+    rows = [row_footprint(row, constants_of) for row in entries]
+
+    # Stack the tracks of the lower row, then those of the upper row, facing each other
+    group_gap = rules.M1_SPACE + 2 * (rules.M1_ENCLOSE_VIA_END - rules.M2_ENCLOSE_VIA)
+    groups = [rows[0]["nets"]] + ([list(reversed(rows[1]["nets"]))] if len(rows) == 2 else [])
+    height = sum(row["height"] for row in rows)
+    last_widths = []
+    for nets in groups:
+        tracks, widths = track_heights(nets, wires)
+        if last_widths:
+            space = um(draw.track_space(rules.nm(last_widths[-1]), rules.nm(widths[0])))
+            height += max(space, group_gap)
+        height += tracks
+        last_widths = widths
+    if len(rows) == 1:
+        height += riser_end(last_widths[-1])
+
+    # Widen the cell left of both rows where their shared nets are joined
+    left = min(row["left"] for row in rows)
+    right = max(row["right"] for row in rows)
+    shared = [net for net in groups[0] if len(groups) == 2 and net in groups[1]]
+    if shared:
+        riser = um(mos.riser_width())
+        body_riser = min(row["ring_left"] for row in rows) + rules.TAP_ENCLOSE_LICON - riser_margin()
+        joint = body_riser - len(shared) * (rules.M1_SPACE + riser)
+        left = min(left, joint + (riser - rules.VIA_SIZE) / 2 - rules.M2_ENCLOSE_VIA_END)
+
+    # Round to the database unit of the drawing
+    width, height = round(right - left, 3), round(height, 3)
+    return {"width_um": width, "height_um": height, "area_um2": round(width * height, 6),
+            "diffusion_um2": round(sum(row["diffusion"] for row in rows), 6)}
+
+
 def cell_prediction(cell):
     """The predictions of one sized cell, as sizing.json holds them."""
-    return {"devices": devices(cell)}
+    return {"devices": devices(cell), "footprint": footprint(cell)}

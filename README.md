@@ -89,6 +89,7 @@ Build products go under build/ and are never committed.
 | size | build/vga/sizing.json, build/vga/vga.spice | `make size` |
 | draw | build/gds/CELL.gds | `make draw` |
 | sign off | build/signoff/vga/report.json | `signoff run signoff/vga.toml` |
+| area prediction | predicted against built bounding box of each cell, `area_error_pct` | `build/venv/bin/python -m doorstep check prediction --sizing build/vga/sizing.json --gds build/gds` |
 | test stacks and case cells | build/stacks/CASE/, build/signoff/stacks/report.json | `make signoff-stacks` |
 | operating points | a table on the terminal | `benches/vga/op_cells.sh` |
 
