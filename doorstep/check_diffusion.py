@@ -4,7 +4,7 @@ import json
 import math
 from pathlib import Path
 
-from doorstep import kit, netlist, spice
+from doorstep import kit, netlist, predict, spice
 
 FIELDS = {"name": str, "model": str, "drain": str, "gate": str, "source": str, "body": str, "width": float,
                "length": float, "fingers": int, "dummy": bool, "ad": float, "as": float, "pd": float, "ps": float}
@@ -60,7 +60,8 @@ def read_device(path, cell, index, device):
 def read_predictions(paths):
     """{cell in lower case: (cell, [device], path)} of every sizing file, and {cell: paths} of cells given twice."""
     cells, twice = {}, {}
-    for path in map(Path, paths):
+    for argument in paths:
+        path, wanted = predict.sizing_source(argument)
         if not path.is_file():
             raise DiffusionError(f"{path}: no such file")
         try:
@@ -69,7 +70,11 @@ def read_predictions(paths):
             garbled(path, f"cannot read it as JSON ({problem})")
         if not isinstance(sized, dict) or not isinstance(sized.get("cells"), dict):
             garbled(path, "holds no cells")
-        for cell, facts in sized["cells"].items():
+        try:
+            chosen = predict.taken(path, sized["cells"], wanted)
+        except ValueError as problem:
+            raise DiffusionError(str(problem)) from None
+        for cell, facts in chosen.items():
             devices = facts.get("prediction", {}).get("devices") if isinstance(facts, dict) else None
             if not isinstance(devices, list):
                 garbled(path, f"cell {cell} has no predicted devices; size it again with doorstep size")
@@ -325,6 +330,7 @@ def main(arguments):
 def add_command(checks):
     command = checks.add_parser("diffusion", help="compare the predicted AD, AS, PD and PS of every node with "
                                                   "Magic's extracted netlist")
-    command.add_argument("--sizing", action="append", required=True, help="sizing.json, repeatable")
+    command.add_argument("--sizing", action="append", required=True,
+                         help="sizing.json, or PATH:CELL,CELL for those cells only (repeatable)")
     command.add_argument("--netlist", required=True, help="Magic's extracted netlist")
     command.set_defaults(run=main)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from doorstep import netlist
+from doorstep import netlist, predict
 
 FIGURES = ("width_um", "height_um", "area_um2")
 
@@ -14,7 +14,8 @@ FIGURES = ("width_um", "height_um", "area_um2")
 def read_footprints(sizing_paths):
     """{cell: (footprint, sizing path, ports)} of every cell that the sizing files predict."""
     found = {}
-    for path in map(Path, sizing_paths):
+    for argument in sizing_paths:
+        path, wanted = predict.sizing_source(argument)
         try:
             data = json.loads(path.read_text())
         except FileNotFoundError:
@@ -26,7 +27,7 @@ def read_footprints(sizing_paths):
             raise ValueError(f"{path}: no cells")
 
         # Take every cell's footprint, and refuse a cell that two files predict
-        for name, cell in cells.items():
+        for name, cell in predict.taken(path, cells, wanted).items():
             prediction = cell.get("prediction") if isinstance(cell, dict) else None
             footprint = prediction.get("footprint") if isinstance(prediction, dict) else None
             if not isinstance(footprint, dict):
@@ -76,8 +77,9 @@ def check_ports(names, footprints, netlist_path):
 
 
 def find_gds(name, gds_dirs):
-    """Return the one NAME.gds of the GDS folders."""
-    paths = [Path(folder) / f"{name}.gds" for folder in gds_dirs]
+    """Return the one NAME.gds of the GDS folders, each given as FOLDER or FOLDER:CELL,CELL."""
+    folders = [predict.sizing_source(folder) for folder in gds_dirs]
+    paths = [folder / f"{name}.gds" for folder, wanted in folders if wanted is None or name in wanted]
     present = [path for path in paths if path.is_file()]
     if not present:
         raise ValueError(f"cell {name}: no {name}.gds in {', '.join(str(folder) for folder in gds_dirs)}")

@@ -55,8 +55,9 @@ def parser():
     checks = check.add_subparsers(dest="check", required=True)
     check_diffusion.add_command(checks)
     prediction = checks.add_parser("prediction", help="predicted against built bounding box of every cell")
-    prediction.add_argument("--sizing", action="append", required=True, help="sizing.json (repeatable)")
-    prediction.add_argument("--gds", action="append", required=True, help="folder of CELL.gds (repeatable)")
+    prediction.add_argument("--sizing", action="append", required=True,
+                            help="sizing.json, or PATH:CELL,CELL for those cells only (repeatable)")
+    prediction.add_argument("--gds", action="append", required=True, help="folder of CELL.gds, or FOLDER:CELL,CELL for those cells only (repeatable)")
     prediction.add_argument("--cell", action="append", help="check this cell only (repeatable)")
     prediction.add_argument("--netlist", help="extracted netlist that must hold every cell with its ports")
     prediction.set_defaults(run=run_check_prediction)

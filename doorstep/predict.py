@@ -4,9 +4,32 @@ Every prediction takes the region lengths K_i and K_e from `constants`, as separ
 derives its own region lengths from the rules (doorstep.mos) and never reads them from here.
 """
 
+from pathlib import Path
+
 from doorstep import diffusion, draw, mos, rules
 
 FIGURES = ("ad", "as", "pd", "ps")
+
+
+def sizing_source(argument):
+    """(path, cells or None) of a bench's --sizing argument PATH or PATH:CELL,CELL, which takes those cells only."""
+    path, colon, names = str(argument).partition(":")
+    if not colon:
+        return Path(path), None
+    cells = [name for name in names.split(",") if name]
+    if not cells:
+        raise ValueError(f"--sizing {argument}: no cell follows the colon")
+    return Path(path), set(cells)
+
+
+def taken(path, cells, wanted):
+    """The cells of a sizing file that a bench takes, stopping on a wanted cell that the file lacks."""
+    if wanted is None:
+        return dict(cells)
+    missing = sorted(wanted - set(cells))
+    if missing:
+        raise ValueError(f"{path}: no cell {', '.join(missing)}")
+    return {name: cell for name, cell in cells.items() if name in wanted}
 
 
 def constants(model, length, end_columns):

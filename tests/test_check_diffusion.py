@@ -204,3 +204,13 @@ def test_vga_pair_prediction(capsys, tmp_path):
     print("vga_tail is predicted too, and the netlist does not hold it")
     assert f"diffusion: vga_tail is predicted and not in {CASES}/vga_pair.spice, so it is not compared" in lines
     assert error_pct(lines) < 0.01
+
+
+def test_sizing_file_gives_only_the_cells_named(capsys):
+    print("cs_pair.json:cs_pair takes cs_pair; a cell the file lacks or a bare colon must fail")
+    code, _, _ = bench(capsys, f"{CASES}/total_left.spice", f"{CS_PAIR}:cs_pair")
+    assert code == 0
+    code, _, err = bench(capsys, f"{CASES}/total_left.spice", f"{CS_PAIR}:cs_pair,buffer")
+    assert code == 1 and "no cell buffer" in err
+    code, _, err = bench(capsys, f"{CASES}/total_left.spice", f"{CS_PAIR}:")
+    assert code == 1 and "no cell follows the colon" in err

@@ -368,6 +368,13 @@ def test_gds_in_two_folders_fails(built, tmp_path, capsys):
     assert code == 1 and "both hold it" in err
 
 
+def test_gds_folder_gives_only_the_cells_named(built, tmp_path, capsys):
+    folder = gds_copy(built, tmp_path)
+    print("the copy gives vga_tail only, so vga_pair is found once")
+    code, _, _, err = bench(capsys, [built[0]], [f"{built[1]}:vga_pair", f"{folder}:vga_tail"])
+    assert code == 0, err
+
+
 def test_cell_in_two_sizing_files_fails(built, tmp_path, capsys):
     other = tmp_path / "other.json"
     shutil.copy(built[0], other)
@@ -415,3 +422,18 @@ def test_garbled_footprint_fails(built, tmp_path, capsys, change, words):
     print(err)
     assert code == 1 and value is None
     assert words in err
+
+
+def test_sizing_file_gives_only_the_cells_named(built, tmp_path, capsys):
+    other = tmp_path / "other.json"
+    shutil.copy(built[0], other)
+    print("the second file gives vga_tail only, so no cell is predicted twice")
+    code, lines, _, err = bench(capsys, [f"{built[0]}:vga_pair", f"{other}:vga_tail"], [built[1]])
+    print("\n".join(lines) + err)
+    assert code == 0
+    assert [line.split()[1] for line in lines if line.startswith("prediction:")] == ["vga_pair", "vga_tail"]
+    print("a cell that the file lacks, or a colon with no cell, must fail")
+    code, _, _, err = bench(capsys, [f"{built[0]}:vga_pair,vga_bias"], [built[1]])
+    assert code == 1 and "no cell vga_bias" in err
+    code, _, _, err = bench(capsys, [f"{built[0]}:"], [built[1]])
+    assert code == 1 and "no cell follows the colon" in err
