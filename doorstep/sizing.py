@@ -61,6 +61,11 @@ class Plan:
     cells: dict
 
 
+def whole(value):
+    """True for an int that TOML did not read as true or false."""
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
 def unknown_keys(table, allowed, where):
     extra = set(table) - allowed
     if extra:
@@ -123,15 +128,15 @@ def read_plan(path):
             raise LayoutError(f"{where}: the name must be a plain identifier, because the sized netlist "
                               f"names the group's dummy gates after it")
         group = Group(**table, file=str(path), line=line)
-        if group.end_columns not in (1, 2):
-            raise LayoutError(f"{where}: end_columns must be 1 or 2")
-        if group.folds is not None and (not isinstance(group.folds, int) or group.folds < 1):
+        if group.folds is not None and (not whole(group.folds) or group.folds < 1):
             raise LayoutError(f"{where}: folds must be a whole number, at least 1")
+        if not whole(group.end_columns) or group.end_columns not in (1, 2):
+            raise LayoutError(f"{where}: end_columns must be 1 or 2")
         if not isinstance(group.dummies, bool):
             raise LayoutError(f"{where}: dummies must be true or false")
         if group.scenario is None:
             group.scenario = 2 if group.dummies else 4
-        if group.scenario not in capacitance.SCENARIOS:
+        if not whole(group.scenario) or group.scenario not in capacitance.SCENARIOS:
             raise LayoutError(f"{where}: scenario must be 1, 2, 3 or 4")
         if capacitance.SCENARIOS[group.scenario][0] != group.dummies:
             raise LayoutError(f"{where}: scenario {group.scenario} is for stacks "
@@ -284,7 +289,16 @@ def fold_group(group, devices, entry):
         if folds not in plan["admissible_folds"]:
             raise located(group, devices[0], f"N_F = {folds} is not admissible for W_g = {plan['unit_width']:g} um "
                                              f"and M = {plan['fragments']} (admissible: {plan['admissible_folds'][:12]})")
-        result = with_folds(plan, folds, None, "layout.toml" if group.folds else "default")
+        source = "layout.toml" if group.folds else "default"
+        for choice in [choice for choice in least if choice.folds == folds][:CHOICE_ATTEMPTS]:
+            result = with_folds(plan, folds, choice.position, source)
+            try:
+                result["stacks"] = island_trails(group, result)
+                check_matching(group, result)
+            except ValueError:
+                continue
+            return dict(result, least=least[0], chosen=choice)
+        result = with_folds(plan, folds, None, source)
         result["stacks"] = island_trails(group, result)
         return dict(result, least=least[0] if least else None)
     first = None
@@ -381,6 +395,8 @@ def matched(group, plan, fingers):
 def stack_ends(plan, island):
     """Which nets may end a closed trail, so that the named node takes its chosen position."""
     node = plan.get("node")
+    if not any(node in (edge.source, edge.drain) for edge in island):
+        return lambda net: True
     if plan["position"] == "closed_end":
         return lambda net: net == node
     if plan["position"] == "inner":

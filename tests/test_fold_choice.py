@@ -21,7 +21,8 @@ ROUNDING = 5e-5
 # Layouts that the sizer refuses on purpose, on reading or, where they name a node, on sizing
 REFUSED = {"latchup.toml", "lost_node.toml", "narrow.toml", "odd_grid.toml", "pattern_off_grid.toml",
            "series_gcd.toml", "star.toml", "scenario_dummies.toml", "bias_without_node.toml", "negative_bias.toml",
-           "zero_folds.toml", "fractional_folds.toml", "true_end_columns.toml"}
+           "zero_folds.toml", "fractional_folds.toml", "true_end_columns.toml", "true_folds.toml",
+           "true_scenario.toml"}
 
 # Groups too large to enumerate, by the finger count at N_F = 1
 LARGE = {"design/vga/layout.toml:vga_pair.pair", "design/vga/layout.toml:vga_tail.sink",
@@ -249,14 +250,7 @@ def test_sizer_takes_the_least_capacitance(key):
 
 
 # Groups with folds set whose node is not placed for its least capacitance at that N_F
-SET_MISSES = {
-    "trails.toml:cs_pair_folded.pair": (
-        "cs_pair_folded.pair: at the set N_F = 2 the sizer puts s at the stack ends to balance the drains "
-        "(1.5185 fF), while a matched mirror trail with s inside gives 0.8792 fF"),
-    "fold_choice.toml:parallel_folds.pair": (
-        "parallel_folds.pair: at the set N_F = 1 the trail starts on the first net, s, so s lies at both ends "
-        "(1.5753 fF) instead of inside (0.8249 fF), and no note says so"),
-}
+SET_MISSES = {}
 
 
 def set_folds():
@@ -292,11 +286,7 @@ def without_dummies():
 
 
 # Cases where the sizer misses the least at the made-up region lengths
-ENDS_MISSES = {
-    "fold_choice.toml:apart.both": (
-        "apart.both: the least choice puts d1 at the ends (0.1985 fF), but island_trails asks every island, also "
-        "the one without d1, to end on d1, so that choice fails and the inside is drawn (0.3671 fF)"),
-}
+ENDS_MISSES = {}
 
 
 @pytest.mark.parametrize("key", case_parameters(without_dummies(), ENDS_MISSES))

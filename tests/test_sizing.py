@@ -303,20 +303,15 @@ def test_free_stack_regions_by_hand():
     assert (m1["ad"], m1["pd"]) == pytest.approx((1.25, 6.5))
 
 
-BOOLEAN = "TOML reads true as a boolean, and the check takes it for 1 because bool is a subclass of int"
-
-
 @pytest.mark.parametrize("name, words", [
     ("scenario_dummies", "scenario 3 is for stacks without dummies, while dummies is true"),
     ("bias_without_node", "bias is given, but no node"),
     ("negative_bias", "the bias -0.1 V forward-biases the junction"),
     ("zero_folds", "folds must be a whole number, at least 1"),
     ("fractional_folds", "folds must be a whole number, at least 1"),
-    ("true_end_columns", "end_columns is True, not 1 or 2"),
-    pytest.param("true_folds", "folds must be a whole number, at least 1",
-                 marks=pytest.mark.xfail(strict=True, reason=f"folds = true is drawn at N_F = 1; {BOOLEAN}")),
-    pytest.param("true_scenario", "scenario must be 1, 2, 3 or 4",
-                 marks=pytest.mark.xfail(strict=True, reason=f"scenario = true is taken as scenario 1; {BOOLEAN}")),
+    ("true_end_columns", "end_columns must be 1 or 2"),
+    ("true_folds", "folds must be a whole number, at least 1"),
+    ("true_scenario", "scenario must be 1, 2, 3 or 4"),
 ])
 def test_group_key_refused_with_its_line(name, words):
     path = f"tests/cases/layouts/{name}.toml"

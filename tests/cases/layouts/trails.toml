@@ -97,7 +97,7 @@ name = "pair"
 cell = "cs_pair_folded"
 devices = ["M1", "M2"]
 pattern = "ABBA"
-node = "s"
+node = "d1"
 folds = 2
 
 # Two series gates in one stack
