@@ -1,7 +1,6 @@
 """Named-node capacitance of every sized group"""
 
 import sys
-from pathlib import Path
 
 from doorstep import sizing
 
@@ -24,17 +23,27 @@ def rows(layout):
                         for choice in sizing.node_choices(group, result) if choice.folds == 1}
             least = summary["least"]
             yield (f"{cell.name}.{name}", group.node, result["folds"], result["chosen_by"],
-                   summary["capacitance_ff"], unfolded.get("inner"), unfolded.get("closed_end", unfolded.get("open_end")),
+                   sizing.drawn_capacitance(group, result), unfolded.get("inner"), unfolded.get("closed_end", unfolded.get("open_end")),
                    f"{least['folds']} {least['position']}")
 
 
 def main(layouts):
-    print("| group | node | N_F | from | drawn fF | N_F = 1 inside fF | N_F = 1 at the ends fF | least |")
-    print("|---|---|---|---|---|---|---|---|")
+    header = ("group", "node", "N_F", "from", "drawn fF", "N_F = 1 inside fF", "N_F = 1 at the ends fF", "saved fF",
+              "least")
+    show = lambda value: "-" if value is None else f"{value:.4g}"
+    table = []
     for layout in layouts:
         for group, node, folds, source, drawn, inner, ends, least in rows(layout):
-            show = lambda value: "-" if value is None else f"{value:.4g}"
-            print(f"| {group} | {node} | {folds} | {source} | {show(drawn)} | {show(inner)} | {show(ends)} | {least} |")
+            saved = None if ends is None else ends - drawn
+            table.append((group, node, str(folds), source, show(drawn), show(inner), show(ends), show(saved), least))
+    widths = [max(len(row[i]) for row in table + [header]) for i in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    print(rule)
+    print("  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip())
+    print(rule)
+    for row in table:
+        print("  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip())
+    print(rule)
     return 0
 
 
