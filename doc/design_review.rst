@@ -76,15 +76,18 @@ Review of the plan
      - medium
      - Only the N_F for which W_g / 5 nm divides by M N_F are admitted.
      - ``tests/test_folding.py::test_fold_count_on_grid`` and
-       ``test_fold_count_brute_force``; drc of vga_pair and vga_tail.
+       ``test_fold_count_brute_force``,
+       ``tests/test_fold_choice.py::test_sizer_takes_the_least_capacitance``
+       (the brute force takes the same admissible set); drc of vga_pair,
+       vga_tail and every cell of signoff/stacks.toml.
    * - R8
      - swapped_constants is not caught when the drawing follows the
        sizer's K_i and K_e.
      - medium
      - The MOS primitive takes every region length from the rule constants
        and its own contact choices.
-     - ``tests/test_draw.py``; the planted fault waits for the diffusion
-       prediction and the test stacks (``plan:fault:swapped_constants``).
+     - ``tests/test_draw.py``; the swapped_constants fault of
+       signoff/stacks.toml, caught by spec:diffusion_prediction at 123.2 %.
    * - R9
      - One island per connected part gives two islands for the ABBA pair,
        and the common-centroid rule stops the sizer.
@@ -98,7 +101,9 @@ Review of the plan
      - medium
      - An open trail with M = 1 for a graph with exactly two odd vertices.
      - ``tests/test_folding.py::test_narrow_device_stays_one_finger``; lvs
-       of the decoder cells waits for ``plan:cell:vga_decoder``.
+       and the diffusion bench of stack_single (one 0.42 um device) in
+       signoff/stacks.toml; lvs of the decoder cells waits for
+       ``plan:cell:vga_decoder``.
    * - S1
      - At 1.0 V input common mode HD3 at code 0 is -40.2 dBc at ss and
        85 C.
@@ -122,7 +127,8 @@ Review of the plan
        prediction there.
      - medium
      - Test stacks with K_e at least 1.5 K_i and dummy-free ends.
-     - The test stacks are not built yet (``stacks:*``).
+     - The six test stacks of signoff/stacks.toml (K_e = 0.625 um against
+       K_i = 0.28 um) and its swapped_constants fault.
    * - A4
      - Doubling one of many parallel strips moves a step by hundredths of a
        dB.
@@ -879,3 +885,119 @@ balanced stack ends was added while the review ran and was not part of it.
        drawn" now says.
      - ``test_search_budget_is_reported``,
        ``test_wide_device_beyond_latchup_reach_is_refused``.
+
+Fold count, predictions and test stacks
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - N1
+     - The node total that Magic writes on one shorted dummy covers one
+       diffusion type. On the net mid of the hierarchy case (n- and
+       p-diffusion) a bench reading totals per net gave 20.44 %.
+     - medium
+     - The diffusion bench takes the n- and p-diffusion of a net as two
+       nodes.
+     - ``tests/test_check_diffusion.py`` (the mixed case); hierarchy in
+       the bench of signoff/stacks.toml.
+   * - N2
+     - The testbench case and the cell case both hold a cell named
+       amp_defaults, with different sizes, so a bench over all case sizing
+       files cannot tell which was drawn.
+     - low
+     - ``--sizing`` and ``--gds`` take ``PATH:CELL,CELL``, and the stacks
+       benches take only case_nets from the testbench case.
+     - ``test_sizing_file_gives_only_the_cells_named`` in
+       tests/test_check_diffusion.py and tests/test_prediction.py,
+       ``test_gds_folder_gives_only_the_cells_named``.
+   * - N3
+     - Eq. 4 with one C_P for the whole perimeter takes the gate edges at
+       cjsws, while the kit's models take them at cjswgs (5.6 times more for
+       nfet_01v8_lvt). An internal region of 2 um fingers read 0.82 fF
+       against 1.40 fF.
+     - medium
+     - The full-perimeter scenarios take the gate edges at the kit's
+       gate-edge sidewall value. The models use W_eff = W - 2 dwc of each
+       gate edge where the sizer takes the drawn W, 5 % more on a 1 um
+       finger and 0.2 % on a 25 um one, which is left as it is.
+     - ``tests/test_capacitance.py::test_gate_edges_take_their_own_sidewall_by_hand``,
+       ``tests/test_junction.py::test_ngspice_drain_junction``.
+   * - N4
+     - With ``folds`` set, the trail started on the first net, so a named
+       node could sit at both ends (parallel_folds: 1.5753 fF against
+       0.8249 fF inside) with no note.
+     - medium
+     - At a set N_F the sizer still places the node for its least
+       capacitance.
+     - ``tests/test_fold_choice.py::test_set_folds_place_the_node_least``.
+   * - N5
+     - A group of two islands where only one holds the node: the trail of
+       the other island was also asked to end on the node, so a choice with
+       the node at the ends failed and a dearer one was drawn (0.3671 fF
+       against 0.1985 fF, at made-up region lengths).
+     - low
+     - An island without the node is not constrained.
+     - ``tests/test_fold_choice.py::test_ends_win_at_made_up_lengths``
+       (apart.both).
+   * - N6
+     - ``folds = true`` was drawn at N_F = 1 and ``scenario = true`` taken
+       as scenario 1, because TOML reads true as a boolean and Python counts
+       it as 1.
+     - low
+     - Whole numbers of layout.toml must be integers that are not booleans,
+       ``end_columns`` included.
+     - ``tests/test_sizing.py::test_group_key_refused_with_its_line``.
+   * - N7
+     - Once the named node is placed for least capacitance, the mirror case,
+       which named its diode node d1, put the output d2 at the stack ends
+       with both dummies, and cs_pair_folded put s inside and lost the
+       balance of its drains.
+     - low
+     - The cases name the node that matters: d2 for the mirror, a drain for
+       the folded pair, whose trail then ends on s.
+     - ``tests/test_trails.py::test_unbalanced_drains_are_noted`` and
+       ``test_folded_pair_is_balanced``.
+   * - N8
+     - The predicted footprint repeats the drawing's placement rules, so a
+       change to the drawing that is not repeated in the prediction moves
+       the two apart.
+     - medium
+     - None beyond the checks: the prediction bench judges every signed-off
+       cell, and a test draws random cells and compares.
+     - spec:area_prediction in signoff/vga.toml and signoff/stacks.toml,
+       ``tests/test_prediction.py::test_footprint_matches_random_drawings``.
+   * - N9
+     - The diffusion bench takes every device whose drain, gate and source
+       are one net for a dummy, as Magic does, so a schematic device wired
+       that way is compared as one.
+     - low
+     - None; the result is the same on every cell so far.
+     - Listed.
+   * - N10
+     - A cell that a sizing file predicts and the extracted netlist lacks is
+       only named, not failed, so the benches rely on the cell list of their
+       configuration.
+     - low
+     - None; signoff puts every cell of the bench's list in the netlist.
+     - Listed.
+   * - N11
+     - The junction reader takes the parameters at the models' own
+       temperature and leaves the temperature coefficients out (cjs about
+       0.24 % lower at 27 C than at 30 C, worked from tcj).
+     - low
+     - None; the choice of N_F does not depend on it.
+     - Listed.
+   * - N12
+     - A garbled value in a kit model card is reported at the ``.model``
+       line, not at the continuation line that holds it.
+     - low
+     - None yet.
+     - ``tests/test_junction.py::test_faulty_kit_refused`` checks the
+       message, not the line.

@@ -18,6 +18,8 @@ The figures below were read from the netlists that Magic 8.3.629 writes through
    make all
    signoff extract signoff/vga.toml vga_pair vga_tail
    make stacks
+   signoff extract signoff/stacks.toml stack_free stack_dummies stack_odd \
+       stack_single stack_six stack_pfet
    signoff extract signoff/stacks.toml cs_pair mirror chain chain_unfolded \
        degenerated mirror331 cs_pair_folded nand2_stack random_02 random_03 \
        random_04 random_06 random_08 random_11 random_13 random_14 random_15 \
@@ -40,6 +42,16 @@ An end region without a dummy gate belongs whole to its finger, with its full
 perimeter. In random_02 (pfet_01v8_lvt, 1.5 um fingers, two contact columns at
 each end, K_e = 0.625 um) the end side of X0 has ``ad=0.9375 pd=4.25``, which is
 1.5 x 0.625 um2 and 2 x 1.5 + 2 x 0.625 um.
+
+The test stacks of tests/cases/layouts/test_stacks.toml draw two contact
+columns in every end region, so their K_e is 0.625 um against a K_i of
+0.28 um, and they show the convention with the two lengths apart. In
+stack_free (1 um fingers, no dummies) each end finger of M1 has
+``ad=0.625 pd=3.25`` on d1, which is 1 x 0.625 um2 and 2 x 1 + 2 x 0.625 um,
+while each inner side has ``ad=0.14 pd=1.28``. The lone 0.42 um device of
+stack_single has ``ad=as=0.2625 pd=ps=2.09`` (0.42 x 0.625 um2 and
+2 x 0.42 + 2 x 0.625 um). In stack_pfet the dummy that keeps its end region
+reads ``ad=0.9375 pd=4.25`` (1.5 x 0.625 um2).
 
 The sizer predicts in this convention (scenarios 2 and 4 of the fold-count
 equations), so you compare the predicted and the extracted figures directly.
@@ -87,8 +99,9 @@ lost its inner half and X4 its end region. A sum over the extracted figures
 would count such a node almost twice (s1 of vga_pair sums to 88.75 um2 against
 54.5 um2), so the bench reads the total from the one terminal that carries it.
 
-This holds on every node with shorted dummies in the 27 cells of
-signoff/stacks.toml and in vga_pair and vga_tail. Each node has exactly one
+This holds on every node with shorted dummies in the 27 case cells of
+signoff/stacks.toml that were drawn before the test stacks, and in vga_pair
+and vga_tail. The six test stacks were checked by the bench only. Each node has exactly one
 carrier, every other empty terminal is 0, and every dummy has lost exactly one
 of its two regions. The carrier is sometimes the dummy that kept its end region
 (X1 of cs_pair) and sometimes the one that kept its inner half (X15 on t0 of
@@ -148,7 +161,51 @@ in a line of its own and not compared.
 Results
 ~~~~~~~
 
-The bench was run by hand on every cell of signoff/stacks.toml, with the
+``signoff run signoff/stacks.toml`` runs the bench once on the netlist of all
+33 cells and gave ``error_pct`` 0.0001 % (the run of commit RUNCOMMIT). The
+table below gives every node of the test stacks and of the VGA cells, from the
+printed lines of the bench on each cell's own netlist (``signoff extract``
+above, then ``doorstep check diffusion --sizing build/stacks/test_stacks/sizing.json
+--netlist build/extracted/CELL.spice``, and ``--sizing build/vga/sizing.json``
+for the VGA cells). Areas are in um2 and perimeters in um. A total is compared
+only on a node with shorted dummies.
+
+=============  =====  ========  ======  ========  ======  =======  =====  =======  ======  =======
+cell           node   active A  Magic   active P  Magic   total A  Magic  total P  Magic   error %
+=============  =====  ========  ======  ========  ======  =======  =====  =======  ======  =======
+stack_free     d1     1.25      1.25    6.5       6.5     -        -      -        -       0.00   
+stack_free     d2     0.28      0.28    2.56      2.56    -        -      -        -       0.00   
+stack_free     s      0.56      0.56    5.12      5.12    -        -      -        -       0.00   
+stack_dummies  d1     0.28      0.28    2.56      2.56    1.81     1.81   11.62    11.62   0.00   
+stack_dummies  d2     0.28      0.28    2.56      2.56    -        -      -        -       0.00   
+stack_dummies  vss    0.56      0.56    5.12      5.12    -        -      -        -       0.00   
+stack_odd      a      0.168     0.168   1.76      1.76    1.086    1.086  8.42     8.42    0.00   
+stack_odd      b      0.168     0.168   1.76      1.76    -        -      -        -       0.00   
+stack_odd      c      0.168     0.168   1.76      1.76    -        -      -        -       0.00   
+stack_odd      x      0.504     0.504   5.28      5.28    -        -      -        -       0.00   
+stack_single   out    0.2625    0.2625  2.09      2.09    -        -      -        -       0.00   
+stack_single   vss    0.2625    0.2625  2.09      2.09    -        -      -        -       0.00   
+stack_six      d1     0.28      0.28    2.56      2.56    -        -      -        -       0.00   
+stack_six      d2     0.28      0.28    2.56      2.56    -        -      -        -       0.00   
+stack_six      d3     0.28      0.28    2.56      2.56    -        -      -        -       0.00   
+stack_six      vss    0.84      0.84    7.68      7.68    2.37     2.37   16.74    16.74   0.00   
+stack_pfet     d1     0.42      0.42    3.56      3.56    2.715    2.715  15.62    15.62   0.00   
+stack_pfet     d2     0.42      0.42    3.56      3.56    -        -      -        -       0.00   
+stack_pfet     vdd    0.84      0.84    7.12      7.12    -        -      -        -       0.00   
+vga_pair       outn   14        14      101.12    101.12  -        -      -        -       0.00   
+vga_pair       outp   14        14      101.12    101.12  -        -      -        -       0.00   
+vga_pair       s1     14        14      101.12    101.12  54.5     54.5   404.36   404.36  0.00   
+vga_pair       s2     14        14      101.12    101.12  54.5     54.5   404.36   404.36  0.00   
+vga_tail       ibias  1.68      1.68    12.56     12.56   -        -      -        -       0.00   
+vga_tail       s1     40.32     40.32   301.44    301.44  -        -      -        -       0.00   
+vga_tail       s2     40.32     40.32   301.44    301.44  -        -      -        -       0.00   
+vga_tail       t0     3.36      3.36    25.12     25.12   8.22     8.22   62.74    62.74   0.00   
+vga_tail       t1     80.64     80.64   602.88    602.88  90.36    90.36  678.12   678.12  0.00   
+vga_tail       t2     80.64     80.64   602.88    602.88  90.36    90.36  678.12   678.12  0.00   
+vga_tail       vss    82.32     82.32   615.44    615.44  87.18    87.18  653.06   653.06  0.00   
+=============  =====  ========  ======  ========  ======  =======  =====  =======  ======  =======
+
+The bench was also run by hand on every cell of signoff/stacks.toml, with the
 extracted netlist of each cell and the sizing file of its layout file
 (build/stacks/CASE/sizing.json), and on the VGA cells by ``signoff run
 signoff/vga.toml``. Every cell prints ``error_pct = 0.0001`` or less, which is
@@ -178,10 +235,111 @@ the printed error up, so an error just past the limit never prints under it.
    * - case_nets
      - build/stacks/xschem_testbenches/sizing.json
      - 0.0001
+   * - stack_free, stack_dummies, stack_odd, stack_single, stack_six,
+       stack_pfet
+     - build/stacks/test_stacks/sizing.json
+     - 0.0000
 
 Note that amp_defaults is predicted in both xschem_cells and
-xschem_testbenches, so one run of the bench can take only one of these two
-sizing files.
+xschem_testbenches, and the two are different cells. The bench of
+signoff/stacks.toml therefore takes only case_nets from the testbench case
+(``--sizing build/stacks/xschem_testbenches/sizing.json:case_nets``).
+
+The swapped_constants fault
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+tests/faults/swapped_constants.patch exchanges K_i and K_e in
+``predict.constants``, which every prediction of capacitance, AD, AS, PD, PS
+and area takes and the drawing never reads. In the fault run of
+``signoff run signoff/stacks.toml`` (commit RUNCOMMIT) the diffusion bench
+printed 123.2 % on the patched copy, so spec:diffusion_prediction caught it. On
+the VGA cells alone the exchange would hardly show, because one end column
+gives K_e = 0.265 um against K_i = 0.28 um.
+
+The fold count
+--------------
+
+For a named node the sizer evaluates Eqs. 7 to 9 for every admissible N_F and
+for the node inside the trail or at its ends, and draws the least. Two
+figures decide the result at the kit's lengths.
+
+- Inside the trail a node has D M N_F / 2 internal regions. Their area and
+  gate edges add up to the same figure at every N_F, while each region adds
+  2 K_i of field-side perimeter, so the capacitance grows slowly with N_F.
+- At the ends of a closed trail the node has one internal region fewer and
+  two external regions more (with dummies, two more internal regions and the
+  dummies' outer regions), which always costs more than the inside at
+  K_e = 0.265 um or 0.625 um.
+
+So every named node of the project's groups is drawn inside its trail at
+N_F = 1. More folds pay only where the node must end the trail, which at these
+lengths is an open trail, and an open trail is only drawn where M = 2 would go
+under the smallest width, so N_F = 1 is the only admissible count there. The
+test ``tests/test_capacitance.py::test_more_folds_win_an_open_end`` shows the
+opposite case with made-up widths. At made-up lengths of K_i = 0.5 um and
+K_e = 0.1 um without dummies the ends win, and
+``tests/test_fold_choice.py::test_ends_win_at_made_up_lengths`` checks that the
+sizer then draws them there.
+
+The table was printed by
+``PYTHONPATH=. build/venv/bin/python benches/stacks/node_capacitance.py`` at
+commit RUNCOMMIT. C_A, C_P and the gate-edge C_P are taken at tt and at each
+group's bias (0.7, 0.18 and 0.35 V for the VGA groups, 0 V elsewhere). The
+saving is the node's capacitance at the ends of a trail at N_F = 1 less the
+drawn one. The chain and cs_pair_folded keep the N_F that their layout.toml
+sets, and the sizer places the named node for the least capacitance at that
+N_F.
+
+====================  ====  ===  ===========  ========  =================  ======================  ========  ==========
+group                 node  N_F  from         drawn fF  N_F = 1 inside fF  N_F = 1 at the ends fF  saved fF  least
+====================  ====  ===  ===========  ========  =================  ======================  ========  ==========
+vga_pair.pair         outn  1    capacitance  23.69     23.69              85.78                   62.09     1 inner
+vga_tail.sink         t1    1    capacitance  88.9      88.9               98.37                   9.469     1 inner
+vga_tail.cascode      s1    1    capacitance  80.56     80.56              97.88                   17.32     1 inner
+stack_free.pair       s     1    capacitance  1.432     1.432              2.733                   1.301     1 inner
+stack_dummies.mirror  d2    1    capacitance  0.7159    0.7159             3.449                   2.733     1 inner
+stack_odd.star        x     1    capacitance  1.31      1.31               2.99                    1.679     1 inner
+stack_single.M1       out   1    capacitance  0.447     -                  0.447                   0         1 open_end
+stack_six.sinks       d1    1    capacitance  0.7159    0.7159             3.449                   2.733     1 inner
+stack_pfet.mirror     d2    1    capacitance  1.096     1.096              4.863                   3.767     1 inner
+cs_pair.pair          s     1    capacitance  1.432     1.432              3.247                   1.815     1 inner
+mirror.mirror         d2    1    capacitance  0.7159    0.7159             2.531                   1.815     1 inner
+chain.chain           d1    2    layout.toml  104.8     104.7              192.9                   88.14     1 inner
+chain_unfolded.chain  d1    1    capacitance  104.7     104.7              192.9                   88.19     1 inner
+degenerated.pair      d1    1    capacitance  0.734     0.734              2.602                   1.867     1 inner
+mirror331.mirror      da    1    capacitance  1.101     1.101              2.035                   0.9337    1 inner
+cs_pair_folded.pair   d1    2    layout.toml  0.734     0.7159             2.531                   1.797     1 inner
+nand2_stack.stack     x     1    capacitance  0.734     0.734              1.668                   0.9337    1 inner
+====================  ====  ===  ===========  ========  =================  ======================  ========  ==========
+
+Brute force
+~~~~~~~~~~~
+
+``tests/test_fold_choice.py`` enumerates, for every group with a named node
+whose finger count at N_F = 1 is six or less (18 groups in tests/cases at
+commit RUNCOMMIT, among them the six test stacks), every admissible N_F, every
+start vertex and, up to eight fingers per island, every closed trail. It
+counts the node's regions on each drawn sequence with its own code and
+confirms that the sizer's drawn capacitance is the least found. Every group
+passes. The VGA groups (8 and 98 fingers at N_F = 1) and the larger trail
+cases are too large to enumerate and are listed by the test.
+
+Hand calculations
+~~~~~~~~~~~~~~~~~
+
+Each kind of figure was compared once with a calculation written in its test:
+
+- Eq. 4 for one internal and one external region, by hand:
+  ``tests/test_capacitance.py::test_one_internal_and_one_external_region`` and
+  ``test_gate_edges_take_their_own_sidewall_by_hand``;
+- C_A and C_P of the kit at tt, by hand from the library's lines
+  (``tests/test_junction.py::test_nfet_tt_by_hand``), and against an ngspice
+  run of the kit's nfet_01v8_lvt at 0 V and 0.6 V
+  (``test_ngspice_drain_junction``);
+- AD and PD of one internal and one external region of stack_free:
+  ``tests/test_sizing.py::test_free_stack_regions_by_hand``;
+- the stack areas of Eqs. 23 to 26 and one footprint:
+  ``tests/test_prediction.py``.
 
 Predicted areas
 ---------------

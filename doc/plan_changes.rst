@@ -309,3 +309,84 @@ allows. The stacking example of Figure 6 of the appendix at N_F = 1 (twelve
 fingers of 50 um in a row 11 um wide) is now drawn and passes DRC. One device
 of 3000 um in 60 fingers of 50 um lies about 20 um from the ring on every
 side, and it is refused with the advice to raise N_F.
+
+The fold count and the named node's place
+-----------------------------------------
+
+The sizer chooses N_F for every group that names a node and sets no
+``folds`` in layout.toml. It evaluates Eqs. 7 to 9 for every admissible N_F
+(up to 64) and for every place of the node: inside the trail, or at the ends
+of a closed trail (an odd vertex of an open trail is always an end). The
+candidates are ranked by capacitance, then by diffusion area (Eqs. 25 and 26),
+and the first that gives a trail and passes the matching check is drawn, after
+at most eight tries. The trail of every island that holds the node is then
+started on a net that puts the node where it was chosen. An island without the
+node is not constrained. Where layout.toml sets ``folds``, the sizer keeps that
+N_F and places the node for the least capacitance at it, and prints a note
+when another N_F would give less.
+
+Three points go beyond the plan's equations.
+
+- With dummies, the outer region of each dummy gate at a stack end lies on the
+  end net, so the start and end vertex of a closed trail also carries two such
+  regions (one for an open trail). Their length is K_e.
+- C_A, C_P and the gate-edge sidewall capacitance are read from the kit's
+  combined library at tt (``cjs``, ``cjsws`` and ``cjswgs`` with their grading
+  coefficients and potentials, equal in every bin of the model) and taken at
+  the group's ``bias``, a reverse bias in V given in layout.toml (0 V by
+  default). In the full-perimeter scenarios the perimeter along a gate takes
+  the gate-edge value, as the kit's BSIM4 models do with the ``pd`` and ``ps``
+  they are given. For an internal region of 2 um fingers at 0 V, Eq. 4 with
+  one C_P gives 0.82 fF and with the gate edges at ``cjswgs`` 1.40 fF. An
+  ngspice run of the kit's nfet_01v8_lvt agrees with the second form
+  (``tests/test_junction.py::test_ngspice_drain_junction``).
+- ``scenario`` defaults to 2 with dummies and 4 without, and a scenario that
+  contradicts ``dummies`` is refused.
+
+At the kit's region lengths the inside of a trail always costs less than its
+ends, so every named node of the project's groups is drawn inside at N_F = 1.
+More folds pay only where the node must end the trail.
+
+The prediction benches read lists of cells
+------------------------------------------
+
+The plan places the test stacks side by side in one cell so that the diffusion
+and prediction benches read one extracted netlist. The benches instead name
+every cell of signoff/stacks.toml in the bench's ``cell`` list, and signoff
+hands them one netlist that holds all of those cells. The test stacks are six
+cells of their own (stack_free, stack_dummies, stack_odd, stack_single,
+stack_six and stack_pfet), and the benches also judge the trail cases, the
+random groups and the xschem cases. A ``--sizing`` file or ``--gds`` folder can
+be limited to some of its cells (``PATH:CELL,CELL``), because the testbench
+case and the cell case both hold a different cell named amp_defaults.
+
+Both benches run once per corner, since signoff runs a command bench at every
+corner, and their figures do not depend on it. The prediction bench reads the
+extracted netlist only to confirm that every cell it measures is a
+``.subckt`` of it with the ports of its sizing file, because signoff refuses a
+command bench with cells that never reads ``$SIGNOFF_NETLIST``.
+
+Magic's node totals in the extracted netlist
+--------------------------------------------
+
+The diffusion bench reads the netlist that signoff extracts. Magic gives each
+finger its own share of every region beside it, so the bench compares the sum
+of those shares on each node with the prediction for the devices that are not
+dummies. Magic drops one region of each shorted dummy and writes the node's
+whole area and perimeter on the empty terminal of exactly one shorted dummy of
+the node, so on a node with dummies the bench also compares that total (the
+largest terminal figure, which must cover the sum of all others) with the
+predicted sum over every device, dummies included. Magic keeps these totals
+per diffusion type, so the n- and p-diffusion of one net are two nodes.
+
+Predicted footprints
+--------------------
+
+The predicted footprint of a cell adds, to each stack's diffusion length from
+Eq. 25 or 26, the margins that the rules give the MOS primitive and the
+cell's floorplan: gate-net risers and the space between stacks, strap levels
+and poly contacts, the tap ring with its implant or well, one met2 track per
+net and the second row. These margins are the same rule formulas that the
+drawing uses, so the prediction equals the built bounding box to the
+nanometre on every cell. The bounding box of a two-row cell includes the empty
+corner beside the shorter row.
