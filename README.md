@@ -14,7 +14,7 @@ Run the tests:
 
     make setup test
 
-`.ci/run` also sizes, draws and signs off the project's test stacks and case cells (`make signoff-stacks`, with signoff/stacks.toml).
+`.ci/run` also sizes, draws and signs off the project's test stacks and case cells (`make signoff-stacks`, with signoff/stacks.toml). The six test stacks of tests/cases/layouts/test_stacks.toml draw two contact columns in every end region, so their end regions (K_e = 0.625 um) are more than twice as long as the inner ones (K_i = 0.28 um). signoff/stacks.toml runs the diffusion and prediction benches on all of its cells and plants the swapped_constants fault. doc/diffusion_study.rst gives the results.
 
 `make setup` installs the Debian packages that are missing (make, patch, rsync, python3-venv) and makes a Python venv in build/venv with the packages of requirements.txt. `.ci/run` does both steps and prints signoff/pending.
 
@@ -93,7 +93,9 @@ Build products go under build/ and are never committed.
 | size | build/vga/sizing.json, build/vga/vga.spice | `make size` |
 | draw | build/gds/CELL.gds | `make draw` |
 | sign off | build/signoff/vga/report.json | `signoff run signoff/vga.toml` |
+| diffusion prediction | predicted against extracted AD, AS, PD and PS of every node, `error_pct` | `build/venv/bin/python -m doorstep check diffusion --sizing build/vga/sizing.json --netlist build/extracted/vga_pair.spice` (after `signoff extract signoff/vga.toml vga_pair`) |
 | area prediction | predicted against built bounding box of each cell, `area_error_pct` | `build/venv/bin/python -m doorstep check prediction --sizing build/vga/sizing.json --gds build/gds` |
+| named-node capacitance | a table of every named node, drawn and at N_F = 1 | `PYTHONPATH=. build/venv/bin/python benches/stacks/node_capacitance.py` |
 | test stacks and case cells | build/stacks/CASE/, build/signoff/stacks/report.json | `make signoff-stacks` |
 | operating points | a table on the terminal | `benches/vga/op_cells.sh` |
 
