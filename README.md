@@ -14,7 +14,7 @@ Run the tests:
 
     make setup test
 
-`.ci/run` also sizes, draws and signs off the project's test stacks and case cells (`make signoff-stacks`, with signoff/stacks.toml). The six test stacks of tests/cases/layouts/test_stacks.toml draw two contact columns in every end region, so their end regions (K_e = 0.625 um) are more than twice as long as the inner ones (K_i = 0.28 um). signoff/stacks.toml runs the diffusion and prediction benches on all of its cells and plants the swapped_constants fault. doc/diffusion_study.rst gives the results.
+`.ci/run` also sizes, draws and signs off the project's test stacks and case cells (`make signoff-stacks`, with signoff/stacks.toml). The six test stacks of tests/cases/layouts/test_stacks.toml draw two contact columns in every end region, so their end regions (K_e = 0.625 um) are more than twice as long as the inner ones (K_i = 0.28 um). signoff/stacks.toml runs the diffusion and prediction benches on all of its cells and plants the swapped_constants fault. The document "Diffusion study" gives the results.
 
 `make setup` installs the Debian packages that are missing (make, patch, rsync, python3-venv) and makes a Python venv in build/venv with the packages of requirements.txt. `.ci/run` does both steps and prints signoff/pending.
 
