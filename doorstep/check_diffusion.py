@@ -57,6 +57,23 @@ def read_device(path, cell, index, device):
     return found
 
 
+def read_taps(path, cell, taps):
+    """The predicted tap rings of a cell, each {"net", "diffusion", "area", "perimeter"}, nets in lower case."""
+    if not isinstance(taps, list):
+        garbled(path, f"cell {cell} has no predicted taps; size it again with doorstep size")
+    found = []
+    for index, tap in enumerate(taps):
+        figures = [tap.get(key) if isinstance(tap, dict) else None for key in ("area", "perimeter")]
+        if (not isinstance(tap, dict) or not isinstance(tap.get("net"), str)
+                or tap.get("diffusion") not in set(DIFFUSION.values())
+                or not all(isinstance(value, (int, float)) and not isinstance(value, bool)
+                           and math.isfinite(value) and value >= 0 for value in figures)):
+            garbled(path, f"cell {cell}: tap {index} is no net, diffusion type, area and perimeter")
+        found.append({"net": tap["net"].lower(), "diffusion": tap["diffusion"], "area": float(figures[0]),
+                      "perimeter": float(figures[1])})
+    return found
+
+
 def read_predictions(paths):
     """{cell in lower case: (cell, [device], path)} of every sizing file, and {cell: paths} of cells given twice."""
     cells, twice = {}, {}
@@ -78,7 +95,8 @@ def read_predictions(paths):
             devices = facts.get("prediction", {}).get("devices") if isinstance(facts, dict) else None
             if not isinstance(devices, list):
                 garbled(path, f"cell {cell} has no predicted devices; size it again with doorstep size")
-            found = (cell, [read_device(path, cell, n, d) for n, d in enumerate(devices)], path)
+            found = (cell, [read_device(path, cell, n, d) for n, d in enumerate(devices)], path,
+                     read_taps(path, cell, facts["prediction"].get("taps")))
             if cell.lower() in cells:
                 twice.setdefault(cell.lower(), [cells[cell.lower()][2]]).append(path)
                 continue
@@ -131,8 +149,13 @@ def describe(key):
             f"L = {length / 1000:g} um")
 
 
-def is_shorted(drain, gate, source):
-    return drain == gate == source
+def is_shorted(drain, source):
+    """True where drain and source are one net, as on a dummy gate or a MOS capacitor.
+
+    Magic gives such a device one diffusion terminal, so its own figures cannot be read apart, and the
+    node's total can land on its empty terminal.
+    """
+    return drain == source
 
 
 def match_devices(cell, predicted, fingers, problems):
@@ -184,18 +207,21 @@ def extracted_nodes(fingers):
     found = {}
     for line, _, _ in fingers:
         drain, gate, source, _ = line.pins
-        shorted = is_shorted(drain, gate, source)
+        shorted = is_shorted(drain, source)
         for net, (area, perimeter) in ((drain, ("ad", "pd")), (source, ("as", "ps"))):
             node = (net, diffusion_class(line.model))
             found.setdefault(node, []).append((line.figures[area], line.figures[perimeter], shorted))
     return found
 
 
-def predicted_nodes(predicted):
-    """{(net, class): {"active": [area, perimeter], "total": [area, perimeter], "shorted": bool}}."""
+def predicted_nodes(predicted, taps):
+    """{(net, class): {"active": [area, perimeter], "total": [area, perimeter], "shorted": bool}}.
+
+    A tap ring on the net of a node with the same diffusion type adds to its total, as Magic counts it there.
+    """
     found = {}
     for device in predicted:
-        shorted = is_shorted(device["drain"], device["gate"], device["source"])
+        shorted = is_shorted(device["drain"], device["source"])
         for net, area, perimeter in ((device["drain"], "ad", "pd"), (device["source"], "as", "ps")):
             node = (net, diffusion_class(device["model"]))
             sums = found.setdefault(node, {"active": [0.0, 0.0], "total": [0.0, 0.0], "shorted": False})
@@ -206,6 +232,11 @@ def predicted_nodes(predicted):
             else:
                 sums["active"][0] += device[area]
                 sums["active"][1] += device[perimeter]
+    for tap in taps:
+        node = found.get((tap["net"], tap["diffusion"]))
+        if node is not None:
+            node["total"][0] += tap["area"]
+            node["total"][1] += tap["perimeter"]
     return found
 
 
@@ -233,11 +264,11 @@ def compare(cell, net, kind, side, unit, predicted, extracted, results, problems
                            f"{error:.2f}%"))
 
 
-def compare_cell(cell, predicted, fingers, results, problems):
+def compare_cell(cell, predicted, taps, fingers, results, problems):
     """Match the devices of one cell and compare its nodes' active sums and totals."""
     devices, count = match_devices(cell, predicted, fingers, problems)
     built = extracted_nodes(fingers)
-    drawn = predicted_nodes(predicted)
+    drawn = predicted_nodes(predicted, taps)
     classes = {}
     for net, kind in built.keys() | drawn.keys():
         classes.setdefault(net, set()).add(kind)
@@ -292,9 +323,9 @@ def run(sizing_paths, netlist_path):
             problems.append(f"cell {predictions[cell][0]} is predicted in {' and in '.join(map(str, twice[cell]))}, "
                             f"so the bench cannot tell which prediction was drawn")
             continue
-        name, predicted, _ = predictions[cell]
+        name, predicted, _, taps = predictions[cell]
         start = len(results)
-        devices, count = compare_cell(name, predicted, extracted[cell], results, problems)
+        devices, count = compare_cell(name, predicted, taps, extracted[cell], results, problems)
         lines.append(f"diffusion: {name}: {plural(devices, 'predicted device')} against "
                      f"{plural(count, 'extracted finger')}")
         lines += [f"diffusion: {text}" for _, text in results[start:]]

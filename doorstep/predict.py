@@ -234,7 +234,20 @@ def row_footprint(row, constants_of):
     ring = um(draw.tap_width())
     outside = ring + outline_margin(polarity)
     return {"left": -(left + outside), "right": span + right + outside, "ring_left": -(left + ring),
-            "height": inner_height + 2 * outside, "nets": row_nets(row), "diffusion": sum(areas)}
+            "height": inner_height + 2 * outside, "nets": row_nets(row), "diffusion": sum(areas),
+            "tap": tap_ring(row["body"], polarity, left + span + right, inner_height, ring)}
+
+
+def tap_ring(body, polarity, width, height, ring):
+    """The tap ring of a row as diffusion on its body net: an n-tap around PMOS, a p-tap around NMOS.
+
+    Magic keeps n-tap with n-diffusion and p-tap with p-diffusion, so the ring adds to the node total of
+    devices of the other polarity whose diffusion lies on the body net.
+    """
+    outer_width, outer_height = width + 2 * ring, height + 2 * ring
+    return {"net": body, "diffusion": "ndiff" if polarity == "p" else "pdiff",
+            "area": round(outer_width * outer_height - width * height, 6),
+            "perimeter": round(2 * (outer_width + outer_height) + 2 * (width + height), 6)}
 
 
 def riser_end(track):
@@ -303,6 +316,11 @@ def footprint(cell, constants_of=constants):
             "diffusion_um2": round(sum(row["diffusion"] for row in rows), 6)}
 
 
+def taps(cell, constants_of=constants):
+    """[tap] of a sized cell: the tap ring of every row with its net, diffusion type, area and perimeter."""
+    return [row_footprint(row, constants_of)["tap"] for row in cell.get("rows") or []]
+
+
 def cell_prediction(cell):
     """The predictions of one sized cell, as sizing.json holds them."""
-    return {"devices": devices(cell), "footprint": footprint(cell)}
+    return {"devices": devices(cell), "taps": taps(cell), "footprint": footprint(cell)}

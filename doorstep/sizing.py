@@ -301,7 +301,7 @@ def fold_group(group, devices, entry):
         result = with_folds(plan, folds, None, source)
         result["stacks"] = island_trails(group, result)
         return dict(result, least=least[0] if least else None)
-    first = None
+    first, best, twins = None, None, twin_nets(group, devices)
     for choice in least[:CHOICE_ATTEMPTS]:
         result = with_folds(plan, choice.folds, choice.position, "capacitance")
         try:
@@ -310,8 +310,36 @@ def fold_group(group, devices, entry):
         except ValueError as problem:
             first = first or problem
             continue
-        return dict(result, least=least[0], chosen=choice)
-    raise first
+        result = dict(result, least=least[0], chosen=choice)
+        if not twins:
+            return result
+        worst = max(drawn_capacitance(group, result, net) for net in [group.node] + twins)
+        if best is None or worst < best[0] - 1e-9:
+            best = (worst, result)
+    if best is None:
+        raise first
+    return best[1]
+
+
+def twin_nets(group, devices):
+    """The nets that the named node's matched twins put in its place: the same pin of a device of equal width.
+
+    A matched pair is only as good as its worse side, so the sizer weighs the node and its twins alike.
+    """
+    if not group.pattern or not group.node:
+        return []
+    node = group.node.lower()
+    twins = []
+    for device in devices:
+        for pin in ("d", "s"):
+            if device.pins[pin].lower() != node:
+                continue
+            for other in devices:
+                net = other.pins[pin]
+                if (other is not device and abs(other.total_width - device.total_width) <= 1e-9
+                        and net.lower() != node and net not in twins):
+                    twins.append(net)
+    return twins
 
 
 def with_folds(plan, folds, position, chosen_by):
@@ -590,13 +618,14 @@ def group_summary(group, result):
     }
 
 
-def drawn_capacitance(group, result):
-    """The named node's junction capacitance in fF, counted on the stacks as drawn."""
+def drawn_capacitance(group, result, node=None):
+    """The junction capacitance in fF of the named node, or of another net, counted on the stacks as drawn."""
     per_area, per_perimeter, per_gate = junction_of(group, result)
     inner, end = predict.constants(result["model"], result["length"], group.end_columns)
     regions = capacitance.scenario_regions(group.scenario, result["finger_width"], inner, end)
+    wanted = (node or group.node).lower()
     node = next((net for island in result["islands"] for edge in island for net in (edge.source, edge.drain)
-                 if net.lower() == group.node.lower()))
+                 if net.lower() == wanted))
     chains = [[(f.device, f.left, f.right) for f in fingers] for fingers in result["stacks"]]
     return capacitance.counted_capacitance(chains, node, group.dummies, regions, per_area, per_perimeter, per_gate)
 

@@ -226,9 +226,79 @@ def drawn_and_least(key, plan, sized):
     return recounted, per_folds, result
 
 
+def labelled_trails(counts):
+    """Every closed trail over counts {(device, net, net): fingers}, from every start, as (device, left, right)."""
+    total = sum(counts.values())
+    found = []
+
+    def walk(net, start, path, left):
+        if len(path) == total:
+            if net == start:
+                found.append(tuple(path))
+            return
+        for key in list(left):
+            if left[key] and net in key[1:]:
+                other = key[2] if net == key[1] else key[1]
+                left[key] -= 1
+                path.append((key[0], net, other))
+                walk(other, start, path, left)
+                path.pop()
+                left[key] += 1
+
+    for start in sorted({net for key in counts for net in key[1:]}):
+        walk(start, start, [], Counter(counts))
+    return found
+
+
+def twin_least(key, plan):
+    """(sizer's worse side, least worse side over every matched trail) of a one-island group with twin nets.
+
+    Each N_F is enumerated while the island has at most MOST_ENUMERATED fingers. The sizer's own matching
+    check decides which trails a pattern group may take.
+    """
+    cell, group = group_of(key, plan)
+    circuit = netlist.read_cell(cell.netlist, cell.name)
+    devices = [sizing.find_device(circuit, name, group) for name in group.devices]
+    entry = sizing.check_group_devices(group, devices)
+    base = sizing.fold_plan(group, devices, entry)
+    result = sizing.fold_group(group, devices, entry)
+    twins = sizing.twin_nets(group, devices)
+    nets = [group.node] + twins
+    found = junction.junction(entry.model, "tt")
+    figures = (found.per_area(group.bias), found.per_perimeter(group.bias), found.per_gate_edge(group.bias))
+    inner, end = predict.constants(entry.model, base["length"], group.end_columns)
+    print(f"  twins of {group.node}: {', '.join(twins)}")
+    assert len(base["islands"]) == 1
+    least = None
+    for folds in base["admissible_folds"]:
+        counts = folding.finger_counts(base["islands"][0], base["fragments"], folds)
+        if sum(counts.values()) > MOST_ENUMERATED:
+            break
+        plan_at = sizing.with_folds(base, folds, None, "test")
+        regions = capacitance.scenario_regions(group.scenario, plan_at["finger_width"], inner, end)
+        trails = [trail for trail in labelled_trails(counts)
+                  if sizing.matched(group, plan_at, [folding.Finger(d, left, right, 0) for d, left, right in trail])]
+        for trail in trails:
+            sequence = [(left, right) for _, left, right in trail]
+            worst = max(stack_capacitance([sequence], net, regions, *figures, group.dummies) for net in nets)
+            least = worst if least is None else min(least, worst)
+        print(f"  N_F = {folds}: {len(trails)} matched trails, least worse side so far {least:.6f} fF")
+    drawn = max(sizing.drawn_capacitance(group, result, net) for net in nets)
+    print(f"  sizer: N_F = {result['folds']}, worse side {drawn:.6f} fF")
+    return drawn, least
+
+
 def check_group(key, plan, sized):
     """Compare the sizer's figure with the brute force's least."""
     _, group = group_of(key, plan)
+    cell, _ = group_of(key, plan)
+    circuit = netlist.read_cell(cell.netlist, cell.name)
+    devices = [sizing.find_device(circuit, name, group) for name in group.devices]
+    if group.folds is None and sizing.twin_nets(group, devices):
+        print(f"{key}: a matched group, so the worse of the node and its twins is compared")
+        drawn, least = twin_least(key, plan)
+        assert drawn == pytest.approx(least, abs=TOLERANCE)
+        return
     recounted, per_folds, result = drawn_and_least(key, plan, sized)
     summary = sized["groups"][f"{key.split(':')[1]}"]["node_capacitance"]
     least = min(per_folds.values())

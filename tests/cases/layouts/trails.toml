@@ -74,6 +74,7 @@ cell = "chain_unfolded"
 devices = ["M1", "M2", "M3", "M4"]
 pattern = "ABCD"
 node = "d1"
+folds = 1
 
 # Degenerated pair, one island per unit
 [[group]]
