@@ -32,6 +32,21 @@ name = "stack_pfet"
 netlist = "tests/cases/netlists/test_stacks.spice"
 rows = [["mirror"]]
 
+[[cell]]
+name = "stack_loads"
+netlist = "tests/cases/netlists/test_stacks.spice"
+rows = [["loads"]]
+
+[[cell]]
+name = "stack_moscap"
+netlist = "tests/cases/netlists/test_stacks.spice"
+rows = [["cap"]]
+
+[[cell]]
+name = "stack_follower"
+netlist = "tests/cases/netlists/test_stacks.spice"
+rows = [["follower", "sink"], ["load"]]
+
 # Dummy-free pair, the shared source inside the stack
 [[group]]
 name = "pair"
@@ -82,4 +97,45 @@ cell = "stack_pfet"
 devices = ["M1", "M2"]
 pattern = "ABBA"
 node = "d2"
+end_columns = 2
+
+# PMOS loads, their outputs twins, so N_F = 2 ends the stack on vdd
+[[group]]
+name = "loads"
+cell = "stack_loads"
+devices = ["M1", "M2"]
+pattern = "ABBA"
+node = "outn"
+end_columns = 2
+
+# MOS capacitor, whose one net must end the stack
+[[group]]
+name = "cap"
+cell = "stack_moscap"
+devices = ["M1"]
+node = "bot"
+end_columns = 2
+
+# Follower with its dummies on vdd, where the PMOS row's tap ring lies too
+[[group]]
+name = "follower"
+cell = "stack_follower"
+devices = ["M1"]
+node = "out"
+end_columns = 2
+
+# Sink on the same output
+[[group]]
+name = "sink"
+cell = "stack_follower"
+devices = ["M3"]
+node = "out"
+end_columns = 2
+
+# PMOS device on vdd
+[[group]]
+name = "load"
+cell = "stack_follower"
+devices = ["M2"]
+node = "pout"
 end_columns = 2

@@ -35,3 +35,21 @@ XM3 d3 g vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 m=1
 XM1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=3 nf=1 m=1
 XM2 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=3 nf=1 m=1
 .ends
+
+* PMOS loads on vdd, ABBA, whose outputs are twins
+.subckt stack_loads bias outp outn vdd
+XM1 outn bias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=2 nf=1 m=1
+XM2 outp bias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=2 nf=1 m=1
+.ends
+
+* MOS capacitor, drain and source on one net
+.subckt stack_moscap top bot vss
+XM1 bot top bot vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 m=1
+.ends
+
+* Follower and its sink on one output, two stacks in one row, beside a PMOS row on vdd
+.subckt stack_follower in bias out pout vdd vss
+XM1 vdd in out vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=2 nf=1 m=1
+XM2 pout in vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=2 nf=1 m=1
+XM3 out bias vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 m=1
+.ends
