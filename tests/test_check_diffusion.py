@@ -214,3 +214,44 @@ def test_sizing_file_gives_only_the_cells_named(capsys):
     assert code == 1 and "no cell buffer" in err
     code, _, err = bench(capsys, f"{CASES}/total_left.spice", f"{CS_PAIR}:")
     assert code == 1 and "no cell follows the colon" in err
+
+
+def test_mos_capacitor_total(capsys):
+    print("a MOS capacitor has drain and source on bot, so Magic writes the node's total on one of its terminals")
+    print("total of bot: 2 x 0.265 + 0.28 = 0.81 um2 and 2 x 2.53 + 2.56 = 7.62 um; no other device, so no active sum")
+    code, lines, err = bench(capsys, f"{CASES}/moscap.spice", f"{CASES}/moscap.json")
+    assert code == 0, err
+    assert "diffusion: moscap bot total area 0.81 against Magic 0.81 um2, 0.00%" in lines
+    assert error_pct(lines) < 0.01
+
+
+def test_tap_ring_joins_the_node_total(capsys, tmp_path):
+    print("the n-tap ring of a PMOS row on vdd joins the total of the NMOS dummies' node vdd: 1.09 + 2.5 = 3.59 um2")
+    code, lines, err = bench(capsys, f"{CASES}/follower.spice", f"{CASES}/follower.json")
+    assert code == 0, err
+    assert "diffusion: follower vdd total area 3.59 against Magic 3.59 um2, 0.00%" in lines
+    print("the p-tap ring on vss touches no n-diffusion node there, so it changes nothing")
+    print("without the ring the total reads 1.09 against 3.59 um2, which the bench prints as a 69.6 % error")
+    sized = json.loads(Path(f"{CASES}/follower.json").read_text())
+    sized["cells"]["follower"]["prediction"]["taps"] = []
+    bare = tmp_path / "bare.json"
+    bare.write_text(json.dumps(sized))
+    capsys.readouterr()
+    code, lines, _ = bench(capsys, f"{CASES}/follower.spice", str(bare))
+    assert code == 0
+    assert error_pct(lines) == pytest.approx(100 * (3.59 - 1.09) / 3.59, abs=0.01)
+
+
+@pytest.mark.parametrize("taps", [None, [{"net": "vdd", "diffusion": "odiff", "area": 1, "perimeter": 4}],
+                                  [{"net": "vdd", "diffusion": "ndiff", "area": -1, "perimeter": 4}]])
+def test_garbled_taps_fail(capsys, tmp_path, taps):
+    print(f"taps = {taps} must fail")
+    sized = json.loads(Path(f"{CASES}/follower.json").read_text())
+    if taps is None:
+        del sized["cells"]["follower"]["prediction"]["taps"]
+    else:
+        sized["cells"]["follower"]["prediction"]["taps"] = taps
+    path = tmp_path / "taps.json"
+    path.write_text(json.dumps(sized))
+    code, _, err = bench(capsys, f"{CASES}/follower.spice", str(path))
+    assert code == 1 and "tap" in err

@@ -2,7 +2,7 @@
 
 import pytest
 
-from doorstep import cli, diffusion, folding, sizing, spice
+from doorstep import cli, diffusion, folding, predict, sizing, spice
 
 LAYOUT = "tests/cases/layouts/vga_cells.toml"
 
@@ -323,3 +323,14 @@ def test_group_key_refused_with_its_line(name, words):
     print(f"  {message}")
     assert f"{path}:{line}" in message
     assert words in message
+
+
+def test_test_stacks_have_long_end_regions():
+    print("every stack of the test stacks has K_e at least 1.5 K_i, so exchanging them shows in every prediction")
+    sized = sizing.size(sizing.read_plan("tests/cases/layouts/test_stacks.toml"))
+    for name, cell in sized["cells"].items():
+        for row in cell["rows"]:
+            for stack in row["stacks"]:
+                inner, end = predict.constants(row["device"], stack["fingers"][0]["length"], stack["end_columns"])
+                print(f"  {name} {stack['name']}: K_i = {inner:g} um, K_e = {end:g} um")
+                assert end >= 1.5 * inner
