@@ -104,6 +104,8 @@ def positions(island, node, closed):
         return ()
     if not closed:
         return ("open_end",) if degree % 2 else ("inner",)
+    if {net for edge in island for net in (edge.source, edge.drain)} == {node}:
+        return ("closed_end",)
     return ("inner", "closed_end")
 
 

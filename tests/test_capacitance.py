@@ -196,3 +196,11 @@ def test_gate_edges_take_their_own_sidewall_by_hand():
     print("the fringe scenarios leave the gate edges out, so they carry no gate length")
     fringe = capacitance.scenario_regions(3, 2.0, 0.28, 0.625)
     assert (fringe.inner_gate, fringe.end_gate, fringe.outer_gate) == (0.0, 0.0, 0.0)
+
+
+def test_lone_net_only_ends_its_trail():
+    print("a MOS capacitor has drain and source on one net, so that net must start and end its closed trail")
+    island = [Edge("M1", "bot", "bot", 1, 0)]
+    assert capacitance.positions(island, "bot", True) == ("closed_end",)
+    found = capacitance.choices([island], [True], "bot", 1, 4.0, [1, 2, 4], 1.0, 2, 0.28, 0.625, 1.21, 0.0323, 0.1795)
+    assert {choice.position for choice in found} == {"closed_end"}
