@@ -19,7 +19,7 @@ The figures below were read from the netlists that Magic 8.3.629 writes through
    signoff extract signoff/vga.toml vga_pair vga_tail
    make stacks
    signoff extract signoff/stacks.toml stack_free stack_dummies stack_odd \
-       stack_single stack_six stack_pfet
+       stack_single stack_six stack_pfet stack_loads stack_moscap stack_follower
    signoff extract signoff/stacks.toml cs_pair mirror chain chain_unfolded \
        degenerated mirror331 cs_pair_folded nand2_stack random_02 random_03 \
        random_04 random_06 random_08 random_11 random_13 random_14 random_15 \
@@ -50,8 +50,9 @@ stack_free (1 um fingers, no dummies) each end finger of M1 has
 ``ad=0.625 pd=3.25`` on d1, which is 1 x 0.625 um2 and 2 x 1 + 2 x 0.625 um,
 while each inner side has ``ad=0.14 pd=1.28``. The lone 0.42 um device of
 stack_single has ``ad=as=0.2625 pd=ps=2.09`` (0.42 x 0.625 um2 and
-2 x 0.42 + 2 x 0.625 um). In stack_pfet the dummy that keeps its end region
-reads ``ad=0.9375 pd=4.25`` (1.5 x 0.625 um2).
+2 x 0.42 + 2 x 0.625 um). In stack_pfet (0.75 um fingers) the dummy that keeps its
+end region reads ``ad=0.46875 pd=2.75`` (0.75 x 0.625 um2 and
+2 x 0.75 + 2 x 0.625 um).
 
 The sizer predicts in this convention (scenarios 2 and 4 of the fold-count
 equations), so you compare the predicted and the extracted figures directly.
@@ -101,7 +102,10 @@ would count such a node almost twice (s1 of vga_pair sums to 88.75 um2 against
 
 This holds on every node with shorted dummies in the 27 case cells of
 signoff/stacks.toml that were drawn before the test stacks, and in vga_pair
-and vga_tail. The six test stacks were checked by the bench only. Each node has exactly one
+and vga_tail. The test stacks were checked by the bench only. A MOS capacitor (stack_moscap,
+drain and source on bot) is read the same way, because Magic gives any device
+whose drain and source are one net a single diffusion terminal. The bench
+therefore takes every such device as shorted, dummy or not. Each node has exactly one
 carrier, every other empty terminal is 0, and every dummy has lost exactly one
 of its two regions. The carrier is sometimes the dummy that kept its end region
 (X1 of cs_pair) and sometimes the one that kept its inner half (X15 on t0 of
@@ -117,6 +121,14 @@ p-diffusion of M2_X1. The dummy X3 carries 2.74 um2 and 22.74 um, which is the
 n-diffusion alone, while the 0.56 um2 of p-diffusion stay on the two PMOS
 fingers as their own shares. The bench therefore treats the n-diffusion and the
 p-diffusion of one net as two nodes.
+
+Magic counts tap diffusion in the same class, n-tap with n-diffusion and p-tap
+with p-diffusion, so the tap ring of a row joins the total of every node of the
+other polarity on the row's body net. In stack_follower the NMOS follower ends
+on vdd with its dummies, beside a PMOS row whose n-tap ring is on vdd, and the
+total of vdd (n-diffusion) reads 5.63 um2 and 42.18 um, of which the ring is
+3.82 um2 and 32 um. The sizer predicts each row's ring from the same rule
+lengths as the footprint and adds it to such a node.
 
 The diffusion bench
 -------------------
@@ -162,7 +174,7 @@ Results
 ~~~~~~~
 
 ``signoff run signoff/stacks.toml`` runs the bench once on the netlist of all
-33 cells and gave ``error_pct`` 0.0001 % (the run of commit RUNCOMMIT). The
+36 cells and gave ``error_pct`` 0.0001 % (the run of commit RUNCOMMIT). The
 table below gives every node of the test stacks and of the VGA cells, from the
 printed lines of the bench on each cell's own netlist (``signoff extract``
 above, then ``doorstep check diffusion --sizing build/stacks/test_stacks/sizing.json
@@ -170,40 +182,49 @@ above, then ``doorstep check diffusion --sizing build/stacks/test_stacks/sizing.
 for the VGA cells). Areas are in um2 and perimeters in um. A total is compared
 only on a node with shorted dummies.
 
-=============  =====  ========  ======  ========  ======  =======  =====  =======  ======  =======
-cell           node   active A  Magic   active P  Magic   total A  Magic  total P  Magic   error %
-=============  =====  ========  ======  ========  ======  =======  =====  =======  ======  =======
-stack_free     d1     1.25      1.25    6.5       6.5     -        -      -        -       0.00   
-stack_free     d2     0.28      0.28    2.56      2.56    -        -      -        -       0.00   
-stack_free     s      0.56      0.56    5.12      5.12    -        -      -        -       0.00   
-stack_dummies  d1     0.28      0.28    2.56      2.56    1.81     1.81   11.62    11.62   0.00   
-stack_dummies  d2     0.28      0.28    2.56      2.56    -        -      -        -       0.00   
-stack_dummies  vss    0.56      0.56    5.12      5.12    -        -      -        -       0.00   
-stack_odd      a      0.168     0.168   1.76      1.76    1.086    1.086  8.42     8.42    0.00   
-stack_odd      b      0.168     0.168   1.76      1.76    -        -      -        -       0.00   
-stack_odd      c      0.168     0.168   1.76      1.76    -        -      -        -       0.00   
-stack_odd      x      0.504     0.504   5.28      5.28    -        -      -        -       0.00   
-stack_single   out    0.2625    0.2625  2.09      2.09    -        -      -        -       0.00   
-stack_single   vss    0.2625    0.2625  2.09      2.09    -        -      -        -       0.00   
-stack_six      d1     0.28      0.28    2.56      2.56    -        -      -        -       0.00   
-stack_six      d2     0.28      0.28    2.56      2.56    -        -      -        -       0.00   
-stack_six      d3     0.28      0.28    2.56      2.56    -        -      -        -       0.00   
-stack_six      vss    0.84      0.84    7.68      7.68    2.37     2.37   16.74    16.74   0.00   
-stack_pfet     d1     0.42      0.42    3.56      3.56    2.715    2.715  15.62    15.62   0.00   
-stack_pfet     d2     0.42      0.42    3.56      3.56    -        -      -        -       0.00   
-stack_pfet     vdd    0.84      0.84    7.12      7.12    -        -      -        -       0.00   
-vga_pair       outn   14        14      101.12    101.12  -        -      -        -       0.00   
-vga_pair       outp   14        14      101.12    101.12  -        -      -        -       0.00   
-vga_pair       s1     14        14      101.12    101.12  54.5     54.5   404.36   404.36  0.00   
-vga_pair       s2     14        14      101.12    101.12  54.5     54.5   404.36   404.36  0.00   
-vga_tail       ibias  1.68      1.68    12.56     12.56   -        -      -        -       0.00   
-vga_tail       s1     40.32     40.32   301.44    301.44  -        -      -        -       0.00   
-vga_tail       s2     40.32     40.32   301.44    301.44  -        -      -        -       0.00   
-vga_tail       t0     3.36      3.36    25.12     25.12   8.22     8.22   62.74    62.74   0.00   
-vga_tail       t1     80.64     80.64   602.88    602.88  90.36    90.36  678.12   678.12  0.00   
-vga_tail       t2     80.64     80.64   602.88    602.88  90.36    90.36  678.12   678.12  0.00   
-vga_tail       vss    82.32     82.32   615.44    615.44  87.18    87.18  653.06   653.06  0.00   
-=============  =====  ========  ======  ========  ======  =======  =====  =======  ======  =======
+==============  ===========  ========  ======  ========  ======  =======  ======  =======  ======  =======
+cell            node         active A  Magic   active P  Magic   total A  Magic   total P  Magic   error %
+==============  ===========  ========  ======  ========  ======  =======  ======  =======  ======  =======
+stack_free      d1           1.25      1.25    6.5       6.5     -        -       -        -       0.00
+stack_free      d2           0.28      0.28    2.56      2.56    -        -       -        -       0.00
+stack_free      s            0.56      0.56    5.12      5.12    -        -       -        -       0.00
+stack_dummies   d1           0.28      0.28    3.12      3.12    -        -       -        -       0.00
+stack_dummies   d2           0.28      0.28    3.12      3.12    -        -       -        -       0.00
+stack_dummies   vss          0.56      0.56    6.24      6.24    1.325    1.325   12.3     12.3    0.00
+stack_odd       a            0.168     0.168   1.76      1.76    1.086    1.086   8.42     8.42    0.00
+stack_odd       b            0.168     0.168   1.76      1.76    -        -       -        -       0.00
+stack_odd       c            0.168     0.168   1.76      1.76    -        -       -        -       0.00
+stack_odd       x            0.504     0.504   5.28      5.28    -        -       -        -       0.00
+stack_single    out          0.2625    0.2625  2.09      2.09    -        -       -        -       0.00
+stack_single    vss          0.2625    0.2625  2.09      2.09    -        -       -        -       0.00
+stack_six       d1           0.28      0.28    2.56      2.56    -        -       -        -       0.00
+stack_six       d2           0.28      0.28    2.56      2.56    -        -       -        -       0.00
+stack_six       d3           0.28      0.28    2.56      2.56    -        -       -        -       0.00
+stack_six       vss          0.84      0.84    7.68      7.68    2.37     2.37    16.74    16.74   0.00
+stack_pfet      d1           0.42      0.42    4.12      4.12    -        -       -        -       0.00
+stack_pfet      d2           0.42      0.42    4.12      4.12    -        -       -        -       0.00
+stack_pfet      vdd          0.84      0.84    8.24      8.24    1.9875   1.9875  15.8     15.8    0.00
+stack_loads     outn         0.28      0.28    3.12      3.12    -        -       -        -       0.00
+stack_loads     outp         0.28      0.28    3.12      3.12    -        -       -        -       0.00
+stack_loads     vdd          0.56      0.56    6.24      6.24    1.325    1.325   12.3     12.3    0.00
+stack_moscap    bot          0         0       0         0       1.885    1.885   18.54    18.54   0.00
+stack_follower  out          0.56      0.56    5.12      5.12    -        -       -        -       0.00
+stack_follower  pout         0.28      0.28    2.56      2.56    -        -       -        -       0.00
+stack_follower  vdd (ndiff)  0.28      0.28    2.56      2.56    5.63     5.63    42.18    42.18   0.00
+stack_follower  vdd (pdiff)  0.28      0.28    2.56      2.56    1.81     1.81    11.62    11.62   0.00
+stack_follower  vss          0.28      0.28    2.56      2.56    1.81     1.81    11.62    11.62   0.00
+vga_pair        outn         14        14      101.12    101.12  -        -       -        -       0.00
+vga_pair        outp         14        14      101.12    101.12  -        -       -        -       0.00
+vga_pair        s1           14        14      101.12    101.12  54.5     54.5    404.36   404.36  0.00
+vga_pair        s2           14        14      101.12    101.12  54.5     54.5    404.36   404.36  0.00
+vga_tail        ibias        1.68      1.68    12.56     12.56   -        -       -        -       0.00
+vga_tail        s1           40.32     40.32   301.44    301.44  -        -       -        -       0.00
+vga_tail        s2           40.32     40.32   301.44    301.44  -        -       -        -       0.00
+vga_tail        t0           3.36      3.36    25.12     25.12   8.22     8.22    62.74    62.74   0.00
+vga_tail        t1           80.64     80.64   602.88    602.88  90.36    90.36   678.12   678.12  0.00
+vga_tail        t2           80.64     80.64   602.88    602.88  90.36    90.36   678.12   678.12  0.00
+vga_tail        vss          82.32     82.32   615.44    615.44  87.18    87.18   653.06   653.06  0.00
+==============  ===========  ========  ======  ========  ======  =======  ======  =======  ======  =======
 
 The bench was also run by hand on every cell of signoff/stacks.toml, with the
 extracted netlist of each cell and the sizing file of its layout file
@@ -236,9 +257,9 @@ the printed error up, so an error just past the limit never prints under it.
      - build/stacks/xschem_testbenches/sizing.json
      - 0.0001
    * - stack_free, stack_dummies, stack_odd, stack_single, stack_six,
-       stack_pfet
+       stack_pfet, stack_loads, stack_moscap, stack_follower
      - build/stacks/test_stacks/sizing.json
-     - 0.0000
+     - 0.0001 or less
 
 Note that amp_defaults is predicted in both xschem_cells and
 xschem_testbenches, and the two are different cells. The bench of
@@ -271,12 +292,24 @@ figures decide the result at the kit's lengths.
   dummies' outer regions), which always costs more than the inside at
   K_e = 0.265 um or 0.625 um.
 
-So every named node of the project's groups is drawn inside its trail at
-N_F = 1. More folds pay only where the node must end the trail, which at these
-lengths is an open trail, and an open trail is only drawn where M = 2 would go
-under the smallest width, so N_F = 1 is the only admissible count there. The
-test ``tests/test_capacitance.py::test_more_folds_win_an_open_end`` shows the
-opposite case with made-up widths. At made-up lengths of K_i = 0.5 um and
+So a named node that can lie inside its trail is drawn there, at N_F = 1
+unless its twins ask for more (see below). More folds pay where the node must
+end the trail. The MOS capacitor stack_moscap has only the net bot, which
+starts and ends its trail, and the sizer takes N_F = 8. Its eight 0.5 um
+fingers give bot 4.35 fF against 13.44 fF for one 4 um finger, because the
+end regions and the dummies' outer regions shrink with W_d while the inner
+regions add only their short sides. The test
+``tests/test_capacitance.py::test_more_folds_win_an_open_end`` shows the same
+for an open trail with made-up widths.
+
+In a common-centroid group the named node has twins, the nets that the same
+pin of its matched devices lies on (outp for outn in a pair of loads), and a
+pair is only as good as its worse side. Among its first eight choices the sizer
+therefore draws the one whose worse side, between the node and its twins, is
+the least. The PMOS loads of stack_loads and the mirrors take N_F = 2. At
+N_F = 1 every mirror-symmetric trail of such a pair ends on one output (BAAB
+puts outp at both ends with both dummies), while at N_F = 2 the stack ends on
+the shared net and both outputs have two inner regions. At made-up lengths of K_i = 0.5 um and
 K_e = 0.1 um without dummies the ends win, and
 ``tests/test_fold_choice.py::test_ends_win_at_made_up_lengths`` checks that the
 sizer then draws them there.
@@ -290,38 +323,45 @@ drawn one. The chain and cs_pair_folded keep the N_F that their layout.toml
 sets, and the sizer places the named node for the least capacitance at that
 N_F.
 
-====================  ====  ===  ===========  ========  =================  ======================  ========  ==========
-group                 node  N_F  from         drawn fF  N_F = 1 inside fF  N_F = 1 at the ends fF  saved fF  least
-====================  ====  ===  ===========  ========  =================  ======================  ========  ==========
-vga_pair.pair         outn  1    capacitance  23.69     23.69              85.78                   62.09     1 inner
-vga_tail.sink         t1    1    capacitance  88.9      88.9               98.37                   9.469     1 inner
-vga_tail.cascode      s1    1    capacitance  80.56     80.56              97.88                   17.32     1 inner
-stack_free.pair       s     1    capacitance  1.432     1.432              2.733                   1.301     1 inner
-stack_dummies.mirror  d2    1    capacitance  0.7159    0.7159             3.449                   2.733     1 inner
-stack_odd.star        x     1    capacitance  1.31      1.31               2.99                    1.679     1 inner
-stack_single.M1       out   1    capacitance  0.447     -                  0.447                   0         1 open_end
-stack_six.sinks       d1    1    capacitance  0.7159    0.7159             3.449                   2.733     1 inner
-stack_pfet.mirror     d2    1    capacitance  1.096     1.096              4.863                   3.767     1 inner
-cs_pair.pair          s     1    capacitance  1.432     1.432              3.247                   1.815     1 inner
-mirror.mirror         d2    1    capacitance  0.7159    0.7159             2.531                   1.815     1 inner
-chain.chain           d1    2    layout.toml  104.8     104.7              192.9                   88.14     1 inner
-chain_unfolded.chain  d1    1    capacitance  104.7     104.7              192.9                   88.19     1 inner
-degenerated.pair      d1    1    capacitance  0.734     0.734              2.602                   1.867     1 inner
-mirror331.mirror      da    1    capacitance  1.101     1.101              2.035                   0.9337    1 inner
-cs_pair_folded.pair   d1    2    layout.toml  0.734     0.7159             2.531                   1.797     1 inner
-nand2_stack.stack     x     1    capacitance  0.734     0.734              1.668                   0.9337    1 inner
-====================  ====  ===  ===========  ========  =================  ======================  ========  ==========
+=======================  ====  ===  ===========  ========  =================  ======================  ========  ============
+group                    node  N_F  from         drawn fF  N_F = 1 inside fF  N_F = 1 at the ends fF  saved fF  least
+=======================  ====  ===  ===========  ========  =================  ======================  ========  ============
+vga_pair.pair            outn  1    capacitance  23.69     23.69              85.78                   62.09     1 inner
+vga_tail.sink            t1    1    capacitance  88.9      88.9               98.37                   9.469     1 inner
+vga_tail.cascode         s1    1    capacitance  80.56     80.56              97.88                   17.32     1 inner
+stack_free.pair          s     1    capacitance  1.432     1.432              2.733                   1.301     1 inner
+stack_dummies.mirror     d2    2    capacitance  0.734     0.7159             3.449                   2.715     1 inner
+stack_odd.star           x     1    capacitance  1.31      1.31               2.99                    1.679     1 inner
+stack_single.M1          out   1    capacitance  0.447     -                  0.447                   0         1 open_end
+stack_six.sinks          d1    1    capacitance  0.7159    0.7159             3.449                   2.733     1 inner
+stack_pfet.mirror        d2    2    capacitance  1.147     1.096              4.863                   3.716     1 inner
+stack_loads.loads        outn  2    capacitance  0.799     0.7475             3.353                   2.554     1 inner
+stack_moscap.cap         bot   8    capacitance  4.352     -                  13.44                   9.092     8 closed_end
+stack_follower.follower  out   1    capacitance  0.7159    0.7159             3.449                   2.733     1 inner
+stack_follower.sink      out   1    capacitance  0.7159    0.7159             3.449                   2.733     1 inner
+stack_follower.load      pout  1    capacitance  0.7475    0.7475             3.353                   2.605     1 inner
+cs_pair.pair             s     1    capacitance  1.432     1.432              3.247                   1.815     1 inner
+mirror.mirror            d2    2    capacitance  0.734     0.7159             2.531                   1.797     1 inner
+chain.chain              d1    2    layout.toml  104.8     104.7              192.9                   88.14     1 inner
+chain_unfolded.chain     d1    1    layout.toml  104.7     104.7              192.9                   88.19     1 inner
+degenerated.pair         d1    1    capacitance  0.734     0.734              2.602                   1.867     1 inner
+mirror331.mirror         da    1    capacitance  1.101     1.101              2.035                   0.9337    1 inner
+cs_pair_folded.pair      d1    2    layout.toml  0.734     0.7159             2.531                   1.797     1 inner
+nand2_stack.stack        x     1    capacitance  0.734     0.734              1.668                   0.9337    1 inner
+=======================  ====  ===  ===========  ========  =================  ======================  ========  ============
 
 Brute force
 ~~~~~~~~~~~
 
 ``tests/test_fold_choice.py`` enumerates, for every group with a named node
-whose finger count at N_F = 1 is six or less (18 groups in tests/cases at
-commit RUNCOMMIT, among them the six test stacks), every admissible N_F, every
+whose finger count at N_F = 1 is six or less (23 groups in tests/cases at
+commit RUNCOMMIT, among them the nine test stacks), every admissible N_F, every
 start vertex and, up to eight fingers per island, every closed trail. It
 counts the node's regions on each drawn sequence with its own code and
-confirms that the sizer's drawn capacitance is the least found. Every group
-passes. The VGA groups (8 and 98 fingers at N_F = 1) and the larger trail
+confirms that the sizer's drawn capacitance is the least found. For a matched
+group with twins it enumerates every closed trail that passes the sizer's
+matching check, up to eight fingers, and confirms that the sizer's worse side
+is the least. Every group passes. The VGA groups (8 and 98 fingers at N_F = 1) and the larger trail
 cases are too large to enumerate and are listed by the test.
 
 Hand calculations
@@ -386,6 +426,23 @@ cell              sizing.json in                   predicted (um)  predicted (um
 ================  ===============================  ==============  ===============  ===========  =========
 vga_pair          build/vga                        14.32 x 29.63   424.30           424.30       0.00
 vga_tail          build/vga                        131.75 x 21     2766.75          2766.75      0.00
+stack_free        build/stacks/test_stacks         5.48 x 5.245    28.74            28.74        0.00
+stack_dummies     build/stacks/test_stacks         10.36 x 3.53    36.57            36.57        0.00
+stack_odd         build/stacks/test_stacks         7.6 x 4.83      36.71            36.71        0.00
+stack_single      build/stacks/test_stacks         3.19 x 3.125    9.97             9.97         0.00
+stack_six         build/stacks/test_stacks         8.8 x 4.83      42.50            42.50        0.00
+stack_pfet        build/stacks/test_stacks         10.47 x 3.91    40.94            40.94        0.00
+stack_loads       build/stacks/test_stacks         10.47 x 4.06    42.51            42.51        0.00
+stack_moscap      build/stacks/test_stacks         15.36 x 3.53    54.22            54.22        0.00
+stack_follower    build/stacks/test_stacks         10.43 x 9.13    95.23            95.23        0.00
+cs_pair           build/stacks/trails              6.02 x 5.57     33.53            33.53        0.00
+mirror            build/stacks/trails              14.64 x 3.53    51.68            51.68        0.00
+chain             build/stacks/trails              18.62 x 30.37   565.49           565.49       0.00
+chain_unfolded    build/stacks/trails              11.06 x 55.37   612.39           612.39       0.00
+degenerated       build/stacks/trails              14.32 x 5.13    73.46            73.46        0.00
+mirror331         build/stacks/trails              22.32 x 3.93    87.72            87.72        0.00
+cs_pair_folded    build/stacks/trails              8.54 x 5.07     43.30            43.30        0.00
+nand2_stack       build/stacks/trails              6.02 x 4.67     28.11            28.11        0.00
 random_02         build/stacks/random_accepted     3.93 x 4.735    18.61            18.61        0.00
 random_03         build/stacks/random_accepted     15.04 x 4.595   69.11            69.11        0.00
 random_04         build/stacks/random_accepted     4.58 x 3.945    18.07            18.07        0.00
@@ -399,14 +456,6 @@ random_16         build/stacks/random_accepted     9.03 x 5.91     53.37        
 random_18         build/stacks/random_accepted     3.21 x 3.335    10.71            10.71        0.00
 random_19         build/stacks/random_accepted     3.73 x 3.605    13.45            13.45        0.00
 random_20         build/stacks/random_accepted     3.21 x 3.335    10.71            10.71        0.00
-cs_pair           build/stacks/trails              6.02 x 5.57     33.53            33.53        0.00
-mirror            build/stacks/trails              9.52 x 4.03     38.37            38.37        0.00
-chain             build/stacks/trails              18.62 x 30.37   565.49           565.49       0.00
-chain_unfolded    build/stacks/trails              11.06 x 55.37   612.39           612.39       0.00
-degenerated       build/stacks/trails              14.32 x 5.13    73.46            73.46        0.00
-mirror331         build/stacks/trails              22.32 x 3.93    87.72            87.72        0.00
-cs_pair_folded    build/stacks/trails              8.54 x 5.07     43.30            43.30        0.00
-nand2_stack       build/stacks/trails              6.02 x 4.67     28.11            28.11        0.00
 control_block     build/stacks/xschem_cells        7.325 x 9.33    68.34            68.34        0.00
 source_ammeter    build/stacks/xschem_cells        4.96 x 5.03     24.95            24.95        0.00
 amp_defaults      build/stacks/xschem_cells        7.325 x 9.33    68.34            68.34        0.00
