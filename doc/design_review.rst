@@ -1001,3 +1001,148 @@ Fold count, predictions and test stacks
      - None yet.
      - ``tests/test_junction.py::test_faulty_kit_refused`` checks the
        message, not the line.
+
+Review of the fold-count and prediction change
+----------------------------------------------
+
+The sections "The fold count and the named node's place", "The prediction
+benches read lists of cells", "Magic's node totals in the extracted netlist"
+and "Predicted footprints" of "Changes to the plan" were reviewed once by a
+reviewer who got only the specification, the plan, the appendix, the product
+requirement, the issue and those sections, and who read none of the code. The
+reviewer ran Magic, ngspice, netgen and a trail enumeration on small stacks of
+their own. Figures marked "by hand" in the reviewer's report were not
+simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - A common-centroid pair whose devices share a net (loads on vdd in
+       ABBA): placing the named output inside at N_F = 1 puts its twin
+       output at both stack ends with both dummies, and breaks the rule
+       that such a stack ends on vdd.
+     - high
+     - The sizer weighs the worse side of the node and its twins (see "The
+       fold count and the named node's place"). The loads take N_F = 2 and
+       end on vdd. After eight choices without a trail it refuses with the
+       first cause.
+     - stack_loads in signoff/stacks.toml;
+       ``tests/test_fold_choice.py::test_sizer_takes_the_least_capacitance``
+       (the twin enumeration), ``tests/test_trails.py::test_trail_cases_are_sized``.
+   * - W2
+     - Least capacitance favours N_F = 1 and the widest fingers, with no
+       finger-width limit from the gate resistance (appendix A.2.1.3). The
+       reviewer's figures for the input pair: 25 um x 0.35 um fingers of
+       3.44 kOhm of poly end to end against 549 Ohm of 1/g_m per finger
+       (g_m 7.28 mS from an ngspice run).
+     - high
+     - None yet. The finger width limit needs each device's g_m, from an
+       operating point or from layout.toml, and changes the signed-off
+       input pair, so it is left to its own item.
+     - ``plan:sizer:finger_width`` in signoff/pending.
+   * - W3
+     - A MOS capacitor (drain on source) takes the node's total on its
+       empty terminal like a dummy, so a bench that reads only d = g = s as
+       shorted fails a correct prediction.
+     - high
+     - Every device with drain and source on one net is read as shorted, on
+       both sides.
+     - stack_moscap in signoff/stacks.toml (drc, lvs, pex, both benches);
+       ``tests/test_check_diffusion.py::test_mos_capacitor_total``.
+   * - W4
+     - Magic's totals are per resistance class, so a tap of the same class on
+       the net joins the total (the reviewer's NMOS stack on vdd beside an
+       n-well tap: +6.9 % of area), and one total covers every stack on the
+       net.
+     - high
+     - The sizer predicts each row's tap ring and the bench adds it to the
+       node of the same class on the body net. Totals are summed over every
+       device of the cell.
+     - stack_follower in signoff/stacks.toml (vdd of n-diffusion 5.63 um2
+       with its ring of 3.82 um2, and two stacks on out);
+       ``test_tap_ring_joins_the_node_total``.
+   * - W5
+     - The netlist that the post-layout benches simulate carries a node's
+       total on top of the shares, +44 % of junction capacitance on the
+       reviewer's node.
+     - medium
+     - None in the project, because the extraction belongs to signoff.
+     - ``plan:tool:extracted_dummy_area`` in signoff/pending (T8).
+   * - W6
+     - Eqs. 7 to 9 over the whole group miscount a node that spans islands.
+     - medium
+     - None needed: the sizer evaluates them island by island and sums,
+       which the plan change now says.
+     - ``tests/test_fold_choice.py`` (apart.both, two islands).
+   * - W7
+     - netgen keeps shorted devices, and a designer's own schematic dummy
+       looks like a drawn one.
+     - medium
+     - None needed: the sized netlist writes every drawn dummy, so LVS
+       compares them (V6), and the bench's node figures treat a schematic
+       dummy as Magic does.
+     - lvs of every cell of signoff/stacks.toml.
+   * - W8
+     - Two constants cannot describe an uncontacted region between series
+       gates or mixed end columns, and K_e / K_i could fall under 1.5.
+     - medium
+     - The MOS primitive draws a contact in every region, and the dummies'
+       outer regions take the stack's own end columns, so two lengths
+       describe every drawn stack.
+     - ``tests/test_sizing.py::test_test_stacks_have_long_end_regions``.
+   * - W9
+     - The exchanged constants also move the fold choice, so the fault could
+       change the drawing or stop the sizer.
+     - medium
+     - None needed: the fault's build runs ``make stacks`` and the fault is
+       caught by spec:diffusion_prediction, not by a crash.
+     - The swapped_constants fault of signoff/stacks.toml.
+   * - W10
+     - The footprint repeats the drawing's rule formulas, so a margin error
+       in the drawing shows in both figures.
+     - medium
+     - None; the prediction is computed from the equations and the rule
+       lengths without shapes, and a margin error of the drawing is DRC's to
+       find (N8).
+     - drc of every signed-off cell.
+   * - W11
+     - One netlist cannot hold two different cells of one name.
+     - medium
+     - The benches take a sizing file or GDS folder for some of its cells
+       (N2). The testbench case's amp_defaults stays out of stacks.toml.
+     - ``plan:cell:xschem_cases`` in signoff/pending.
+   * - W12
+     - The first six test stacks had no N_F above 1, no node forced to an
+       end, no twins, no MOS capacitor and no net shared by two stacks.
+     - medium
+     - stack_loads (twins, N_F = 2), stack_moscap (node forced to the ends,
+       N_F = 8) and stack_follower (two stacks on out, dummies on vdd beside
+       a PMOS row) are added.
+     - signoff/stacks.toml.
+   * - W13
+     - A node at the stack ends also carries the gate of each dummy (the
+       reviewer's run: 1.90 fF for a 2 um x 0.35 um dummy against 1.40 fF
+       for an inner region), which the choice leaves out.
+     - low
+     - None yet. It only makes the ends dearer, and the ends already lose
+       wherever the node can lie inside.
+     - Listed.
+   * - W14
+     - A W_g of an odd number of 5 nm steps has no M = 2.
+     - low
+     - None needed: the sizer draws an open trail or refuses with the cause
+       ("Two causes that rule out M = 2").
+     - ``tests/test_sizing.py`` (odd_grid and odd_single cases).
+   * - W15
+     - The prediction bench reads the extracted netlist only to check the
+       cells and ports, and measures the GDS given on its command line.
+     - low
+     - None; signoff gives command benches no path to the layout it used.
+     - Listed.

@@ -319,9 +319,19 @@ The sizer chooses N_F for every group that names a node and sets no
 of a closed trail (an odd vertex of an open trail is always an end). The
 candidates are ranked by capacitance, then by diffusion area (Eqs. 25 and 26),
 and the first that gives a trail and passes the matching check is drawn, after
-at most eight tries. The trail of every island that holds the node is then
-started on a net that puts the node where it was chosen. An island without the
-node is not constrained. Where layout.toml sets ``folds``, the sizer keeps that
+at most eight tries. Where none of the eight does, the sizer refuses the group
+with the first cause, its netlist line and its line in layout.toml. The trail
+of every island that holds the node is then started on a net that puts the
+node where it was chosen. An island without the node is not constrained, and a
+net that is the only vertex of its island (a MOS capacitor) can only end its
+trail. The capacitance is evaluated island by island and summed.
+
+In a common-centroid group the named node has twins: the nets on the same pin
+of the devices of equal width (outp for outn in a pair of loads). Among the
+first eight choices that give a trail, the sizer draws the one whose worse
+side, between the node and its twins, is the least. A pair of loads on vdd in
+ABBA therefore takes N_F = 2 and ends on vdd, because at N_F = 1 every
+mirror-symmetric trail ends on one of the outputs. Where layout.toml sets ``folds``, the sizer keeps that
 N_F and places the node for the least capacitance at it, and prints a note
 when another N_F would give less.
 
@@ -371,13 +381,19 @@ Magic's node totals in the extracted netlist
 
 The diffusion bench reads the netlist that signoff extracts. Magic gives each
 finger its own share of every region beside it, so the bench compares the sum
-of those shares on each node with the prediction for the devices that are not
-dummies. Magic drops one region of each shorted dummy and writes the node's
+of those shares on each node with the prediction for the devices whose drain
+and source are different nets. Magic drops one region of each shorted dummy and writes the node's
 whole area and perimeter on the empty terminal of exactly one shorted dummy of
 the node, so on a node with dummies the bench also compares that total (the
 largest terminal figure, which must cover the sum of all others) with the
-predicted sum over every device, dummies included. Magic keeps these totals
-per diffusion type, so the n- and p-diffusion of one net are two nodes.
+predicted sum over every device, dummies included. A device whose drain and
+source are one net (a dummy gate or a MOS capacitor) is read the same way,
+because Magic gives it a single diffusion terminal. Magic keeps these totals
+per diffusion type, with n-tap counted as n-diffusion and p-tap as
+p-diffusion, so the n- and p-diffusion of one net are two nodes, and the tap
+ring of a row joins the total of a node of the other polarity on its body net.
+The sizer predicts every row's ring (area and perimeter) from the rule lengths
+of the footprint.
 
 Predicted footprints
 --------------------
