@@ -1139,7 +1139,8 @@ simulated.
      - low
      - None needed: the sizer draws an open trail or refuses with the cause
        ("Two causes that rule out M = 2").
-     - ``tests/test_sizing.py`` (odd_grid and odd_single cases).
+     - ``tests/test_xschem_cases.py::test_odd_single_is_an_open_trail``
+       and the refused odd_grid case.
    * - W15
      - The prediction bench reads the extracted netlist only to check the
        cells and ports, and measures the GDS given on its command line.
