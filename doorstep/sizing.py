@@ -279,31 +279,26 @@ def size_group(group, circuit):
 def fold_group(group, devices, entry):
     """The folding figures and stacks of a group whose devices have been checked.
 
-    Where layout.toml names a node and gives no N_F, the choices are tried in order of capacitance, and the
-    first that gives a trail and passes the matching check is kept.
+    Where layout.toml names a node, its choices are tried in order of capacitance (at the N_F that layout.toml
+    sets, or at every admissible one), and the first that gives a trail and passes the matching check is kept.
+    A group whose node has twins keeps, of its first tries, the one whose worse side is the least.
     """
     plan = fold_plan(group, devices, entry)
     least = node_choices(group, plan)
+    chosen_by = "capacitance"
+    candidates = least
     if group.folds is not None or not least:
         folds = group.folds or 1
         if folds not in plan["admissible_folds"]:
             raise located(group, devices[0], f"N_F = {folds} is not admissible for W_g = {plan['unit_width']:g} um "
                                              f"and M = {plan['fragments']} (admissible: {plan['admissible_folds'][:12]})")
-        source = "layout.toml" if group.folds else "default"
-        for choice in [choice for choice in least if choice.folds == folds][:CHOICE_ATTEMPTS]:
-            result = with_folds(plan, folds, choice.position, source)
-            try:
-                result["stacks"] = island_trails(group, result)
-                check_matching(group, result)
-            except ValueError:
-                continue
-            return dict(result, least=least[0], chosen=choice)
-        result = with_folds(plan, folds, None, source)
-        result["stacks"] = island_trails(group, result)
-        return dict(result, least=least[0] if least else None)
+        chosen_by = "layout.toml" if group.folds else "default"
+        candidates = [choice for choice in least if choice.folds == folds]
+
+    # Try the choices in order, weighing twins by their worse side
     first, best, twins = None, None, twin_nets(group, devices)
-    for choice in least[:CHOICE_ATTEMPTS]:
-        result = with_folds(plan, choice.folds, choice.position, "capacitance")
+    for choice in candidates[:CHOICE_ATTEMPTS]:
+        result = with_folds(plan, choice.folds, choice.position, chosen_by)
         try:
             result["stacks"] = island_trails(group, result)
             check_matching(group, result)
@@ -316,9 +311,15 @@ def fold_group(group, devices, entry):
         worst = max(drawn_capacitance(group, result, net) for net in [group.node] + twins)
         if best is None or worst < best[0] - 1e-9:
             best = (worst, result)
-    if best is None:
+    if best is not None:
+        return best[1]
+    if chosen_by == "capacitance":
         raise first
-    return best[1]
+
+    # Draw a set N_F with the node wherever the trail puts it
+    result = with_folds(plan, folds, None, chosen_by)
+    result["stacks"] = island_trails(group, result)
+    return dict(result, least=least[0] if least else None)
 
 
 def twin_nets(group, devices):
@@ -340,6 +341,12 @@ def twin_nets(group, devices):
                         and net.lower() != node and net not in twins):
                     twins.append(net)
     return twins
+
+
+def node_net(islands, name):
+    """The drain or source net of the islands that a node name of layout.toml stands for, or None."""
+    return next((net for island in islands for edge in island for net in (edge.source, edge.drain)
+                 if net.lower() == name.lower()), None)
 
 
 def with_folds(plan, folds, position, chosen_by):
@@ -366,8 +373,7 @@ def node_choices(group, plan):
         return []
     per_area, per_perimeter, per_gate = junction_of(group, plan)
     inner, end = predict.constants(plan["model"], plan["length"], group.end_columns)
-    node = next((net for island in plan["islands"] for edge in island for net in (edge.source, edge.drain)
-                 if net.lower() == group.node.lower()), None)
+    node = node_net(plan["islands"], group.node)
     if node is None:
         raise located(group, plan["devices"][0], f"the node {group.node} is no drain or source of the group")
     return capacitance.choices(plan["islands"], [island_closed(plan, island) for island in plan["islands"]], node,
@@ -436,8 +442,7 @@ def island_trails(group, plan):
     """The fingers of every island in gate order, mirror-symmetric where a pattern group is one island."""
     stacks = []
     islands, fragments, folds = plan["islands"], plan["fragments"], plan["folds"]
-    plan = dict(plan, node=next((net for island in islands for edge in island for net in (edge.source, edge.drain)
-                                 if net.lower() == group.node.lower()), None) if group.node else None)
+    plan = dict(plan, node=node_net(islands, group.node) if group.node else None)
     for island in islands:
         closed = island_closed(plan, island)
         ends = stack_ends(plan, island)
@@ -623,9 +628,7 @@ def drawn_capacitance(group, result, node=None):
     per_area, per_perimeter, per_gate = junction_of(group, result)
     inner, end = predict.constants(result["model"], result["length"], group.end_columns)
     regions = capacitance.scenario_regions(group.scenario, result["finger_width"], inner, end)
-    wanted = (node or group.node).lower()
-    node = next((net for island in result["islands"] for edge in island for net in (edge.source, edge.drain)
-                 if net.lower() == wanted))
+    node = node_net(result["islands"], node or group.node)
     chains = [[(f.device, f.left, f.right) for f in fingers] for fingers in result["stacks"]]
     return capacitance.counted_capacitance(chains, node, group.dummies, regions, per_area, per_perimeter, per_gate)
 
