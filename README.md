@@ -66,7 +66,7 @@ layout.toml names the cells, their rows and the matched groups. A device in no g
 | scenario | the regions of Eq. 4: 1 or 2 with dummies, 3 or 4 without, 1 and 3 leaving the gate edges out of the perimeter (default 2 with dummies, 4 without) |
 | end_columns | contact columns in each end region, 1 or 2 |
 
-For a named node, the sizer reads C_A and C_P of the group's model at tt from the kit's own library (cjs, cjsws and cjswgs with their grading coefficients and potentials, which must agree in every bin) and evaluates Eqs. 7 to 9 with C = A C_A + P C_P (Eq. 4) for every admissible N_F and for the node inside the trail or at its ends. The part of the perimeter that runs along a gate takes the gate-edge sidewall value (cjswgs, 5.6 times cjsws for nfet_01v8_lvt), as the kit's models do with the pd and ps they are given. With dummies, the outer region of each dummy gate at a stack end is on the end net and is counted there too. The least capacitance wins, and the smaller diffusion area (Eqs. 25 and 26) breaks a tie. The first choice in that order that gives a trail and passes the matching check is drawn (at most eight are tried). sizing.json gives the drawn node's capacitance, counted region by region, and the least choice, and `doorstep size` prints a note where layout.toml sets an N_F other than the least.
+For a named node, the sizer reads C_A and C_P of the group's model at tt from the kit's own library (cjs, cjsws and cjswgs with their grading coefficients and potentials, which must agree in every bin) and evaluates Eqs. 7 to 9 with C = A C_A + P C_P (Eq. 4) for every admissible N_F and for the node inside the trail or at its ends. The part of the perimeter that runs along a gate takes the gate-edge sidewall value (cjswgs, 5.6 times cjsws for nfet_01v8_lvt), as the kit's models do with the pd and ps they are given. With dummies, the outer region of each dummy gate at a stack end is on the end net and is counted there too. The least capacitance wins, and the smaller diffusion area (Eqs. 25 and 26) breaks a tie. The first choice in that order that gives a trail and passes the matching check is drawn (at most eight are tried). In a common-centroid group the node's twins (the same pin of the devices of equal width, outp for outn) weigh alike, and of those eight tries the sizer draws the one whose worse side is the least, so a pair of loads on vdd takes N_F = 2 and ends on vdd. A node that must end its trail (a MOS capacitor's one net) is folded as far as that pays. sizing.json gives the drawn node's capacitance, counted region by region, and the least choice, and `doorstep size` prints a note where layout.toml sets an N_F other than the least.
 
 A pattern group whose units form one diffusion island is drawn as one mirror-symmetric stack. The finger at each place from the left end is the mirror image of the finger at that place from the right end, so every device has its centroid at the stack centre and equal chirality. Such a stack exists exactly when every device has an even number of fingers and half of those fingers leave no more than two odd vertices. Where it does not exist, the sizer takes another closed trail that gives every device the same centroid and equal chirality (a 3:3:1 mirror with 6, 6 and 2 fingers has one), and where none exists `doorstep size` says which condition fails and which N_F gives a mirror image (three matched sinks on one net with two fingers each need four). Among such stacks the sizer takes the one that gives the matched devices' own drain and source nets equal diffusion, and prints a note with both areas where none does (a common-source pair in ABBA with one unit per half ends on one drain, and N_F = 2 balances it). A pattern group whose units fall apart into several islands (a degenerated pair) gets one stack for every unit, placed in the pattern's order.
 
