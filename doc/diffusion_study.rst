@@ -127,7 +127,7 @@ with p-diffusion, so the tap ring of a row joins the total of every node of the
 other polarity on the row's body net. In stack_follower the NMOS follower ends
 on vdd with its dummies, beside a PMOS row whose n-tap ring is on vdd, and the
 total of vdd (n-diffusion) reads 5.63 um2 and 42.18 um, of which the ring is
-3.82 um2 and 32 um. The sizer predicts each row's ring from the same rule
+3.82 um2 and 30.56 um. The sizer predicts each row's ring from the same rule
 lengths as the footprint and adds it to such a node.
 
 The diffusion bench

@@ -11,6 +11,7 @@ import klayout.db as kdb
 import pytest
 
 from doorstep import cli, draw, predict, sizing
+from doorstep.layers import LAYERS
 
 NMOS = "nfet_01v8_lvt"
 K_I = 0.28
@@ -437,3 +438,19 @@ def test_sizing_file_gives_only_the_cells_named(built, tmp_path, capsys):
     assert code == 1 and "no cell vga_bias" in err
     code, _, _, err = bench(capsys, [f"{built[0]}:"], [built[1]])
     assert code == 1 and "no cell follows the colon" in err
+
+
+@pytest.mark.parametrize("layout, cell", [("tests/cases/layouts/test_stacks.toml", "stack_follower"),
+                                          ("tests/cases/layouts/vga_cells.toml", "vga_tail")])
+def test_tap_rings_against_the_drawing(layout, cell):
+    print(f"{cell}: the predicted tap rings against the tap shapes that the drawing makes, merged per ring")
+    sized = sizing.size(sizing.read_plan(layout))["cells"][cell]
+    predicted = sized["prediction"]["taps"]
+    drawn, _ = draw.draw_cell(cell, sized)
+    region = kdb.Region(drawn.top_cell().begin_shapes_rec(drawn.layer(*LAYERS["tap"]))).merged()
+    rings = sorted((polygon.area() / 1e6, polygon.perimeter() / 1e3) for polygon in region.each())
+    print(f"  predicted {[(tap['area'], tap['perimeter']) for tap in predicted]}, drawn {rings}")
+    assert len(rings) == len(predicted)
+    for (area, perimeter), tap in zip(rings, sorted(predicted, key=lambda tap: tap["area"])):
+        assert tap["area"] == pytest.approx(area, abs=1e-6)
+        assert tap["perimeter"] == pytest.approx(perimeter, abs=1e-6)
