@@ -3,6 +3,8 @@
 from collections import Counter
 from dataclasses import dataclass
 
+from doorstep import predict
+
 POSITIONS = ("inner", "closed_end", "open_end")
 SCENARIOS = {1: (True, False), 2: (True, True), 3: (False, False), 4: (False, True)}
 
@@ -117,14 +119,6 @@ class Choice:
     area: float
 
 
-def diffusion_area(island_fingers, width, length, inner, end, dummies):
-    """Diffusion area of a stack with dummies (Eq. 25) or without (Eq. 26), in um2."""
-    gates = island_fingers * width * length
-    if dummies:
-        return inner * (island_fingers + 1) * width + 2 * end * width + gates + 2 * width * length
-    return inner * (island_fingers - 1) * width + 2 * end * width + gates
-
-
 def choices(islands, closed, node, fragments, unit_width, admissible, length, scenario, inner, end,
             per_area, per_perimeter, per_gate=None):
     """Every (N_F, position) of a named node with its capacitance and stack area, least capacitance first.
@@ -144,8 +138,8 @@ def choices(islands, closed, node, fragments, unit_width, admissible, length, sc
     for folds in admissible:
         width = unit_width / (fragments * folds)
         regions = scenario_regions(scenario, width, inner, end)
-        area = sum(diffusion_area(sum(edge.count for edge in island) * fragments * folds, width, length, inner, end,
-                                  dummies) for island in islands)
+        area = sum(predict.stack_area(width, [length] * (sum(edge.count for edge in island) * fragments * folds),
+                                      inner, end, dummies) for island in islands)
         for place in sorted(places):
             total = 0.0
             for island, shut in held:
