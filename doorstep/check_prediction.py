@@ -144,5 +144,7 @@ def run(sizing_paths, gds_dirs, names=None, netlist_path=None):
               f"({footprint['area_um2']:.2f} um2) against built {box.width():.3f} x {box.height():.3f} um "
               f"({box.area():.2f} um2), {error:.2f}%")
     worst = max(error for *_, error in results)
-    print(f"area_error_pct = {worst:.3f}")
+
+    # Round up, so that an error just past the limit never prints under it
+    print(f"area_error_pct = {math.ceil(worst * 1000 - 1e-9) / 1000:.3f}")
     return worst

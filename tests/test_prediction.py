@@ -454,3 +454,13 @@ def test_tap_rings_against_the_drawing(layout, cell):
     for (area, perimeter), tap in zip(rings, sorted(predicted, key=lambda tap: tap["area"])):
         assert tap["area"] == pytest.approx(area, abs=1e-6)
         assert tap["perimeter"] == pytest.approx(perimeter, abs=1e-6)
+
+
+def test_bench_rounds_the_error_up(built, tmp_path, capsys):
+    limit = area_limit()
+    print(f"an error of {limit} % and 0.0004 must print above {limit}, never as {limit:.3f}")
+    path = planted(built, tmp_path, {"vga_pair": 1 + (limit + 0.0004) / 100})
+    code, lines, value, _ = bench(capsys, [path], [built[1]])
+    print("\n".join(lines))
+    assert code == 0
+    assert value > limit
