@@ -174,7 +174,7 @@ Results
 ~~~~~~~
 
 ``signoff run signoff/stacks.toml`` runs the bench once on the netlist of all
-36 cells and gave ``error_pct`` 0.0001 % (the run of commit RUNCOMMIT). The
+36 cells and gave ``error_pct`` 0.0001 % (the run of commit a225f2d). The
 table below gives every node of the test stacks and of the VGA cells, from the
 printed lines of the bench on each cell's own netlist (``signoff extract``
 above, then ``doorstep check diffusion --sizing build/stacks/test_stacks/sizing.json
@@ -272,7 +272,7 @@ The swapped_constants fault
 tests/faults/swapped_constants.patch exchanges K_i and K_e in
 ``predict.constants``, which every prediction of capacitance, AD, AS, PD, PS
 and area takes and the drawing never reads. In the fault run of
-``signoff run signoff/stacks.toml`` (commit RUNCOMMIT) the diffusion bench
+``signoff run signoff/stacks.toml`` (commit a225f2d) the diffusion bench
 printed 123.2 % on the patched copy, so spec:diffusion_prediction caught it. On
 the VGA cells alone the exchange would hardly show, because one end column
 gives K_e = 0.265 um against K_i = 0.28 um.
@@ -316,7 +316,7 @@ sizer then draws them there.
 
 The table was printed by
 ``PYTHONPATH=. build/venv/bin/python benches/stacks/node_capacitance.py`` at
-commit RUNCOMMIT. C_A, C_P and the gate-edge C_P are taken at tt and at each
+commit a225f2d. C_A, C_P and the gate-edge C_P are taken at tt and at each
 group's bias (0.7, 0.18 and 0.35 V for the VGA groups, 0 V elsewhere). The
 saving is the node's capacitance at the ends of a trail at N_F = 1 less the
 drawn one. The chain and cs_pair_folded keep the N_F that their layout.toml
@@ -355,7 +355,7 @@ Brute force
 
 ``tests/test_fold_choice.py`` enumerates, for every group with a named node
 whose finger count at N_F = 1 is six or less (23 groups in tests/cases at
-commit RUNCOMMIT, among them the nine test stacks), every admissible N_F, every
+commit a225f2d, among them the nine test stacks), every admissible N_F, every
 start vertex and, up to eight fingers per island, every closed trail. It
 counts the node's regions on each drawn sequence with its own code and
 confirms that the sizer's drawn capacitance is the least found. For a matched
