@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from doorstep import capacitance, folding, junction, netlist, predict, sizing
+from test_trails import closed_trails
 
 DESIGN = Path("design/vga/layout.toml")
 NETLISTS = Path("build/tests/vga")
@@ -226,30 +227,6 @@ def drawn_and_least(key, plan, sized):
     return recounted, per_folds, result
 
 
-def labelled_trails(counts):
-    """Every closed trail over counts {(device, net, net): fingers}, from every start, as (device, left, right)."""
-    total = sum(counts.values())
-    found = []
-
-    def walk(net, start, path, left):
-        if len(path) == total:
-            if net == start:
-                found.append(tuple(path))
-            return
-        for key in list(left):
-            if left[key] and net in key[1:]:
-                other = key[2] if net == key[1] else key[1]
-                left[key] -= 1
-                path.append((key[0], net, other))
-                walk(other, start, path, left)
-                path.pop()
-                left[key] += 1
-
-    for start in sorted({net for key in counts for net in key[1:]}):
-        walk(start, start, [], Counter(counts))
-    return found
-
-
 def twin_least(key, plan):
     """(sizer's worse side, least worse side over every matched trail) of a one-island group with twin nets.
 
@@ -276,7 +253,7 @@ def twin_least(key, plan):
             break
         plan_at = sizing.with_folds(base, folds, None, "test")
         regions = capacitance.scenario_regions(group.scenario, plan_at["finger_width"], inner, end)
-        trails = [trail for trail in labelled_trails(counts)
+        trails = [trail for trail in closed_trails(counts)
                   if sizing.matched(group, plan_at, [folding.Finger(d, left, right, 0) for d, left, right in trail])]
         for trail in trails:
             sequence = [(left, right) for _, left, right in trail]
