@@ -5,12 +5,7 @@ import json
 import sys
 from pathlib import Path
 
-from doorstep import check_diffusion, check_prediction, draw, predict, sizing, spice
-
-
-def region_lengths(device, stack):
-    """K_i and K_e that the sized netlist's AD, AS, PD and PS take for a stack."""
-    return predict.constants(device, stack["fingers"][0]["length"], stack["end_columns"])
+from doorstep import check_diffusion, check_prediction, draw, sizing, spice
 
 
 def run_size(arguments):
@@ -18,7 +13,7 @@ def run_size(arguments):
     sized = sizing.size(plan)
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
-    spice.write(sized, out / f"{sized['design']}.spice", region_lengths)
+    spice.write(sized, out / f"{sized['design']}.spice")
     (out / "sizing.json").write_text(json.dumps(sized, indent=1) + "\n")
     for name, group in sized["groups"].items():
         print(f"size: {name}: W_g = {group['unit_width']:g} um, M = {group['fragments']}, "

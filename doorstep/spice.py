@@ -4,42 +4,9 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from doorstep import diffusion, kit, netlist
+from doorstep import kit, netlist
 
 FIGURES = ("ad", "as", "pd", "ps")
-
-
-def stack_fingers(stack):
-    return [(f["device"], f["left"], f["right"], f["source"]) for f in stack["fingers"]]
-
-
-def device_diffusion(cell, lengths):
-    """{device: ad, as, pd, ps} summed over every stack of a sized cell."""
-    totals = {}
-    for row in cell["rows"]:
-        for stack in row["stacks"]:
-            inner, end = lengths(row["device"], stack)
-            found = diffusion.device_diffusion(stack_fingers(stack), stack["fingers"][0]["width"], stack["dummies"],
-                                               inner, end)
-            for device, figures in found.items():
-                total = totals.setdefault(device, dict.fromkeys(figures, 0.0))
-                for key, value in figures.items():
-                    total[key] += value
-    return totals
-
-
-def dummy_gates(cell, lengths):
-    """[(instance, net, body, model, L, W, figures)] of every dummy gate of a sized cell, row by row."""
-    found = []
-    for row in cell["rows"]:
-        for stack in row["stacks"]:
-            inner, end = lengths(row["device"], stack)
-            first = stack["fingers"][0]
-            sides = diffusion.dummy_diffusion(stack_fingers(stack), first["width"], stack["dummies"], inner, end)
-            for side, net, figures in sides:
-                instance = f"Xdummy_{stack['name'].replace('.', '_')}_{side}"
-                found.append((instance, net, row["body"], row["device"], first["length"], first["width"], figures))
-    return found
 
 
 def claim(taken, cell, instance, owner):
@@ -54,10 +21,13 @@ def figures_text(figures):
     return " ".join(f"{key}={figures[key]:.6g}" for key in FIGURES)
 
 
-def subcircuit(name, cell, groups, lengths):
-    """The .subckt of one cell, every wide device written as repeated instances of the kit's device."""
+def subcircuit(name, cell, groups):
+    """The .subckt of one cell, every wide device written as repeated instances of the kit's device.
+
+    Each device and dummy gate takes the AD, AS, PD and PS that the sizer predicted for it.
+    """
     lines = [f".subckt {name} {' '.join(cell['ports'])}"]
-    areas = device_diffusion(cell, lengths)
+    predicted = {device["name"]: device for device in cell["prediction"]["devices"]}
     taken = {}
 
     # Write the devices of the schematic
@@ -65,7 +35,7 @@ def subcircuit(name, cell, groups, lengths):
         for device, facts in group["devices"].items():
             pins = facts["pins"]
             width = group["finger_width"] * facts["fingers_per_instance"]
-            share = {key: value / facts["instances"] for key, value in areas[device].items()}
+            share = {key: predicted[device][key] / facts["instances"] for key in FIGURES}
             for index in range(facts["instances"]):
                 instance = f"X{device}{'_' + str(index) if facts['instances'] > 1 else ''}"
                 claim(taken, name, instance, f"the device {device}")
@@ -75,20 +45,21 @@ def subcircuit(name, cell, groups, lengths):
                     f"{figures_text(share)} m=1")
 
     # Write each dummy gate shorted to its outer region
-    for instance, net, body, model, length, width, figures in dummy_gates(cell, lengths):
+    for dummy in (device for device in cell["prediction"]["devices"] if device["dummy"]):
+        instance, net = f"X{dummy['name']}", dummy["drain"]
         claim(taken, name, instance, f"the dummy gate {instance}")
-        lines.append(f"{instance} {net} {net} {net} {body} {kit.PREFIX}{model} L={length:g} W={width:g} nf=1 "
-                     f"{figures_text(figures)} m=1")
+        lines.append(f"{instance} {net} {net} {net} {dummy['body']} {kit.PREFIX}{dummy['model']} "
+                     f"L={dummy['length']:g} W={dummy['width']:g} nf=1 {figures_text(dummy)} m=1")
     lines.append(f".ends {name}")
     return "\n".join(lines)
 
 
-def write(sized, path, lengths):
+def write(sized, path):
     """Write every cell of a sizing result into one netlist file."""
     parts = [f"* {sized['design']} sized netlist, written by doorstep size from the xschem netlists"]
     for name, cell in sized["cells"].items():
         groups = {key: group for key, group in sized["groups"].items() if group["cell"] == name}
-        parts.append(subcircuit(name, cell, groups, lengths))
+        parts.append(subcircuit(name, cell, groups))
     path.write_text("\n\n".join(parts) + "\n")
 
 

@@ -82,11 +82,11 @@ def test_single_finger_dummies_take_each_side():
 
 def test_sized_netlist(sized, tmp_path):
     path = tmp_path / "cells.spice"
-    spice.write(sized, path, lambda device, stack: (0.29, 0.29))
+    spice.write(sized, path)
     text = path.read_text()
     print(text)
     assert ".subckt vga_pair inp inn outp outn s1 s2 vss" in text
-    assert "XM1 outn inp s1 vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=100 nf=4 ad=14.5 as=14.5" in text
+    assert "XM1 outn inp s1 vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=100 nf=4 ad=14 as=14" in text
     assert text.count("sky130_fd_pr__nfet_01v8_lvt L=1 W=96 nf=16") == 6
     assert "m=3" not in text
 
@@ -156,7 +156,7 @@ def test_stacks_without_dummies_unchanged(tmp_path):
     plan = sizing.read_plan(LAYOUT)
     plan.cells["vga_pair"].groups["pair"].dummies = False
     path = tmp_path / "cells.spice"
-    spice.write(sizing.size(plan), path, cli.region_lengths)
+    spice.write(sizing.size(plan), path)
     text, tail = path.read_text().split(".subckt vga_tail")
     print("pair without dummies: no dummy lines, and each island's two end regions on s1 go to M1 whole")
     assert "dummy" not in text
@@ -171,7 +171,7 @@ def test_dummy_name_taken_fails(tmp_path):
     sized = sizing.size(sizing.read_plan("tests/cases/layouts/dummy_name.toml"))
     with pytest.raises(ValueError, match="cell dummy_name: the dummy gate Xdummy_pair_0_left and the device "
                                          "DUMMY_PAIR_0_LEFT"):
-        spice.write(sized, tmp_path / "dummy_name.spice", cli.region_lengths)
+        spice.write(sized, tmp_path / "dummy_name.spice")
     assert not (tmp_path / "dummy_name.spice").exists()
 
 

@@ -229,7 +229,7 @@ def test_xschem_cells_are_sized_and_drawn(sized, tmp_path):
     written = drawn(sized, tmp_path)
     print(f"drew {len(written)} cells")
     assert len(written) == 5
-    spice.write(sized, tmp_path / "cells.spice", lambda device, stack: (0.29, 0.29))
+    spice.write(sized, tmp_path / "cells.spice")
     text = (tmp_path / "cells.spice").read_text()
     devices = [line for line in text.splitlines() if "sky130_fd_pr__" in line]
     stacks = [stack for cell in sized["cells"].values() for row in cell["rows"] for stack in row["stacks"]]
