@@ -319,6 +319,7 @@ def fold_group(group, devices, entry):
     # Draw a set N_F with the node wherever the trail puts it
     result = with_folds(plan, folds, None, chosen_by)
     result["stacks"] = island_trails(group, result)
+    check_matching(group, result)
     return dict(result, least=least[0] if least else None)
 
 
@@ -548,7 +549,6 @@ def size_cell(cell, cells=()):
     results = {}
     for name, group in groups.items():
         result = size_group(group, circuit)
-        check_matching(group, result)
         for device in result["devices"]:
             fingers = sum(1 for stack in result["stacks"] for finger in stack if finger.device == short_name(device))
             if abs(fingers * result["finger_width"] - device.total_width) > 1e-6:
