@@ -1,0 +1,7 @@
+* hand-written test input: d2 is on no device and no capacitor
+.subckt pair inp inn d1 d2 s vss
+X0 d1 inp s vss sky130_fd_pr__nfet_01v8_lvt ad=0.14 pd=1.28 as=0.14 ps=1.28 w=1 l=0.35
+Cw0 d1 vss 1f
+Cw1 inp vss 1f
+Cw2 inn vss 1f
+.ends pair
