@@ -44,6 +44,7 @@ class RowLayout:
     shapes: dict = field(default_factory=dict)
     risers: list = field(default_factory=list)
     nets: list = field(default_factory=list)
+    columns: list = field(default_factory=list)
 
     def add(self, layer, x0, y0, x1, y1):
         self.shapes.setdefault(layer, []).append(kdb.Box(x0, y0, x1, y1))
@@ -82,9 +83,17 @@ def tap_width():
     return nm(rules.LICON_SIZE) + 2 * nm(rules.TAP_ENCLOSE_LICON)
 
 
-def track_width(net, wires):
-    """Return the met2 track width of a net in nm."""
+def least_track_width(port=False):
+    """Return the narrowest met2 track in nm: one over via1, and for a port one that can take a via2 too."""
     least = max(nm(rules.M2_WIDTH), nm(rules.VIA_SIZE) + 2 * nm(rules.M2_ENCLOSE_VIA))
+    if port:
+        least = max(least, nm(rules.VIA2_SIZE) + 2 * nm(rules.M2_ENCLOSE_VIA2))
+    return least
+
+
+def track_width(net, wires, port=False):
+    """Return the met2 track width of a net in nm."""
+    least = least_track_width(port)
     if net not in wires:
         return least
     try:
@@ -93,7 +102,7 @@ def track_width(net, wires):
         raise ValueError(f"wire {net}: width {wires[net]!r} is no number")
     if nm(width) < least:
         raise ValueError(f"wire {net}: {width:g} um is narrower than the {least / 1000:g} um "
-                         f"that a met2 track with via1 needs")
+                         f"that a met2 track with via1{' and a via2 landing' if port else ''} needs")
     if not rules.on_grid(width):
         raise ValueError(f"wire {net}: {width:g} um is off the 5 nm grid")
     return nm(width)
@@ -128,8 +137,49 @@ def ring_reach(box, left, right, bottom, top):
     return min(farthest(box.left, box.right, left, right), farthest(box.bottom, box.top, bottom, top))
 
 
-def build_row(index, row):
-    """Return the stacks of a row inside their tap ring, gate contacts facing up."""
+def ring_clearances(polarity):
+    """Return the least space in nm from each layer of a stack to the inner edge of a tap ring side."""
+    if polarity == "n":
+        contact_tap = nm(rules.POLY_LICON_SPACE_PSDM) + nm(rules.IMPLANT_ENCLOSE_TAP)
+    else:
+        contact_tap = nm(rules.POLY_LICON_SPACE_DIFF)
+    inset = nm(rules.TAP_ENCLOSE_LICON)
+    return {
+        "diff": nm(rules.DIFF_SPACE),
+        "poly": nm(rules.POLY_SPACE_TAP),
+        "li": nm(rules.LI_SPACE) + inset,
+        "met1": nm(rules.M1_SPACE) + (riser_width() - tap_width()) // 2,
+        "npc": nm(rules.NPC_SPACE_DIFF_LICON) - inset,
+        "pc": contact_tap,
+    }
+
+
+def side_reach(stack, clearances, right):
+    """Return the inner edge of a ring side placed right of a stack, or the left limit of one left of it."""
+    edges = []
+    for layer, clearance in clearances.items():
+        extent = stack.x_extent(layer)
+        if extent:
+            edges.append(extent[1] + clearance if right else extent[0] - clearance)
+    return max(edges) if right else min(edges)
+
+
+def row_nets(body, stacks):
+    """Return the nets of a row in track order: the body, then the gate and region nets of each stack."""
+    nets = [body]
+    for stack in stacks:
+        for net in stack.gate_nets + [r.net for r in stack.regions]:
+            if net not in nets:
+                nets.append(net)
+    return nets
+
+
+def build_row(index, row, mirror=None):
+    """Return the stacks of a row inside their tap ring, gate contacts facing up.
+
+    In a row whose nets hold a mirrored pair, a tap column like a side of the ring stands between every two
+    stacks, so that every stack sees the same neighbours on both sides.
+    """
     for key in ("device", "body", "stacks"):
         if key not in row:
             raise ValueError(f"row {index} lacks {key}")
@@ -141,26 +191,36 @@ def build_row(index, row):
     if not row["stacks"]:
         raise ValueError(f"row {index} has no stacks")
     layout = RowLayout(model, polarity, str(row["body"]), [])
-
-    # Place the stacks side by side
-    for entry in row["stacks"]:
-        try:
-            stack = build_stack(entry, model)
-        except ValueError as error:
-            raise RowError(index, error) from None
-        if layout.stacks:
-            stack.translate(stack_offset(layout.stacks[-1], stack, poly_contact_space(polarity)))
-        layout.stacks.append(stack)
-    stacks = layout.stacks
-
-    # Find the ring's inner edges, the near one above every stack's top strap level
+    clearances = ring_clearances(polarity)
     size = nm(rules.LICON_SIZE)
     tap = tap_width()
     inset = nm(rules.TAP_ENCLOSE_LICON)
-    if polarity == "n":
-        contact_tap = nm(rules.POLY_LICON_SPACE_PSDM) + nm(rules.IMPLANT_ENCLOSE_TAP)
-    else:
-        contact_tap = nm(rules.POLY_LICON_SPACE_DIFF)
+
+    # Build the stacks and decide on tap columns between them
+    stacks = []
+    for entry in row["stacks"]:
+        try:
+            stacks.append(build_stack(entry, model, mirror))
+        except ValueError as error:
+            raise RowError(index, error) from None
+    layout.nets = row_nets(layout.body, stacks)
+    separated = band_order(layout.nets, mirror or {})[1]
+
+    # Place the stacks side by side
+    columns = []
+    for stack in stacks:
+        if layout.stacks:
+            previous = layout.stacks[-1]
+            if separated:
+                columns.append(side_reach(previous, clearances, True))
+                stack.translate(columns[-1] + tap - side_reach(stack, clearances, False))
+            else:
+                stack.translate(stack_offset(previous, stack, poly_contact_space(polarity)))
+        layout.stacks.append(stack)
+    layout.columns = columns
+
+    # Find the ring's inner edges, the near one above every stack's top strap level
+    contact_tap = clearances["pc"]
     heads = [contact_height(polarity, s.levels) for s in stacks]
     near = max(s.width + max(head + contact_tap,
                              head + nm(rules.POLY_ENCLOSE_LICON_END) + nm(rules.POLY_SPACE_TAP),
@@ -175,22 +235,8 @@ def build_row(index, row):
         far_limits += [tie + contact_tap,
                        tie + nm(rules.POLY_ENCLOSE_LICON_END) + nm(rules.POLY_SPACE_TAP)]
     far = -max(far_limits)
-    clearances = {
-        "diff": nm(rules.DIFF_SPACE),
-        "poly": nm(rules.POLY_SPACE_TAP),
-        "li": nm(rules.LI_SPACE) + inset,
-        "met1": nm(rules.M1_SPACE) + (riser_width() - tap) // 2,
-        "npc": nm(rules.NPC_SPACE_DIFF_LICON) - inset,
-        "pc": contact_tap,
-    }
-    lefts, rights = [], []
-    for stack in stacks:
-        for layer, clearance in clearances.items():
-            extent = stack.x_extent(layer)
-            if extent:
-                lefts.append(extent[0] - clearance)
-                rights.append(extent[1] + clearance)
-    left, right = min(lefts), max(rights)
+    left = min(side_reach(stack, clearances, False) for stack in stacks)
+    right = max(side_reach(stack, clearances, True) for stack in stacks)
 
     # Check the latch-up reach of the ring from the farthest point of every diffusion
     reach = max(ring_reach(s.diffusion, left, right, far, near) for s in stacks) + inset
@@ -201,12 +247,13 @@ def build_row(index, row):
     # Draw the tap ring
     x0, x1, y0, y1 = left - tap, right + tap, far - tap, near + tap
     sides = [(x0, y0, x1, far), (x0, near, x1, y1), (x0, far, left, near), (right, far, x1, near)]
+    sides += [(cx, far, cx + tap, near) for cx in columns]
     for box in sides:
         layout.add("tap", *box)
     layout.add("li", x0 + inset, y0 + inset, x1 - inset, far - inset)
     layout.add("li", x0 + inset, near + inset, x1 - inset, y1 - inset)
-    layout.add("li", x0 + inset, far - inset, left - inset, near + inset)
-    layout.add("li", right + inset, far - inset, x1 - inset, near + inset)
+    for bx0, _, bx1, _ in sides[2:]:
+        layout.add("li", bx0 + inset, far - inset, bx1 - inset, near + inset)
 
     # Contact the ring, keeping corner contacts clear of the tap ends
     pitch = column_pitch()
@@ -216,8 +263,8 @@ def build_row(index, row):
         layout.add("licon", cx, near + inset, cx + size, near + inset + size)
     gap = pitch - size
     for cy in spread(far - inset + gap, near + inset - gap, size, pitch):
-        layout.add("licon", x0 + inset, cy, x0 + inset + size, cy + size)
-        layout.add("licon", right + inset, cy, right + inset + size, cy + size)
+        for bx0, _, _, _ in sides[2:]:
+            layout.add("licon", bx0 + inset, cy, bx0 + inset + size, cy + size)
 
     # Draw implants, threshold adjust and well
     ring_implant, device_implant = ("psdm", "nsdm") if polarity == "n" else ("nsdm", "psdm")
@@ -229,9 +276,10 @@ def build_row(index, row):
         diffusion = stack.diffusion
         layout.add(device_implant, diffusion.left - grow, diffusion.bottom - grow,
                    diffusion.right + grow, diffusion.top + grow)
-    for a, b in zip(stacks, stacks[1:]):
-        layout.add(device_implant, a.diffusion.right + grow, -grow, b.diffusion.left - grow,
-                   min(a.width, b.width) + grow)
+    if not columns:
+        for a, b in zip(stacks, stacks[1:]):
+            layout.add(device_implant, a.diffusion.right + grow, -grow, b.diffusion.left - grow,
+                       min(a.width, b.width) + grow)
     grow = nm(rules.LVTN_ENCLOSE_GATE)
     layout.add("lvtn", stacks[0].diffusion.left - grow, -grow, stacks[-1].diffusion.right + grow,
                max(s.width for s in stacks) + grow)
@@ -239,21 +287,19 @@ def build_row(index, row):
         grow = nm(rules.NWELL_ENCLOSE_NTAP)
         layout.add("nwell", x0 - grow, y0 - grow, x1 + grow, y1 + grow)
 
-    # Lift the ring to the body track at both channel-side corners
+    # Lift the ring to the body track at both channel-side corners and over every column
+    # Where columns separate the stacks, each riser runs down the whole side, so that the outer risers of a
+    # stack end on body metal at every side and never see open field.
     mcon = nm(rules.MCON_SIZE)
     width = riser_width()
-    for cx in (x0 + inset, x1 - inset - size):
+    start = near + inset - nm(rules.M1_ENCLOSE_MCON_END)
+    if separated:
+        start = far - inset
+    for cx in [x0 + inset] + [column + inset for column in columns] + [x1 - inset - size]:
         layout.add("mcon", cx, near + inset, cx + mcon, near + inset + mcon)
         rx = cx - (width - mcon) // 2
-        layout.risers.append(Riser(layout.body, rx, rx + width,
-                                   near + inset - nm(rules.M1_ENCLOSE_MCON_END)))
+        layout.risers.append(Riser(layout.body, rx, rx + width, start))
 
-    # List the row's nets, body first
-    layout.nets = [layout.body]
-    for stack in stacks:
-        for net in stack.gate_nets + [r.net for r in stack.regions]:
-            if net not in layout.nets:
-                layout.nets.append(net)
     return layout
 
 
@@ -272,7 +318,15 @@ def read_cell(name, cell):
     wires = cell.get("wires") or {}
     if not isinstance(wires, dict):
         raise ValueError(f"cell {name}: wires must map nets to widths in um")
-    return ports, rows, wires
+    mirror = {}
+    for pair in cell.get("mirrored") or []:
+        if (not isinstance(pair, list) or len(pair) != 2 or not all(isinstance(n, str) for n in pair)
+                or pair[0] == pair[1]):
+            raise ValueError(f"cell {name}: mirrored pair {pair!r} is not two different net names")
+        for net, image in (pair, reversed(pair)):
+            if mirror.setdefault(net, image) != image:
+                raise ValueError(f"cell {name}: net {net} is mirrored onto both {mirror[net]} and {image}")
+    return ports, rows, wires, mirror
 
 
 def via_cuts(x0, x1, y0, y1):
@@ -284,10 +338,54 @@ def via_cuts(x0, x1, y0, y1):
     return [kdb.Box(x, y, x + via, y + via) for x in xs for y in ys]
 
 
+def band_order(nets, mirror):
+    """Return the track nets of one row's band from the row outwards, and whether it holds a mirrored pair.
+
+    A band with mirrored pairs is a palindrome of like neighbours. The first net (the body) lies at both ends,
+    so that the row below and the other band or the open side above see the same net. The last other
+    unpaired net lies in the middle and the rest once on each side inside the body, and each pair's two nets
+    lie at equal distance from the middle, the first pair innermost.
+    """
+    pairs, singles = [], []
+    for net in nets:
+        image = mirror.get(net)
+        if image is None or image not in nets:
+            singles.append(net)
+        elif not any(image in pair for pair in pairs):
+            pairs.append((net, image))
+    if not pairs:
+        return list(nets), False
+    outer, middle = singles[:1] + singles[1:-1], singles[-1:] if len(singles) > 1 else []
+    lower, upper = [a for a, _ in reversed(pairs)], [b for _, b in pairs]
+    return outer + lower + middle + upper + list(reversed(outer)), True
+
+
+def riser_reach(track):
+    """Return how far past the far edge of a track a riser reaches over its via1 cuts, in nm."""
+    cuts = via_cuts(0, riser_width(), track.y0, track.y1)
+    return max(c.top for c in cuts) + nm(rules.M1_ENCLOSE_VIA_END) - track.y1
+
+
+def joint_sides(shared, mirror, symmetric):
+    """Return the nets joined left of the rows and right of them, each from the rows outwards."""
+    if not symmetric:
+        return shared, []
+    left, right, singles = [], [], []
+    for net in shared:
+        image = mirror.get(net)
+        if image in shared:
+            if image not in left:
+                left.append(net)
+                right.append(image)
+        else:
+            singles.append(net)
+    return left + singles, right + singles
+
+
 def draw_cell(name, cell):
     """Return the layout of a cell and the facts of its drawing."""
-    ports, row_entries, wires = read_cell(name, cell)
-    rows = [build_row(i, row) for i, row in enumerate(row_entries)]
+    ports, row_entries, wires, mirror = read_cell(name, cell)
+    rows = [build_row(i, row, mirror) for i, row in enumerate(row_entries)]
     names = [s.name for row in rows for s in row.stacks]
     for stack_name in names:
         if names.count(stack_name) > 1:
@@ -299,11 +397,21 @@ def draw_cell(name, cell):
     for port in ports:
         if port not in used:
             raise ValueError(f"cell {name}: port {port} is on no net of the rows")
+    for net, image in mirror.items():
+        if net not in used:
+            raise ValueError(f"cell {name}: mirrored net {net} is on no row")
+        if net in used and image in used and track_width(net, wires, net in ports) != track_width(
+                image, wires, image in ports):
+            raise ValueError(f"cell {name}: the mirrored nets {net} and {image} have tracks of different widths")
+
+    # Order each row's band of tracks, the upper row's facing it from above
+    bands = [band_order(row.nets, mirror) for row in rows]
+    symmetric = any(full for _, full in bands)
+    groups = [bands[0][0]]
+    if len(rows) == 2:
+        groups.append(list(reversed(bands[1][0])))
 
     # Stack the tracks above the bottom row, then the upper row's own tracks
-    groups = [rows[0].nets]
-    if len(rows) == 2:
-        groups.append(list(reversed(rows[1].nets)))
     riser_end = nm(rules.M1_ENCLOSE_VIA_END) - nm(rules.M2_ENCLOSE_VIA)
     group_gap = nm(rules.M1_SPACE) + 2 * riser_end
     tracks = {}
@@ -311,18 +419,22 @@ def draw_cell(name, cell):
     previous = None
     for g, nets in enumerate(groups):
         for i, net in enumerate(nets):
-            width = track_width(net, wires)
+            width = track_width(net, wires, net in ports)
             if previous is not None:
                 space = track_space(previous, width)
                 y += max(space, group_gap) if i == 0 else space
-            tracks[(g, net)] = Track(net, g, y, y + width)
+            tracks.setdefault((g, net), []).append(Track(net, g, y, y + width))
             y += width
             previous = width
+    band_tracks = [[t for (g, _), found in tracks.items() if g == index for t in found]
+                   for index in range(len(groups))]
 
-    # Mirror the upper row so that its gate contacts face the channel
+    # Centre the rows on one axis and mirror the upper row so that its gate contacts face the channel
     placements = [kdb.Trans()]
     if len(rows) == 2:
-        placements.append(kdb.Trans(0, True, 0, y + rows[1].extent().top))
+        lower, upper = rows[0].extent(), rows[1].extent()
+        shift = snap((lower.left + lower.right - upper.left - upper.right) // 2)
+        placements.append(kdb.Trans(0, True, shift, y + upper.top))
 
     shapes = []
     for row, trans in zip(rows, placements):
@@ -336,42 +448,65 @@ def draw_cell(name, cell):
                 well += box
         shapes.append(("nwell", well))
 
-    # Run every riser to its track and drop via1 there
+    # Run every riser to its tracks and drop via1 there
+    # In a band with mirrored pairs every riser crosses the whole band, so that the risers of both nets of a
+    # pair cross the same tracks.
     vias = []
-    riser_lefts = []
+    riser_lefts, riser_rights = [], []
     for g, (row, trans) in enumerate(zip(rows, placements)):
+        full = bands[g][1]
+        far = max(band_tracks[g], key=lambda t: t.y1) if g == 0 else min(band_tracks[g], key=lambda t: t.y0)
         for riser in row.all_risers():
             start = (trans * kdb.Point(riser.x0, riser.y0)).y
-            track = tracks[(g, riser.net)]
-            cuts = via_cuts(riser.x0, riser.x1, track.y0, track.y1)
+            x0, x1 = riser.x0 + trans.disp.x, riser.x1 + trans.disp.x
+            cuts = [c for track in tracks[(g, riser.net)] for c in via_cuts(x0, x1, track.y0, track.y1)]
             vias += cuts
             if g == 0:
                 top = max(c.top for c in cuts) + nm(rules.M1_ENCLOSE_VIA_END)
-                shapes.append(("met1", kdb.Box(riser.x0, start, riser.x1, top)))
+                if full:
+                    top = max(top, far.y1 + riser_reach(far))
+                shapes.append(("met1", kdb.Box(x0, start, x1, top)))
             else:
                 bottom = min(c.bottom for c in cuts) - nm(rules.M1_ENCLOSE_VIA_END)
-                shapes.append(("met1", kdb.Box(riser.x0, bottom, riser.x1, start)))
-            riser_lefts.append(riser.x0)
+                if full:
+                    bottom = min(bottom, far.y0 - riser_reach(far))
+                shapes.append(("met1", kdb.Box(x0, bottom, x1, start)))
+            riser_lefts.append(x0)
+            riser_rights.append(x1)
 
-    # Join the two tracks of a net that both rows use, left of every riser
-    shared = [net for net in groups[0] if len(groups) == 2 and net in groups[1]]
-    right = min(riser_lefts) - nm(rules.M1_SPACE)
-    for net in shared:
-        left = right - riser_width()
-        lower, upper = tracks[(0, net)], tracks[(1, net)]
-        low_cuts = via_cuts(left, right, lower.y0, lower.y1)
-        high_cuts = via_cuts(left, right, upper.y0, upper.y1)
-        vias += low_cuts + high_cuts
-        shapes.append(("met1", kdb.Box(left, min(c.bottom for c in low_cuts) - nm(rules.M1_ENCLOSE_VIA_END),
-                                       right, max(c.top for c in high_cuts) + nm(rules.M1_ENCLOSE_VIA_END))))
-        right = left - nm(rules.M1_SPACE)
+    # Join the tracks of a net that both rows use, beside every riser
+    # With mirrored pairs the two nets of a pair are joined on opposite sides, other nets on both, and every
+    # joint crosses both bands whole.
+    shared = [net for net in dict.fromkeys(groups[0]) if len(groups) == 2 and net in groups[1]]
+    left_nets, right_nets = joint_sides(shared, mirror, symmetric)
+    lowest = min(t.y0 for found in tracks.values() for t in found)
+    highest = max(t.y1 for found in tracks.values() for t in found)
+    edge = {"left": min(riser_lefts) - nm(rules.M1_SPACE), "right": max(riser_rights) + nm(rules.M1_SPACE)}
+    for side, nets in (("left", left_nets), ("right", right_nets)):
+        for net in nets:
+            if side == "left":
+                x1 = edge["left"]
+                x0 = x1 - riser_width()
+                edge["left"] = x0 - nm(rules.M1_SPACE)
+            else:
+                x0 = edge["right"]
+                x1 = x0 + riser_width()
+                edge["right"] = x1 + nm(rules.M1_SPACE)
+            cuts = [c for g in (0, 1) for track in tracks[(g, net)] for c in via_cuts(x0, x1, track.y0, track.y1)]
+            vias += cuts
+            bottom = min(c.bottom for c in cuts) - nm(rules.M1_ENCLOSE_VIA_END)
+            top = max(c.top for c in cuts) + nm(rules.M1_ENCLOSE_VIA_END)
+            if symmetric:
+                bottom, top = min(bottom, lowest - riser_end), max(top, highest + riser_end)
+            shapes.append(("met1", kdb.Box(x0, bottom, x1, top)))
 
     # Draw the tracks over every via
     shapes += [("via", cut) for cut in vias]
     track_left = min(c.left for c in vias) - nm(rules.M2_ENCLOSE_VIA_END)
     track_right = max(c.right for c in vias) + nm(rules.M2_ENCLOSE_VIA_END)
-    for track in tracks.values():
-        shapes.append(("met2", kdb.Box(track_left, track.y0, track_right, track.y1)))
+    for found in tracks.values():
+        for track in found:
+            shapes.append(("met2", kdb.Box(track_left, track.y0, track_right, track.y1)))
 
     # Move the cell to the origin and mark its boundary
     extent = kdb.Box()
@@ -382,10 +517,11 @@ def draw_cell(name, cell):
     extent = extent.transformed(move)
     shapes.append(("boundary", extent))
 
-    # Label the ports on their tracks
+    # Label the ports on their middle tracks
     labels = []
     for port in ports:
-        track = tracks.get((0, port)) or tracks[(1, port)]
+        found = tracks.get((0, port)) or tracks[(1, port)]
+        track = found[len(found) // 2]
         point = kdb.Point(snap((track_left + track_right) // 2), snap((track.y0 + track.y1) // 2))
         labels.append((port, move * point))
 
@@ -459,10 +595,12 @@ def drawn_facts(name, rows, placements, move, tracks, extent):
                              "columns": r.columns, "mcons": r.mcons} for r in stack.regions],
             })
         facts["rows"].append(row_facts)
-    for track in tracks.values():
-        facts["tracks"].append({"net": track.net, "row": track.group,
-                                "y_um": [(track.y0 + move.disp.y) / 1000,
-                                         (track.y1 + move.disp.y) / 1000]})
+    for found in tracks.values():
+        for track in found:
+            facts["tracks"].append({"net": track.net, "row": track.group,
+                                    "y_um": [(track.y0 + move.disp.y) / 1000,
+                                             (track.y1 + move.disp.y) / 1000]})
+    facts["tracks"].sort(key=lambda t: t["y_um"])
     return facts
 
 

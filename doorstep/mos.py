@@ -302,8 +302,24 @@ def gate_order(fingers):
     return list(dict.fromkeys(f.gate for f in fingers))
 
 
-def build_stack(stack, model):
-    """Return the shapes of one stack, with the diffusion's lower left corner at 0, 0."""
+def split_gates(gate_nets, ends, mirror):
+    """True where a stack's two gate nets are a mirrored pair and both its ends lie on one unmirrored net.
+
+    The two risers then stand at opposite ends, each beside a region of that net. A stack that ends on a
+    mirrored net keeps both risers at the right end, because a riser at each end would sit beside only one
+    net of the pair.
+    """
+    mirror = mirror or {}
+    return (len(gate_nets) == 2 and mirror.get(gate_nets[0]) == gate_nets[1]
+            and ends[0] == ends[1] and ends[0] not in mirror)
+
+
+def build_stack(stack, model, mirror=None):
+    """Return the shapes of one stack, with the diffusion's lower left corner at 0, 0.
+
+    Where the two gate nets are a mirrored pair, the first is lifted at the left end and the second at the
+    right end, and each strap spans every active gate, so that both straps and risers are mirror images.
+    """
     name, fingers, end_columns, dummies = read_stack(stack, model)
     polarity = rules.POLARITY[model]
     width = fingers[0].width
@@ -391,14 +407,25 @@ def build_stack(stack, model):
     top = max(b.top for b in heads)
     layout.add("npc", min(b.left for b in heads) - npc, head - npc,
                max(b.right for b in heads) + npc, top + npc)
+    lifted = layout.gate_nets
+    if split_gates(layout.gate_nets, (fingers[0].left, fingers[-1].right), mirror):
+        lifted = layout.gate_nets[1:]
+        net = layout.gate_nets[0]
+        low = strap_bottom[net]
+        riser_right = min(r.x0 for r in layout.risers) - nm(rules.M1_SPACE)
+        riser_left = riser_right - riser_width()
+        mcon_left = riser_left + (riser_width() - mcon) // 2
+        layout.add("mcon", mcon_left, low, mcon_left + mcon, low + mcon)
+        layout.add("li", mcon_left, low, heads[-1].right + nm(rules.LI_ENCLOSE_LICON_END), low + size)
+        layout.risers.append(Riser(net, riser_left, riser_right, low - nm(rules.M1_ENCLOSE_MCON_END)))
     riser_left = max(r.x1 for r in layout.risers) + nm(rules.M1_SPACE)
-    for net in layout.gate_nets:
+    for net in lifted:
         low = strap_bottom[net]
         riser_right = riser_left + riser_width()
         mcon_left = riser_left + (riser_width() - mcon) // 2
+        first = heads[0] if lifted is not layout.gate_nets else straps[net][0]
         layout.add("mcon", mcon_left, low, mcon_left + mcon, low + mcon)
-        layout.add("li", straps[net][0].left - nm(rules.LI_ENCLOSE_LICON_END), low,
-                   mcon_left + mcon, low + size)
+        layout.add("li", first.left - nm(rules.LI_ENCLOSE_LICON_END), low, mcon_left + mcon, low + size)
         layout.risers.append(Riser(net, riser_left, riser_right,
                                    low - nm(rules.M1_ENCLOSE_MCON_END)))
         riser_left = riser_right + nm(rules.M1_SPACE)

@@ -145,14 +145,28 @@ def stack_gap(levels):
                strap + rules.LI_SPACE - rules.DIFF_ENCLOSE_LICON)
 
 
-def ring_sides(levels):
-    """(left, right) space inside the tap ring beside the first and the last diffusion of a row."""
-    metal, strap = stack_sides(levels)
+def side_space(risers):
+    """Space from a diffusion end to the inner edge of a tap ring side or column, past this many gate risers."""
     metal_clear = rules.M1_SPACE + um(mos.riser_width() - draw.tap_width()) / 2
     li_clear = rules.LI_SPACE + rules.TAP_ENCLOSE_LICON
-    left = max(rules.DIFF_SPACE, riser_overhang() + metal_clear, li_clear - rules.DIFF_ENCLOSE_LICON)
-    right = max(rules.DIFF_SPACE, metal + metal_clear, strap + li_clear)
-    return left, right
+    if not risers:
+        return max(rules.DIFF_SPACE, riser_overhang() + metal_clear, li_clear - rules.DIFF_ENCLOSE_LICON)
+    metal, strap = stack_sides(risers)
+    return max(rules.DIFF_SPACE, metal + metal_clear, strap + li_clear)
+
+
+def ring_sides(left_risers, right_risers):
+    """(left, right) space inside the tap ring beside the first and the last diffusion of a row."""
+    return side_space(left_risers), side_space(right_risers)
+
+
+def gate_sides(stack, mirror):
+    """(left, right) gate risers of a stack: every gate net at the right end, or a mirrored pair split."""
+    fingers = stack["fingers"]
+    nets = list(dict.fromkeys(f["gate"] for f in fingers))
+    if mos.split_gates(nets, (fingers[0]["left"], fingers[-1]["right"]), mirror):
+        return 1, 1
+    return 0, len(nets)
 
 
 def contact_tap_space(polarity):
@@ -200,12 +214,14 @@ def row_nets(row):
     return nets
 
 
-def row_footprint(row, constants_of):
+def row_footprint(row, constants_of, mirror=None):
     """Predicted outline of one row in um: its tap ring, implant or well, and the stacks inside.
 
-    Returns {"left", "right", "ring_left", "height", "nets", "diffusion"} (diffusion in um2), with x measured
-    from the first diffusion's left end. constants_of(model, length, end_columns) gives (K_i, K_e).
+    Returns {"left", "right", "ring_left", "ring_right", "height", "nets", "diffusion", "tap"} (diffusion in
+    um2), with x measured from the first diffusion's left end. A row whose nets hold a mirrored pair has a tap
+    column between every two stacks. constants_of(model, length, end_columns) gives (K_i, K_e).
     """
+    mirror = mirror or {}
     model = mos.model_name(row["device"])
     polarity = rules.POLARITY[model]
     stacks = row["stacks"]
@@ -213,7 +229,7 @@ def row_footprint(row, constants_of):
         raise ValueError(f"a row of {model} has no stacks")
 
     # Find each stack's diffusion length from its area
-    areas, lengths, levels, heights = [], [], [], []
+    areas, lengths, levels, heights, sides = [], [], [], [], []
     for stack in stacks:
         fingers = stack["fingers"]
         first = fingers[0]
@@ -223,31 +239,42 @@ def row_footprint(row, constants_of):
         lengths.append(areas[-1] / width)
         levels.append(len(dict.fromkeys(f["gate"] for f in fingers)))
         heights.append(width + ring_above(polarity, levels[-1]))
+        sides.append(gate_sides(stack, mirror))
 
-    # Add the spaces between stacks and the ring's inner sides
-    left, right = ring_sides(levels[-1])
-    span = sum(lengths) + sum(stack_gap(level) for level in levels[:-1])
+    # Add the spaces between stacks, or the tap columns, and the ring's inner sides
+    nets = row_nets(row)
+    ring = um(draw.tap_width())
+    columns = len(stacks) - 1 if draw.band_order(nets, mirror)[1] else 0
+    left, right = ring_sides(sides[0][0], sides[-1][1])
+    if columns:
+        gaps = [side_space(a[1]) + ring + side_space(b[0]) for a, b in zip(sides, sides[1:])]
+    else:
+        gaps = [stack_gap(level) for level in levels[:-1]]
+    span = sum(lengths) + sum(gaps)
     below = ring_below(polarity, any(stack["dummies"] for stack in stacks))
     inner_height = max(heights) + below
 
     # Add the tap ring and the implant or well around it
-    ring = um(draw.tap_width())
     outside = ring + outline_margin(polarity)
     return {"left": -(left + outside), "right": span + right + outside, "ring_left": -(left + ring),
-            "height": inner_height + 2 * outside, "nets": row_nets(row), "diffusion": sum(areas),
-            "tap": tap_ring(row["body"], polarity, left + span + right, inner_height, ring)}
+            "ring_right": span + right + ring, "height": inner_height + 2 * outside, "nets": nets,
+            "diffusion": sum(areas),
+            "tap": tap_ring(row["body"], polarity, left + span + right, inner_height, ring, columns)}
 
 
-def tap_ring(body, polarity, width, height, ring):
-    """The tap ring of a row as diffusion on its body net: an n-tap around PMOS, a p-tap around NMOS.
+def tap_ring(body, polarity, width, height, ring, columns=0):
+    """The tap ring of a row, with its columns, as diffusion on its body net: an n-tap around PMOS, a p-tap
+    around NMOS.
 
     Magic keeps n-tap with n-diffusion and p-tap with p-diffusion, so the ring adds to the node total of
-    devices of the other polarity whose diffusion lies on the body net.
+    devices of the other polarity whose diffusion lies on the body net. Each column splits the ring's hole
+    in two.
     """
     outer_width, outer_height = width + 2 * ring, height + 2 * ring
+    holes = width - columns * ring
     return {"net": body, "diffusion": "ndiff" if polarity == "p" else "pdiff",
-            "area": round(outer_width * outer_height - width * height, 6),
-            "perimeter": round(2 * (outer_width + outer_height) + 2 * (width + height), 6)}
+            "area": round(outer_width * outer_height - holes * height, 6),
+            "perimeter": round(2 * (outer_width + outer_height) + 2 * holes + 2 * (columns + 1) * height, 6)}
 
 
 def riser_end(track):
@@ -264,34 +291,46 @@ def riser_end(track):
     return max(0.0, um(rules.nm(rules.M1_ENCLOSE_VIA_END) - enclose - slack))
 
 
-def track_heights(nets, wires):
+def track_heights(nets, wires, ports=()):
     """Height of the met2 tracks of one group of nets, spaces between them included."""
-    widths = [um(draw.track_width(net, wires)) for net in nets]
+    widths = [um(draw.track_width(net, wires, net in ports)) for net in nets]
     spaces = [um(draw.track_space(rules.nm(a), rules.nm(b))) for a, b in zip(widths, widths[1:])]
     return sum(widths) + sum(spaces), widths
+
+
+def mirror_of(cell):
+    """{net: net} of a sized cell's mirrored pairs."""
+    mirror = {}
+    for a, b in cell.get("mirrored") or []:
+        mirror[a], mirror[b] = b, a
+    return mirror
 
 
 def footprint(cell, constants_of=constants):
     """Predicted bounding box of a sized cell: {"width_um", "height_um", "area_um2", "diffusion_um2"}.
 
     Each stack's diffusion length is its area (Eq. 25 or 26) over W_d, and the rows add the rule-derived
-    margins of the MOS primitive: gate-net risers, spaces between stacks, contact and strap levels, the tap
-    ring with its clearances, implant and well, the met2 tracks of every net and the second row. No shape
-    is built. constants_of(model, length, end_columns) gives (K_i, K_e).
+    margins of the MOS primitive: gate-net risers, spaces between stacks or tap columns, contact and strap
+    levels, the tap ring with its clearances, implant and well, the met2 tracks of every net and the second
+    row, centred on the first. No shape is built. constants_of(model, length, end_columns) gives (K_i, K_e).
     """
     entries = cell.get("rows") or []
     if not 1 <= len(entries) <= 2:
         raise ValueError(f"{len(entries)} rows given, the drawing takes 1 or 2")
     wires = cell.get("wires") or {}
-    rows = [row_footprint(row, constants_of) for row in entries]
+    ports = cell.get("ports") or []
+    mirror = mirror_of(cell)
+    rows = [row_footprint(row, constants_of, mirror) for row in entries]
 
     # Stack the tracks of the lower row, then those of the upper row, facing each other
     group_gap = rules.M1_SPACE + 2 * (rules.M1_ENCLOSE_VIA_END - rules.M2_ENCLOSE_VIA)
-    groups = [rows[0]["nets"]] + ([list(reversed(rows[1]["nets"]))] if len(rows) == 2 else [])
+    bands = [draw.band_order(row["nets"], mirror) for row in rows]
+    symmetric = any(full for _, full in bands)
+    groups = [bands[0][0]] + ([list(reversed(bands[1][0]))] if len(rows) == 2 else [])
     height = sum(row["height"] for row in rows)
     last_widths = []
     for nets in groups:
-        tracks, widths = track_heights(nets, wires)
+        tracks, widths = track_heights(nets, wires, ports)
         if last_widths:
             space = um(draw.track_space(rules.nm(last_widths[-1]), rules.nm(widths[0])))
             height += max(space, group_gap)
@@ -300,15 +339,29 @@ def footprint(cell, constants_of=constants):
     if len(rows) == 1:
         height += riser_end(last_widths[-1])
 
-    # Widen the cell left of both rows where their shared nets are joined
-    left = min(row["left"] for row in rows)
-    right = max(row["right"] for row in rows)
-    shared = [net for net in groups[0] if len(groups) == 2 and net in groups[1]]
-    if shared:
-        riser = um(mos.riser_width())
-        body_riser = min(row["ring_left"] for row in rows) + rules.TAP_ENCLOSE_LICON - riser_margin()
-        joint = body_riser - len(shared) * (rules.M1_SPACE + riser)
-        left = min(left, joint + (riser - rules.VIA_SIZE) / 2 - rules.M2_ENCLOSE_VIA_END)
+    # Centre the upper row on the lower one, on the drawing's grid
+    shifts = [0]
+    if len(rows) == 2:
+        a = rules.nm(rows[0]["left"]) - rules.nm(rows[1]["left"])
+        b = rules.nm(rows[0]["right"]) - rules.nm(rows[1]["right"])
+        shifts.append(um(mos.snap((a + b) // 2)))
+    left = min(row["left"] + shift for row, shift in zip(rows, shifts))
+    right = max(row["right"] + shift for row, shift in zip(rows, shifts))
+
+    # Widen the cell beside both rows where their shared nets are joined
+    shared = [net for net in dict.fromkeys(groups[0]) if len(groups) == 2 and net in groups[1]]
+    on_left, on_right = draw.joint_sides(shared, mirror, symmetric)
+    riser = um(mos.riser_width())
+    step = rules.M1_SPACE + riser
+    overhang = (riser - rules.VIA_SIZE) / 2 - rules.M2_ENCLOSE_VIA_END
+    if on_left:
+        body_riser = min(row["ring_left"] + shift for row, shift in zip(rows, shifts)) + rules.TAP_ENCLOSE_LICON \
+            - riser_margin()
+        left = min(left, body_riser - len(on_left) * step + overhang)
+    if on_right:
+        body_riser = max(row["ring_right"] + shift for row, shift in zip(rows, shifts)) - rules.TAP_ENCLOSE_LICON \
+            + riser_margin()
+        right = max(right, body_riser + len(on_right) * step - overhang)
 
     # Round to the database unit of the drawing
     width, height = round(right - left, 3), round(height, 3)
@@ -318,7 +371,7 @@ def footprint(cell, constants_of=constants):
 
 def taps(cell, constants_of=constants):
     """[tap] of a sized cell: the tap ring of every row with its net, diffusion type, area and perimeter."""
-    return [row_footprint(row, constants_of)["tap"] for row in cell.get("rows") or []]
+    return [row_footprint(row, constants_of, mirror_of(cell))["tap"] for row in cell.get("rows") or []]
 
 
 def cell_prediction(cell):

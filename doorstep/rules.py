@@ -68,6 +68,11 @@ M2_ENCLOSE_VIA = 0.055             # m2.4
 M2_ENCLOSE_VIA_END = 0.085         # m2.5
 WIDE_METAL = 3.0                   # m2.3ab
 
+# Via 2 landing on a met2 port track
+VIA2_SIZE = 0.20                   # via2.1a
+M2_ENCLOSE_VIA2 = 0.04             # via2.4
+M2_ENCLOSE_VIA2_END = 0.085        # via2.4a
+
 
 def nm(value):
     """Return a length in um as whole nanometres."""

@@ -6,7 +6,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from doorstep import capacitance, diffusion, draw, folding, junction, kit, netlist, predict, rules
+from doorstep import capacitance, diffusion, draw, folding, junction, kit, netlist, predict, rules, twins
 
 GROUP_KEYS = {"name", "cell", "devices", "pattern", "node", "bias", "dummies", "folds", "end_columns", "scenario"}
 CHOICE_ATTEMPTS = 8
@@ -590,7 +590,23 @@ def cell_dict(cell, circuit, groups, results):
         stacks = [stack_dict(groups[name], results[name], index, fingers)
                   for name in row for index, fingers in enumerate(results[name]["stacks"])]
         rows.append({"device": models.pop(), "body": bodies.pop(), "stacks": stacks})
-    return {"ports": circuit.ports, "rows": rows}
+    return {"ports": circuit.ports, "rows": rows, "mirrored": mirrored_pairs(groups, results, rows)}
+
+
+def mirrored_pairs(groups, results, rows):
+    """[[a, b]] of the nets that the cell's common-centroid groups mirror, named as the rows name them."""
+    found = [{"pattern": group.pattern,
+              "devices": {short_name(d): {"total_width": d.total_width, "length": d.length, "pins": d.pins}
+                          for d in results[name]["devices"]}}
+             for name, group in groups.items()]
+    names = {}
+    for row in rows:
+        for stack in row["stacks"]:
+            for finger in stack["fingers"]:
+                for net in (finger["gate"], finger["left"], finger["right"]):
+                    names.setdefault(net.lower(), net)
+    return [[names[a], names[b]] for a, b in twins.pairs(twins.mirrored_nets(found))
+            if a in names and b in names]
 
 
 def group_summary(group, result):

@@ -481,18 +481,20 @@ def shape_digest(layout):
     return hashlib.sha256("\n".join(sorted(lines)).encode()).hexdigest()
 
 
-# Digests of the single-gate cells as drawn before stacks took more than one gate net
-SINGLE_GATE_DIGESTS = {
-    "nends": "1645b8892628b440ab0b5c7df76ebdb0b852d7198fd65513f54c58263e5989d4",
-    "pair": "479a21a99aad7c6839dcbc563143c52167f07a1aa9d4b4727e55e35ad257dc76",
-    "pstack": "1ae7cf2e66d8b020fe04bae938899bfdff190654046e4e6f83273b0861d1e5f2",
-    "tail": "c3aa4711a096ff563d31848456482930afd6bafc0322009a30873dfa2f2ce728",
-    "vga_pair": "479a21a99aad7c6839dcbc563143c52167f07a1aa9d4b4727e55e35ad257dc76",
-    "vga_tail": "58a003a1ce87c240adcdcff7719c73b852645a2f0f06560aa4b4eedd8f3c4ccb",
+# Digests of the cells as drawn once matched cells were given equal wiring (port tracks that take a via2,
+# bands of like neighbours, tap columns between the stacks of a matched row); a change that moves any
+# shape of them must renew these on purpose
+DRAWN_DIGESTS = {
+    "nends": "16a2b68356682aaaeed8dd977be53f54c0cbb1748e7068e4b4766cae8d686e9d",
+    "pair": "2a2328f988dccc361560bcbacc165ad3a634435aad4b2e6efb90f1b4cd502647",
+    "pstack": "1327404f204f57603dea9518699604c84c6a56f6e14daa370da898376c3a8e39",
+    "tail": "6db20e316d35f9da8ecdd73b28d9898a91b2383a0a5f37994d0838ab7dc4c156",
+    "vga_pair": "113e75781147c6fa8101dd53df71fbf716d6bcceded4f4c800d3ca47dc74e69b",
+    "vga_tail": "6fef3bf58247343026701b8c4802f1e2ef4b6962bea127a2458da9dc31d4749b",
 }
 
 
-def test_single_gate_cells_unchanged():
+def test_drawn_cells_unchanged():
     sized = sizing.size(sizing.read_plan("tests/cases/layouts/vga_cells.toml"))
     cells = {name: make() for name, make in CELLS.items()}
     cells.update(sized["cells"])
@@ -500,7 +502,7 @@ def test_single_gate_cells_unchanged():
         layout, _ = draw_cell(name, cell)
         found = shape_digest(layout)
         print(f"{name}: {found[:16]}")
-        assert found == SINGLE_GATE_DIGESTS[name]
+        assert found == DRAWN_DIGESTS[name]
 
 
 def series_stack(gates, width=2.0, dummies=True):

@@ -122,10 +122,13 @@ def test_footprint_of_one_stack_by_hand():
     row = 0.125 + tap + below + 2.0 + above + tap + 0.125
     assert row == pytest.approx(3.615)
 
-    print("met2 tracks of vss, g, a and b at 0.26 um and m2.2, and the last riser's via.5a past the top track")
-    tracks = 4 * (0.15 + 2 * 0.055) + 3 * 0.14
-    height = row + tracks + (0.085 - 0.055)
-    assert height == pytest.approx(5.105)
+    print("met2 port tracks of vss, g, a and b wide enough for a via2 landing, at m2.2, and the last riser's")
+    print("via.5a past the top track, whose via1 sits 0.01 um above its m2.4 enclosure")
+    port = 0.2 + 2 * 0.04                 # via2.1a and via2.4
+    tracks = 4 * port + 3 * 0.14
+    cut_top = 0.055 + 0.01 + 0.15         # m2.4, half the slack of 0.28 - 0.11 - 0.15, via.1a
+    height = row + tracks + (cut_top + 0.085 - port)
+    assert height == pytest.approx(5.175)
 
     found = predict.footprint(solo_cell())
     print(f"predicted {found}")
@@ -175,12 +178,17 @@ def random_cell(chooser):
     cell = {"ports": [], "rows": rows}
     if chooser.random() < 0.3:
         cell["wires"] = {chooser.choice(["a", "b", "g1"]): chooser.choice([0.3, 1.0, 3.0, 3.5])}
+    if chooser.random() < 0.5:
+        cell["mirrored"] = chooser.choice([[["a", "b"]], [["g1", "g2"]], [["a", "b"], ["g1", "g2"]]])
+        used = {net for row in rows for stack in row["stacks"] for finger in stack["fingers"]
+                for net in (finger["gate"], finger["left"], finger["right"], row["body"])}
+        cell["ports"] = sorted(net for net in used if chooser.random() < 0.5)
     return cell
 
 
 def test_footprint_matches_random_drawings():
     chooser = random.Random(7)
-    checked = 0
+    checked, mirrored = 0, 0
     while checked < 150:
         cell = random_cell(chooser)
         try:
@@ -191,7 +199,9 @@ def test_footprint_matches_random_drawings():
         assert (found["width_um"], found["height_um"]) == pytest.approx((drawn["width_um"], drawn["height_um"]),
                                                                         abs=1e-6), cell
         checked += 1
-    print(f"{checked} random cells of one or two rows predicted exactly")
+        mirrored += bool(cell.get("mirrored"))
+    print(f"{checked} random cells of one or two rows predicted exactly, {mirrored} with mirrored pairs")
+    assert mirrored > 30
 
 
 def test_footprint_refuses_three_rows():
