@@ -750,11 +750,12 @@ xschem case cells) pass drc, lvs and pex in CI.
        the lower strap, so the gate wiring is not symmetric. Its extraction
        gave d1 to inn 0.85 fF against d2 to inp 0.07 fF.
      - medium
-     - None yet. The VGA pair is drawn as separate islands and is not
-       affected. A symmetric strap order, or the two nets on opposite sides
-       of the row, is the candidate.
-     - Listed with no test. The figures come from the scratch extraction
-       of the drawing test cells, outside CI.
+     - The band, riser and gate riser rules of "Equal wiring of matched
+       cells" in "Changes to the plan". cs_pair now gives d1 to inn 0.18 fF
+       against d2 to inp 0.09 fF (1.8 %). The straps still lie at two
+       heights (M4).
+     - ``tests/test_wiring_symmetry.py::test_case_repaired`` (cs_pair);
+       ``stacks:spec:wiring_symmetry_open`` for what remains.
    * - T10
      - The first mirror-symmetric trail of the Figure 6 chain at N_F = 2
        started on D1, so the matched internal nodes D1 and D2 carried 42 and
@@ -872,9 +873,10 @@ balanced stack ends was added while the review ran and was not part of it.
        every net takes a full-width strap level even when the gates do not
        overlap (a and b of a NAND).
      - low
-     - None yet; listed with T9. Levels could be assigned by overlap and
-       two nets placed on opposite sides of the diffusion.
-     - Listed with no test.
+     - For a mirrored pair of gate nets each strap now spans every active
+       gate and the risers stand at opposite ends (M4, M7). Levels are not
+       assigned by overlap.
+     - Listed with no test for the NAND; M4 for the pair.
    * - V9
      - Refusals did not name the N_F that works, and "drawn" does not show
        "clean".
@@ -1147,3 +1149,182 @@ simulated.
      - low
      - None; signoff gives command benches no path to the layout it used.
      - Listed.
+
+Review of the Blocks section
+----------------------------
+
+One reviewer read the Blocks section of the plan against the whole plan, the
+requirements and the specification, read the Magic extractions of vga_pair
+and vga_tail, and ran a reduced AC bench of the pair and tail with the
+sources, loads, sense resistors, the code-7 network and a 100 fF load. Rows
+B1 to B4 belong to the assembled block, so each names its row in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - The extracted pair puts 19.4 fF of wiring on outn and 18.5 fF on
+       outp, which cost 2.2 % of bandwidth at the ss, -40 C crossing of the
+       reduced bench. Full-width port tracks through the source, load and
+       loop cells and a met4 trunk add 11 to 25 fF per output and take the
+       ss corner from 160 to about 145 MHz.
+     - high
+     - Output ports are stubs under their columns, labelled over the loads,
+       with a 6 fF block budget per output that the block check enforces.
+       The schematic keeps 10 % bandwidth margin at ss and ff and 5 % at the
+       crossings. Note that the equal-wiring repair raised each output of
+       the pair to 21.0 fF (M5).
+     - The block check is not built yet (``plan:bench:block_check``), and
+       spec:bandwidth waits for the assembled VGA (``vga:spec:bandwidth``).
+   * - B2
+     - Two MiM cells at the capm spacing leave their bottom plates 0.56 um
+       apart against capm.2b (1.2 um), and a met3 column 0.4 um from a
+       plate breaks capm.2b_a.
+     - high
+     - met3 and capm count among the layers that set instance spacing,
+       plates stay 1.2 um apart, and the router keeps met3 1.2 um from a
+       plate.
+     - drc of the assembled block (``plan:cell:vga``, ``plan:cell:vga_mim``).
+   * - B3
+     - Every via2 and via3 cut is 8 Ohm, so single cuts on s1 and s2 add
+       48 to 64 Ohm to the 533 Ohm code-7 network (top step 2.83 to
+       2.87 dB), and two cuts on the tail's vss path give 10 to 14 mV of
+       drop against the 8 mV that M5 keeps above saturation. signoff
+       extracts no resistance unless parasitics = "rc".
+     - medium
+     - Widths and cut counts from the larger of the current and a resistance
+       budget (5 Ohm per side on s1 and s2, 2 mV of vss drop), and the block
+       extracted with parasitics = "rc".
+     - ``plan:sizer:wire_widths`` and ``plan:run:block_rc``; the steps and
+       ac rows after extraction (``vga:spec:gain_step``,
+       ``vga:spec:gain_max``).
+   * - B4
+     - Two mirrored instances of a 42 um source cell put the centroids of a
+       pair 42 um apart, and vdd fed at one edge crosses about 7 Ohm to the
+       far side, which costs about 2.4 dB of HD3 at ss, code 0.
+     - medium
+     - Every matched pair is one common-centroid cell on the axis, with vdd
+       fed at the axis.
+     - The matching check of each such cell once it is drawn
+       (``plan:cell:vga_sources``, ``plan:cell:vga_loads``) and the hd3
+       mismatch row (``plan:bench:hd3_mismatch``).
+   * - B5
+     - In a centred cell the two nets of a pair lie on tracks at different
+       heights, so a mirrored column lands on another neighbourhood. The
+       extracted pair gave inp to vss 2.84 fF against inn to vss 1.15 fF,
+       outn to inn 1.68 fF against outp to inp 0.06 fF and s1 31.9 fF
+       against s2 29.1 fF, and the tail s1 to t2 16.08 fF against s2 to t1
+       0.83 fF. A check that only prints passes any of this.
+     - medium
+     - The drawing rules of "Equal wiring of matched cells" in "Changes to
+       the plan", and the symmetry bench, which fails above 5 % of the
+       larger total. vga_pair is at 0.10 % and vga_tail at 0.07 %.
+     - spec:wiring_symmetry in signoff/vga.toml and signoff/stacks.toml;
+       ``tests/test_wiring_symmetry.py`` (the five cases of
+       tests/cases/symmetry/cells.toml, which all failed on the drawing of
+       4c619fd and pass now); ``tests/test_check_symmetry.py`` (a case just
+       past 5 %); ``tests/test_equal_wiring.py``.
+
+Equal wiring of matched cells
+-----------------------------
+
+Rows M1 to M8 were found while the drawing was repaired, each by extracting
+the cells with ``signoff extract`` and running the symmetry bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - With tap columns between the pair's islands, the outer islands A
+       still saw open field beyond the ring, where the inner islands B saw
+       the next island beyond their column. s1 carried 11.13 fF to vss
+       against 9.71 fF on s2 (4.0 %), and the figures swapped with the
+       pattern's devices.
+     - medium
+     - A met1 strap on the body runs the whole height of every ring side and
+       column of a matched row. s1 and s2 now differ by 0.06 %.
+     - spec:wiring_symmetry of vga_pair; ``tests/test_equal_wiring.py::``
+       ``test_twin_stacks_see_the_same_shapes``.
+   * - M2
+     - With the unpaired nets in the middle of each band, the tail's two
+       bands met with t2 beside s2 across the gap, while t1 and s1 lay at
+       the far ends. s1 to t1 was 59.8 fF against s2 to t2 72.7 fF (13 %).
+     - medium
+     - The body lies at both ends of every band with a mirrored pair, so the
+       row, the other band and the open side all see the body.
+     - spec:wiring_symmetry of vga_tail (0.07 %);
+       ``test_band_of_the_pair_by_hand``.
+   * - M3
+     - A single-island pair whose trail ends on one of its mirrored nets
+       gives that net both outer regions and their dummies: cs_pair 45.1 %
+       (d1 against d2 totals) and chain_unfolded 22.3 %.
+     - medium
+     - None by wiring. The sizer prints a balance note for these stacks, and
+       N_F = 2 (cs_pair_folded, chain) ends on s.
+     - ``stacks:spec:wiring_symmetry_open`` in signoff/pending; listed misses
+       in ``tests/test_wiring_symmetry.py``.
+   * - M4
+     - The two gate straps of a single-island pair lie at two heights, so the
+       upper strap lies beside the tap ring. cs_pair_folded gave 13.0 % with
+       both risers at the right end, and 6.2 % with the risers at opposite
+       ends (inn to vss 1.62 fF against inp to vss 1.29 fF).
+     - medium
+     - Risers at opposite ends, which leaves 6.2 %. A crossover of the two
+       straps needs a third strap level, because two li straps cannot
+       cross, and a poly jumper does not fit between gates at L = 0.35 um.
+     - ``stacks:spec:wiring_symmetry_open``; listed miss in
+       ``tests/test_wiring_symmetry.py``.
+   * - M5
+     - The repair costs area and capacitance: vga_pair grew from 424.3 to
+       481.1 um2 and vga_tail from 2,766.8 to 3,085.0 um2 (the tap columns
+       and the second track of every unpaired net), each output of the pair
+       from 19.4 to 21.0 fF of wiring and each source node from 31.9 to
+       38.1 fF. The plan's block estimate of about 8,900 um2 grows by about
+       375 um2.
+     - medium
+     - None now. The block stays under the 12,000 um2 limit by the estimate,
+       and the smallest footprint within each node's budget is a later
+       change (``plan:sizer:fold_budget``).
+     - spec:area (``vga:spec:area``) and spec:bandwidth
+       (``vga:spec:bandwidth``) of the assembled VGA.
+   * - M6
+     - The twin rule left out a net that one pair swaps and another keeps
+       only within one pair. Across pairs such a net was paired: three
+       matched devices M1 (d1, inp, s), M2 (d2, inn, s) and M3 (d3, inp, s)
+       gave inp/inn, and random_14 of the random groups gave g1/g2 at
+       17.7 %, although g1 drives two of its three devices.
+     - medium
+     - A net that any pair keeps and any pair swaps has no mirror image.
+     - ``tests/test_twins.py::test_three_matched_devices_have_no_pair`` and
+       ``test_net_kept_by_one_pair_and_swapped_by_another_has_no_image``.
+   * - M7
+     - Gate risers at opposite ends made cs_pair worse, because its trail
+       ends on d1: both risers then stood beside d1, and d1 to inn rose to
+       0.64 fF against d2 to inp 0.09 fF (10.3 %).
+     - medium
+     - The risers stand at opposite ends only where both ends of the trail
+       lie on one unmirrored net. cs_pair is back at 0.18 against 0.09 fF
+       (1.8 %).
+     - ``tests/test_wiring_symmetry.py::test_case_repaired`` (cs_pair) and
+       ``tests/test_equal_wiring.py::``
+       ``test_stack_ending_on_a_mirrored_net_keeps_both_risers_right``.
+   * - M8
+     - The issue gave the s1 and s2 totals of the pair as 9.6 %, which is
+       their difference over the smaller total. The bench divides by the
+       larger total, as the rule asks, and reads 8.76 %.
+     - low
+     - None needed.
+     - ``tests/test_check_symmetry.py::test_three_nets_worked_by_hand``.

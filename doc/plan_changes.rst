@@ -406,3 +406,55 @@ net and the second row. These margins are the same rule formulas that the
 drawing uses, so the prediction equals the built bounding box to the
 nanometre on every cell. The bounding box of a two-row cell includes the empty
 corner beside the shorter row.
+
+Equal wiring of matched cells
+-----------------------------
+
+A matched cell must give the two nets of each mirrored pair the same wiring,
+not only the same devices. The sizer takes the mirrored nets from the twins
+of each common-centroid group: the drain, gate and source of two devices of
+equal width and length, swapped pin by pin. A net that one pair keeps and
+another swaps (the drain of a diode-connected device, which is also the gate
+of its twin, or a source that a pair shares and another pair swaps) has no
+mirror image and is treated as unpaired. sizing.json lists the pairs of each
+cell under ``mirrored``, and the drawing and the symmetry bench read them.
+
+In a row whose nets hold a mirrored pair, the drawing changes in four ways.
+
+- The met2 band of the row is a palindrome under the mirror. The body net lies
+  at both ends of the band, so the row below and the other band or the open
+  side above see the same net. The last other unpaired net lies in the middle
+  and the rest once on each side inside the body, and each pair's two nets
+  lie at equal distance from the middle. Every riser crosses the whole band
+  and drops via1 only on its own net's tracks, so the risers of both nets of a
+  pair cross the same tracks.
+- A tap column, drawn like a side of the ring, stands between every two
+  stacks of the row, and a met1 strap on the body runs the whole height of
+  each side and column. Every stack then sees the same neighbours on both
+  sides, whether it stands at the end of the row or between two others. The
+  strap matters: without it the outer islands of the input pair saw open
+  field beyond the ring, and s1 carried 1.4 fF more to vss than s2 (4.0 %).
+- Where a stack's two gate nets are a mirrored pair and both ends of its
+  trail lie on one unmirrored net, the first gate net rises at the left end
+  and the second at the right end, and each strap spans every active gate.
+- In a two-row cell the upper row is centred on the lower one. A net that both
+  rows use is joined beside the rows by a met1 column that crosses both bands:
+  the two nets of a pair on opposite sides, every other net on both sides.
+
+Every port track is at least 0.28 um wide, so that the block's router can
+land a via2 on it (via2.1a and via2.4). The predicted footprint follows each
+of these rules, so it still equals the built bounding box.
+
+The repair costs area and capacitance. The input pair grows from 424.3 to
+481.1 um2 and the tail from 2,766.8 to 3,085.0 um2, mostly from the tap
+columns and the doubled tracks of unpaired nets. The wiring capacitance of
+each output of the pair grows from 19.4 to 21.0 fF, and each source node's
+from 31.9 to 38.1 fF, because of the body straps and the longer risers.
+
+Two stacks cannot be repaired by wiring. A single-island pair whose trail ends
+on one of its own mirrored nets (cs_pair at N_F = 1, whose trail ends on d1)
+gives that net both outer regions and their dummies. The sizer already prints
+a note for it, and N_F = 2 balances it. A single-island pair with two gate
+nets keeps its straps at two heights, so the upper strap lies beside the tap
+ring and the lower beside the contact columns. Swapping them halfway needs a
+third strap level, because two li straps cannot cross.

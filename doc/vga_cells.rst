@@ -440,11 +440,13 @@ build/gds/. The sizer prints one line per group.
 Each stack has a dummy gate at both ends at the active gate pitch (L plus
 0.28 um). The dummy's gate is tied to its own outer diffusion, so LVS drops it
 as shorted. Each row sits in a substrate tap ring of li1 on vss, and the nets
-run on met2 tracks in a channel above the pair's row and between the two
-rows of the tail.
+run on met2 tracks in a band above the pair's row and in two bands between the
+two rows of the tail. Every port track is 0.28 um wide, so a via2 can land on
+it when the block is routed.
 
 ``signoff run signoff/vga.toml -v`` passes drc (the kit's KLayout deck and
-Magic's full rules), lvs and pex for both cells.
+Magic's full rules), lvs and pex for both cells. The figures below are from
+that run at commit e4f91d6.
 
 .. list-table::
    :header-rows: 1
@@ -455,18 +457,109 @@ Magic's full rules), lvs and pex for both cells.
      - drc
      - lvs
      - wiring capacitance (fF)
+     - wiring_symmetry (%)
    * - vga_pair
-     - 14.32 x 29.63
-     - 424.3
+     - 15.94 x 30.18
+     - 481.1
      - no violation
      - 2 devices, 7 ports match
-     - 68.9
+     - 92.8
+     - 0.10
    * - vga_tail
-     - 131.75 x 21.0
-     - 2766.8
+     - 132.86 x 23.22
+     - 3085.0
      - no violation
      - 14 devices, 5 ports match
-     - 519.1
+     - 675.9
+     - 0.07
+
+Equal wiring of matched cells
+-----------------------------
+
+Both cells are common-centroid, and their two sides also see the same wiring.
+The mirrored nets of a cell are the twins of its matched devices (the same pin
+of two devices of equal width and length), so the pair mirrors inp onto inn,
+outn onto outp and s1 onto s2, and the tail mirrors t1 onto t2 and s1 onto s2.
+sizing.json lists them under ``mirrored``.
+
+You can see the rules of the drawing in the pair. Its band of tracks reads,
+from the row upwards, vss, outn, s1, inp, inn, s2, outp, vss, so each net of
+a pair lies at the same distance from the middle and has like neighbours.
+Every riser crosses the whole band. A tap column with a met1 strap on vss
+stands between every two islands, so each island of A B B A sees a tap on
+both sides. The tail's sink row and cascode row are centred on one axis, and
+t1 and t2, which both rows use, are joined at opposite sides of the cell.
+
+The symmetry bench compares Magic's extraction of each cell pair by pair. For
+every mirrored pair it compares the total wiring capacitance of the two nets,
+and the coupling of one net to each third net with the coupling of its twin
+to that net's twin, each in % of the larger total. It prints the worst as
+``asym_pct``, which the row ``wiring_symmetry`` of signoff/vga.toml holds at
+5 % or less. You can run it on its own:
+
+.. code-block:: sh
+
+   signoff extract signoff/vga.toml vga_pair vga_tail
+   build/venv/bin/python -m doorstep check symmetry --sizing build/vga/sizing.json \
+       --netlist build/extracted/vga_pair.spice
+
+.. list-table:: Couplings of the signed-off cells before and after the repair, from Magic's extraction (tests/test_wiring_symmetry.py)
+   :header-rows: 1
+
+   * - cell
+     - compared
+     - at 4c619fd (fF)
+     - at e4f91d6 (fF)
+     - difference at e4f91d6 (% of the larger total)
+   * - vga_pair
+     - inp to vss against inn to vss
+     - 2.842 against 1.155
+     - 2.241 against 2.234
+     - 0.05
+   * - vga_pair
+     - outn to inn against outp to inp
+     - 1.681 against 0.060
+     - 0.112 against 0.111
+     - 0.00
+   * - vga_pair
+     - s1 total against s2 total
+     - 31.915 against 29.120
+     - 38.091 against 38.069
+     - 0.06
+   * - vga_tail
+     - s1 to t2 against s2 to t1
+     - 16.078 against 0.832
+     - 1.844 against 1.819
+     - 0.02
+
+The repair costs area and capacitance. The pair grew from 424.3 to 481.1 um2
+and the tail from 2,766.8 to 3,085.0 um2, mostly from the tap columns and the
+second track of each unpaired net. Each output of the pair now carries 21.0 fF
+of wiring against 19.4 fF, and each source node 38.1 fF against 31.9 fF,
+because of the body straps of the columns and the longer risers.
+
+Some matched test cells of tests/cases cannot reach 5 %, and
+signoff/stacks.toml holds them under their own row ``wiring_symmetry_open``,
+which stays in signoff/pending.
+
+.. list-table:: Matched test cells over the limit (signoff/stacks.toml at e4f91d6)
+   :header-rows: 1
+
+   * - cell
+     - asym_pct (%)
+     - cause
+   * - cs_pair
+     - 45.1
+     - The trail at N_F = 1 ends on d1 at both stack ends, so d1 carries both
+       outer regions and their dummies. cs_pair_folded (N_F = 2) ends on s.
+   * - chain_unfolded
+     - 22.3
+     - The trail ends on d2 at both stack ends. chain (N_F = 2) ends on s.
+   * - cs_pair_folded
+     - 6.2
+     - The two gate straps lie at two heights, and the upper one lies beside
+       the tap ring (inn to vss 1.62 fF against inp to vss 1.29 fF). A
+       crossover of the straps needs a third strap level.
 
 Limits of these figures
 -----------------------

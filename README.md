@@ -14,7 +14,7 @@ Run the tests:
 
     make setup test
 
-`.ci/run` also sizes, draws and signs off the project's test stacks and case cells (`make signoff-stacks`, with signoff/stacks.toml). The six test stacks of tests/cases/layouts/test_stacks.toml draw two contact columns in every end region, so their end regions (K_e = 0.625 um) are more than twice as long as the inner ones (K_i = 0.28 um). signoff/stacks.toml runs the diffusion and prediction benches on all of its cells and plants the swapped_constants fault. The document "Diffusion study" gives the results.
+`.ci/run` also sizes, draws and signs off the project's test stacks and case cells (`make signoff-stacks`, with signoff/stacks.toml). The six test stacks of tests/cases/layouts/test_stacks.toml draw two contact columns in every end region, so their end regions (K_e = 0.625 um) are more than twice as long as the inner ones (K_i = 0.28 um). signoff/stacks.toml runs the diffusion and prediction benches on all of its cells, the symmetry bench on every cell with a common-centroid group, and plants the swapped_constants fault. The document "Diffusion study" gives the results.
 
 `make setup` installs the Debian packages that are missing (make, patch, rsync, python3-venv) and makes a Python venv in build/venv with the packages of requirements.txt. `.ci/run` does both steps and prints signoff/pending.
 
@@ -72,6 +72,14 @@ A pattern group whose units form one diffusion island is drawn as one mirror-sym
 
 A stack may hold gates on several nets (a common-source pair in one island, a series stack of a NAND gate). Each gate net gets its own strap and riser.
 
+## Matched cells
+
+A matched cell gives the two nets of each mirrored pair the same wiring, not only the same devices. The mirrored nets are the twins of a cell's common-centroid groups: the drain, gate and source of two devices of equal width and length, swapped pin by pin (inp and inn, outn and outp, s1 and s2 in the input pair). A net that one pair keeps and another swaps, such as the drain of a diode-connected device, has no twin. sizing.json lists the pairs of each cell under `mirrored`.
+
+In a row that holds a mirrored pair, the drawing places the met2 tracks as a palindrome under the mirror (the body at both ends, the two nets of a pair at equal distance from the middle), runs every riser across the whole band, and puts a tap column with a body strap between every two stacks. Two mirrored gate nets of one stack rise at opposite ends where the trail ends on an unmirrored net. The second row of a cell is centred on the first, and a net that both rows use is joined at both sides. Every port track is wide enough for a via2. The section "Equal wiring of matched cells" of the cell notes "VGA input pair and tail" shows the rules on the input pair, with their cost in area and capacitance.
+
+`doorstep check symmetry` compares the extracted wiring of each mirrored pair: the two totals, and each net's coupling to a third net against its twin's coupling to that net's twin, in % of the larger total. signoff holds the worst at 5 % or less in the row `wiring_symmetry`. A single-island pair whose trail ends on one of its own mirrored nets (a common-source pair in ABBA at N_F = 1) cannot reach it, and neither can two mirrored gate nets strapped at two heights in one island.
+
 ## Layout of the repository
 
 | folder | contents |
@@ -95,6 +103,7 @@ Build products go under build/ and are never committed.
 | sign off | build/signoff/vga/report.json | `signoff run signoff/vga.toml` |
 | diffusion prediction | predicted against extracted AD, AS, PD and PS of every node, `error_pct` | `build/venv/bin/python -m doorstep check diffusion --sizing build/vga/sizing.json --netlist build/extracted/vga_pair.spice` (after `signoff extract signoff/vga.toml vga_pair`) |
 | area prediction | predicted against built bounding box of each cell, `area_error_pct` | `build/venv/bin/python -m doorstep check prediction --sizing build/vga/sizing.json --gds build/gds` |
+| wiring symmetry | the worst difference between the extracted wiring of two mirrored nets, `asym_pct` | `build/venv/bin/python -m doorstep check symmetry --sizing build/vga/sizing.json --netlist build/extracted/vga_pair.spice` (after `signoff extract signoff/vga.toml vga_pair`) |
 | named-node capacitance | a table of every named node, drawn and at N_F = 1 | `PYTHONPATH=. build/venv/bin/python benches/stacks/node_capacitance.py` |
 | test stacks and case cells | build/stacks/CASE/, build/signoff/stacks/report.json | `make signoff-stacks` |
 | operating points | a table on the terminal | `benches/vga/op_cells.sh` |
