@@ -3,7 +3,6 @@
 import json
 import math
 from dataclasses import dataclass, field
-from pathlib import Path
 
 from doorstep import kit, netlist, predict, spice, twins
 
@@ -153,37 +152,12 @@ def read_instance(wiring, words, path, number):
 
 def read_wiring(path):
     """{cell: Wiring} of a flat extracted netlist, names in lower case; lines outside every .subckt go under ""."""
-    path = Path(path)
-    if not path.is_file():
-        raise netlist.NetlistError(f"{path}: no such file")
-    cells, cell, opened = {}, "", 0
-    for number, text in netlist.logical_lines(path):
-        words = netlist.split_words(text)
-        if words is None:
-            netlist.fail(path, number, "a quoted or braced value is not closed")
-        card = words[0].lower()
-
-        # Follow the cell scope
-        if card == ".subckt":
-            if opened:
-                netlist.fail(path, number, f".subckt inside the .subckt {cell} of line {opened}")
-            if len(words) < 2:
-                netlist.fail(path, number, ".subckt without a name")
-            if words[1].lower() in cells:
-                netlist.fail(path, number, f".subckt {words[1]} is defined twice")
-            cell, opened = words[1].lower(), number
-            cells[cell] = Wiring()
-            continue
-        if card == ".ends":
-            if not opened:
-                netlist.fail(path, number, ".ends without a .subckt")
-            cell, opened = "", 0
-            continue
-        if card in spice.SKIPPED_CARDS:
-            continue
-
-        # Read the element
+    cells = {}
+    for cell, number, words in spice.element_lines(path):
         wiring = cells.setdefault(cell, Wiring())
+        if words is None:
+            continue
+        card = words[0].lower()
         if card.startswith("c"):
             read_capacitor(wiring, words, path, number)
         elif card.startswith("r"):
@@ -191,10 +165,8 @@ def read_wiring(path):
         elif card.startswith("x"):
             read_instance(wiring, words, path, number)
         else:
-            netlist.fail(path, number, f"cannot read the line '{text}'; an extracted cell holds X devices, "
-                                       f"capacitors and the substrate resistors only")
-    if opened:
-        netlist.fail(path, opened, f".subckt {cell} has no .ends")
+            netlist.fail(path, number, f"cannot read the line '{' '.join(words)}'; an extracted cell holds X "
+                                       f"devices, capacitors and the substrate resistors only")
     return cells
 
 

@@ -125,16 +125,17 @@ def read_mos(words, path, number):
     return MosLine(name, tuple(pin.lower() for pin in pins), model.lower(), figures, values, number)
 
 
-def mos_lines(path):
-    """{cell: [MosLine]} of a flat netlist, with every device line checked.
+def element_lines(path):
+    """Yield (cell, line number, words) of every element line of a flat netlist, in lower-case cell names.
 
-    Cell and net names are read in lower case, as ngspice reads them, and devices outside every .subckt are
-    listed under the cell "".
+    The .subckt scope is followed and checked, and lines outside every .subckt come under the cell "". A
+    cell with no element line is yielded once as (cell, number, None), so that it is still known.
     """
     path = Path(path)
     if not path.is_file():
         raise netlist.NetlistError(f"{path}: no such file")
-    cells, cell, opened = {}, "", 0
+    cell, opened, empty = "", 0, False
+    seen = set()
     for number, text in netlist.logical_lines(path):
         words = netlist.split_words(text)
         if words is None:
@@ -147,18 +148,39 @@ def mos_lines(path):
                 netlist.fail(path, number, f".subckt inside the .subckt {cell} of line {opened}")
             if len(words) < 2:
                 netlist.fail(path, number, ".subckt without a name")
-            if words[1].lower() in cells:
+            if words[1].lower() in seen:
                 netlist.fail(path, number, f".subckt {words[1]} is defined twice")
-            cell, opened = words[1].lower(), number
-            cells[cell] = []
+            cell, opened, empty = words[1].lower(), number, True
+            seen.add(cell)
             continue
         if card == ".ends":
             if not opened:
                 netlist.fail(path, number, ".ends without a .subckt")
+            if empty:
+                yield cell, number, None
             cell, opened = "", 0
             continue
         if card in SKIPPED_CARDS:
             continue
+        empty = False
+        yield cell, number, words
+    if opened:
+        netlist.fail(path, opened, f".subckt {cell} has no .ends")
+
+
+def mos_lines(path):
+    """{cell: [MosLine]} of a flat netlist, with every device line checked.
+
+    Cell and net names are read in lower case, as ngspice reads them, and devices outside every .subckt are
+    listed under the cell "".
+    """
+    cells = {}
+    for cell, number, words in element_lines(path):
+        if cell:
+            cells.setdefault(cell, [])
+        if words is None:
+            continue
+        card = words[0].lower()
         if card.startswith("."):
             netlist.fail(path, number, f"{words[0]} is not read in a flat netlist, which holds .subckt, .ends and "
                                        f"device lines only")
@@ -171,8 +193,6 @@ def mos_lines(path):
             device = read_mos(words, path, number)
             if device is not None:
                 found.append(device)
-    if opened:
-        netlist.fail(path, opened, f".subckt {cell} has no .ends")
     return cells
 
 
