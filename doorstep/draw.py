@@ -108,6 +108,12 @@ def track_width(net, wires, port=False):
     return nm(width)
 
 
+def track_widths(nets, wires, ports, mirror):
+    """Return {net: met2 track width in nm}, the two nets of a mirrored pair both at the larger of their widths."""
+    own = {net: track_width(net, wires, net in ports) for net in nets}
+    return {net: max(width, own.get(mirror.get(net), width)) for net, width in own.items()}
+
+
 def track_space(width_a, width_b):
     """Return the met2 space between two tracks."""
     if max(width_a, width_b) >= nm(rules.WIDE_METAL):
@@ -343,8 +349,9 @@ def band_order(nets, mirror):
 
     A band with mirrored pairs is a palindrome of like neighbours. The first net (the body) lies at both ends,
     so that the row below and the other band or the open side above see the same net. The last other
-    unpaired net lies in the middle and the rest once on each side inside the body, and each pair's two nets
-    lie at equal distance from the middle, the first pair innermost.
+    unpaired net, or the body where there is no other, lies in the middle, so that no two nets of a pair lie
+    side by side. The rest lie once on each side inside the body, and each pair's two nets lie at equal
+    distance from the middle, the first pair innermost.
     """
     pairs, singles = [], []
     for net in nets:
@@ -355,7 +362,7 @@ def band_order(nets, mirror):
             pairs.append((net, image))
     if not pairs:
         return list(nets), False
-    outer, middle = singles[:1] + singles[1:-1], singles[-1:] if len(singles) > 1 else []
+    outer, middle = singles[:1] + singles[1:-1], singles[-1:]
     lower, upper = [a for a, _ in reversed(pairs)], [b for _, b in pairs]
     return outer + lower + middle + upper + list(reversed(outer)), True
 
@@ -397,12 +404,10 @@ def draw_cell(name, cell):
     for port in ports:
         if port not in used:
             raise ValueError(f"cell {name}: port {port} is on no net of the rows")
-    for net, image in mirror.items():
+    for net in mirror:
         if net not in used:
             raise ValueError(f"cell {name}: mirrored net {net} is on no row")
-        if net in used and image in used and track_width(net, wires, net in ports) != track_width(
-                image, wires, image in ports):
-            raise ValueError(f"cell {name}: the mirrored nets {net} and {image} have tracks of different widths")
+    widths = track_widths(sorted(used), wires, ports, mirror)
 
     # Order each row's band of tracks, the upper row's facing it from above
     bands = [band_order(row.nets, mirror) for row in rows]
@@ -419,7 +424,7 @@ def draw_cell(name, cell):
     previous = None
     for g, nets in enumerate(groups):
         for i, net in enumerate(nets):
-            width = track_width(net, wires, net in ports)
+            width = widths[net]
             if previous is not None:
                 space = track_space(previous, width)
                 y += max(space, group_gap) if i == 0 else space

@@ -291,9 +291,9 @@ def riser_end(track):
     return max(0.0, um(rules.nm(rules.M1_ENCLOSE_VIA_END) - enclose - slack))
 
 
-def track_heights(nets, wires, ports=()):
-    """Height of the met2 tracks of one group of nets, spaces between them included."""
-    widths = [um(draw.track_width(net, wires, net in ports)) for net in nets]
+def track_heights(nets, widths_of):
+    """Height of the met2 tracks of one group of nets, spaces between them included, with widths in nm."""
+    widths = [um(widths_of[net]) for net in nets]
     spaces = [um(draw.track_space(rules.nm(a), rules.nm(b))) for a, b in zip(widths, widths[1:])]
     return sum(widths) + sum(spaces), widths
 
@@ -329,8 +329,9 @@ def footprint(cell, constants_of=constants):
     groups = [bands[0][0]] + ([list(reversed(bands[1][0]))] if len(rows) == 2 else [])
     height = sum(row["height"] for row in rows)
     last_widths = []
+    widths_of = draw.track_widths(sorted({net for nets in groups for net in nets}), wires, ports, mirror)
     for nets in groups:
-        tracks, widths = track_heights(nets, wires, ports)
+        tracks, widths = track_heights(nets, widths_of)
         if last_widths:
             space = um(draw.track_space(rules.nm(last_widths[-1]), rules.nm(widths[0])))
             height += max(space, group_gap)

@@ -22,13 +22,14 @@ def consistent(images):
     """{net: net} of the nets that have exactly one image other than themselves, and whose image has them.
 
     A net that one pin keeps and another swaps (the drain of a diode-connected device, which is also the gate
-    of its twin, or a source that one pair shares and another pair swaps) has no mirror image. It is left
-    out, and so is every net it was swapped with, and so is a net swapped with two others.
+    of its twin, or a source that one pair shares and another pair swaps) has no mirror image, and it is
+    taken out of every other net's images. A net that is then still swapped with two others (three equal
+    sinks) has no mirror image either.
     """
-    broken = {net for net, found in images.items() if len(found) > 1}
-    broken |= {partner for net in broken for partner in images[net]}
-    return {net: next(iter(found)) for net, found in images.items()
-            if net not in broken and net not in found}
+    broken = {net for net, found in images.items() if net in found and len(found) > 1}
+    left = {net: found - broken - {net} for net, found in images.items() if net not in broken}
+    return {net: next(iter(found)) for net, found in left.items()
+            if len(found) == 1 and left.get(next(iter(found))) == {net}}
 
 
 def pair_map(first, second):

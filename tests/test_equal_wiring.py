@@ -57,12 +57,12 @@ def test_band_without_pairs_keeps_its_order():
 
 
 def test_band_of_the_pair_by_hand():
-    print("body at both ends, then each pair at equal distance from the middle, the first pair innermost")
+    print("body at both ends and in the middle, then each pair at equal distance from the middle")
     mirror = {"inp": "inn", "inn": "inp", "s1": "s2", "s2": "s1", "outn": "outp", "outp": "outn"}
     nets = ["vss", "inp", "s1", "outn", "inn", "s2", "outp"]
     order, full = draw.band_order(nets, mirror)
     assert full
-    assert order == ["vss", "outn", "s1", "inp", "inn", "s2", "outp", "vss"]
+    assert order == ["vss", "outn", "s1", "inp", "vss", "inn", "s2", "outp", "vss"]
 
 
 def test_band_with_unpaired_nets_by_hand():
@@ -227,6 +227,14 @@ def test_refuses_a_mirrored_net_on_no_row(sized):
     refused(dict(sized["vga_pair"], mirrored=[["inp", "nowhere"]]), "nowhere is on no row")
 
 
-def test_refuses_twins_of_unequal_tracks(sized):
-    cell = dict(sized["vga_pair"], wires={"outn": 0.5})
-    refused(cell, "outn and outp have tracks of different widths")
+@pytest.mark.parametrize("change", [{"wires": {"outn": 0.5}}, {"ports": ["inp", "inn", "outn", "s1", "s2", "vss"]}])
+def test_twins_take_the_wider_track(sized, change):
+    print(f"{change}: outp takes the track width of outn")
+    cell = dict(sized["vga_pair"], **change)
+    _, drawn = draw.draw_cell("vga_pair", cell)
+    widths = {}
+    for track in drawn["tracks"]:
+        widths.setdefault(track["net"], set()).add(round(track["y_um"][1] - track["y_um"][0], 3))
+    print(f"track widths {widths}")
+    assert widths["outn"] == widths["outp"]
+    assert max(widths["outp"]) == (0.5 if "wires" in change else 0.28)

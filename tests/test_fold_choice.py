@@ -15,7 +15,7 @@ DESIGN = Path("design/vga/layout.toml")
 NETLISTS = Path("build/tests/vga")
 LAYOUTS = sorted(Path("tests/cases/layouts").glob("*.toml")) + [DESIGN]
 MOST_FINGERS = 6
-MOST_ENUMERATED = 8
+MOST_ENUMERATED = 12
 TOLERANCE = 1e-6
 ROUNDING = 5e-5
 
@@ -259,9 +259,11 @@ def twin_least(key, plan):
             sequence = [(left, right) for _, left, right in trail]
             worst = max(stack_capacitance([sequence], net, regions, *figures, group.dummies) for net in nets)
             least = worst if least is None else min(least, worst)
-        print(f"  N_F = {folds}: {len(trails)} matched trails, least worse side so far {least:.6f} fF")
+        so_far = "none" if least is None else f"{least:.6f} fF"
+        print(f"  N_F = {folds}: {len(trails)} matched trails, least worse side so far {so_far}")
     drawn = max(sizing.drawn_capacitance(group, result, net) for net in nets)
     print(f"  sizer: N_F = {result['folds']}, worse side {drawn:.6f} fF")
+    assert least is not None, f"no matched trail of at most {MOST_ENUMERATED} fingers to compare with"
     return drawn, least
 
 

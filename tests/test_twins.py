@@ -65,3 +65,17 @@ def test_two_groups_mirroring_a_net_apart_drop_it():
     mirror = twins.mirrored_nets([group({"M1": device("x", "inp", "s"), "M2": device("y", "inn", "s")}),
                                   group({"M3": device("x", "b", "vss"), "M4": device("z", "b", "vss")})])
     assert mirror == {"inp": "inn", "inn": "inp"}
+
+
+def test_mirror_with_an_equal_diode_pairs_its_outputs():
+    print("M3 is the diode dc and as large as the outputs, so dc has no image and da/db stay paired")
+    mirror = twins.mirrored_nets([group({"M1": device("da", "dc", "vss"), "M2": device("db", "dc", "vss"),
+                                         "M3": device("dc", "dc", "vss")}, "ABC")])
+    assert mirror == {"da": "db", "db": "da"}
+
+
+def test_three_equal_sinks_have_no_pair():
+    print("d1, d2 and d3 are each swapped with the other two, so none has one mirror image")
+    mirror = twins.mirrored_nets([group({"M1": device("d1", "b", "vss"), "M2": device("d2", "b", "vss"),
+                                         "M3": device("d3", "b", "vss")}, "ABC")])
+    assert mirror == {}

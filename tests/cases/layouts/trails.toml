@@ -42,6 +42,11 @@ name = "nand2_stack"
 netlist = "tests/cases/netlists/trails.spice"
 rows = [["stack"]]
 
+[[cell]]
+name = "mirror111"
+netlist = "tests/cases/netlists/trails.spice"
+rows = [["mirror"]]
+
 # Common-source pair, one unit of each device per half
 [[group]]
 name = "pair"
@@ -107,3 +112,11 @@ name = "stack"
 cell = "nand2_stack"
 devices = ["M1", "M2"]
 node = "x"
+
+# Mirror 1:1:1, whose diode is as large as the outputs and is no twin of either
+[[group]]
+name = "mirror"
+cell = "mirror111"
+devices = ["M1", "M2", "M3"]
+pattern = "ABCCBA"
+node = "da"

@@ -58,3 +58,10 @@ XM2 d2 g12 s vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=100 nf=1 m=1
 XM3 d3 g34 d1 vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=200 nf=1 m=1
 XM4 d4 g34 d2 vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=200 nf=1 m=1
 .ends
+
+* A 1:1:1 mirror whose diode is as large as its two outputs, so only da and db are twins
+.subckt mirror111 da db dc vss
+XM1 da dc vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1 m=1
+XM2 db dc vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1 m=1
+XM3 dc dc vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1 m=1
+.ends
