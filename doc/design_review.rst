@@ -755,7 +755,7 @@ xschem case cells) pass drc, lvs and pex in CI.
        against d2 to inp 0.09 fF (1.8 %). The straps still lie at two
        heights (M4).
      - ``tests/test_wiring_symmetry.py::test_case_repaired`` (cs_pair);
-       ``stacks:spec:wiring_symmetry_open`` for what remains.
+       ``stacks:spec:wiring_symmetry_cs_pair`` for what remains.
    * - T10
      - The first mirror-symmetric trail of the Figure 6 chain at N_F = 2
        started on D1, so the matched internal nodes D1 and D2 carried 42 and
@@ -1179,8 +1179,8 @@ signoff/pending.
      - Output ports are stubs under their columns, labelled over the loads,
        with a 6 fF block budget per output that the block check enforces.
        The schematic keeps 10 % bandwidth margin at ss and ff and 5 % at the
-       crossings. Note that the equal-wiring repair raised each output of
-       the pair to 21.0 fF (M5).
+       crossings. Note that the equal-wiring repair raised the pair's
+       outputs to 21.2 and 21.1 fF (M5, K6).
      - The block check is not built yet (``plan:bench:block_check``), and
        spec:bandwidth waits for the assembled VGA (``vga:spec:bandwidth``).
    * - B2
@@ -1225,7 +1225,7 @@ signoff/pending.
      - medium
      - The drawing rules of "Equal wiring of matched cells" in "Changes to
        the plan", and the symmetry bench, which fails above 5 % of the
-       larger total. vga_pair is at 0.10 % and vga_tail at 0.07 %.
+       larger total. vga_pair is at 0.11 % and vga_tail at 0.07 %.
      - spec:wiring_symmetry in signoff/vga.toml and signoff/stacks.toml;
        ``tests/test_wiring_symmetry.py`` (the five cases of
        tests/cases/symmetry/cells.toml, which all failed on the drawing of
@@ -1274,8 +1274,9 @@ the cells with ``signoff extract`` and running the symmetry bench.
      - medium
      - None by wiring. The sizer prints a balance note for these stacks, and
        N_F = 2 (cs_pair_folded, chain) ends on s.
-     - ``stacks:spec:wiring_symmetry_open`` in signoff/pending; listed misses
-       in ``tests/test_wiring_symmetry.py``.
+     - ``stacks:spec:wiring_symmetry_cs_pair`` and
+       ``stacks:spec:wiring_symmetry_chain_unfolded`` in signoff/pending;
+       listed misses in ``tests/test_wiring_symmetry.py``.
    * - M4
      - The two gate straps of a single-island pair lie at two heights, so the
        upper strap lies beside the tap ring. cs_pair_folded gave 13.0 % with
@@ -1285,15 +1286,15 @@ the cells with ``signoff extract`` and running the symmetry bench.
      - Risers at opposite ends, which leaves 6.2 %. A crossover of the two
        straps needs a third strap level, because two li straps cannot
        cross, and a poly jumper does not fit between gates at L = 0.35 um.
-     - ``stacks:spec:wiring_symmetry_open``; listed miss in
+     - ``stacks:spec:wiring_symmetry_cs_pair_folded``; listed miss in
        ``tests/test_wiring_symmetry.py``.
    * - M5
      - The repair costs area and capacitance: vga_pair grew from 424.3 to
-       481.1 um2 and vga_tail from 2,766.8 to 3,085.0 um2 (the tap columns
-       and the second track of every unpaired net), each output of the pair
-       from 19.4 to 21.0 fF of wiring and each source node from 31.9 to
-       38.1 fF. The plan's block estimate of about 8,900 um2 grows by about
-       375 um2.
+       487.8 um2 and vga_tail from 2,766.8 to 3,085.0 um2 (the tap columns
+       and the second track of every unpaired net), the pair's outputs from
+       19.4 and 18.5 fF of wiring to 21.2 and 21.1 fF, and its source nodes
+       from 31.9 and 29.1 fF to 38.7 and 38.6 fF. The plan's block estimate
+       of about 8,900 um2 grows by about 380 um2.
      - medium
      - None now. The block stays under the 12,000 um2 limit by the estimate,
        and the smallest footprint within each node's budget is a later
@@ -1328,3 +1329,127 @@ the cells with ``signoff extract`` and running the symmetry bench.
      - low
      - None needed.
      - ``tests/test_check_symmetry.py::test_three_nets_worked_by_hand``.
+
+Review of the equal-wiring change
+---------------------------------
+
+The section "Equal wiring of matched cells" of "Changes to the plan" was
+reviewed once by a reviewer who got only the requirements, the plan, the
+specification and that section. The reviewer sized, drew and extracted
+seventeen cells of their own with the project's commands and ``signoff
+extract``, and compared each extracted netlist with its sized netlist by a
+script of their own, but ran no DRC, no LVS and no bandwidth simulation. The
+figures below are theirs, at commit 6649fc9, except where a fix names a later
+figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - K1
+     - Every single island with two or more gate nets misses 5 %. At N_F = 2
+       the reviewer's common-source pairs gave 6.94 % (PMOS, 8 um), 6.28 %
+       and 5.36 %, and one pair with a third gate net on its tail 15.79 %
+       (inn to vb 1.26 fF against inp to vb 0.14 fF). The same pair drawn by
+       hand as one island per unit gave 0.21 % at 155.6 against 85.2 um2.
+     - medium
+     - None yet. One island per unit for a pattern group whose twins have
+       different gate nets, or one strap per run of fingers at a single
+       height, is the candidate. No cell of the VGA is such a stack.
+     - ``plan:sizer:gate_islands`` in signoff/pending;
+       ``stacks:spec:wiring_symmetry_cs_pair_folded``.
+   * - K2
+     - Without a node or folds the fold choice can end a matched trail on a
+       mirrored net, with only a note: a common-source pair at N_F = 1 gave
+       44.82 % (17.75 against 2.80 um2 of drain diffusion), a pair under its
+       PMOS sources 26.17 %. Below 1.68 um per device in ABBA, N_F = 2 is not
+       admissible at all (45.07 % at N_F = 1).
+     - medium
+     - None yet. The fold choice of a group with mirrored nets should admit
+       only stack ends on an unmirrored net, and fall back to islands or stop
+       where none exists.
+     - ``plan:sizer:matched_ends`` in signoff/pending;
+       ``stacks:spec:wiring_symmetry_cs_pair``.
+   * - K3
+     - The twin rule dropped every net of a 1:1:1 mirror whose diode has the
+       outputs' size, so the bench did not compare da against db (37.08 % by
+       hand). Three equal sinks have no pair at all and pass unchecked
+       (36.8 to 38.6 %).
+     - medium
+     - The diode's net is now taken out of the other nets' images, so da and
+       db stay twins (mirror111: 0.31 %). Three equal sinks still have no
+       pair, because a pair rule cannot hold three nets equal.
+     - ``tests/test_twins.py::test_mirror_with_an_equal_diode_pairs_its_``
+       ``outputs`` and ``test_three_equal_sinks_have_no_pair``; mirror111 in
+       spec:wiring_symmetry of signoff/stacks.toml. Three equal sinks are
+       listed with no test.
+   * - K4
+     - The twin rule reads drain, gate and source, so the resistor arrays
+       (R_L, the sense resistors, the degeneration halves) will give no
+       mirrored nets, and the switch at each branch midpoint is its own
+       mirror image. Reasoned only, because no array is drawn yet.
+     - medium
+     - The rule must take two-terminal devices of equal value and strips, and
+       a device whose two ends swap, when the arrays are drawn.
+     - ``plan:cell:vga_loads`` and ``plan:cell:vga_degeneration``.
+   * - K5
+     - One open row for three cells showed only the worst (cs_pair at
+       45.1 %), so cs_pair_folded or chain_unfolded could grow unseen.
+     - medium
+     - Each open cell has its own bench and row.
+     - ``stacks:spec:wiring_symmetry_cs_pair``, ``..._cs_pair_folded`` and
+       ``..._chain_unfolded``.
+   * - K6
+     - The change quoted only outn's growth. outp grows more (18.48 to
+       20.94 fF), and in the reviewer's PMOS source cell (192 um / 1 um per
+       side) the outputs grew by 0.66 and 2.25 fF to 28.7 fF each. By the
+       plan's sensitivities about 4.7 fF more on outp costs 0.9 to 2.1 MHz at
+       ss, where the sketch had 4 MHz to spare at the ss, -40 C crossing.
+     - medium
+     - Both outputs are now given (21.2 and 21.1 fF at bc796ab). The wiring of
+       every cell on the output path must be booked against the plan's 5 to
+       10 % of bandwidth for wiring.
+     - ``vga:spec:bandwidth`` and ``plan:bench:block_check``.
+   * - K7
+     - With no other unpaired net, the innermost pair lay on adjacent tracks:
+       inp to inn rose from 0.06 to 1.89 fF in vga_pair, which loads each
+       input with twice that in differential mode.
+     - low
+     - The body now lies in the middle of such a band too. inp to inn is
+       0.10 fF, at 6.7 um2 more area.
+     - ``tests/test_equal_wiring.py::test_band_of_the_pair_by_hand``.
+   * - K8
+     - Area grows 13 % for the pair and 11.5 % for the tail, and the plan's
+       floorplan figures (424 and 2,767 um2) and its 19 fF per output are out
+       of date.
+     - low
+     - The figures are given in "Changes to the plan" and in "VGA input pair
+       and tail". Whether the extra unpaired nets can lie once beyond the
+       outer body track was not measured.
+     - ``vga:spec:area``; M5.
+   * - K9
+     - The matching check passed a pair at N_F = 1 with 6.3 times the drain
+       diffusion on d1, and only the wiring figure flagged it.
+     - low
+     - None yet. The sizer prints a balance note for it; a comparison of the
+       mirrored nets' AD and PD in the symmetry bench is the candidate.
+     - Listed with no test.
+   * - K10
+     - The change said that the bench reads ``mirrored``, while it derives the
+       pairs again from the groups, and it quoted one output only.
+     - low
+     - Both statements corrected.
+     - None needed.
+   * - K11
+     - The drawing stopped when the two nets of a pair got tracks of different
+       widths: a pair with one drain as a port (0.28 um) and the other inside
+       the cell (0.26 um), or a ``wires`` width on s1 alone.
+     - high (narrow)
+     - Both nets of a pair take the wider of their two tracks, in the drawing
+       and in the predicted footprint.
+     - ``tests/test_equal_wiring.py::test_twins_take_the_wider_track``.

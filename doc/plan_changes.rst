@@ -413,20 +413,25 @@ Equal wiring of matched cells
 A matched cell must give the two nets of each mirrored pair the same wiring,
 not only the same devices. The sizer takes the mirrored nets from the twins
 of each common-centroid group: the drain, gate and source of two devices of
-equal width and length, swapped pin by pin. A net that one pair keeps and
+equal width and length, swapped pin by pin. A net that one pin keeps and
 another swaps (the drain of a diode-connected device, which is also the gate
 of its twin, or a source that a pair shares and another pair swaps) has no
-mirror image and is treated as unpaired. sizing.json lists the pairs of each
-cell under ``mirrored``, and the drawing and the symmetry bench read them.
+mirror image and is taken out of every other net's images. A net that is
+then still swapped with two others (three equal sinks) has no mirror image
+either, while the two outputs of a 1:1:1 mirror stay twins. sizing.json lists
+the pairs of each cell under ``mirrored`` for the drawing, and the symmetry
+bench derives them again from the groups of sizing.json by the same rule.
 
 In a row whose nets hold a mirrored pair, the drawing changes in four ways.
 
 - The met2 band of the row is a palindrome under the mirror. The body net lies
   at both ends of the band, so the row below and the other band or the open
-  side above see the same net. The last other unpaired net lies in the middle
-  and the rest once on each side inside the body, and each pair's two nets
-  lie at equal distance from the middle. Every riser crosses the whole band
-  and drops via1 only on its own net's tracks, so the risers of both nets of a
+  side above see the same net. The last other unpaired net lies in the
+  middle, or the body where there is no other, so that no two nets of a pair
+  lie side by side. The rest lie once on each side inside the body, and each
+  pair's two nets lie at equal distance from the middle. Both nets of a pair
+  take the wider of their two tracks. Every riser crosses the whole band and
+  drops via1 only on its own net's tracks, so the risers of both nets of a
   pair cross the same tracks.
 - A tap column, drawn like a side of the ring, stands between every two
   stacks of the row, and a met1 strap on the body runs the whole height of
@@ -446,15 +451,23 @@ land a via2 on it (via2.1a and via2.4). The predicted footprint follows each
 of these rules, so it still equals the built bounding box.
 
 The repair costs area and capacitance. The input pair grows from 424.3 to
-481.1 um2 and the tail from 2,766.8 to 3,085.0 um2, mostly from the tap
-columns and the doubled tracks of unpaired nets. The wiring capacitance of
-each output of the pair grows from 19.4 to 21.0 fF, and each source node's
-from 31.9 to 38.1 fF, because of the body straps and the longer risers.
+487.8 um2 and the tail from 2,766.8 to 3,085.0 um2, mostly from the tap
+columns and the doubled tracks of unpaired nets. The wiring of the pair's
+outputs grows from 19.4 (outn) and 18.5 fF (outp) to 21.2 and 21.1 fF, and
+that of its source nodes from 31.9 and 29.1 fF to 38.7 and 38.6 fF, because
+of the body straps and the longer risers. The plan's floorplan figures for
+the pair and the tail (424 and 2,767 um2) and the 19 fF per output of its
+bandwidth estimate are therefore out of date, and the block estimate of about
+8,900 um2 grows by about 380 um2.
 
-Two stacks cannot be repaired by wiring. A single-island pair whose trail ends
-on one of its own mirrored nets (cs_pair at N_F = 1, whose trail ends on d1)
-gives that net both outer regions and their dummies. The sizer already prints
-a note for it, and N_F = 2 balances it. A single-island pair with two gate
-nets keeps its straps at two heights, so the upper strap lies beside the tap
-ring and the lower beside the contact columns. Swapping them halfway needs a
-third strap level, because two li straps cannot cross.
+Two kinds of stack cannot be repaired by wiring. A single-island pair whose
+trail ends on one of its own mirrored nets (cs_pair at N_F = 1, whose trail
+ends on d1) gives that net both outer regions and their dummies. The sizer
+already prints a note for it, and N_F = 2 balances it where that N_F is
+admissible. A single-island pair with two or more gate nets keeps its straps
+at several heights, so the upper strap lies beside the tap ring and the lower
+beside the contact columns. Swapping two straps halfway needs a third strap
+level, because two li straps cannot cross. One island per unit, as the input
+pair is drawn, does balance such a pair, at almost twice its area. signoff
+holds each of these test cells under a row of its own, so that none can grow
+unseen behind another.

@@ -446,7 +446,7 @@ it when the block is routed.
 
 ``signoff run signoff/vga.toml -v`` passes drc (the kit's KLayout deck and
 Magic's full rules), lvs and pex for both cells. The figures below are from
-that run at commit e4f91d6.
+that run at commit bc796ab.
 
 .. list-table::
    :header-rows: 1
@@ -459,12 +459,12 @@ that run at commit e4f91d6.
      - wiring capacitance (fF)
      - wiring_symmetry (%)
    * - vga_pair
-     - 15.94 x 30.18
-     - 481.1
+     - 15.94 x 30.6
+     - 487.8
      - no violation
      - 2 devices, 7 ports match
-     - 92.8
-     - 0.10
+     - 96.2
+     - 0.11
    * - vga_tail
      - 132.86 x 23.22
      - 3085.0
@@ -483,8 +483,9 @@ outn onto outp and s1 onto s2, and the tail mirrors t1 onto t2 and s1 onto s2.
 sizing.json lists them under ``mirrored``.
 
 You can see the rules of the drawing in the pair. Its band of tracks reads,
-from the row upwards, vss, outn, s1, inp, inn, s2, outp, vss, so each net of
-a pair lies at the same distance from the middle and has like neighbours.
+from the row upwards, vss, outn, s1, inp, vss, inn, s2, outp, vss, so each
+net of a pair lies at the same distance from the middle and has like
+neighbours, and no two nets of a pair lie side by side.
 Every riser crosses the whole band. A tap column with a met1 strap on vss
 stands between every two islands, so each island of A B B A sees a tap on
 both sides. The tail's sink row and cascode row are centred on one axis, and
@@ -509,13 +510,13 @@ to that net's twin, each in % of the larger total. It prints the worst as
    * - cell
      - compared
      - at 4c619fd (fF)
-     - at e4f91d6 (fF)
-     - difference at e4f91d6 (% of the larger total)
+     - at bc796ab (fF)
+     - difference at bc796ab (% of the larger total)
    * - vga_pair
      - inp to vss against inn to vss
      - 2.842 against 1.155
-     - 2.241 against 2.234
-     - 0.05
+     - 4.180 against 4.171
+     - 0.07
    * - vga_pair
      - outn to inn against outp to inp
      - 1.681 against 0.060
@@ -524,7 +525,7 @@ to that net's twin, each in % of the larger total. It prints the worst as
    * - vga_pair
      - s1 total against s2 total
      - 31.915 against 29.120
-     - 38.091 against 38.069
+     - 38.669 against 38.644
      - 0.06
    * - vga_tail
      - s1 to t2 against s2 to t1
@@ -532,17 +533,19 @@ to that net's twin, each in % of the larger total. It prints the worst as
      - 1.844 against 1.819
      - 0.02
 
-The repair costs area and capacitance. The pair grew from 424.3 to 481.1 um2
+The repair costs area and capacitance. The pair grew from 424.3 to 487.8 um2
 and the tail from 2,766.8 to 3,085.0 um2, mostly from the tap columns and the
-second track of each unpaired net. Each output of the pair now carries 21.0 fF
-of wiring against 19.4 fF, and each source node 38.1 fF against 31.9 fF,
-because of the body straps of the columns and the longer risers.
+second track of each unpaired net. The outputs of the pair now carry 21.2 fF
+(outn) and 21.1 fF (outp) of wiring against 19.4 and 18.5 fF, and the source
+nodes 38.7 and 38.6 fF against 31.9 and 29.1 fF, because of the body straps of
+the columns and the longer risers. The pair's inputs couple 0.10 fF to each
+other.
 
 Some matched test cells of tests/cases cannot reach 5 %, and
-signoff/stacks.toml holds them under their own row ``wiring_symmetry_open``,
-which stays in signoff/pending.
+signoff/stacks.toml holds each of them under a row of its own
+(``wiring_symmetry_cs_pair`` and so on), which stays in signoff/pending.
 
-.. list-table:: Matched test cells over the limit (signoff/stacks.toml at e4f91d6)
+.. list-table:: Matched test cells over the limit (signoff/stacks.toml at bc796ab)
    :header-rows: 1
 
    * - cell
