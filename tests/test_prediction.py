@@ -138,6 +138,41 @@ def test_footprint_of_one_stack_by_hand():
     assert found["diffusion_um2"] == pytest.approx(8.18)
 
 
+def twin_cell():
+    """Two one-finger NMOS stacks, M1 s1-d1 on g1 and M2 s2-d2 on g2, mirrored, without dummies."""
+    stacks = []
+    for index, (device, gate, source, drain) in enumerate((("M1", "g1", "s1", "d1"), ("M2", "g2", "s2", "d2"))):
+        finger = {"device": device, "gate": gate, "left": source, "right": drain, "source": source,
+                  "drain": drain, "width": 1.0, "length": 0.5}
+        stacks.append({"name": f"twin.{index}", "group": "twin", "dummies": False, "end_columns": 1,
+                       "fingers": [finger]})
+    return {"ports": [], "rows": [{"device": NMOS, "body": "vss", "stacks": stacks}],
+            "mirrored": [["d1", "d2"], ["g1", "g2"], ["s1", "s2"]]}
+
+
+def test_tap_column_by_hand():
+    print("each stack by Eq. 26 is 2 K_e + L = 2 (0.265) + 0.5 = 1.03 um long")
+    length = 2 * (0.055 + 0.17 + 0.04) + 0.5
+    riser, tap = 0.26, 0.25
+    metal_clear = 0.14 + (riser - tap) / 2
+    print("left of a stack: difftap.3, the riser's overhang past m1.2, or li.3 past licon.5a")
+    left = max(0.27, 0.005 + metal_clear, 0.17 + 0.04 - 0.04)
+    print("right of a stack: its gate riser and strap, then the side")
+    metal = 0.005 + 0.14 + riser
+    right = max(0.27, metal + metal_clear, metal - 0.045 + 0.17 + 0.04)
+    assert (left, right) == pytest.approx((0.27, 0.57))
+    column = right + tap + left
+    width = 0.125 + tap + left + length + column + length + right + tap + 0.125
+    print(f"a tap column takes {column:g} um between the stacks, so the cell is {width:g} um wide")
+    found = predict.footprint(twin_cell())
+    assert found["width_um"] == pytest.approx(width)
+    _, drawn = draw.draw_cell("twin", twin_cell())
+    assert drawn["width_um"] == pytest.approx(width)
+    print("without the mirrored pairs the stacks stand at the gap of m1.2 past the gate riser")
+    plain = dict(twin_cell(), mirrored=[])
+    assert predict.footprint(plain)["width_um"] == pytest.approx(width - column + metal + 0.14 + 0.005)
+
+
 def test_exchanged_constants_change_the_footprint():
     print("K_i and K_e exchanged lengthen the dummy-free stack by 3 (0.345) - 2 (0.345) = 0.345 um")
     right = predict.footprint(solo_cell())
