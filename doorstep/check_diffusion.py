@@ -1,6 +1,5 @@
 """Diffusion bench."""
 
-import json
 import math
 from pathlib import Path
 
@@ -78,17 +77,8 @@ def read_predictions(paths):
     """{cell in lower case: (cell, [device], path)} of every sizing file, and {cell: paths} of cells given twice."""
     cells, twice = {}, {}
     for argument in paths:
-        path, wanted = predict.sizing_source(argument)
-        if not path.is_file():
-            raise DiffusionError(f"{path}: no such file")
         try:
-            sized = json.loads(path.read_text())
-        except (json.JSONDecodeError, UnicodeDecodeError) as problem:
-            garbled(path, f"cannot read it as JSON ({problem})")
-        if not isinstance(sized, dict) or not isinstance(sized.get("cells"), dict):
-            garbled(path, "holds no cells")
-        try:
-            chosen = predict.taken(path, sized["cells"], wanted)
+            path, _, chosen = predict.read_sizing(argument)
         except ValueError as problem:
             raise DiffusionError(str(problem)) from None
         for cell, facts in chosen.items():

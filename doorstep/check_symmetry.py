@@ -1,6 +1,5 @@
 """Symmetry bench"""
 
-import json
 import math
 from dataclasses import dataclass, field
 
@@ -58,21 +57,12 @@ def read_mirrors(paths):
     """{cell in lower case: (cell, {net: partner}, path)} of every sizing file, and {cell: paths} of cells twice."""
     cells, twice = {}, {}
     for argument in paths:
-        path, wanted = predict.sizing_source(argument)
-        if not path.is_file():
-            raise SymmetryError(f"{path}: no such file")
         try:
-            sized = json.loads(path.read_text())
-        except (json.JSONDecodeError, UnicodeDecodeError) as problem:
-            garbled(path, f"cannot read it as JSON ({problem})")
-        if not isinstance(sized, dict) or not isinstance(sized.get("cells"), dict):
-            garbled(path, "holds no cells")
-        if not isinstance(sized.get("groups"), dict):
-            garbled(path, "holds no groups")
-        try:
-            chosen = predict.taken(path, sized["cells"], wanted)
+            path, sized, chosen = predict.read_sizing(argument)
         except ValueError as problem:
             raise SymmetryError(str(problem)) from None
+        if not isinstance(sized.get("groups"), dict):
+            garbled(path, "holds no groups")
 
         # Check every group, and sort the groups by cell
         groups = {}

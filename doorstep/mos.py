@@ -401,15 +401,15 @@ def build_stack(stack, model, mirror=None):
             layout.add("li", cx - enclose, low, column.right, high)
         layout.add("li", column.left, low, column.right, column.bottom)
 
-    # Strap each gate net in li at its level and lift it at the right end
+    # Strap each gate net in li at its level and lift it at the right end, or a mirrored pair at both ends
     # A higher level's poly passes under the lower straps with no licon there, so only
     # the contact at its own level joins it.
     top = max(b.top for b in heads)
     layout.add("npc", min(b.left for b in heads) - npc, head - npc,
                max(b.right for b in heads) + npc, top + npc)
-    lifted = layout.gate_nets
-    if split_gates(layout.gate_nets, (fingers[0].left, fingers[-1].right), mirror):
-        lifted = layout.gate_nets[1:]
+    split = split_gates(layout.gate_nets, (fingers[0].left, fingers[-1].right), mirror)
+    lifted = layout.gate_nets[1:] if split else layout.gate_nets
+    if split:
         net = layout.gate_nets[0]
         low = strap_bottom[net]
         riser_right = min(r.x0 for r in layout.risers) - nm(rules.M1_SPACE)
@@ -423,7 +423,7 @@ def build_stack(stack, model, mirror=None):
         low = strap_bottom[net]
         riser_right = riser_left + riser_width()
         mcon_left = riser_left + (riser_width() - mcon) // 2
-        first = heads[0] if lifted is not layout.gate_nets else straps[net][0]
+        first = heads[0] if split else straps[net][0]
         layout.add("mcon", mcon_left, low, mcon_left + mcon, low + mcon)
         layout.add("li", first.left - nm(rules.LI_ENCLOSE_LICON_END), low, mcon_left + mcon, low + size)
         layout.risers.append(Riser(net, riser_left, riser_right,

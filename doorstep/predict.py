@@ -4,6 +4,7 @@ Every prediction takes the region lengths K_i and K_e from `constants`, as separ
 derives its own region lengths from the rules (doorstep.mos) and never reads them from here.
 """
 
+import json
 from pathlib import Path
 
 from doorstep import diffusion, draw, mos, rules
@@ -20,6 +21,21 @@ def sizing_source(argument):
     if not cells:
         raise ValueError(f"--sizing {argument}: no cell follows the colon")
     return Path(path), set(cells)
+
+
+def read_sizing(argument):
+    """(path, sizing result, {cell: facts} taken) of a bench's --sizing argument, stopping on a missing or
+    garbled file."""
+    path, wanted = sizing_source(argument)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    try:
+        sized = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as problem:
+        raise ValueError(f"{path}: cannot read it as JSON ({problem})") from None
+    if not isinstance(sized, dict) or not isinstance(sized.get("cells"), dict):
+        raise ValueError(f"{path}: holds no cells")
+    return path, sized, taken(path, sized["cells"], wanted)
 
 
 def taken(path, cells, wanted):
