@@ -289,15 +289,55 @@ def centroid_trail(edges, fragments, folds, accept, budget, ends=lambda net: Tru
     return None, steps <= budget
 
 
+def ordered_trail(order, pins, start):
+    """(fingers, None) of devices in a given order from a stack end on start, or (None, place) of the first
+    finger that shares no net with the one before it."""
+    net, fingers = start, []
+    for place, device in enumerate(order):
+        source, drain = pins[device]
+        if net not in (source, drain):
+            return None, place
+        other = drain if net == source else source
+        fingers.append(Finger(device, net, other))
+        net = other
+    return fingers, None
+
+
+def written_mirror(edges, written, ends=lambda net: True):
+    """Mirror-symmetric stacks of a written finger order, one for each stack end that it can start on."""
+    if not written or written != written[::-1] or len(written) % 2:
+        return []
+    pins = {edge.device: (edge.source, edge.drain) for edge in edges}
+    half = written[:len(written) // 2]
+    found = []
+    for start in sorted(set(pins[half[0]])):
+        left, _ = ordered_trail(half, pins, start)
+        if left is not None and ends(start):
+            found.append(left + [Finger(finger.device, finger.right, finger.left) for finger in reversed(left)])
+    return found
+
+
+def half_obstacle(edges, fragments, folds):
+    """Why a group has no mirror-symmetric trail at this fragmentation and N_F, or None where it has one."""
+    counts = finger_counts(edges, fragments, folds)
+    per_device, degree = Counter(), Counter()
+    for (device, source, drain), number in counts.items():
+        per_device[device] += number
+        degree[source] += number // 2
+        degree[drain] += number // 2
+    return mirror_obstacle(per_device, sorted(net for net, value in degree.items() if value % 2))
+
+
 def symmetric_trail(edges, fragments, folds, pattern, accept=lambda fingers: True, admissible=(),
-                    budget=SEARCH_STEPS, ends=lambda net: True):
+                    budget=SEARCH_STEPS, ends=lambda net: True, written=None):
     """A closed trail that is the mirror image of itself about the stack centre.
 
     Its left half runs from the stack end to the centre over half of every device's fingers, and its right half
     retraces that path. Such a trail therefore exists exactly when every device has an even number of fingers
     and the half graph has no more than two odd vertices (one at the end, one at the centre). Where it does not
     exist, the closed trails are searched for one with a common centroid and equal chirality that accept takes.
-    Only nets that ends takes may lie at the stack ends.
+    Only nets that ends takes may lie at the stack ends. A written finger order (device names) is drawn where it
+    is such a trail and balances the matched devices' diffusion no worse than the trail that follows the pattern.
     """
     names = ", ".join(sorted({edge.device for edge in edges}))
     counts = finger_counts(edges, fragments, folds)
@@ -341,6 +381,11 @@ def symmetric_trail(edges, fragments, folds, pattern, accept=lambda fingers: Tru
         found = (imbalance(fingers, edges, per_device), -matched)
         if score is None or found < score:
             best, score = fingers, found
+
+    # Draw the written order where it balances no worse
+    written_stacks = sorted(written_mirror(edges, written, ends), key=lambda found: imbalance(found, edges, per_device))
+    if written_stacks and imbalance(written_stacks[0], edges, per_device) <= score[0]:
+        return written_stacks[0]
     return best
 
 

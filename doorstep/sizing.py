@@ -1,14 +1,18 @@
 """Group sizing from layout.toml and the schematic netlist."""
 
+import itertools
 import math
+import os
 import re
 import tomllib
+from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from doorstep import capacitance, diffusion, draw, folding, junction, kit, netlist, predict, rules, twins
 
-GROUP_KEYS = {"name", "cell", "devices", "pattern", "node", "bias", "dummies", "folds", "end_columns", "scenario"}
+GROUP_ORDER = ("name", "cell", "devices", "pattern", "node", "bias", "folds", "dummies", "scenario", "end_columns")
+GROUP_KEYS = set(GROUP_ORDER)
 CHOICE_ATTEMPTS = 8
 CELL_KEYS = {"name", "netlist", "rows"}
 TOP_KEYS = {"kit", "design", "cell", "group"}
@@ -32,6 +36,7 @@ class Group:
     scenario: int = None
     file: str = ""
     line: int = 0
+    keys: dict = field(default_factory=dict)
 
     def origin(self):
         """Where the group stands in layout.toml, or that its device is sized alone."""
@@ -66,29 +71,74 @@ def whole(value):
     return isinstance(value, int) and not isinstance(value, bool)
 
 
-def unknown_keys(table, allowed, where):
-    extra = set(table) - allowed
-    if extra:
-        raise LayoutError(f"{where}: unknown key {', '.join(sorted(extra))}")
+KEY_WORDS = {
+    "top": "the top-level keys are kit and design, and the tables are [[cell]] and [[group]]",
+    "cell": "the keys of a [[cell]] are name, netlist and rows",
+    "group": f"the keys of a [[group]] are {', '.join(GROUP_ORDER[:-1])} and {GROUP_ORDER[-1]}",
+}
 
 
-def table_lines(text):
-    """{("cell", name): line} of every [[cell]] and {("group", cell, name): line} of every [[group]]."""
-    found, tables = {}, []
+@dataclass
+class Table:
+    """Where a table and each of its keys stand in layout.toml."""
+    kind: str
+    line: int
+    keys: dict
+
+
+def key_lines(text):
+    """(the top-level keys' lines, [Table] in file order) of a layout.toml's text."""
+    top, tables = {}, []
     for number, line in enumerate(text.splitlines(), 1):
-        header = re.match(r"\s*\[\[?\s*([A-Za-z_]+)\s*\]", line)
+        header = re.match(r"\s*\[(\[?)\s*([A-Za-z0-9_-]+)\s*\]", line)
         if header:
-            tables.append([header[1], number, {}])
+            tables.append(Table(header[2], number, {}))
             continue
-        value = re.match(r"\s*(name|cell)\s*=\s*\"([^\"]*)\"", line)
-        if tables and value:
-            tables[-1][2].setdefault(value[1], value[2])
-    for kind, number, keys in tables:
-        if kind == "cell" and "name" in keys:
-            found.setdefault(("cell", keys["name"]), number)
-        elif kind == "group" and "name" in keys:
-            found.setdefault(("group", keys.get("cell"), keys["name"]), number)
-    return found
+        key = re.match(r"\s*\"?([A-Za-z0-9_-]+)\"?\s*=", line)
+        if key:
+            (tables[-1].keys if tables else top).setdefault(key[1], number)
+    return top, tables
+
+
+def unknown_keys(table, allowed, path, lines, kind, where=""):
+    """Stop on the first key that the table may not hold, at its own line, with the valid keys."""
+    for key in table:
+        if key not in allowed:
+            line = lines.get(key, 0)
+            raise LayoutError(f"{path}:{line}: {where}unknown key '{key}'; {KEY_WORDS[kind]}")
+
+
+def read_tables(data, kind, path, tables):
+    """[(table, Table)] of every [[kind]] of layout.toml, with the lines of their keys."""
+    found = data.get(kind, [])
+    places = [table for table in tables if table.kind == kind]
+    if not isinstance(found, list) or not all(isinstance(table, dict) for table in found):
+        line = places[0].line if places else 0
+        raise LayoutError(f"{path}:{line}: {kind} must be written [[{kind}]], one table for each {kind}")
+    if len(places) != len(found):
+        raise LayoutError(f"{path}: {len(found)} {kind} tables read, {len(places)} [[{kind}]] lines found; "
+                          f"write each table with its own [[{kind}]] line")
+    return list(zip(found, places))
+
+
+def netlist_path(path, value, line, where):
+    """The netlist of a cell, read from the folder of layout.toml."""
+    if not isinstance(value, str) or not value:
+        raise LayoutError(f"{path}:{line}: {where}netlist must be a file name in quotes")
+    found = Path(os.path.normpath(path.parent / value))
+    if not found.is_file():
+        raise LayoutError(f"{path}:{line}: {where}netlist = \"{value}\": no such file {found} (a netlist is read "
+                          f"from the folder of {path.name})")
+    return str(found)
+
+
+def check_rows(rows, path, line, where):
+    if (not isinstance(rows, list) or not all(isinstance(row, list) for row in rows)
+            or not all(isinstance(name, str) for row in rows for name in row)):
+        raise LayoutError(f"{path}:{line}: {where}rows must be a list of rows, each a list of group or "
+                          f"device names in quotes, such as rows = [[\"pair\"], [\"tail\"]]")
+    if not 1 <= len(rows) <= 2:
+        raise LayoutError(f"{path}:{line}: {where}{len(rows)} rows given; a cell is drawn in one or two rows")
 
 
 def read_plan(path):
@@ -101,57 +151,105 @@ def read_plan(path):
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as problem:
         raise LayoutError(f"{path}: {problem}") from None
-    lines = table_lines(text)
-    unknown_keys(data, TOP_KEYS, path)
-    kit.check_name(data.get("kit", ""))
+    top, tables = key_lines(text)
+    heads = {table.kind: table.line for table in reversed(tables)}
+    unknown_keys(data, TOP_KEYS, path, dict(heads, **top), "top")
+    if "kit" not in data:
+        raise LayoutError(f"{path}: no kit is given; write kit = \"{kit.NAME}\" at the top")
+    try:
+        kit.check_name(data["kit"])
+    except ValueError as problem:
+        raise LayoutError(f"{path}:{top.get('kit', 0)}: {problem}") from None
+    design = data.get("design", path.parent.name)
+    if "design" in data and (not isinstance(design, str) or not re.match(r"[A-Za-z_][A-Za-z0-9_]*$", design)):
+        raise LayoutError(f"{path}:{top.get('design', 0)}: design must be a plain identifier, because it names "
+                          f"the sized netlist")
     cells = {}
-    for table in data.get("cell", []):
-        where = f"{path}:{lines.get(('cell', table.get('name')), 0)}: cell {table.get('name', '?')}"
-        unknown_keys(table, CELL_KEYS, where)
-        for key in CELL_KEYS:
+    for table, place in read_tables(data, "cell", path, tables):
+        where = f"cell {table.get('name', '?')}: "
+        unknown_keys(table, CELL_KEYS, path, place.keys, "cell", where)
+        for key in ("name", "netlist", "rows"):
             if key not in table:
-                raise LayoutError(f"{where} has no {key}")
-        if not 1 <= len(table["rows"]) <= 2:
-            raise LayoutError(f"{where} has {len(table['rows'])} rows; a cell is drawn in one or two rows")
-        cells[table["name"]] = Cell(table["name"], table["netlist"], table["rows"], file=str(path),
-                                    line=lines.get(("cell", table["name"]), 0))
-    for table in data.get("group", []):
-        line = lines.get(("group", table.get("cell"), table.get("name")), 0)
-        where = f"{path}:{line}: group {table.get('name', '?')}"
-        unknown_keys(table, GROUP_KEYS, where)
+                raise LayoutError(f"{path}:{place.line}: {where}no {key} is given; {KEY_WORDS['cell']}")
+        if not isinstance(table["name"], str) or not re.match(r"[A-Za-z_][A-Za-z0-9_]*$", table["name"]):
+            raise LayoutError(f"{path}:{place.keys['name']}: {where}the name must be a plain identifier, "
+                              f"because it names the subcircuit")
+        if table["name"] in cells:
+            raise LayoutError(f"{path}:{place.line}: {where}the cell is defined twice")
+        check_rows(table["rows"], path, place.keys.get("rows", place.line), where)
+        netlist_file = netlist_path(path, table["netlist"], place.keys.get("netlist", place.line), where)
+        cells[table["name"]] = Cell(table["name"], netlist_file, table["rows"], file=str(path), line=place.line)
+    for table, place in read_tables(data, "group", path, tables):
+        name = table.get("name", "?")
+        where = f"{path}:{place.line}: group {name}"
+
+        def at(key):
+            return f"{path}:{place.keys.get(key, place.line)}: group {name}"
+
+        unknown_keys(table, GROUP_KEYS, path, place.keys, "group", f"group {name}: ")
         for key in ("name", "cell", "devices"):
             if key not in table:
-                raise LayoutError(f"{where} has no {key}")
-        if table["cell"] not in cells:
-            raise LayoutError(f"{where} names the cell {table['cell']}, which is not defined")
+                raise LayoutError(f"{where} has no {key}; {KEY_WORDS['group']}")
         if not isinstance(table["name"], str) or not re.match(r"[A-Za-z_][A-Za-z0-9_]*$", table["name"]):
-            raise LayoutError(f"{where}: the name must be a plain identifier, because the sized netlist "
+            raise LayoutError(f"{at('name')}: the name must be a plain identifier, because the sized netlist "
                               f"names the group's dummy gates after it")
-        group = Group(**table, file=str(path), line=line)
+        if table["cell"] not in cells:
+            raise LayoutError(f"{at('cell')} names the cell {table['cell']}, which is not defined")
+        devices = table["devices"]
+        if not isinstance(devices, list) or not devices or not all(isinstance(d, str) for d in devices):
+            raise LayoutError(f"{at('devices')}: devices must be a list of device names in quotes")
+        for key in ("pattern", "node"):
+            if not isinstance(table.get(key, ""), str):
+                raise LayoutError(f"{at(key)}: {key} must be written in quotes")
+        group = Group(**table, file=str(path), line=place.line, keys=place.keys)
         if group.folds is not None and (not whole(group.folds) or group.folds < 1):
-            raise LayoutError(f"{where}: folds must be a whole number, at least 1")
+            raise LayoutError(f"{at('folds')}: folds must be a whole number, at least 1")
         if not whole(group.end_columns) or group.end_columns not in (1, 2):
-            raise LayoutError(f"{where}: end_columns must be 1 or 2")
+            raise LayoutError(f"{at('end_columns')}: end_columns must be 1 or 2")
         if not isinstance(group.dummies, bool):
-            raise LayoutError(f"{where}: dummies must be true or false")
+            raise LayoutError(f"{at('dummies')}: dummies must be true or false")
         if group.scenario is None:
             group.scenario = 2 if group.dummies else 4
         if not whole(group.scenario) or group.scenario not in capacitance.SCENARIOS:
-            raise LayoutError(f"{where}: scenario must be 1, 2, 3 or 4")
+            raise LayoutError(f"{at('scenario')}: scenario must be 1, 2, 3 or 4")
         if capacitance.SCENARIOS[group.scenario][0] != group.dummies:
-            raise LayoutError(f"{where}: scenario {group.scenario} is for stacks "
+            raise LayoutError(f"{at('scenario')}: scenario {group.scenario} is for stacks "
                               f"{'with' if capacitance.SCENARIOS[group.scenario][0] else 'without'} dummies, "
                               f"while dummies is {str(group.dummies).lower()} (1 and 2 with dummies, 3 and 4 without)")
         try:
             junction.check_bias(group.bias)
         except ValueError as problem:
-            raise LayoutError(f"{where}: {problem}") from None
+            raise LayoutError(f"{at('bias')}: {problem}") from None
         if group.bias and not group.node:
-            raise LayoutError(f"{where}: bias is given, but no node")
+            raise LayoutError(f"{at('bias')}: bias is given, but no node")
         cells[group.cell].groups[group.name] = group
     if not cells:
         raise LayoutError(f"{path}: defines no cell")
-    return Plan(str(path), data["kit"], data.get("design", path.parent.name), cells)
+    return Plan(str(path), data["kit"], design, cells)
+
+
+def check_pattern(group):
+    """Stop on a pattern whose letters are not exactly the group's devices, or whose centroids differ."""
+    pattern = group.pattern
+    if not pattern:
+        return
+    where = f"{group.file}:{group.keys.get('pattern', group.line)}: group {group.name}"
+    letters = {chr(ord("A") + index): device for index, device in enumerate(group.devices)}
+    named = ", ".join(f"{letter} for {device}" for letter, device in letters.items())
+    stray = sorted(set(letter for letter in pattern if letter not in letters))
+    if stray:
+        raise LayoutError(f"{where}: the pattern {pattern} holds {', '.join(stray)}, which names no device; "
+                          f"the letters of a group of {len(letters)} are {named}")
+    missing = [f"{device} ({letter})" for letter, device in letters.items() if letter not in pattern]
+    if missing:
+        raise LayoutError(f"{where}: the pattern {pattern} leaves out {', '.join(missing)}; its letters are {named}")
+    centroids = {letter: sum(place for place, found in enumerate(pattern) if found == letter) / pattern.count(letter)
+                 for letter in letters}
+    if len({round(value, 9) for value in centroids.values()}) > 1:
+        places = ", ".join(f"{letters[letter]} {value:g}" for letter, value in centroids.items())
+        raise LayoutError(f"{where}: the pattern {pattern} is not common-centroid, because its centroids differ "
+                          f"({places} units from the left end); the rule of a matched group is one centroid for "
+                          f"every device, as in ABBA")
 
 
 def find_device(circuit, name, group):
@@ -182,8 +280,13 @@ def refuse_foreign(cell, circuit, cells):
                     f"'{instance.subcircuit}' as a cell of its own")
         problems.append((instance.line, text))
     for device, pin, net in circuit.grounds:
-        problems.append((device.line, f"{device.where()}: {device.name} has its {pin} on {net}, which ngspice "
-                                      f"takes as a global net; bring it out as a port of the cell (vss) instead"))
+        if net.lower() in netlist.GROUNDS:
+            fix = (f"which ngspice takes as its ground node under either name, so join it to a ground port of the "
+                   f"cell with a name of its own (vss, say)")
+        else:
+            fix = (f"which a .global line makes global in ngspice, so make {net} a port of the cell (an iopin "
+                   f"named {net} in xschem, in place of a global label)")
+        problems.append((device.line, f"{device.where()}: {device.name} has its {pin} on {net}, {fix}"))
     if problems:
         lines = [text for _, text in sorted(problems)]
         lines.append(f"{cell.origin()}: the cell holds elements that no layout draws (listed above)")
@@ -266,6 +369,7 @@ def islands_of(group, edges):
 
 def size_group(group, circuit):
     """Fold and stack one group: its fingers per island and the folding figures."""
+    check_pattern(group)
     devices = [find_device(circuit, name, group) for name in group.devices]
     entry = check_group_devices(group, devices)
     try:
@@ -448,9 +552,13 @@ def island_trails(group, plan):
         closed = island_closed(plan, island)
         ends = stack_ends(plan, island)
         if group.pattern and len(islands) == 1 and closed:
+            order = written_order(group, [short_name(device) for device in plan["devices"]], island,
+                                  fragments * folds)
             fingers = folding.symmetric_trail(island, fragments, folds, group.pattern,
                                               accept=lambda found: matched(group, plan, found),
-                                              admissible=plan["admissible_folds"], ends=ends)
+                                              admissible=plan["admissible_folds"], ends=ends,
+                                              written=order if unit_fingers(group, island, fragments * folds) <= 2
+                                              else None)
         elif closed:
             nets = list(dict.fromkeys(net for edge in island for net in (edge.source, edge.drain)))
             start = next((net for net in nets if ends(net)), None)
@@ -462,6 +570,18 @@ def island_trails(group, plan):
             fingers = folding.euler_trail(island, fragments, folds, start=start, closed=False)
         stacks.append(fingers)
     return stacks
+
+
+def unit_fingers(group, edges, factor):
+    """The most fingers that one unit of a pattern group's devices takes."""
+    return max(edge.count * factor for edge in edges)
+
+
+def written_order(group, names, edges, factor):
+    """The device of every finger, in the order that the pattern writes its units."""
+    per_unit = {edge.device: edge.count * factor for edge in edges}
+    return [names[ord(letter) - ord("A")] for letter in group.pattern
+            for _ in range(per_unit[names[ord(letter) - ord("A")]])]
 
 
 def finger_positions(stacks, dummies):
@@ -673,6 +793,92 @@ def fold_notes(group, result):
             f"{group.node} its least junction capacitance, {least.capacitance:.4g} fF"]
 
 
+def pattern_notes(group, result):
+    """A note where a pattern group's fingers are not drawn in the written order, with the reason."""
+    if not group.pattern:
+        return []
+    names = [short_name(device) for device in result["devices"]]
+    letters = {name: chr(ord("A") + index) for index, name in enumerate(names)}
+    factor = result["fragments"] * result["folds"]
+    edges = [edge for island in result["islands"] for edge in island]
+    written = written_order(group, names, edges, factor)
+    drawn = [finger.device for fingers in result["stacks"] for finger in fingers]
+    if drawn == written:
+        return []
+    spelled = spelled_order([letters[name] for name in written])
+    shown = f"; finger by finger the pattern is {spelled}" if spelled != group.pattern else ""
+    stacks = " ".join(spelled_order([letters[f.device] for f in fingers]) for fingers in result["stacks"])
+    return [f"{group.origin()}: the pattern {group.pattern} is drawn as {stacks} (a letter for each finger{shown}), "
+            f"because {order_reason(group, result, written, letters)}"]
+
+
+def spelled_order(letters, longest=32):
+    """Letters of a finger order, as runs (A2 B4 A2) where they are more than longest."""
+    if len(letters) <= longest:
+        return "".join(letters)
+    runs = []
+    for letter in letters:
+        if runs and runs[-1][0] == letter:
+            runs[-1][1] += 1
+        else:
+            runs.append([letter, 1])
+    return " ".join(f"{letter}{count}" for letter, count in runs)
+
+
+def order_reason(group, result, written, letters):
+    """Why the one-island stack of a pattern group does not follow the written order."""
+    island, factor = result["islands"][0], result["fragments"] * result["folds"]
+    plan = dict(result, node=node_net(result["islands"], group.node) if group.node else None)
+    if not island_closed(result, island):
+        return "the group is one open trail, which runs from one of its odd nets to the other"
+    obstacle = folding.half_obstacle(island, result["fragments"], result["folds"])
+    if obstacle:
+        return (f"{obstacle}, so no stack of its fingers is its own mirror image and a closed trail with one centroid "
+                f"and equal chirality for every device is drawn instead")
+    if written != written[::-1]:
+        return ("one diffusion island is drawn as a stack that is its own mirror image, with the same device at the "
+                "same distance from both ends, and the written order is not")
+    pins = {edge.device: (edge.source, edge.drain) for edge in island}
+    half = written[:len(written) // 2]
+    if not folding.written_mirror(island, written):
+        place = max(folding.ordered_trail(half, pins, start)[1] for start in set(pins[half[0]]))
+        return (f"{letters[half[place - 1]]} ({half[place - 1]}) and {letters[half[place]]} ({half[place]}) at "
+                f"fingers {place} and {place + 1} share no diffusion net, so no stack takes the written order")
+    if unit_fingers(group, island, factor) > 2:
+        return (f"a unit of {unit_fingers(group, island, factor)} fingers is interleaved with the others two fingers "
+                f"at a time, so that every device is spread over the whole stack")
+    stacks = folding.written_mirror(island, written, stack_ends(plan, island))
+    if not stacks:
+        where = "inside the stack" if plan["position"] == "inner" else "at the stack ends"
+        ends = sorted({fingers[0].left for fingers in folding.written_mirror(island, written)})
+        return (f"the written order ends the stack on {' or '.join(ends)}, while the fold choice puts the node "
+                f"{group.node} {where}")
+    return f"{unequal_regions(stacks, island)}, which the drawn order balances"
+
+
+def unequal_regions(candidates, island):
+    """The first pair of matched nets that the best written stack gives unequal diffusion regions."""
+    counts = Counter()
+    for edge in island:
+        counts[edge.device] += edge.count
+    best = None
+    for fingers in candidates:
+        visits = Counter([fingers[0].left] + [finger.right for finger in fingers])
+        pins = {edge.device: (edge.drain, edge.source) for edge in island}
+        for first, second in itertools.combinations(pins, 2):
+            if counts[first] != counts[second]:
+                continue
+            for kind, one, other in zip(("drains", "sources"), pins[first], pins[second]):
+                if one != other and visits[one] != visits[other]:
+                    found = (abs(visits[one] - visits[other]), kind, one, first, other, second, visits)
+                    best = best if best and best[0] <= found[0] else found
+    if best is None:
+        return "the written order gives the matched devices' own drain and source nets unequal diffusion"
+    _, kind, one, first, other, second, visits = best
+    return (f"in the written order the {kind} {one} of {first} and {other} of {second} border {visits[one]} and "
+            f"{visits[other]} diffusion regions")
+
+
 def net_diffusion(group, result):
     """{net: diffusion area in um2} of a group's stacks as drawn, dummies' regions included."""
     inner, end = predict.constants(result["model"], result["length"], group.end_columns)
@@ -731,7 +937,8 @@ def size(plan):
         check_drawable(cell, sized["cells"][cell.name], groups, results)
         sized["cells"][cell.name]["prediction"] = predict.cell_prediction(sized["cells"][cell.name])
         for name, group in groups.items():
-            sized["notes"] += fold_notes(group, results[name]) + balance_notes(group, results[name])
+            sized["notes"] += (fold_notes(group, results[name]) + pattern_notes(group, results[name])
+                               + balance_notes(group, results[name]))
         for name, group in groups.items():
             sized["groups"][f"{cell.name}.{name}"] = group_summary(group, results[name])
     return sized

@@ -36,7 +36,8 @@ def test_every_accepted_group_is_drawn():
         except ValueError as problem:
             text = str(problem)
             print(f"{name}: refused: {text.splitlines()[0]}")
-            assert re.match(rf"{NETLIST}:\d+: XM\d \(group group of {LAYOUT}:\d+\): \S", text)
+            assert (re.match(rf"{NETLIST}:\d+: XM\d \(group group of {LAYOUT}:\d+\): \S", text)
+                    or re.match(rf"{LAYOUT}:\d+: group group: the pattern \w+ ", text))
             refused.append(name)
             continue
         draw.draw_cell(name, sized["cells"][name])

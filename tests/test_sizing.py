@@ -1,5 +1,7 @@
 """Sizer tests on the VGA cells and bad layout files."""
 
+from pathlib import Path
+
 import pytest
 
 from doorstep import cli, diffusion, folding, predict, sizing, spice
@@ -218,10 +220,10 @@ def bad_layout(tmp_path, text):
     return path
 
 
-HEADER = '''kit = "sky130"
+HEADER = f'''kit = "sky130"
 [[cell]]
 name = "vga_pair"
-netlist = "tests/cases/netlists/vga_cells.spice"
+netlist = "{Path("tests/cases/netlists/vga_cells.spice").resolve()}"
 rows = [["pair"]]
 '''
 
@@ -231,8 +233,8 @@ rows = [["pair"]]
     (HEADER + '[[group]]\nname = "pair"\ncell = "vga_pair"\ndevices = ["M1", "M3"]\n', "names the device M3"),
     (HEADER + '[[group]]\nname = "pair"\ncell = "vga_pair"\ndevices = ["M1", "M2"]\nfolds = 3\n', "not admissible"),
     (HEADER + '[[group]]\nname = "pair"\ncell = "vga_pair"\ndevices = ["M1"]\n', "XM2 .* is in no row"),
-    (HEADER + '[[group]]\nname = "pair"\ncell = "vga_pair"\ndevices = ["M1", "M2"]\ncolour = 1\n', "unknown key colour"),
-    (HEADER + '[[group]]\nname = "pair"\ncell = "vga_pair"\ndevices = ["M1", "M2"]\npattern = "AAB"\n', "common centroid"),
+    (HEADER + '[[group]]\nname = "pair"\ncell = "vga_pair"\ndevices = ["M1", "M2"]\ncolour = 1\n', "unknown key 'colour'"),
+    (HEADER + '[[group]]\nname = "pair"\ncell = "vga_pair"\ndevices = ["M1", "M2"]\npattern = "AAB"\n', "not common-centroid"),
     (HEADER + "[[group]\n", "layout.toml"),
     (HEADER + '[[group]]\nname = "input pair"\ncell = "vga_pair"\ndevices = ["M1", "M2"]\n', "plain identifier"),
     (HEADER + '[[group]]\nname = "pair.1"\ncell = "vga_pair"\ndevices = ["M1", "M2"]\n', "plain identifier"),
@@ -303,20 +305,21 @@ def test_free_stack_regions_by_hand():
     assert (m1["ad"], m1["pd"]) == pytest.approx((1.25, 6.5))
 
 
-@pytest.mark.parametrize("name, words", [
-    ("scenario_dummies", "scenario 3 is for stacks without dummies, while dummies is true"),
-    ("bias_without_node", "bias is given, but no node"),
-    ("negative_bias", "the bias -0.1 V forward-biases the junction"),
-    ("zero_folds", "folds must be a whole number, at least 1"),
-    ("fractional_folds", "folds must be a whole number, at least 1"),
-    ("true_end_columns", "end_columns must be 1 or 2"),
-    ("true_folds", "folds must be a whole number, at least 1"),
-    ("true_scenario", "scenario must be 1, 2, 3 or 4"),
+@pytest.mark.parametrize("name, key, words", [
+    ("scenario_dummies", "scenario", "scenario 3 is for stacks without dummies, while dummies is true"),
+    ("bias_without_node", "bias", "bias is given, but no node"),
+    ("negative_bias", "bias", "the bias -0.1 V forward-biases the junction"),
+    ("zero_folds", "folds", "folds must be a whole number, at least 1"),
+    ("fractional_folds", "folds", "folds must be a whole number, at least 1"),
+    ("true_end_columns", "end_columns", "end_columns must be 1 or 2"),
+    ("true_folds", "folds", "folds must be a whole number, at least 1"),
+    ("true_scenario", "scenario", "scenario must be 1, 2, 3 or 4"),
 ])
-def test_group_key_refused_with_its_line(name, words):
+def test_group_key_refused_with_its_line(name, key, words):
     path = f"tests/cases/layouts/{name}.toml"
-    line = open(path).read().splitlines().index("[[group]]") + 1
-    print(f"{path}: the group at line {line} must be refused with '{words}'")
+    lines = open(path).read().splitlines()
+    line = next(number for number, text in enumerate(lines, 1) if text.startswith(f"{key} ="))
+    print(f"{path}: the group's key {key} at line {line} must be refused with '{words}'")
     with pytest.raises(ValueError) as caught:
         sizing.size(sizing.read_plan(path))
     message = str(caught.value)

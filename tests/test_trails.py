@@ -260,12 +260,12 @@ def test_unbalanced_drains_are_noted():
     print("cs_pair at N_F = 1: d1 at both ends, 2 x 0.28 + 2 x 0.265 = 1.09 um2 on 1 um fingers; d2 inside, 0.28 um2")
     sized = notes_of("tests/cases/layouts/trails.toml")
     pair = [note for note in sized["notes"] if "group pair of tests/cases/layouts/trails.toml" in note
-            and "diffusion" in note]
+            and "um2 of diffusion" in note]
     assert len(pair) == 1
     assert "drain nets d1 of M1 and d2 of M2 carry 1.09 and 0.28 um2" in pair[0]
     line = sizing.read_plan("tests/cases/layouts/trails.toml").cells["chain"].groups["chain"].line
     assert not [note for note in sized["notes"] if f"group chain of tests/cases/layouts/trails.toml:{line}:" in note
-                and "diffusion" in note]
+                and "um2 of diffusion" in note]
     print("the chain at N_F = 1 must end on d1 or d2; the named node d1 is kept inside, so d2 carries the ends")
     assert [note for note in sized["notes"] if "group chain of" in note and "42 and 82.5 um2" in note]
 

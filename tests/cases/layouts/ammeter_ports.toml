@@ -3,5 +3,5 @@ kit = "sky130"
 
 [[cell]]
 name = "ammeter_ports"
-netlist = "tests/cases/netlists/ammeter_ports.spice"
+netlist = "../netlists/ammeter_ports.spice"
 rows = [["M1"]]

@@ -4,7 +4,7 @@ design = "dummy_name"
 
 [[cell]]
 name = "dummy_name"
-netlist = "tests/cases/netlists/dummy_name.spice"
+netlist = "../netlists/dummy_name.spice"
 rows = [["pair"], ["DUMMY_PAIR_0_LEFT"]]
 
 [[group]]

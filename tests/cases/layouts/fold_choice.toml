@@ -4,37 +4,37 @@ design = "fold_choice"
 
 [[cell]]
 name = "open_drain"
-netlist = "tests/cases/netlists/fold_choice.spice"
+netlist = "../netlists/fold_choice.spice"
 rows = [["M1"]]
 
 [[cell]]
 name = "open_bare"
-netlist = "tests/cases/netlists/fold_choice.spice"
+netlist = "../netlists/fold_choice.spice"
 rows = [["M1"]]
 
 [[cell]]
 name = "parallel"
-netlist = "tests/cases/netlists/fold_choice.spice"
+netlist = "../netlists/fold_choice.spice"
 rows = [["pair"]]
 
 [[cell]]
 name = "parallel_folds"
-netlist = "tests/cases/netlists/fold_choice.spice"
+netlist = "../netlists/fold_choice.spice"
 rows = [["pair"]]
 
 [[cell]]
 name = "nand3"
-netlist = "tests/cases/netlists/fold_choice.spice"
+netlist = "../netlists/fold_choice.spice"
 rows = [["stack"]]
 
 [[cell]]
 name = "pmos_pair"
-netlist = "tests/cases/netlists/fold_choice.spice"
+netlist = "../netlists/fold_choice.spice"
 rows = [["pair"]]
 
 [[cell]]
 name = "apart"
-netlist = "tests/cases/netlists/fold_choice.spice"
+netlist = "../netlists/fold_choice.spice"
 rows = [["both"]]
 
 # Open trail with dummies, the drain at an end

@@ -3,5 +3,5 @@ kit = "sky130"
 
 [[cell]]
 name = "global_nets"
-netlist = "tests/cases/netlists/global_nets.spice"
+netlist = "../netlists/global_nets.spice"
 rows = [["M1", "M3"], ["M2"]]

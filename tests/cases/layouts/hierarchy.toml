@@ -3,5 +3,5 @@ kit = "sky130"
 
 [[cell]]
 name = "hierarchy"
-netlist = "tests/cases/netlists/hierarchy.xschem.spice"
+netlist = "../netlists/hierarchy.xschem.spice"
 rows = [["M3"]]

@@ -3,10 +3,10 @@ kit = "sky130"
 
 [[cell]]
 name = "amp_defaults"
-netlist = "tests/cases/netlists/hierarchy.xschem.spice"
+netlist = "../netlists/hierarchy.xschem.spice"
 rows = [["M1"], ["M2"]]
 
 [[cell]]
 name = "hierarchy"
-netlist = "tests/cases/netlists/hierarchy.xschem.spice"
+netlist = "../netlists/hierarchy.xschem.spice"
 rows = [["M3"]]

@@ -3,5 +3,5 @@ kit = "sky130"
 
 [[cell]]
 name = "ideal_elements"
-netlist = "tests/cases/netlists/ideal_elements.xschem.spice"
+netlist = "../netlists/ideal_elements.xschem.spice"
 rows = [["M1"]]

@@ -4,7 +4,7 @@ design = "latchup"
 
 [[cell]]
 name = "wide"
-netlist = "tests/cases/netlists/latchup.spice"
+netlist = "../netlists/latchup.spice"
 rows = [["M1"]]
 
 [[group]]

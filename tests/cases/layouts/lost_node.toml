@@ -3,7 +3,7 @@ kit = "sky130"
 
 [[cell]]
 name = "source_ammeter"
-netlist = "tests/cases/netlists/source_ammeter.xschem.spice"
+netlist = "../netlists/source_ammeter.xschem.spice"
 rows = [["input"]]
 
 [[group]]

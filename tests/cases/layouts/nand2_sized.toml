@@ -4,7 +4,7 @@ design = "nand2_sized"
 
 [[cell]]
 name = "nand2_sized"
-netlist = "tests/cases/netlists/nand2_sized.spice"
+netlist = "../netlists/nand2_sized.spice"
 rows = [["stack"]]
 
 [[group]]

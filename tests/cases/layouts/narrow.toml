@@ -3,7 +3,7 @@ kit = "sky130"
 
 [[cell]]
 name = "narrow"
-netlist = "tests/cases/netlists/odd_grid.spice"
+netlist = "../netlists/odd_grid.spice"
 rows = [["fan"]]
 
 [[group]]

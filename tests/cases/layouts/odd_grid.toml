@@ -3,7 +3,7 @@ kit = "sky130"
 
 [[cell]]
 name = "odd_grid"
-netlist = "tests/cases/netlists/odd_grid.spice"
+netlist = "../netlists/odd_grid.spice"
 rows = [["fan"]]
 
 [[group]]

@@ -3,5 +3,5 @@ kit = "sky130"
 
 [[cell]]
 name = "odd_single"
-netlist = "tests/cases/netlists/odd_grid.spice"
+netlist = "../netlists/odd_grid.spice"
 rows = [["M1"]]

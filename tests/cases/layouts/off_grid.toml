@@ -3,5 +3,5 @@ kit = "sky130"
 
 [[cell]]
 name = "off_grid"
-netlist = "tests/cases/netlists/widths.spice"
+netlist = "../netlists/widths.spice"
 rows = [["M1"]]

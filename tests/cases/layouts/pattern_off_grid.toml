@@ -3,7 +3,7 @@ kit = "sky130"
 
 [[cell]]
 name = "pattern_off_grid"
-netlist = "tests/cases/netlists/widths.spice"
+netlist = "../netlists/widths.spice"
 rows = [["pair"]]
 
 [[group]]

@@ -3,7 +3,7 @@ kit = "sky130"
 
 [[cell]]
 name = "series_gcd"
-netlist = "tests/cases/netlists/widths.spice"
+netlist = "../netlists/widths.spice"
 rows = [["stack"]]
 
 [[group]]

@@ -3,5 +3,5 @@ kit = "sky130"
 
 [[cell]]
 name = "short_length"
-netlist = "tests/cases/netlists/short_length.spice"
+netlist = "../netlists/short_length.spice"
 rows = [["M1"]]

@@ -4,12 +4,12 @@ design = "star"
 
 [[cell]]
 name = "star"
-netlist = "tests/cases/netlists/trails.spice"
+netlist = "../netlists/trails.spice"
 rows = [["sinks"]]
 
 [[group]]
 name = "sinks"
 cell = "star"
 devices = ["M1", "M2", "M3"]
-pattern = "ABC"
+pattern = "ABCCBA"
 node = "vss"

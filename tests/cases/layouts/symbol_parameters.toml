@@ -3,5 +3,5 @@ kit = "sky130"
 
 [[cell]]
 name = "amp_defaults"
-netlist = "tests/cases/netlists/amp_defaults.xschem.spice"
+netlist = "../netlists/amp_defaults.xschem.spice"
 rows = [["M1"], ["M2"]]

@@ -4,47 +4,47 @@ design = "test_stacks"
 
 [[cell]]
 name = "stack_free"
-netlist = "tests/cases/netlists/test_stacks.spice"
+netlist = "../netlists/test_stacks.spice"
 rows = [["pair"]]
 
 [[cell]]
 name = "stack_dummies"
-netlist = "tests/cases/netlists/test_stacks.spice"
+netlist = "../netlists/test_stacks.spice"
 rows = [["mirror"]]
 
 [[cell]]
 name = "stack_odd"
-netlist = "tests/cases/netlists/test_stacks.spice"
+netlist = "../netlists/test_stacks.spice"
 rows = [["star"]]
 
 [[cell]]
 name = "stack_single"
-netlist = "tests/cases/netlists/test_stacks.spice"
+netlist = "../netlists/test_stacks.spice"
 rows = [["M1"]]
 
 [[cell]]
 name = "stack_six"
-netlist = "tests/cases/netlists/test_stacks.spice"
+netlist = "../netlists/test_stacks.spice"
 rows = [["sinks"]]
 
 [[cell]]
 name = "stack_pfet"
-netlist = "tests/cases/netlists/test_stacks.spice"
+netlist = "../netlists/test_stacks.spice"
 rows = [["mirror"]]
 
 [[cell]]
 name = "stack_loads"
-netlist = "tests/cases/netlists/test_stacks.spice"
+netlist = "../netlists/test_stacks.spice"
 rows = [["loads"]]
 
 [[cell]]
 name = "stack_moscap"
-netlist = "tests/cases/netlists/test_stacks.spice"
+netlist = "../netlists/test_stacks.spice"
 rows = [["cap"]]
 
 [[cell]]
 name = "stack_follower"
-netlist = "tests/cases/netlists/test_stacks.spice"
+netlist = "../netlists/test_stacks.spice"
 rows = [["follower", "sink"], ["load"]]
 
 # Dummy-free pair, the shared source inside the stack

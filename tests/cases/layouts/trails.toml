@@ -4,47 +4,47 @@ design = "trails"
 
 [[cell]]
 name = "cs_pair"
-netlist = "tests/cases/netlists/trails.spice"
+netlist = "../netlists/trails.spice"
 rows = [["pair"]]
 
 [[cell]]
 name = "mirror"
-netlist = "tests/cases/netlists/trails.spice"
+netlist = "../netlists/trails.spice"
 rows = [["mirror"]]
 
 [[cell]]
 name = "chain"
-netlist = "tests/cases/netlists/trails.spice"
+netlist = "../netlists/trails.spice"
 rows = [["chain"]]
 
 [[cell]]
 name = "chain_unfolded"
-netlist = "tests/cases/netlists/trails.spice"
+netlist = "../netlists/trails.spice"
 rows = [["chain"]]
 
 [[cell]]
 name = "degenerated"
-netlist = "tests/cases/netlists/trails.spice"
+netlist = "../netlists/trails.spice"
 rows = [["pair"]]
 
 [[cell]]
 name = "mirror331"
-netlist = "tests/cases/netlists/trails.spice"
+netlist = "../netlists/trails.spice"
 rows = [["mirror"]]
 
 [[cell]]
 name = "cs_pair_folded"
-netlist = "tests/cases/netlists/trails.spice"
+netlist = "../netlists/trails.spice"
 rows = [["pair"]]
 
 [[cell]]
 name = "nand2_stack"
-netlist = "tests/cases/netlists/trails.spice"
+netlist = "../netlists/trails.spice"
 rows = [["stack"]]
 
 [[cell]]
 name = "mirror111"
-netlist = "tests/cases/netlists/trails.spice"
+netlist = "../netlists/trails.spice"
 rows = [["mirror"]]
 
 # Common-source pair, one unit of each device per half
@@ -68,7 +68,7 @@ node = "d2"
 name = "chain"
 cell = "chain"
 devices = ["M1", "M2", "M3", "M4"]
-pattern = "ABCD"
+pattern = "ABCDDCBA"
 node = "d1"
 folds = 2
 
@@ -77,7 +77,7 @@ folds = 2
 name = "chain"
 cell = "chain_unfolded"
 devices = ["M1", "M2", "M3", "M4"]
-pattern = "ABCD"
+pattern = "ABCDDCBA"
 node = "d1"
 folds = 1
 
@@ -94,7 +94,7 @@ node = "d1"
 name = "mirror"
 cell = "mirror331"
 devices = ["M1", "M2", "M3"]
-pattern = "ABC"
+pattern = "ABCCBA"
 node = "da"
 
 # Common-source pair at N_F = 2, whose drains can be balanced

@@ -3,5 +3,5 @@ kit = "sky130"
 
 [[cell]]
 name = "undrawn"
-netlist = "tests/cases/netlists/undrawn.spice"
+netlist = "../netlists/undrawn.spice"
 rows = [["M9"], ["M5"]]

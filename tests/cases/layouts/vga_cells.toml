@@ -4,12 +4,12 @@ design = "cells"
 
 [[cell]]
 name = "vga_pair"
-netlist = "tests/cases/netlists/vga_cells.spice"
+netlist = "../netlists/vga_cells.spice"
 rows = [["pair"]]
 
 [[cell]]
 name = "vga_tail"
-netlist = "tests/cases/netlists/vga_cells.spice"
+netlist = "../netlists/vga_cells.spice"
 rows = [["sink"], ["cascode"]]
 
 [[group]]

@@ -5,29 +5,29 @@ design = "xschem_cells"
 # Simulation block inside the cell
 [[cell]]
 name = "control_block"
-netlist = "tests/cases/netlists/control_block.xschem.spice"
+netlist = "../netlists/control_block.xschem.spice"
 rows = [["M1"], ["M2"]]
 
 # Ammeter in the source lead, taken as a wire
 [[cell]]
 name = "source_ammeter"
-netlist = "tests/cases/netlists/source_ammeter.xschem.spice"
+netlist = "../netlists/source_ammeter.xschem.spice"
 rows = [["M1"]]
 
 # Symbol parameters on the .subckt line of a testbench's netlist
 [[cell]]
 name = "amp_defaults"
-netlist = "tests/cases/netlists/tb_defaults.xschem.spice"
+netlist = "../netlists/tb_defaults.xschem.spice"
 rows = [["M1"], ["M2"]]
 
 # Parameters of a code block placed after .ends
 [[cell]]
 name = "param_after_ends"
-netlist = "tests/cases/netlists/param_after_ends.xschem.spice"
+netlist = "../netlists/param_after_ends.xschem.spice"
 rows = [["M1", "M2"]]
 
 # Flat netlist of a hierarchical schematic, whose top level is the cell
 [[cell]]
 name = "hierarchy"
-netlist = "tests/cases/netlists/hierarchy_flat.xschem.spice"
+netlist = "../netlists/hierarchy_flat.xschem.spice"
 rows = [["M1_X1", "M3"], ["M2_X1"]]

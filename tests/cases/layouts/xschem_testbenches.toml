@@ -5,11 +5,11 @@ design = "xschem_testbenches"
 # Values of the one instance, over the symbol's defaults
 [[cell]]
 name = "amp_defaults"
-netlist = "tests/cases/netlists/tb_instance_values.xschem.spice"
+netlist = "../netlists/tb_instance_values.xschem.spice"
 rows = [["M1"], ["M2"]]
 
 # Output port and label spelled in different case
 [[cell]]
 name = "case_nets"
-netlist = "tests/cases/netlists/case_nets.xschem.spice"
+netlist = "../netlists/case_nets.xschem.spice"
 rows = [["M1"], ["M2"]]

@@ -3,7 +3,7 @@ kit = "sky130"
 
 [[cell]]
 name = "cs_pair"
-netlist = "tests/cases/netlists/trails.spice"
+netlist = "../netlists/trails.spice"
 rows = [["pair"]]
 
 [[group]]

@@ -13,6 +13,7 @@ from doorstep import sizing  # noqa: E402
 SEED = 9
 COUNT = 20
 NETLIST = "tests/cases/netlists/random_groups.spice"
+NETLIST_FROM_LAYOUT = "../netlists/random_groups.spice"
 LAYOUT = "tests/cases/layouts/random_groups.toml"
 ACCEPTED = "tests/cases/layouts/random_accepted.toml"
 MODELS = {"nfet_01v8_lvt": "vss", "pfet_01v8_lvt": "vdd"}
@@ -49,7 +50,7 @@ def random_cell(draw, index):
 def toml_cell(name, group):
     devices = ", ".join(f'"{device}"' for device in group["devices"])
     return "\n".join([
-        "[[cell]]", f'name = "{name}"', f'netlist = "{NETLIST}"', 'rows = [["group"]]', "",
+        "[[cell]]", f'name = "{name}"', f'netlist = "{NETLIST_FROM_LAYOUT}"', 'rows = [["group"]]', "",
         "[[group]]", 'name = "group"', f'cell = "{name}"', f"devices = [{devices}]",
         f'pattern = "{group["pattern"]}"', f'dummies = {str(group["dummies"]).lower()}',
         f'end_columns = {group["end_columns"]}', ""])

@@ -1,0 +1,15 @@
+# Hand-written sizer case: the OTA's input pair in the pattern AA
+kit = "sky130"
+design = "ota5t"
+
+[[cell]]
+name = "ota5t"
+netlist = "../netlists/ota5t.xschem.spice"
+rows = [["pair", "M5"], ["M3", "M4"]]
+
+[[group]]
+name = "pair"
+cell = "ota5t"
+devices = ["M1", "M2"]
+pattern = "AA"
+node = "out"

@@ -47,24 +47,56 @@ Every Python package that the project imports is served by PyPI at the pinned ve
 | a device on `0`, `gnd` or a `.global` net | refuses it in a cell, because ngspice takes the net as global |
 | net names that differ only in case | reads them as one net, as ngspice and netgen do, and prints a note |
 
-Every refusal names the netlist file and line, and for a device also the group and its line in layout.toml.
+Every refusal names the file and line at fault: the netlist's for a device, together with its group and the group's line in layout.toml, and layout.toml's own for a key.
 
 Two habits of xschem matter here. It writes the parameters of a cell's symbol only where the cell is instantiated, so a cell sized by its symbol's parameters is read from the netlist of its testbench or of a parent. The cell then takes the values of its instance there, over the defaults of its `.subckt` line, and two instances with different values are refused because a cell has one layout. It also takes a cell's port list from a symbol of the same name in its library path, so a cell named like a library symbol (`ammeter`, `res`) gets the wrong ports. The reader stops on such a cell, because its `*.PININFO` comment disagrees.
 
-## Groups and stacks
+## layout.toml
 
-layout.toml names the cells, their rows and the matched groups. A device in no group is sized alone.
+layout.toml names the cells, their rows and the matched groups. Every path in it is read from the folder that holds it, so the same file works from any working folder. An unknown key is refused at its own line, together with the keys that are allowed there.
+
+| top-level key | meaning |
+|---|---|
+| kit | the process kit, `"sky130"` |
+| design | the name of the sized netlist, DESIGN.spice (default: the name of the folder of layout.toml) |
+
+Each cell has a `[[cell]]` table.
+
+| key of a cell | meaning |
+|---|---|
+| name | the cell, which is the `.subckt` of this name in the netlist |
+| netlist | the netlist that xschem writes for the cell, its testbench or a parent, read from the folder of layout.toml |
+| rows | one or two rows, the first at the bottom, each a list of groups and of devices in no group, from left to right (`rows = [["pair", "M5"], ["mirror"]]`) |
+
+Each matched group has a `[[group]]` table. A device in no group is sized alone and named in a row by its name in the netlist (M5 for XM5).
 
 | key of a group | meaning |
 |---|---|
+| name | the group, a plain identifier |
+| cell | the cell that holds the group |
 | devices | the devices of the group, by their names in the netlist |
-| pattern | the common-centroid pattern (ABBA splits each device of a pair in two units) |
+| pattern | the common-centroid order of the group's units, a letter for each unit (A for the first device, B for the second); ABBA splits each device of a pair in two units |
 | node | the net whose junction capacitance the fold count is chosen for |
 | bias | the node's reverse bias to the body in V, at which C_A and C_P are taken (default 0) |
 | folds | the extra fold count N_F; where it is left out and a node is named, the sizer chooses it |
 | dummies | a dummy gate at each end of every stack (default true) |
 | scenario | the regions of Eq. 4: 1 or 2 with dummies, 3 or 4 without, 1 and 3 leaving the gate edges out of the perimeter (default 2 with dummies, 4 without) |
 | end_columns | contact columns in each end region, 1 or 2 |
+
+The letters of a pattern must name exactly the group's devices, and every device must have its centroid at the same place, so AB, AABB and ABAB are refused and ABBA, ABBAABBA and ABCCBA are taken. The units are drawn in the written order where the stack can hold it. Otherwise `doorstep size` prints a note with the drawn order and the reason. The usual reasons are that the order is no trail of the group's nets, that it would give one device's drain more diffusion than its twin's, or that a unit of more than two fingers is interleaved with the others two fingers at a time.
+
+Every device is drawn at L = 0.35 um or longer, the project's least length for every MOS.
+
+## Groups and stacks
+
+`doorstep size` prints one line for each group and each device sized alone.
+
+| figure | meaning |
+|---|---|
+| W_g | the unit width, the greatest common divisor of the widths of the group's units (Eq. 2) |
+| M | the fragmentation, 1 where every net of the diffusion graph has an even degree, and otherwise 2, which splits every unit in two fingers so that the stack closes (a group whose W_g cannot be halved keeps 1 and is drawn as one open trail) |
+| N_F | the extra fold count, which the sizer chooses for the named node or layout.toml sets |
+| W_d | the drawn finger width, W_g / (M N_F) (Eq. 3) |
 
 For a named node, the sizer reads C_A and C_P of the group's model at tt from the kit's own library (cjs, cjsws and cjswgs with their grading coefficients and potentials, which must agree in every bin) and evaluates Eqs. 7 to 9 with C = A C_A + P C_P (Eq. 4) for every admissible N_F and for the node inside the trail or at its ends. The part of the perimeter that runs along a gate takes the gate-edge sidewall value (cjswgs, 5.6 times cjsws for nfet_01v8_lvt), as the kit's models do with the pd and ps they are given. With dummies, the outer region of each dummy gate at a stack end is on the end net and is counted there too. The least capacitance wins, and the smaller diffusion area (Eqs. 25 and 26) breaks a tie. The first choice in that order that gives a trail and passes the matching check is drawn (at most eight are tried). In a common-centroid group the node's twins (the same pin of the devices of equal width, outp for outn) weigh alike, and of those eight tries the sizer draws the one whose worse side is the least, so a pair of loads on vdd takes N_F = 2 and ends on vdd. A node that must end its trail (a MOS capacitor's one net) is folded as far as that pays. sizing.json gives the drawn node's capacitance, counted region by region, and the least choice, and `doorstep size` prints a note where layout.toml sets an N_F other than the least.
 
