@@ -94,17 +94,17 @@ def key_lines(text):
         if header:
             tables.append(Table(header[2], number, {}))
             continue
-        key = re.match(r"\s*\"?([A-Za-z0-9_-]+)\"?\s*=", line)
+        key = re.match(r"\s*\"?([A-Za-z0-9_-]+)\"?\s*(\.\s*[\w\".-]+\s*)?=", line)
         if key:
             (tables[-1].keys if tables else top).setdefault(key[1], number)
     return top, tables
 
 
-def unknown_keys(table, allowed, path, lines, kind, where=""):
+def unknown_keys(table, allowed, path, lines, kind, where="", default=1):
     """Stop on the first key that the table may not hold, at its own line, with the valid keys."""
     for key in table:
         if key not in allowed:
-            line = lines.get(key, 0)
+            line = lines.get(key, default)
             raise LayoutError(f"{path}:{line}: {where}unknown key '{key}'; {KEY_WORDS[kind]}")
 
 
@@ -167,7 +167,7 @@ def read_plan(path):
     cells = {}
     for table, place in read_tables(data, "cell", path, tables):
         where = f"cell {table.get('name', '?')}: "
-        unknown_keys(table, CELL_KEYS, path, place.keys, "cell", where)
+        unknown_keys(table, CELL_KEYS, path, place.keys, "cell", where, place.line)
         for key in ("name", "netlist", "rows"):
             if key not in table:
                 raise LayoutError(f"{path}:{place.line}: {where}no {key} is given; {KEY_WORDS['cell']}")
@@ -186,7 +186,7 @@ def read_plan(path):
         def at(key):
             return f"{path}:{place.keys.get(key, place.line)}: group {name}"
 
-        unknown_keys(table, GROUP_KEYS, path, place.keys, "group", f"group {name}: ")
+        unknown_keys(table, GROUP_KEYS, path, place.keys, "group", f"group {name}: ", place.line)
         for key in ("name", "cell", "devices"):
             if key not in table:
                 raise LayoutError(f"{where} has no {key}; {KEY_WORDS['group']}")

@@ -162,3 +162,15 @@ def test_global_net_names_its_own_port():
     assert len(vdd) == 4 and len(gnd) == 2
     assert all("make VDD a port of the cell" in line and "vss" not in line for line in vdd)
     assert all(line.startswith(f"{netlist}:8: XM5 ") and "ground port" in line for line in gnd)
+
+
+@pytest.mark.parametrize("case, start, words", [
+    ("single_table", "[cell]", "cell must be written [[cell]], one table for each cell"),
+    ("three_rows", "rows =", "cell ota5t: 3 rows given; a cell is drawn in one or two rows"),
+    ("netlist_number", "netlist =", "cell ota5t: netlist must be a file name in quotes"),
+])
+def test_garbled_cell_refused_at_its_line(case, start, words):
+    path = CASES / f"{case}.toml"
+    print(f"{path}: must be refused at the line of {start} with '{words}'")
+    message = refusal(path)
+    assert message.startswith(f"{path}:{line_of(path, start)}: {words}")
