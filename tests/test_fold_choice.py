@@ -1,8 +1,10 @@
 """Fold count and node place of the sizer, against every trail"""
 
 import os
+import re
 import shutil
 import subprocess
+import tomllib
 from collections import Counter
 from pathlib import Path
 
@@ -37,22 +39,25 @@ ENDS_WIN = (0.5, 0.1)
 
 
 def design_plan():
-    """The VGA's layout.toml, read from netlists that xschem writes afresh into build/tests/vga."""
-    plan = sizing.read_plan(DESIGN)
+    """The VGA's layout.toml, read beside netlists that xschem writes afresh into build/tests/vga."""
+    text = DESIGN.read_text()
     if shutil.which("xschem") is None:
         raise sizing.LayoutError(f"{DESIGN}: xschem is not on PATH, so the cells cannot be netlisted")
     (Path.home() / ".xschem").mkdir(exist_ok=True)
     NETLISTS.mkdir(parents=True, exist_ok=True)
     rcfile = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.tech/xschem/xschemrc"
-    for cell in plan.cells.values():
-        target = NETLISTS / f"{cell.name}.xschem.spice"
+    for cell in [table["name"] for table in tomllib.loads(text)["cell"]]:
+        target = NETLISTS / f"{cell}.xschem.spice"
         target.unlink(missing_ok=True)
-        print(f"netlisting design/vga/{cell.name}.sch into {target}")
+        print(f"netlisting design/vga/{cell}.sch into {target}")
         subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile), "--tcl",
                         "set top_is_subckt 1; set undo_type memory", "-o", str(NETLISTS), "-N", target.name,
-                        f"design/vga/{cell.name}.sch"], check=True, capture_output=True)
-        cell.netlist = str(target)
-    return plan
+                        f"design/vga/{cell}.sch"], check=True, capture_output=True)
+
+    # Read a copy of layout.toml beside the new netlists, since its paths are read from its own folder
+    copy = NETLISTS / "layout.toml"
+    copy.write_text(re.sub(r'(?m)^netlist = "[^"]*/([^/"]+)"', r'netlist = "\1"', text))
+    return sizing.read_plan(copy)
 
 
 def survey():
