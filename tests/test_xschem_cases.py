@@ -50,9 +50,12 @@ def test_generated_netlists_are_current(tmp_path):
     print("running tests/cases/xschem/netlist.sh into a scratch folder")
     subprocess.run(["bash", "tests/cases/xschem/netlist.sh", str(tmp_path)], check=True)
     written = sorted(path.name for path in tmp_path.glob("*.spice"))
-    assert len(written) == 13
+    assert len(written) == 14
     for name in written:
         assert filecmp.cmp(tmp_path / name, f"{NETLISTS}/{name}", shallow=False), f"{name} differs"
+    print("the OTA's copy beside tests/cases/user_ota/layout.toml")
+    copy = "user_ota/ota5t.xschem.spice"
+    assert filecmp.cmp(tmp_path / copy, f"tests/cases/{copy}", shallow=False), f"{copy} differs"
 
 
 # Reader

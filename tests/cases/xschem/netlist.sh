@@ -3,7 +3,9 @@
 set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 out=${1:-$here/../netlists}
-mkdir -p "$out" "$HOME/.xschem"
+users=${1:+$out/user_ota}
+users=${users:-$here/../user_ota}
+mkdir -p "$out" "$users" "$HOME/.xschem"
 rc=$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc
 
 # netlist one schematic: name, output name, extra Tcl
@@ -23,7 +25,7 @@ netlist() {
     rm -rf "$work"
 }
 
-for cell in control_block ideal_elements ammeter source_ammeter param_after_ends hierarchy amp_defaults case_nets; do
+for cell in control_block ideal_elements ammeter source_ammeter param_after_ends hierarchy amp_defaults case_nets ota5t; do
     netlist "$cell" "$cell.xschem" "set top_is_subckt 1"
 done
 for bench in tb_defaults tb_instance_values tb_two_sizes; do
@@ -31,3 +33,7 @@ for bench in tb_defaults tb_instance_values tb_two_sizes; do
 done
 netlist tb_defaults tb_defaults_flat.xschem "set top_is_subckt 0; set flat_netlist 1"
 netlist hierarchy hierarchy_flat.xschem "set top_is_subckt 1; set flat_netlist 1"
+
+# Copy the OTA beside the user's own layout.toml
+echo "netlist.sh: ota5t.xschem.spice -> user_ota/ota5t.xschem.spice"
+cp "$out/ota5t.xschem.spice" "$users/ota5t.xschem.spice"
