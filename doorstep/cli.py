@@ -5,7 +5,7 @@ import json
 import sys
 from pathlib import Path
 
-from doorstep import check_diffusion, check_prediction, check_symmetry, draw, sizing, spice
+from doorstep import check_diffusion, check_prediction, check_symmetry, draw, kit, sizing, spice
 
 
 def run_size(arguments):
@@ -13,6 +13,7 @@ def run_size(arguments):
     sized = sizing.size(plan)
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
+    init = kit.write_spice_init(out)
     spice.write(sized, out / f"{sized['design']}.spice")
     (out / "sizing.json").write_text(json.dumps(sized, indent=1) + "\n")
     for name, group in sized["groups"].items():
@@ -21,6 +22,8 @@ def run_size(arguments):
     for note in sized["notes"]:
         print(f"size: note: {note}")
     print(f"size: wrote {out / 'sizing.json'} and {out / (sized['design'] + '.spice')}")
+    print(f"size: wrote {init}, the kit's ngspice init that {sized['design']}.spice needs "
+          f"(run ngspice in {out} or set SPICE_USERINIT_DIR to it)")
 
 
 def run_draw(arguments):

@@ -3,6 +3,7 @@
 import functools
 import os
 import re
+import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -10,6 +11,7 @@ NAME = "sky130"
 PREFIX = "sky130_fd_pr__"
 MAX_MODEL_WIDTH = 100.0
 LIBRARY = Path("sky130A/libs.tech/combined")
+SPICE_INIT = Path("sky130A/libs.tech/ngspice/spinit")
 LIBRARY_FILES = ("continuous/models_fet.spice", "continuous/models_resistors.spice",
                  "continuous/models_capacitors.spice", "continuous/models_diodes.spice",
                  "continuous/models_bjt.spice", "rescap/sky130_fd_pr__model__res.model.spice")
@@ -53,11 +55,35 @@ def is_kit_name(model):
     return model.lower().startswith(PREFIX)
 
 
-def library_root():
+def kit_root(purpose):
     root = os.environ.get("PDK_ROOT", "")
     if not root:
-        raise KitError(f"PDK_ROOT is not set, so the device library of the kit {NAME} cannot be read")
-    return Path(root) / LIBRARY
+        raise KitError(f"PDK_ROOT is not set, so {purpose} of the kit {NAME} cannot be read")
+    return Path(root)
+
+
+def library_root():
+    return kit_root("the device library") / LIBRARY
+
+
+def spice_init():
+    """The kit's ngspice init file.
+
+    The kit's models need its ngbehavior=hsa for devices of several fingers. Without it a device of
+    small fingers stops ngspice ("Fatal: Pclm = ... is not positive").
+    """
+    path = kit_root("the ngspice init file") / SPICE_INIT
+    if not path.is_file():
+        raise KitError(f"{path}: the kit's ngspice init file is missing, and ngspice cannot simulate "
+                       f"devices of several fingers without it")
+    return path
+
+
+def write_spice_init(folder):
+    """Copy the kit's ngspice init file into a folder as .spiceinit, and return the copy."""
+    copy = Path(folder) / ".spiceinit"
+    shutil.copyfile(spice_init(), copy)
+    return copy
 
 
 def kind_of(short):

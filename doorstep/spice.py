@@ -56,7 +56,8 @@ def subcircuit(name, cell, groups):
 
 def write(sized, path):
     """Write every cell of a sizing result into one netlist file."""
-    parts = [f"* {sized['design']} sized netlist, written by doorstep size from the xschem netlists"]
+    parts = [f"* {sized['design']} sized netlist, written by doorstep size from the xschem netlists\n"
+             f"* ngspice must read the kit's init file (the .spiceinit that doorstep size writes beside this file)"]
     for name, cell in sized["cells"].items():
         groups = {key: group for key, group in sized["groups"].items() if group["cell"] == name}
         parts.append(subcircuit(name, cell, groups))
