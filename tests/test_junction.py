@@ -198,15 +198,17 @@ def test_ngspice_drain_junction():
     print(f"permod = 1, so BSIM4 takes W_eff = W - 2 dwc = {effective:g} um of PD at cjswgs = {gate_edge:.6g} fF/um "
           f"(mjswgs {grading:g}, pbswgs {potential:g}) and the rest at cjsws; dwj is not given, so it is dwc")
 
-    # Run ngspice once, at the models' own tnom
+    # Run ngspice once, at the models' own tnom, with the kit's init
     RUNS.mkdir(parents=True, exist_ok=True)
+    init = kit.write_spice_init(RUNS)
     deck = RUNS / "junction.sp"
     deck.write_text(ngspice_deck(temperature))
-    print(f"running ngspice -b {deck} at {temperature:g} C")
+    print(f"running ngspice -b {deck} at {temperature:g} C beside {init}")
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=RUNS, capture_output=True, text=True, timeout=300,
                          env=dict(os.environ, OMP_NUM_THREADS="1"))
     (RUNS / "junction.out").write_text(run.stdout + run.stderr)
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    assert "Compatibility modes selected: hs a" in run.stdout + run.stderr, "ngspice did not read the kit's init"
     found = {key: float(value) * 1e15
              for key, value in re.findall(r"^(\w+_\w+) = (\S+)$", run.stdout, flags=re.M)}
 

@@ -16,7 +16,12 @@ fail() {
 [ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
 rcfile=$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc
 [ -f "$rcfile" ] || fail "no xschemrc under \$PDK_ROOT"
+spinit=$PDK_ROOT/sky130A/libs.tech/ngspice/spinit
+[ -f "$spinit" ] || fail "no ngspice/spinit under \$PDK_ROOT"
 mkdir -p "$build"
+
+# Copy the kit's ngspice init beside the decks
+cp "$spinit" "$build/.spiceinit"
 
 # Create the xschem user folder
 mkdir -p "$HOME/.xschem"
@@ -68,9 +73,11 @@ run_deck() {
     grep -qx "\.temp $temp" "$deck" || fail "$name.sp has no .temp 27 line"
 
     # Run inside build/vga, because the BSIM4 code of ngspice writes the
-    # model parameter warnings to bsim4v5.out in the working folder.
+    # model parameter warnings to bsim4v5.out in the working folder, and
+    # ngspice reads the .spiceinit of the working folder first.
     (cd "$build" && ngspice -b "$name.$corner.sp") >"$log" 2>&1 \
         || fail "ngspice failed on $deck (see $log)"
+    grep -q "Compatibility modes selected: hs a" "$log" || fail "ngspice did not read the kit's init (see $log)"
     if grep -qiE "error|singular|timestep too small|no convergence" "$log"; then
         fail "ngspice reported a problem in $log"
     fi
