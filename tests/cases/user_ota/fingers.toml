@@ -9,7 +9,8 @@ netlist = "ota5t.xschem.spice"
 rows = [["pair", "M5"], ["mirror"]]
 
 # Input pair as a common-centroid quad
-# Each half of the quad is one 2 um finger at N_F = 1, so folds is set to keep it there.
+# N_F is held at 1 so that each half of the quad is one 2 um finger. The least capacitance at out
+# would take N_F = 2.
 [[group]]
 name = "pair"
 cell = "ota5t"
