@@ -29,8 +29,8 @@ Review of the plan
      - high
      - Input common mode 1.025 V, cascoded sinks, r_t above 8 R_s/2
        (40 kOhm) at code 0, branch values solved with r_t included.
-     - r_t from ``benches/vga/op_cells.sh``: 65.7 kOhm at ss, 109.6 kOhm at
-       tt, 149.9 kOhm at ff, and 67.5 kOhm at the ss, -40 C crossing run by
+     - r_t from ``benches/vga/op_cells.sh``: 66.0 kOhm at ss, 109.6 kOhm at
+       tt, 148.5 kOhm at ff, and 67.5 kOhm at the ss, -40 C crossing run by
        hand ("VGA input pair and tail", Operating point and Crossings).
        spec:gain_step at code 1 waits for the assembled VGA
        (``vga:spec:gain_step``), the crossings of the VGA for
@@ -229,7 +229,7 @@ Found while building the cells
        at ss, and r_t fell to 47 kOhm at ss and 85 C and to 30.7 kOhm at ss
        and -40 C, under the 40 kOhm of R1.
      - high
-     - The testbench holds vcas at 0.78 V (r_t at least 65.7 kOhm over the
+     - The testbench holds vcas at 0.78 V (r_t at least 66.0 kOhm over the
        corners and crossings). The final value is chosen with the hd3 bench
        (C2).
      - ``benches/vga/op_cells.sh`` and the vcas table of "Changes to the
@@ -1453,3 +1453,95 @@ figure.
      - Both nets of a pair take the wider of their two tracks, in the drawing
        and in the predicted footprint.
      - ``tests/test_equal_wiring.py::test_twins_take_the_wider_track``.
+
+A new user's own cell
+---------------------
+
+A five-transistor OTA of the project's own (tests/cases/xschem/ota5t.sch,
+with the layout.toml of tests/cases/user_ota) was taken through the flow as
+a new user would. Each row has a case in tests/cases that failed before its
+repair, checked by running the new tests on the commit before it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - ``make setup`` installed only requirements.txt, so the ``doorstep``
+       command of the README did not exist, and ``python -m doorstep``
+       failed outside the checkout.
+     - high
+     - ``make setup`` installs the checkout into build/venv in editable mode
+       (setuptools pinned as the build backend), and reinstalls only when
+       pyproject.toml changes. The README has a section on sizing your own
+       cell with the command.
+     - ``tests/test_install.py``, from a folder outside the checkout.
+   * - U2
+     - A sized netlist with two 2 um fingers per device stopped ngspice with
+       "Fatal: Pclm = -0.142818 is not positive" unless the kit's
+       ``set ngbehavior=hsa`` was read. The VGA's wide fingers hid it, and
+       the ss and ff operating points moved by up to 1 % in g_ds with it.
+     - high
+     - ``doorstep size`` copies the kit's spinit beside the sized netlist as
+       .spiceinit, and the junction test and ``benches/vga/op_cells.sh`` run
+       ngspice beside a copy. The figures of "VGA input pair and tail" and
+       row R1 were taken again with it.
+     - ``tests/test_sized_simulation.py`` (also runs without the init and
+       expects the fatal); ``tests/test_junction.py`` checks that ngspice
+       printed its compatibility mode.
+   * - U3
+     - The patterns AABB, ABAB, AB, ABBAABBA and ABC drew the same stack
+       with no note, and C named no device.
+     - medium
+     - A pattern whose letters are not exactly the group's devices, or whose
+       devices' centroids differ, is refused at the line of its key. A
+       one-island stack takes the written order where it is a mirror image
+       trail that balances no worse, and otherwise ``doorstep size`` prints
+       the drawn order and the reason. The test cases chain, chain_unfolded
+       (ABCD) and mirror331 and star (ABC) were written as ABCDDCBA and
+       ABCCBA, which draw the same stacks.
+     - ``tests/test_new_user.py`` (five refused patterns, ABBA drawn as
+       written, ABBAABBA noted, a written order drawn against the pattern's
+       pairs).
+   * - U4
+     - layout.toml read its netlist paths from the working folder, and a
+       missing netlist was reported with neither layout.toml nor its line.
+     - medium
+     - Paths are read from the folder of layout.toml, and a missing netlist
+       names the file, the line of its key and the path tried.
+     - ``tests/test_new_user.py::test_netlist_is_read_from_the_layout_folder``
+       and ``::test_missing_netlist_names_the_key``.
+   * - U5
+     - The keys of layout.toml were given only by the test cases, a
+       misspelled key was reported at its table's line without the valid
+       keys, and a misspelled top-level key without a line.
+     - low
+     - The README has a table row for every key. An unknown key is refused
+       at its own line with the keys allowed there, and a value of the wrong
+       kind at its key's line.
+     - ``tests/test_new_user.py::test_unknown_key_at_its_own_line``,
+       ``::test_garbled_cell_refused_at_its_line``,
+       ``::test_readme_gives_every_key``.
+   * - U6
+     - The size line printed W_g, M, N_F and W_d, which the README did not
+       define, the least drawn length was not given, and a device on a
+       global net was told to use vss whatever the net.
+     - low
+     - The README defines the four figures and the 0.35 um length. A device
+       on 0 or gnd is told to join a ground port of its own name, and one on
+       a .global net to make that net a port.
+     - ``tests/test_new_user.py::test_readme_defines_the_size_line`` and
+       ``::test_global_net_names_its_own_port``.
+   * - U7
+     - Once netlist paths were checked on reading, the fold-choice survey
+       read design/vga/layout.toml before ``make netlists`` had written the
+       VGA's netlists, so ``make test`` failed on a clean clone.
+     - high
+     - The survey netlists the cells into build/tests/vga and reads a copy
+       of layout.toml beside them.
+     - ``tests/test_fold_choice.py``, run with build/vga moved aside.

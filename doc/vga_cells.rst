@@ -169,7 +169,9 @@ its true operating point. The cells have no vdd, so only the process and the
 temperature of a corner matter.
 
 The figures below were printed by ``benches/vga/op_cells.sh`` with ngspice-45
-and xschem 3.4.7. They are taken at an output common mode of 0.8 V unless the
+and xschem 3.4.7, run with the kit's ngspice init (``set ngbehavior=hsa``)
+after it was added to every bench. Without it, the ss and ff columns read up
+to 1 % apart in g_ds (r_t 65.7 and 149.9 kOhm). They are taken at an output common mode of 0.8 V unless the
 row names 0.66 V.
 
 .. list-table::
@@ -188,7 +190,7 @@ row names 0.66 V.
    * - M1 g_ds
      - uS
      - 146.35
-     - 136.25
+     - 136.26
      - 162.06
    * - M1 V_dsat
      - V
@@ -203,13 +205,13 @@ row names 0.66 V.
    * - M5 g_m
      - mS
      - 7.033
-     - 6.232
+     - 6.233
      - 8.294
    * - M5 g_ds
      - uS
      - 259.79
-     - 320.28
-     - 245.36
+     - 318.04
+     - 246.53
    * - M5 V_dsat
      - V
      - 0.110
@@ -218,18 +220,18 @@ row names 0.66 V.
    * - M5 V_ds
      - V
      - 0.181
-     - 0.183
-     - 0.170
+     - 0.184
+     - 0.169
    * - M7 g_m
      - mS
      - 8.632
      - 7.618
-     - 10.062
+     - 10.057
    * - M7 g_ds
      - uS
      - 375.16
-     - 458.18
-     - 334.51
+     - 459.33
+     - 335.79
    * - M7 V_dsat
      - V
      - 0.090
@@ -248,8 +250,8 @@ row names 0.66 V.
    * - M9 g_ds
      - uS
      - 10.03
-     - 11.99
-     - 9.67
+     - 11.92
+     - 9.71
    * - M9 V_dsat
      - V
      - 0.110
@@ -258,7 +260,7 @@ row names 0.66 V.
    * - M9 V_ds
      - V
      - 0.185
-     - 0.188
+     - 0.189
      - 0.174
    * - M10 g_m
      - mS
@@ -268,17 +270,17 @@ row names 0.66 V.
    * - M10 g_ds
      - uS
      - 6.20
-     - 5.76
-     - 6.86
+     - 5.73
+     - 6.88
    * - M10 V_dsat
      - V
      - 0.087
-     - 0.104
+     - 0.103
      - 0.067
    * - M10 V_ds
      - V
      - 0.393
-     - 0.389
+     - 0.388
      - 0.415
    * - tail node v(s1)
      - V
@@ -294,12 +296,12 @@ row names 0.66 V.
      - mA
      - 0.4833
      - 0.4857
-     - 0.4803
+     - 0.4802
    * - r_t at s1
      - kOhm
      - 109.6
-     - 65.7
-     - 149.9
+     - 66.0
+     - 148.5
    * - M1 V_ds - V_dsat
      - V
      - 0.344
@@ -314,7 +316,7 @@ row names 0.66 V.
      - V
      - 0.070
      - 0.053
-     - 0.083
+     - 0.082
    * - M7 V_ds - V_dsat
      - V
      - 0.077
@@ -373,13 +375,13 @@ Design targets
      - worst figure
      - result
    * - tail current 0.45 to 0.5 mA per side
-     - 0.4803 mA (ff), 0.4858 mA (ss, -40 C)
+     - 0.4802 mA (ff), 0.4858 mA (ss, -40 C)
      - met
    * - tail node at least 0.28 V
      - 0.297 V (ss, -40 C)
      - met
    * - r_t above 8 R_s/2 at code 0 (R_s = 10.06 kOhm, so 40 kOhm)
-     - 65.7 kOhm (ss)
+     - 66.0 kOhm (ss)
      - met
    * - M1 in saturation at 0.8 V out
      - V_ds - V_dsat = 0.325 V (ss)

@@ -16,7 +16,43 @@ Run the tests:
 
 `.ci/run` also sizes, draws and signs off the project's test stacks and case cells (`make signoff-stacks`, with signoff/stacks.toml). The six test stacks of tests/cases/layouts/test_stacks.toml draw two contact columns in every end region, so their end regions (K_e = 0.625 um) are more than twice as long as the inner ones (K_i = 0.28 um). signoff/stacks.toml runs the diffusion and prediction benches on all of its cells, the symmetry bench on every cell with a common-centroid group, and plants the swapped_constants fault. The document "Diffusion study" gives the results.
 
-`make setup` installs the Debian packages that are missing (make, patch, rsync, python3-venv) and makes a Python venv in build/venv with the packages of requirements.txt. `.ci/run` does both steps and prints signoff/pending.
+`make setup` installs the Debian packages that are missing (make, patch, rsync, python3-venv), makes a Python venv in build/venv with the packages of requirements.txt, and installs doorstep itself into it. Its build backend, setuptools, is fetched from PyPI for that install at the version that pyproject.toml pins. `.ci/run` does both steps and prints signoff/pending.
+
+## Sizing your own cell
+
+`make setup` installs doorstep into build/venv in editable mode, so the `doorstep` command follows your checkout and runs from any folder. Call it by its full path, or put build/venv/bin on your PATH.
+
+Draw the cell in xschem with the kit's symbols and write its netlist with the cell as a subcircuit (`top_is_subckt`), as the Makefile does. Put a layout.toml beside the netlist (the section "layout.toml" gives every key):
+
+    kit = "sky130"
+    design = "ota5t"
+
+    [[cell]]
+    name = "ota5t"
+    netlist = "ota5t.xschem.spice"
+    rows = [["pair", "M5"], ["mirror"]]
+
+    [[group]]
+    name = "pair"
+    cell = "ota5t"
+    devices = ["M1", "M2"]
+    pattern = "ABBA"
+    node = "out"
+
+    [[group]]
+    name = "mirror"
+    cell = "ota5t"
+    devices = ["M3", "M4"]
+    pattern = "ABBA"
+
+Size and draw the cell from that folder:
+
+    doorstep size layout.toml --out build
+    doorstep draw build/sizing.json --out build/gds
+
+The size step writes sizing.json, the sized netlist (ota5t.spice) and the kit's ngspice init (.spiceinit) into build, and the draw step writes one GDS file for each cell. tests/cases/user_ota holds this example.
+
+The sized netlist must be simulated with the kit's ngspice init file ($PDK_ROOT/sky130A/libs.tech/ngspice/spinit), because without its `set ngbehavior=hsa` ngspice stops on small fingers with "Fatal: Pclm = ... is not positive". The copy that `doorstep size` leaves in its --out folder serves when you run ngspice in that folder, or in any other folder with SPICE_USERINIT_DIR set to it. A .spiceinit in the working folder is read first and replaces it. Your deck loads the kit's models (`.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt`) and includes the sized netlist.
 
 ## Tools
 
