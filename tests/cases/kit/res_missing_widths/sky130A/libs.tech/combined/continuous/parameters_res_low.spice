@@ -1,0 +1,4 @@
+* hand-written test input: made-up low-resistance parameters for the strip reader
+.param sw_sky130_fd_pr__res_xhigh_po_rs = {1000.0+corner_factor*-200.0} + MC_PR_SWITCH*GAUSS(0,0.04,1)
+.param sw_poly_head_res = {1.0+corner_factor*-0.5} + MC_PR_SWITCH*GAUSS(0,0.025,1)
+.param sw_polycd = {0.0+corner_factor*0.0}

@@ -1,0 +1,3 @@
+* hand-written test input: made-up resistor parameters without the sheet resistance
+.param sw_poly_head_res = {1.0+corner_factor*0.0} + MC_PR_SWITCH*GAUSS(0,0.025,1)
+.param sw_polycd = {0.0+corner_factor*0.0}
