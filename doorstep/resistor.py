@@ -504,8 +504,8 @@ def size_strips(resistance, width, model=None, count=None, name="the resistor"):
     if count is None:
         count = least
     elif not isinstance(count, int) or isinstance(count, bool) or count < least:
-        raise ValueError(f"{name}: {count!r} parallel strips of {width:g} um for {resistance:g} ohm would be "
-                         f"under {MIN_SQUARES} squares each; {least} or more are needed")
+        raise ValueError(f"{name}: {resistance:g} ohm in {count!r} parallel strips of {width:g} um would put "
+                         f"each strip under {MIN_SQUARES} squares, so it needs {least} strips or more")
     length = model.length(count * resistance, width)
     return Strips(name, resistance, width, length, count, model.resistance(width, length) / count)
 
