@@ -13,12 +13,12 @@ MODEL = "res_xhigh_po"
 MODELS = "continuous/models_resistors.spice"
 FIXED_WIDTHS = "rescap/sky130_fd_pr__model__res.model.spice"
 
-# Sizing
+# Sizing, at the 27 C of the tt corner, which is also the temperature ngspice takes by default
 TEMPERATURE = 27.0
 MIN_SQUARES = 5
 MATCHED_FACTOR = 2
 
-# Model reading
+# Model reading, with ngspice's tnom for a card that gives none
 SPICE_TNOM = 27.0
 PROBE_LENGTHS = (10.0, 15.0, 20.0)
 CARD_KEYS = {"tc1", "tc2", "tnom", "tref"}
@@ -85,9 +85,9 @@ def statements(path):
     if not path.is_file():
         raise ModelError(f"{path}: the kit's model file is missing")
     found, text, marks = [], None, []
-    for number, raw in enumerate(path.read_text().splitlines(), 1):
 
-        # Drop comments, and join a continuation line to its statement
+    # Drop comments, and join each continuation line to its statement
+    for number, raw in enumerate(path.read_text().splitlines(), 1):
         line = raw.split(";", 1)[0].strip()
         if not line or line.startswith("*"):
             continue
