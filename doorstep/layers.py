@@ -20,12 +20,14 @@ LAYERS = {
     "met3_label": (70, 5),
     "nsdm": (93, 44),
     "psdm": (94, 20),
+    "urpm": (79, 20),
+    "poly_res": (66, 13),
     "lvtn": (125, 44),
     "boundary": (235, 4),
 }
 
 # Drawing order of the GDS, bottom layers first
 ORDER = [
-    "nwell", "lvtn", "nsdm", "psdm", "diff", "tap", "poly", "npc", "licon",
+    "nwell", "lvtn", "nsdm", "psdm", "urpm", "diff", "tap", "poly", "poly_res", "npc", "licon",
     "li", "mcon", "met1", "via", "met2", "boundary",
 ]

@@ -83,3 +83,17 @@ def on_grid(value):
     """Return whether a length in um lies on the manufacturing grid."""
     scaled = value / GRID
     return abs(scaled - round(scaled)) < 1e-6
+
+# Precision poly resistor (res_xhigh_po)
+RES_STRIP_SPACE = 0.48             # poly.9
+RES_HEAD_LENGTH = 2.08             # licon.1c slot and its licon.8a end; Magic reads the head as 2.16 past the body
+RES_SLOT_WIDTH = 0.19              # licon.1b
+RES_SLOT_LENGTH = 2.0              # licon.1c
+RES_SLOT_SPACE = 0.52              # licon.2c
+RES_SLOT_END = 0.08                # licon.8a, from the slot to the end of the head
+RES_SLOT_SIDE = 0.08               # licon.8, the least poly beside a slot
+NPC_ENCLOSE_RES = 0.095            # rpm.5
+PSDM_ENCLOSE_RES = 0.11            # rpm.4
+URPM_ENCLOSE_RES = 0.2             # rpm.3
+URPM_WIDTH = 1.27                  # urpm.1a
+RES_SPACE_TAP = 0.48               # poly.9
