@@ -19,6 +19,10 @@ def run_size(arguments):
     for name, group in sized["groups"].items():
         print(f"size: {name}: W_g = {group['unit_width']:g} um, M = {group['fragments']}, "
               f"N_F = {group['folds']}, W_d = {group['finger_width']:g} um, {group['islands']} island(s)")
+    for name, group in sized.get("resistors", {}).items():
+        for device, facts in group["devices"].items():
+            print(f"size: {name}: {device} {facts['resistance']:g} ohm as {facts['strips']} x {group['width']:g} um "
+                  f"x {facts['length']:g} um strips, {facts['drawn']:g} ohm drawn")
     for note in sized["notes"]:
         print(f"size: note: {note}")
     print(f"size: wrote {out / 'sizing.json'} and {out / (sized['design'] + '.spice')}")

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import rules
+from . import rules, strips
 from .layers import LAYERS, ORDER
 from .mos import (Riser, build_stack, column_pitch, contact_height, contact_offset, gate_pitch,
                   li_overhang, model_name, poly_contact_space, riser_width, snap, spread)
@@ -324,6 +324,11 @@ def read_cell(name, cell):
     wires = cell.get("wires") or {}
     if not isinstance(wires, dict):
         raise ValueError(f"cell {name}: wires must map nets to widths in um")
+    return ports, rows, wires, read_mirrored(name, cell)
+
+
+def read_mirrored(name, cell):
+    """{net: image} of a cell's mirrored pairs, both ways."""
     mirror = {}
     for pair in cell.get("mirrored") or []:
         if (not isinstance(pair, list) or len(pair) != 2 or not all(isinstance(n, str) for n in pair)
@@ -332,7 +337,7 @@ def read_cell(name, cell):
         for net, image in (pair, reversed(pair)):
             if mirror.setdefault(net, image) != image:
                 raise ValueError(f"cell {name}: net {net} is mirrored onto both {mirror[net]} and {image}")
-    return ports, rows, wires, mirror
+    return mirror
 
 
 def via_cuts(x0, x1, y0, y1):
@@ -391,6 +396,10 @@ def joint_sides(shared, mirror, symmetric):
 
 def draw_cell(name, cell):
     """Return the layout of a cell and the facts of its drawing."""
+    if "arrays" in cell:
+        if "rows" in cell:
+            raise ValueError(f"cell {name}: a cell of MOS rows and resistor arrays is not drawn yet")
+        return strips.draw_cell(name, cell)
     ports, row_entries, wires, mirror = read_cell(name, cell)
     rows = [build_row(i, row, mirror) for i, row in enumerate(row_entries)]
     names = [s.name for row in rows for s in row.stacks]

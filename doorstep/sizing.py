@@ -9,7 +9,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from doorstep import capacitance, diffusion, draw, folding, junction, kit, netlist, predict, rules, twins
+from doorstep import capacitance, diffusion, draw, folding, junction, kit, netlist, predict, resistor, rules, twins
 
 GROUP_ORDER = ("name", "cell", "devices", "pattern", "node", "bias", "folds", "dummies", "scenario", "end_columns")
 GROUP_KEYS = set(GROUP_ORDER)
@@ -656,9 +656,9 @@ def instances(fingers, width):
     return count, fingers // count
 
 
-def size_cell(cell, cells=()):
+def size_cell(cell, cells=(), circuit=None):
     """Size every group of a cell and lay out its rows."""
-    circuit = netlist.read_cell(cell.netlist, cell.name)
+    circuit = circuit or netlist.read_cell(cell.netlist, cell.name)
     refuse_foreign(cell, circuit, cells)
     check_nodes(cell, circuit)
     grouped = {id(find_device(circuit, name, group)) for group in cell.groups.values() for name in group.devices}
@@ -927,11 +927,29 @@ def check_drawable(cell, entry, groups, results):
                       f"{cell.origin()} cannot be drawn: {problem}{hint}") from None
 
 
+def check_drawable_array(cell, entry):
+    """Stop where the drawing cannot take a sized resistor cell."""
+    try:
+        draw.draw_cell(cell.name, entry)
+    except ValueError as problem:
+        raise LayoutError(f"{cell.origin()} cannot be drawn: {problem}") from None
+
+
 def size(plan):
     """The sizing result of every cell of a plan, as one JSON-ready dict."""
-    sized = {"kit": plan.kit, "design": plan.design, "cells": {}, "groups": {}, "netlists": {}, "notes": []}
+    sized = {"kit": plan.kit, "design": plan.design, "cells": {}, "groups": {}, "resistors": {}, "netlists": {},
+             "notes": []}
     for cell in plan.cells.values():
-        circuit, groups, results = size_cell(cell, set(plan.cells))
+        circuit = netlist.read_cell(cell.netlist, cell.name)
+        if any(kit.kind_of(device.model) == "resistor" for device in circuit.devices.values()):
+            entry, summaries = size_array_cell(cell, circuit, set(plan.cells))
+            sized["notes"] += circuit.notes
+            sized["cells"][cell.name] = entry
+            check_drawable_array(cell, entry)
+            entry["prediction"] = predict.cell_prediction(entry)
+            sized["resistors"].update(summaries)
+            continue
+        circuit, groups, results = size_cell(cell, set(plan.cells), circuit)
         sized["notes"] += circuit.notes
         sized["cells"][cell.name] = cell_dict(cell, circuit, groups, results)
         check_drawable(cell, sized["cells"][cell.name], groups, results)
@@ -942,3 +960,209 @@ def size(plan):
         for name, group in groups.items():
             sized["groups"][f"{cell.name}.{name}"] = group_summary(group, results[name])
     return sized
+
+
+# Resistor arrays
+
+MOS_ONLY_KEYS = ("node", "bias", "folds", "scenario", "end_columns")
+
+
+def fixed_width_model(width):
+    """The kit's fixed-width res_xhigh_po subcircuit of a strip width, such as res_xhigh_po_1p41."""
+    whole, _, fraction = f"{width:.2f}".partition(".")
+    return f"{resistor.MODEL}_{whole}p{fraction}"
+
+
+def resistor_value(device, model):
+    """(width, length, resistance) of one schematic resistor, from the kit's model at tt."""
+    if not device.model.startswith(resistor.MODEL):
+        raise LayoutError(f"{device.where()}: {device.name} is a {device.model}, and the sizer draws resistors "
+                          f"in {resistor.MODEL} only")
+    fixed = re.search(r"_(\d+)p(\d+)$", device.model)
+    width = float(f"{fixed[1]}.{fixed[2]}") if fixed else device.params.get("W")
+    length = device.params.get("L")
+    if width is None or length is None:
+        raise LayoutError(f"{device.where()}: {device.name} gives no {'W' if width is None else 'L'}")
+    if device.params.get("m", 1) != 1:
+        raise LayoutError(f"{device.where()}: {device.name} has m={device.params['m']:g}, which ngspice ignores on "
+                          f"the kit's {resistor.MODEL} subcircuits; repeat the instance instead")
+    try:
+        return width, length, model.resistance(width, length)
+    except ValueError as problem:
+        raise LayoutError(f"{device.where()}: {device.name}: {problem}") from None
+
+
+def resistor_group(group, circuit):
+    """The devices of a resistor group, after the keys that only MOS groups take are refused."""
+    for key in MOS_ONLY_KEYS:
+        default = {"bias": 0.0, "end_columns": 1}.get(key)
+        value = getattr(group, key)
+        if value not in (None, "", default) and not (key == "scenario" and value == 2):
+            raise LayoutError(f"{group.file}:{group.keys.get(key, group.line)}: group {group.name}: {key} is a key "
+                              f"of MOS groups, and the group holds resistors")
+    if not group.dummies:
+        raise LayoutError(f"{group.file}:{group.keys.get('dummies', group.line)}: group {group.name}: the rule "
+                          f"'dummies' of matched resistors puts a dummy strip at each end of every array, so "
+                          f"dummies cannot be false")
+    check_pattern(group)
+    devices = [find_device(circuit, name, group) for name in group.devices]
+    if len(devices) > 2 and not group.pattern:
+        raise located(group, devices[0], "a resistor group of more than two devices needs a pattern")
+    return devices
+
+
+def strip_counts(group, devices, values, width, model):
+    """{device: strip count}: the least count of at least 5 squares, a whole number for each pattern unit, and
+    equal within a pair."""
+    counts = {}
+    for index, device in enumerate(devices):
+        units = group.pattern.count(chr(ord("A") + index)) if group.pattern else 1
+        try:
+            least = resistor.least_count(values[short_name(device)], width, model)
+        except ValueError as problem:
+            raise located(group, device, str(problem)) from None
+        counts[short_name(device)] = -(-least // units) * units
+    if len(devices) == 2 and math.isclose(*values.values(), rel_tol=1e-12):
+        counts = dict.fromkeys(counts, max(counts.values()))
+    return counts
+
+
+def array_order(cell, groups, members):
+    """The devices of a resistor row from left to right, one entry for each strip.
+
+    A row of matched pairs without a pattern is drawn as a mirror image: the first members in row order,
+    then the second members in the reverse order. Otherwise each entry is drawn in turn, a pattern group in
+    its written order.
+    """
+    if len(cell.rows) != 1:
+        raise LayoutError(f"{cell.origin()}: a resistor cell is one array in one row, and {len(cell.rows)} rows "
+                          f"are given")
+    row = cell.rows[0]
+    for name in row:
+        if name not in groups:
+            raise LayoutError(f"{cell.origin()}: a row names {name}, which is no group or device")
+    placed = set(row)
+    for name, group in groups.items():
+        if name not in placed:
+            raise located(group, members[name][0], f"is in no row of {cell.origin()}")
+    mirrored = [name for name in row if len(members[name]) == 2 and not groups[name].pattern]
+    if mirrored and len(mirrored) != len(row):
+        raise LayoutError(f"{cell.origin()}: the row mixes matched pairs without a pattern ({', '.join(mirrored)}), "
+                          f"which are drawn as a mirror image of the row, with other entries")
+    if mirrored:
+        return ([(name, members[name][0]) for name in row]
+                + [(name, members[name][1]) for name in reversed(row)])
+    order = []
+    for name in row:
+        group = groups[name]
+        if not group.pattern:
+            order += [(name, device) for device in members[name]]
+            continue
+        units = {letter: group.pattern.count(letter) for letter in set(group.pattern)}
+        for letter in group.pattern:
+            order.append((name, members[name][ord(letter) - ord("A")], units[letter]))
+    return order
+
+
+def size_array_cell(cell, circuit, cells=()):
+    """The sizing.json entry of a cell of res_xhigh_po resistors, with each group's strips and its notes."""
+    refuse_foreign(cell, circuit, cells)
+    others = [device for device in circuit.devices.values() if kit.kind_of(device.model) != "resistor"]
+    if others:
+        raise LayoutError(f"{others[0].where()}: {others[0].name} is a {others[0].model} in the resistor cell "
+                          f"{cell.name} ({cell.origin()}); a cell of MOS devices and resistors is not drawn yet, "
+                          f"so size the resistors as a cell of their own")
+    model = resistor.strip_model()
+
+    # Take the groups and the resistors that no group names
+    groups, members = dict(cell.groups), {}
+    for name, group in cell.groups.items():
+        members[name] = resistor_group(group, circuit)
+    grouped = {id(device) for found in members.values() for device in found}
+    for device in circuit.devices.values():
+        if id(device) not in grouped:
+            single = Group(short_name(device), cell.name, [short_name(device)], file=cell.file)
+            groups[single.name], members[single.name] = single, [device]
+
+    # Size each group's strips
+    values, widths, summary, sized = {}, {}, {}, {}
+    for name, group in groups.items():
+        found = {}
+        for device in members[name]:
+            width, _, value = resistor_value(device, model)
+            found[short_name(device)] = value
+            widths[short_name(device)] = width
+        values.update(found)
+        group_widths = {widths[short_name(device)] for device in members[name]}
+        width = max(group_widths)
+        counts = strip_counts(group, members[name], found, width, model)
+        for device in members[name]:
+            key = short_name(device)
+            try:
+                sized[key] = resistor.size_strips(found[key], widths[key], model, counts[key], key)
+            except ValueError as problem:
+                raise located(group, device, str(problem)) from None
+        if len(members[name]) > 1:
+            pairs = [tuple(short_name(device) for device in members[name])] if len(members[name]) == 2 else []
+            try:
+                resistor.check_matched({key: sized[key] for key in found}, pairs, model)
+            except ValueError as problem:
+                raise located(group, members[name][0], str(problem)) from None
+        summary[name] = group
+    array_width = {sized[key].width for key in sized}
+    if len(array_width) != 1:
+        raise LayoutError(f"{cell.origin()}: the rule '{resistor.ONE_WIDTH_RULE}' holds every strip of an array at "
+                          f"one width, and the cell's resistors take {', '.join(f'{w:g}' for w in sorted(array_width))} um")
+    width = array_width.pop()
+
+    # Lay the strips out and turn each to put its busier net on top
+    bodies = {device.pins["sub"] for found in members.values() for device in found}
+    if len(bodies) != 1:
+        raise LayoutError(f"{cell.origin()}: the resistors sit on the bodies {', '.join(sorted(bodies))}, and an "
+                          f"array has one")
+    body = bodies.pop()
+    uses = Counter(net for found in members.values() for device in found for net in {device.pins["r0"],
+                                                                                         device.pins["r1"]})
+    strips_out = []
+    for entry in array_order(cell, groups, members):
+        name, device = entry[0], entry[1]
+        key = short_name(device)
+        share = sized[key].count // (entry[2] if len(entry) > 2 else 1)
+        first, second = device.pins["r0"], device.pins["r1"]
+        top, bottom = (first, second) if uses[first] >= uses[second] else (second, first)
+        strips_out += [{"device": key, "group": name, "top": top, "bottom": bottom,
+                        "length": sized[key].length}] * share
+    mirrored = resistor_twins(groups, members)
+    entry = {"ports": circuit.ports, "mirrored": mirrored,
+             "arrays": [{"model": fixed_width_model(width), "width": width, "body": body, "dummies": True,
+                         "strips": strips_out}]}
+    summaries = {}
+    for name, group in groups.items():
+        summaries[f"{cell.name}.{name}"] = {
+            "cell": cell.name, "model": fixed_width_model(width), "pattern": group.pattern, "width": width,
+            "devices": {short_name(device): {
+                "resistance": round(sized[short_name(device)].resistance, 3),
+                "strips": sized[short_name(device)].count, "length": sized[short_name(device)].length,
+                "drawn": round(sized[short_name(device)].value, 3), "pins": device.pins}
+                for device in members[name]}}
+    return entry, summaries
+
+
+def resistor_twins(groups, members):
+    """[[a, b]] of the nets that the matched pairs of a resistor cell swap, pin by pin."""
+    images = {}
+    for name, found in members.items():
+        if len(found) != 2:
+            continue
+        for pin in ("r0", "r1"):
+            one, other = found[0].pins[pin], found[1].pins[pin]
+            if one != other:
+                images.setdefault(one, set()).add(other)
+                images.setdefault(other, set()).add(one)
+    pairs = []
+    for net, found in images.items():
+        if len(found) == 1:
+            image = next(iter(found))
+            if len(images.get(image, ())) == 1 and [image, net] not in pairs:
+                pairs.append([net, image])
+    return pairs

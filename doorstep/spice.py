@@ -54,11 +54,35 @@ def subcircuit(name, cell, groups):
     return "\n".join(lines)
 
 
+def array_subcircuit(name, cell, resistors):
+    """The .subckt of one resistor cell, every strip written as an instance of its own.
+
+    ngspice ignores m= and mult= on the kit's res_xhigh_po subcircuits, so parallel strips are repeated
+    instances. The dummy strips are left out, because both their heads lie on one net.
+    """
+    lines = [f".subckt {name} {' '.join(cell['ports'])}"]
+    taken = {}
+    for group in resistors.values():
+        for device, facts in group["devices"].items():
+            pins = facts["pins"]
+            for index in range(facts["strips"]):
+                instance = f"X{device}{'_' + str(index) if facts['strips'] > 1 else ''}"
+                claim(taken, name, instance, f"the resistor {device}")
+                lines.append(f"{instance} {pins['r0']} {pins['r1']} {pins['sub']} {kit.PREFIX}{group['model']} "
+                             f"L={facts['length']:g} mult=1 m=1")
+    lines.append(f".ends {name}")
+    return "\n".join(lines)
+
+
 def write(sized, path):
     """Write every cell of a sizing result into one netlist file."""
     parts = [f"* {sized['design']} sized netlist, written by doorstep size from the xschem netlists\n"
              f"* ngspice must read the kit's init file (the .spiceinit that doorstep size writes beside this file)"]
     for name, cell in sized["cells"].items():
+        if "arrays" in cell:
+            resistors = {key: group for key, group in sized.get("resistors", {}).items() if group["cell"] == name}
+            parts.append(array_subcircuit(name, cell, resistors))
+            continue
         groups = {key: group for key, group in sized["groups"].items() if group["cell"] == name}
         parts.append(subcircuit(name, cell, groups))
     path.write_text("\n\n".join(parts) + "\n")
