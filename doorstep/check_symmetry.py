@@ -53,6 +53,23 @@ def read_group(path, key, group):
     return group
 
 
+def array_mirror(path, name, cell):
+    """{net: partner} of a resistor cell, from the pairs that the sizer wrote for it, nets in lower case."""
+    found = cell.get("mirrored")
+    if not isinstance(found, list):
+        garbled(path, f"cell {name} has no list of mirrored pairs")
+    mirror = {}
+    for pair in found:
+        if not isinstance(pair, list) or len(pair) != 2 or not all(isinstance(net, str) for net in pair) \
+                or pair[0].lower() == pair[1].lower():
+            garbled(path, f"cell {name}: mirrored pair {pair!r} is not two different net names")
+        one, other = (net.lower() for net in pair)
+        if mirror.get(one, other) != other or mirror.get(other, one) != one:
+            garbled(path, f"cell {name}: net {one} or {other} is mirrored twice")
+        mirror[one], mirror[other] = other, one
+    return mirror
+
+
 def read_mirrors(paths):
     """{cell in lower case: (cell, {net: partner}, path)} of every sizing file, and {cell: paths} of cells twice."""
     cells, twice = {}, {}
@@ -73,7 +90,10 @@ def read_mirrors(paths):
             groups.setdefault(group["cell"], []).append(group)
 
         for cell in chosen:
-            found = (cell, twins.mirrored_nets(groups.get(cell, [])), path)
+            mirror = twins.mirrored_nets(groups.get(cell, []))
+            if isinstance(sized["cells"][cell], dict) and "arrays" in sized["cells"][cell]:
+                mirror = array_mirror(path, cell, sized["cells"][cell])
+            found = (cell, mirror, path)
             if cell.lower() in cells:
                 twice.setdefault(cell.lower(), [cells[cell.lower()][2]]).append(path)
                 continue

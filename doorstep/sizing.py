@@ -932,7 +932,7 @@ def check_drawable_array(cell, entry):
     try:
         draw.draw_cell(cell.name, entry)
     except ValueError as problem:
-        raise LayoutError(f"{cell.origin()} cannot be drawn: {problem}") from None
+        raise LayoutError(f"{cell.file}:{cell.line}: cell {cell.name} cannot be drawn: {problem}") from None
 
 
 def size(plan):
@@ -994,16 +994,14 @@ def resistor_value(device, model):
 
 def resistor_group(group, circuit):
     """The devices of a resistor group, after the keys that only MOS groups take are refused."""
-    for key in MOS_ONLY_KEYS:
-        default = {"bias": 0.0, "end_columns": 1}.get(key)
-        value = getattr(group, key)
-        if value not in (None, "", default) and not (key == "scenario" and value == 2):
-            raise LayoutError(f"{group.file}:{group.keys.get(key, group.line)}: group {group.name}: {key} is a key "
-                              f"of MOS groups, and the group holds resistors")
     if not group.dummies:
         raise LayoutError(f"{group.file}:{group.keys.get('dummies', group.line)}: group {group.name}: the rule "
                           f"'dummies' of matched resistors puts a dummy strip at each end of every array, so "
                           f"dummies cannot be false")
+    for key in MOS_ONLY_KEYS:
+        if key in group.keys:
+            raise LayoutError(f"{group.file}:{group.keys[key]}: group {group.name}: {key} is a key of MOS groups, "
+                              f"and the group holds resistors")
     check_pattern(group)
     devices = [find_device(circuit, name, group) for name in group.devices]
     if len(devices) > 2 and not group.pattern:
@@ -1035,19 +1033,19 @@ def array_order(cell, groups, members):
     its written order.
     """
     if len(cell.rows) != 1:
-        raise LayoutError(f"{cell.origin()}: a resistor cell is one array in one row, and {len(cell.rows)} rows "
+        raise LayoutError(f"{cell.file}:{cell.line}: cell {cell.name}: a resistor cell is one array in one row, and {len(cell.rows)} rows "
                           f"are given")
     row = cell.rows[0]
     for name in row:
         if name not in groups:
-            raise LayoutError(f"{cell.origin()}: a row names {name}, which is no group or device")
+            raise LayoutError(f"{cell.file}:{cell.line}: cell {cell.name}: a row names {name}, which is no group or device")
     placed = set(row)
     for name, group in groups.items():
         if name not in placed:
             raise located(group, members[name][0], f"is in no row of {cell.origin()}")
     mirrored = [name for name in row if len(members[name]) == 2 and not groups[name].pattern]
     if mirrored and len(mirrored) != len(row):
-        raise LayoutError(f"{cell.origin()}: the row mixes matched pairs without a pattern ({', '.join(mirrored)}), "
+        raise LayoutError(f"{cell.file}:{cell.line}: cell {cell.name}: the row mixes matched pairs without a pattern ({', '.join(mirrored)}), "
                           f"which are drawn as a mirror image of the row, with other entries")
     if mirrored:
         return ([(name, members[name][0]) for name in row]
@@ -1111,14 +1109,14 @@ def size_array_cell(cell, circuit, cells=()):
         summary[name] = group
     array_width = {sized[key].width for key in sized}
     if len(array_width) != 1:
-        raise LayoutError(f"{cell.origin()}: the rule '{resistor.ONE_WIDTH_RULE}' holds every strip of an array at "
+        raise LayoutError(f"{cell.file}:{cell.line}: cell {cell.name}: the rule '{resistor.ONE_WIDTH_RULE}' holds every strip of an array at "
                           f"one width, and the cell's resistors take {', '.join(f'{w:g}' for w in sorted(array_width))} um")
     width = array_width.pop()
 
     # Lay the strips out and turn each to put its busier net on top
     bodies = {device.pins["sub"] for found in members.values() for device in found}
     if len(bodies) != 1:
-        raise LayoutError(f"{cell.origin()}: the resistors sit on the bodies {', '.join(sorted(bodies))}, and an "
+        raise LayoutError(f"{cell.file}:{cell.line}: cell {cell.name}: the resistors sit on the bodies {', '.join(sorted(bodies))}, and an "
                           f"array has one")
     body = bodies.pop()
     uses = Counter(net for found in members.values() for device in found for net in {device.pins["r0"],

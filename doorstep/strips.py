@@ -224,12 +224,13 @@ def draw_cell(name, cell):
                 y += sense * draw.track_space(previous, size)
             low, high = (y, y + size) if sense > 0 else (y - size, y)
             for net, left, right in row["segments"]:
-                placed[net] = draw.Track(net, side, low, high)
+                placed.setdefault(net, []).append(draw.Track(net, side, low, high))
                 segments.append((net, side, kdb.Box(left, low, right, high)))
             y += sense * size
             previous = size
         tracks[side] = placed
-        outer = max(placed.values(), key=lambda t: t.y1) if sense > 0 else min(placed.values(), key=lambda t: t.y0)
+        every = [track for found in placed.values() for track in found]
+        outer = max(every, key=lambda t: t.y1) if sense > 0 else min(every, key=lambda t: t.y0)
 
         # Run a riser from every source to its track, or across the band where it holds mirrored pairs
         for net, left, place in sources:
@@ -240,8 +241,7 @@ def draw_cell(name, cell):
                 origin = cut.bottom - end if sense > 0 else cut.top + end
             else:
                 origin = heads[place][0 if sense > 0 else 1].center().y
-            track = placed[net]
-            cuts = draw.via_cuts(left, left + rise, track.y0, track.y1)
+            cuts = [cut for track in placed[net] for cut in draw.via_cuts(left, left + rise, track.y0, track.y1)]
             vias += cuts
             if sense > 0:
                 reach = max(c.top for c in cuts) + nm(rules.M1_ENCLOSE_VIA_END)
