@@ -61,8 +61,10 @@ Review of the plan
      - high
      - One width per array, equal strips inside each matched pair, each
        branch at its own length.
-     - The resistor arrays are not built yet (``plan:cell:vga_degeneration``,
-       ``vga:spec:area``).
+     - ``tests/test_resistor_cells.py::test_vga_degeneration_counts_and_order``
+       (43 strips of 1.41 um per side, 86 in all, 3,281.5 um2 drawn), and
+       drc, lvs and pex of vga_degeneration in ``signoff run
+       signoff/vga.toml``; the block area waits for ``vga:spec:area``.
    * - R6
      - The technology LEF gives no current limit for li1 and licon.
      - medium
@@ -152,8 +154,11 @@ Review of the plan
      - high
      - Dummy gates tied to the row's body net, outer diffusion on the inner
        net.
-     - lvs of vga_pair and vga_tail in ``signoff run signoff/vga.toml``;
-       the resistor dummies wait for ``plan:cell:vga_degeneration``.
+     - lvs of vga_pair and vga_tail in ``signoff run signoff/vga.toml``.
+       Each resistor array has a dummy strip at each end with both heads
+       on vss, which LVS drops as shorted: lvs of vga_degeneration and
+       vga_loads, ``tests/test_resistor_cells.py::test_dummies_at_both_ends``
+       and the dummies bench.
 
 Second review of the plan
 -------------------------

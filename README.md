@@ -2,7 +2,7 @@
 
 doorstep turns a transistor-level xschem schematic into the smallest SKY130 layout that still meets its specification. You draw the circuit with the kit's symbols and name its matched groups in a layout.toml. `doorstep size` reads the netlist that xschem writes and sizes every group with the layout equations of "Appendix A: Analog and Mixed-Signal Layout Rules" (folding, stacking on closed Euler trails, fold counts, areas). `doorstep draw` draws each cell with klayout.db from the project's own primitives. The machine's `signoff` command then runs the kit's DRC, LVS, parasitic extraction and the benches at every corner.
 
-The first design is a 1.2 V source-degenerated variable-gain amplifier (VGA). Its input pair and cascoded tail are drawn and signed off as cells; the rest of the block is listed in signoff/pending.
+The first design is a 1.2 V source-degenerated variable-gain amplifier (VGA). Its input pair, cascoded tail, degeneration resistors and loads are drawn and signed off as cells; the rest of the block is listed in signoff/pending.
 
 ## Commands on a fresh machine
 
@@ -74,7 +74,7 @@ Every Python package that the project imports is served by PyPI at the pinned ve
 
 | in the netlist | what the sizer does |
 |---|---|
-| a device of the kit (`sky130_fd_pr__...`) | reads it with the kit's own pins, draws nfet_01v8_lvt and pfet_01v8_lvt and refuses every other kit device with its line |
+| a device of the kit (`sky130_fd_pr__...`) | reads it with the kit's own pins, draws nfet_01v8_lvt, pfet_01v8_lvt and res_xhigh_po, and refuses every other kit device with its line |
 | `.control` ... `.endc`, `.save`, `.include`, `.lib`, `.option` | skips it, as in ngspice |
 | `.param`, wherever it stands, and the defaults of a `.subckt` line | evaluates them before any device |
 | a 0 V source (xschem's ammeter) | draws a wire in its place and prints a note, but refuses one between two ports |
@@ -140,6 +140,25 @@ A pattern group whose units form one diffusion island is drawn as one mirror-sym
 
 A stack may hold gates on several nets (a common-source pair in one island, a series stack of a NAND gate). Each gate net gets its own strap and riser.
 
+## Resistor arrays
+
+Resistors are drawn in res_xhigh_po. A cell of resistors is one array in one row, and a cell that holds both resistors and MOS devices is refused for now. Each resistor of the schematic (a res_xhigh_po_W symbol with its L, or the generic res_xhigh_po with W and L) keeps its value, which the sizer reads from the kit's own model at tt and 27 C. The sheet resistance, the width and length offsets and the head resistance are taken from the kit's model files, so a kit update needs no change to the project.
+
+Each resistor is built from strips of one allowed width (0.35, 0.69, 1.41, 2.85 or 5.73 um), each at least 5 squares long, in the least number of equal parallel strips. Lengths lie on the 5 nm grid, which moves a value by at most 3.7 ohm per 1.41 um strip, divided by the strip count. A group of two resistors is a matched pair, and a matched array obeys these rules, each of which stops `doorstep size` with the rule and the resistors named:
+
+| rule | constraint |
+|---|---|
+| width >= 200% of the minimum | every strip of a matched pair at 1.41 um or wider |
+| every strip >= 5 squares | a shorter value is built from more parallel strips |
+| one width per array | every strip of the cell at one width |
+| equal strips within each matched pair | the two members of a pair at the same count and length, so their values must be equal |
+| dummies | a dummy strip at each end of the array, at the strip pitch, with both heads on the body net (`dummies = false` is refused) |
+| common centroid | a pair with a pattern is drawn in the written order, a letter for each unit of strips, and the pattern must be common-centroid |
+
+A pair without a pattern is drawn as a mirror image: the row lists the pairs from the left end to the axis, their first members stand left of the axis in that order, and their second members right of it in the reverse order. The VGA's degeneration halves are drawn so, s1's halves left and s2's right. A pair with a pattern such as ABBABAAB is interleaved, and that pattern is also a mirror image of itself with A and B swapped, so both members see the same wiring. Every strip's top head takes the net that more of the array's resistors share (s1, s2 or vdd), and all tops are aligned. Each net gets a met2 track above or below the tap ring, and nets whose risers do not overlap share one row of tracks. The keys node, bias, folds, scenario and end_columns belong to MOS groups and are refused on a resistor group.
+
+The sized netlist writes every strip as an instance of its own (ngspice ignores m= and mult= on the kit's res_xhigh_po subcircuits) and leaves the dummies out. `benches/vga/resistor_values.py` feeds a test current into every branch half and load in the schematic, the sized and the extracted netlist with ngspice, and fails where one differs from the schematic by more than 1 %.
+
 ## Matched cells
 
 A matched cell gives the two nets of each mirrored pair the same wiring, not only the same devices. The mirrored nets are the twins of a cell's common-centroid groups: the drain, gate and source of two devices of equal width and length, swapped pin by pin (inp and inn, outn and outp, s1 and s2 in the input pair). A net that one pair keeps and another swaps, such as the drain of a diode-connected device, has no twin. sizing.json lists the pairs of each cell under `mirrored`.
@@ -175,5 +194,6 @@ Build products go under build/ and are never committed.
 | named-node capacitance | a table of every named node, drawn and at N_F = 1 | `PYTHONPATH=. build/venv/bin/python benches/stacks/node_capacitance.py` |
 | test stacks and case cells | build/stacks/CASE/, build/signoff/stacks/report.json | `make signoff-stacks` |
 | operating points | a table on the terminal | `benches/vga/op_cells.sh` |
+| resistor values | each branch half and load in the schematic, sized and extracted netlists | `build/venv/bin/python benches/vga/resistor_values.py` (after `signoff extract signoff/vga.toml vga_degeneration vga_loads`) |
 
 The sized netlist build/vga/vga.spice is the LVS reference and the netlist of the schematic benches. It is written from the xschem connectivity and the sizing result, never from the drawn shapes, so a drawing error shows up in LVS. Every dummy gate is written in it as a shorted device with its own diffusion, so the schematic benches see the whole junction area of every node, and LVS compares those devices with the drawn dummies.
