@@ -31,7 +31,7 @@ Review of the plan
        (40 kOhm) at code 0, branch values solved with r_t included.
      - r_t from ``benches/vga/op_cells.sh``: 66.0 kOhm at ss, 109.6 kOhm at
        tt, 148.5 kOhm at ff, and 67.5 kOhm at the ss, -40 C crossing run by
-       hand ("VGA input pair and tail", Operating point and Crossings).
+       hand ("VGA cells", Operating point and Crossings).
        spec:gain_step at code 1 waits for the assembled VGA
        (``vga:spec:gain_step``), the crossings of the VGA for
        ``plan:run:crossings``.
@@ -227,8 +227,8 @@ Found while building the cells
      - high
      - A cascode replica M10 above M9, gate on vcas. The tail now carries
        0.480 to 0.486 mA per side.
-     - ``benches/vga/op_cells.sh`` at tt, ss and ff ("VGA input pair and
-       tail", Operating point).
+     - ``benches/vga/op_cells.sh`` at tt, ss and ff ("VGA cells",
+       Operating point).
    * - F2
      - With M10, a cascode gate of 0.735 V left M5 only 14 mV above V_dsat
        at ss, and r_t fell to 47 kOhm at ss and 85 C and to 30.7 kOhm at ss
@@ -1433,8 +1433,8 @@ figure.
        floorplan figures (424 and 2,767 um2) and its 19 fF per output are out
        of date.
      - low
-     - The figures are given in "Changes to the plan" and in "VGA input pair
-       and tail". Whether the extra unpaired nets can lie once beyond the
+     - The figures are given in "Changes to the plan" and in "VGA cells".
+       Whether the extra unpaired nets can lie once beyond the
        outer body track was not measured.
      - ``vga:spec:area``; M5.
    * - K9
@@ -1494,7 +1494,7 @@ repair, checked by running the new tests on the commit before it.
      - high
      - ``doorstep size`` copies the kit's spinit beside the sized netlist as
        .spiceinit, and the junction test and ``benches/vga/op_cells.sh`` run
-       ngspice beside a copy. The figures of "VGA input pair and tail" and
+       ngspice beside a copy. The figures of "VGA cells" and
        row R1 were taken again with it.
      - ``tests/test_sized_simulation.py`` (also runs without the init and
        expects the fatal); ``tests/test_junction.py`` checks that ngspice

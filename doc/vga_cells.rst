@@ -1,5 +1,5 @@
-VGA input pair and tail
-=======================
+VGA cells
+=========
 
 The VGA's input stage is drawn as two xschem cells in design/vga/. The cell
 ``vga_pair`` holds the input pair M1 and M2. Their sources are separate nets
@@ -9,7 +9,8 @@ the mirror's bias diode M9 and its cascode replica M10. The sinks are mirrored
 from M9 at 24:1, so 20 uA into ibias sets 0.48 mA per side. M10 keeps M9 at
 the V_ds of the sinks, so the ratio holds. The cascode gate vcas will come
 from a bias cell that is not built yet. The testbench holds it at an ideal
-0.78 V until the hd3 bench of the assembled VGA chooses its value.
+0.78 V until the hd3 bench of the assembled VGA chooses its value. The
+resistor cells follow in the section "Degeneration and loads".
 
 Ports
 -----
@@ -574,3 +575,209 @@ the figures do not include the tracking of a real bias cell. At ss the log
 contains the kit model's warning that Eta0 is negative for the bin of the
 cascodes (L = 0.5 um). It is a warning only, and the script does not treat
 it as a failure.
+
+Degeneration and loads
+----------------------
+
+The VGA's resistors are two cells of res_xhigh_po strips in design/vga/. The
+degeneration network vga_degeneration holds the base branch and the seven
+switched branches, each split into two equal halves: R\ *k*\ A from s1 to a\ *k*
+and R\ *k*\ B from s2 to b\ *k*. The switch of each branch will sit between a\ *k*
+and b\ *k*, where the differential signal is zero, and is not drawn yet. The
+load cell vga_loads holds the two loads R_L from vdd to outp and outn.
+
+Both schematics are written by ``design/vga/make_resistor_cells.py`` from the
+branch totals of the plan's operating-point budget, one res_xhigh_po_1p41
+symbol for each half or load, with the length that gives its value at tt and
+27 C. The sizer turns each into parallel strips of at least 5 squares.
+
+Resistor ports
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - port
+     - description
+   * - vga_degeneration
+     - s1, s2
+     - the source nodes of the input pair
+   * - vga_degeneration
+     - a0 to a7, b0 to b7
+     - the two ends of each branch's switch, 0 for the base branch
+   * - vga_degeneration
+     - vss
+     - the body of the strips, the dummies and the tap ring
+   * - vga_loads
+     - outp, outn
+     - the outputs
+   * - vga_loads
+     - vdd
+     - the supply end of both loads
+   * - vga_loads
+     - vss
+     - the body of the strips, the dummies and the tap ring
+
+Resistor strips
+---------------
+
+Every strip is 1.41 um wide. The halves of the degeneration are drawn as a
+mirror image: the row lists the branches from the left end to the axis
+(branch 7 to branch 0), s1's halves stand left of the axis and s2's right of
+it. The loads are interleaved as ABBABAAB, four strips each, which is its own
+mirror image with outp and outn swapped. Each array has a dummy strip at
+each end with both heads on vss. The figures are those that ``doorstep
+size`` printed at commit 1b3c689.
+
+.. list-table::
+   :header-rows: 1
+
+   * - resistor
+     - schematic value (ohm)
+     - strips
+     - strip length (um)
+     - drawn value (ohm)
+   * - R0A, R0B (base)
+     - 5370.62
+     - 2
+     - 7.24
+     - 5371.43
+   * - R1A, R1B
+     - 11315.97
+     - 1
+     - 7.63
+     - 11318.92
+   * - R2A, R2B
+     - 7716.26
+     - 2
+     - 10.415
+     - 7716.33
+   * - R3A, R3B
+     - 5159.39
+     - 3
+     - 10.445
+     - 5158.99
+   * - R4A, R4B
+     - 3358.80
+     - 4
+     - 9.065
+     - 3359.64
+   * - R5A, R5B
+     - 2100.31
+     - 5
+     - 7.075
+     - 2099.83
+   * - R6A, R6B
+     - 1228.82
+     - 9
+     - 7.455
+     - 1228.94
+   * - R7A, R7B
+     - 639.45
+     - 17
+     - 7.325
+     - 639.32
+   * - RLP, RLN
+     - 4398.69
+     - 4
+     - 11.88
+     - 4399.15
+
+The least strip counts give 43 strips for each side of the degeneration, 86
+in all. The plan's budget counted 92, with 3, 6 and 18 strips for the base
+branch and branches 5 and 7, which would keep every strip at 7.3 um or
+longer. One 1.41 um strip of exactly 5 squares (7.05 um) reads 10,462 ohm,
+so the least counts are legal. Branch 1 keeps one strip per half, which is
+the branch that the planted fault double_strip will lengthen once the VGA is
+assembled.
+
+Resistance after extraction
+---------------------------
+
+``benches/vga/resistor_values.py`` feeds 1 uA into every half and load, with
+the other ends on ground, and reads the node voltage with ngspice at tt and
+27 C, once on each netlist: the schematic that xschem writes, the sized
+netlist (the LVS reference) and Magic's extraction from ``signoff extract``.
+The figures below are from its run on the cells of commit 1b3c689. The
+extraction reads every strip at its drawn length (7.24 um for the base
+branch, for example), and LVS matched the same devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - schematic (ohm)
+     - sized (ohm)
+     - extracted (ohm)
+     - largest error (%)
+   * - a0, b0
+     - 5370.62
+     - 5371.43
+     - 5371.41
+     - 0.015
+   * - a1, b1
+     - 11315.96
+     - 11318.92
+     - 11318.85
+     - 0.026
+   * - a2, b2
+     - 7716.26
+     - 7716.33
+     - 7716.30
+     - 0.001
+   * - a3, b3
+     - 5159.39
+     - 5158.99
+     - 5158.98
+     - 0.008
+   * - a4, b4
+     - 3358.80
+     - 3359.64
+     - 3359.64
+     - 0.025
+   * - a5, b5
+     - 2100.31
+     - 2099.83
+     - 2099.82
+     - 0.023
+   * - a6, b6
+     - 1228.82
+     - 1228.94
+     - 1228.94
+     - 0.010
+   * - a7, b7
+     - 639.45
+     - 639.32
+     - 639.32
+     - 0.021
+   * - outp, outn
+     - 4398.68
+     - 4399.15
+     - 4399.14
+     - 0.011
+
+Every difference comes from the 5 nm grid of the strip lengths. The bench
+exits non-zero where any figure is more than 1 % off its schematic value.
+
+Resistor layout
+---------------
+
+``signoff run signoff/vga.toml`` at commit 1b3c689 passed drc (the kit's
+KLayout deck and Magic's full rules), lvs and pex for both cells. The
+degeneration is 167.55 x 19.585 um (3,281.5 um2) and the loads 20.13 x 20.6
+um (414.7 um2), each predicted exactly by its footprint from the rules. The
+symmetry bench read 0.0000 % for the degeneration (s1 and s2 at 49.451 fF
+each) and 0.1268 % for the loads (outp 8.149 fF against outn 8.139 fF).
+
+The bottom band of the degeneration needs only two rows of tracks for its
+seventeen nets, because the halves' risers do not overlap: a0 to a7 and b0
+to b7 share one row at mirror-image places, and vss has the other.
+
+Limits of the resistor figures
+------------------------------
+
+The values are taken at tt and 27 C, with no mismatch and no wire
+resistance (the cells are extracted with parasitics = "c"). The branch
+values come from the plan's budget, and the schematic design of the whole
+VGA will set them again with the switches and r_t included.
