@@ -510,7 +510,9 @@ def test_vga_cells_pass(capsys):
     subprocess.run(["make", "all"], check=True)
     code, lines, _, errors = check(capsys, "build/vga/sizing.json", "build/gds")
     assert code == 0 and errors == 0
-    assert len([line for line in lines if re.match(r"dummies: vga_(pair|tail) \S+: .*, pass$", line)]) == 10
+    assert all(line.endswith(", pass") for line in lines[:-1])
+    for cell in ("vga_pair", "vga_tail"):
+        assert any(re.match(rf"dummies: {cell} \S+: .* gates as sized, .*left dummy at", line) for line in lines)
 
 
 def test_test_stacks_pass(capsys):
