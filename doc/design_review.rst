@@ -1550,3 +1550,65 @@ repair, checked by running the new tests on the commit before it.
      - The survey netlists the cells into build/tests/vga and reads a copy
        of layout.toml beside them.
      - ``tests/test_fold_choice.py``, run with build/vga moved aside.
+
+Resistor arrays
+---------------
+
+Rows X1 to X5 were found while the res_xhigh_po arrays and the dummy check
+were built, each by running the named bench or test on the drawn cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X1
+     - A band with mirrored pairs lists the body at both ends, and the first
+       drawing of the arrays gave the second vss track no via, so a met2
+       piece floated. DRC, LVS and pex passed, and the symmetry bench
+       stopped on the floating net that Magic wrote.
+     - medium
+     - Every track of a net takes the risers' vias.
+     - ``tests/test_resistor_cells.py::test_every_track_segment_has_a_via``;
+       spec:wiring_symmetry of vga_degeneration (0.0000 %) and vga_loads
+       (0.1268 %).
+   * - X2
+     - An array whose body net lies on no strip (no dummies) stopped the
+       drawing with a KeyError, found while the deleted_dummies fault was
+       tried.
+     - low
+     - The body's track width is taken whether or not a strip uses it.
+     - The fault deleted_dummies of ``signoff run signoff/vga.toml``.
+   * - X3
+     - The plan's budget counts 92 degeneration strips. The least count of
+       at least 5 squares gives 86 (2, 5 and 17 strips for the base branch
+       and branches 5 and 7, against 3, 6 and 18).
+     - low
+     - The least counts are drawn, every strip at 7.05 um or longer, within
+       0.03 % of its schematic value.
+     - ``tests/test_resistor_cells.py::test_vga_degeneration_counts_and_order``
+       and ``benches/vga/resistor_values.py`` ("VGA cells", Resistance after
+       extraction).
+   * - X4
+     - signoff refuses a command bench that never reads
+       ``$SIGNOFF_NETLIST``, so a geometry check cannot stand as a bench on
+       its own.
+     - low
+     - ``doorstep check dummies`` takes ``--netlist`` and checks that every
+       cell it measures is a subcircuit of that netlist with the ports of
+       sizing.json, as the prediction bench does.
+     - ``tests/test_check_dummies.py``.
+   * - X5
+     - The switches of the degeneration branches belong to the same cell in
+       the plan, while a cell of MOS devices and resistors is refused by the
+       sizer.
+     - medium
+     - None yet. The resistor halves are signed off as vga_degeneration with
+       the switch nodes as ports.
+     - ``plan:cell:vga_degeneration``;
+       ``tests/test_resistor_cells.py::test_refused_with_rule_and_place``
+       (mixed).

@@ -83,7 +83,7 @@ def band_plans(width, body, strips, ports, mirror):
     """
     rise, mcon, inset = riser_width(), nm(rules.MCON_SIZE), nm(rules.TAP_ENCLOSE_LICON)
     x0, x1 = ring_edges(width, strips)
-    widths = draw.track_widths(sorted({net for strip in strips for net in (strip["top"], strip["bottom"])}),
+    widths = draw.track_widths(sorted({body} | {net for strip in strips for net in (strip["top"], strip["bottom"])}),
                                {}, ports, mirror)
     plans = {}
     for side in ("top", "bottom"):

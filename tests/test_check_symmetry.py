@@ -166,3 +166,22 @@ def test_sizing_file_gives_only_the_cells_named(capsys):
     assert code == 0
     code, _, err = bench(capsys, f"{CASES}/past_limit.spice", f"{PAIR}:pair,buffer")
     assert code == 1 and "no cell buffer" in err
+
+
+# Resistor cells
+
+def test_resistor_cell_takes_its_mirrored_pairs(capsys):
+    print("a resistor cell has no MOS groups, so its pairs come from its own mirrored list: a 10 fF, b 9.4 fF")
+    code, lines, _ = bench(capsys, f"{CASES}/rpair.spice", f"{CASES}/resistors.json")
+    assert code == 0
+    assert pair_figure(lines, "rpair", "a/b") == pytest.approx(6.0, abs=0.01)
+    assert float(asym_pct(lines)) == pytest.approx(6.0, abs=0.01)
+
+
+@pytest.mark.parametrize("name, words", [
+    ("resistors_garbled.json", "mirrored pair ['a', 'a'] is not two different net names"),
+    ("resistors_twice.json", "net a or c is mirrored twice"),
+])
+def test_garbled_resistor_pairs_fail(capsys, name, words):
+    code, _, err = bench(capsys, f"{CASES}/rpair.spice", f"{CASES}/{name}")
+    assert code == 1 and words in err

@@ -159,6 +159,16 @@ A pair without a pattern is drawn as a mirror image: the row lists the pairs fro
 
 The sized netlist writes every strip as an instance of its own (ngspice ignores m= and mult= on the kit's res_xhigh_po subcircuits) and leaves the dummies out. `benches/vga/resistor_values.py` feeds a test current into every branch half and load in the schematic, the sized and the extracted netlist with ngspice, and fails where one differs from the schematic by more than 1 %.
 
+## Dummies
+
+Every MOS stack sized with dummies has one dummy gate at each end, and every resistor array one dummy strip at each end, each at the pitch of the active gates or strips beside it. `doorstep check dummies` reads the GDS and sizing.json of each cell and prints one line for every stack and array. A gate is read as a dummy where its poly is joined through licon and li to a diffusion region beside it, and a strip where its two heads lie on one met1 shape. Pitches are measured centre to centre and must agree exactly in database units. Beside a lone active gate or strip, the drawing's own pitch stands in. The stacks and arrays of sizing.json are matched with the diffusion islands and URPM polygons of the GDS in bands from the bottom up, left to right in each band.
+
+| figure | meaning |
+|---|---|
+| dummy_errors | array ends without exactly one dummy (or with one where the sizing has none), dummies off the active pitch, and arrays whose active count differs from sizing.json |
+
+The check exits 0 only when dummy_errors is 0. A missing or garbled sizing.json, a cell without its CELL.gds, a GDS without the cell or a strip that cannot be read stops it with the file named, and no figure is printed. signoff/vga.toml runs it as the bench dummies on every cell, with the row dummies at 0, and plants the fault deleted_dummies (tests/faults/deleted_dummies.patch), which draws the resistor arrays without their dummy strips.
+
 ## Matched cells
 
 A matched cell gives the two nets of each mirrored pair the same wiring, not only the same devices. The mirrored nets are the twins of a cell's common-centroid groups: the drain, gate and source of two devices of equal width and length, swapped pin by pin (inp and inn, outn and outp, s1 and s2 in the input pair). A net that one pair keeps and another swaps, such as the drain of a diode-connected device, has no twin. sizing.json lists the pairs of each cell under `mirrored`.
@@ -190,6 +200,7 @@ Build products go under build/ and are never committed.
 | sign off | build/signoff/vga/report.json | `signoff run signoff/vga.toml` |
 | diffusion prediction | predicted against extracted AD, AS, PD and PS of every node, `error_pct` | `build/venv/bin/python -m doorstep check diffusion --sizing build/vga/sizing.json --netlist build/extracted/vga_pair.spice` (after `signoff extract signoff/vga.toml vga_pair`) |
 | area prediction | predicted against built bounding box of each cell, `area_error_pct` | `build/venv/bin/python -m doorstep check prediction --sizing build/vga/sizing.json --gds build/gds` |
+| dummies | dummy gates and strips at each array end and their pitch, `dummy_errors` | `build/venv/bin/python -m doorstep check dummies --sizing build/vga/sizing.json --gds build/gds` |
 | wiring symmetry | the worst difference between the extracted wiring of two mirrored nets, `asym_pct` | `build/venv/bin/python -m doorstep check symmetry --sizing build/vga/sizing.json --netlist build/extracted/vga_pair.spice` (after `signoff extract signoff/vga.toml vga_pair`) |
 | named-node capacitance | a table of every named node, drawn and at N_F = 1 | `PYTHONPATH=. build/venv/bin/python benches/stacks/node_capacitance.py` |
 | test stacks and case cells | build/stacks/CASE/, build/signoff/stacks/report.json | `make signoff-stacks` |
