@@ -5,7 +5,8 @@ import json
 import sys
 from pathlib import Path
 
-from doorstep import check_diffusion, check_dummies, check_prediction, check_symmetry, draw, kit, sizing, spice
+from doorstep import (check_diffusion, check_dummies, check_prediction, check_symmetry, check_wires, draw, kit,
+                      sizing, spice)
 
 
 def run_size(arguments):
@@ -58,6 +59,7 @@ def parser():
     check_diffusion.add_command(checks)
     check_symmetry.add_command(checks)
     check_dummies.add_command(checks)
+    check_wires.add_command(checks)
     prediction = checks.add_parser("prediction", help="predicted against built bounding box of every cell")
     prediction.add_argument("--sizing", action="append", required=True,
                             help="sizing.json, or PATH:CELL,CELL for those cells only (repeatable)")

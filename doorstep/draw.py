@@ -91,11 +91,86 @@ def least_track_width(port=False):
     return least
 
 
-def track_width(net, wires, port=False):
-    """Return the met2 track width of a net in nm."""
+@dataclass
+class WireNeed:
+    """Least drawn figures of a current-carrying net: met1 and met2 widths in nm, mcon and via1 cuts."""
+    met1: int = 0
+    met2: int = 0
+    mcon: int = 0
+    via: int = 0
+
+
+NEED_LAYERS = {"met1": "widths_um", "met2": "widths_um", "mcon": "cuts", "via": "cuts"}
+
+
+def wire_needs(name, cell, mirror=None):
+    """Return {net: WireNeed} of the current-carrying nets of a sized cell.
+
+    The two nets of a mirrored pair both take the larger figure of each layer, so that they stay mirror images.
+    """
+    currents = cell.get("currents")
+    if currents is None:
+        return {}
+    nets = currents.get("nets") if isinstance(currents, dict) else None
+    if not isinstance(nets, dict):
+        raise ValueError(f"cell {name}: currents hold no nets")
+    needs = {}
+    for net, facts in nets.items():
+        if not isinstance(facts, dict) or not isinstance(facts.get("carrying"), bool):
+            raise ValueError(f"cell {name}: currents of {net} do not say whether it carries current")
+        if not facts["carrying"]:
+            continue
+        figures = {}
+        for layer, key in NEED_LAYERS.items():
+            try:
+                value = facts[key][layer]
+                figures[layer] = nm(float(value)) if key == "widths_um" else int(value)
+            except (KeyError, TypeError, ValueError):
+                raise ValueError(f"cell {name}: currents of {net} lack a readable {layer} figure") from None
+            if figures[layer] < 0 or (key == "cuts" and figures[layer] != float(value)):
+                raise ValueError(f"cell {name}: {layer} figure {value!r} of {net} is no count or width")
+        needs[net] = WireNeed(**figures)
+    for net, image in (mirror or {}).items():
+        if net in needs or image in needs:
+            a, b = needs.get(net, WireNeed()), needs.get(image, WireNeed())
+            needs[net] = WireNeed(*(max(x, y) for x, y in zip(vars(a).values(), vars(b).values())))
+    return needs
+
+
+def via_columns(width):
+    """Return how many via1 columns a met1 riser of this width holds."""
+    pitch = nm(rules.VIA_SIZE) + nm(rules.VIA_SPACE)
+    room = width - 2 * nm(rules.M1_ENCLOSE_VIA) - nm(rules.VIA_SIZE)
+    return room // pitch + 1 if room >= 0 else 0
+
+
+def via_track_width(count, riser=None):
+    """Return the met2 track width in nm that holds count via1 cuts over a riser of the given width."""
+    columns = via_columns(riser_width() if riser is None else riser)
+    if columns < 1:
+        raise ValueError(f"a {riser / 1000:g} um riser holds no via1 cut")
+    rows = max(1, -(-count // columns))
+    return rows * nm(rules.VIA_SIZE) + (rows - 1) * nm(rules.VIA_SPACE) + 2 * nm(rules.M2_ENCLOSE_VIA)
+
+
+def riser_need(net, needs, least):
+    """Return the met1 width of a riser or joint of a net, refusing one that its current would widen."""
+    need = needs.get(net)
+    if need is not None and need.met1 > least:
+        raise ValueError(f"net {net} needs met1 of {need.met1 / 1000:g} um for its current, wider than the "
+                         f"{least / 1000:g} um riser over its contacts, which is not drawn yet")
+    return least
+
+
+def track_width(net, wires, port=False, needs=None):
+    """Return the met2 track width of a net in nm, widened for its current where it needs more."""
     least = least_track_width(port)
+    carried = 0
+    need = (needs or {}).get(net)
+    if need is not None:
+        carried = max(need.met2, via_track_width(need.via))
     if net not in wires:
-        return least
+        return max(least, carried)
     try:
         width = float(wires[net])
     except (TypeError, ValueError):
@@ -103,14 +178,17 @@ def track_width(net, wires, port=False):
     if nm(width) < least:
         raise ValueError(f"wire {net}: {width:g} um is narrower than the {least / 1000:g} um "
                          f"that a met2 track with via1{' and a via2 landing' if port else ''} needs")
+    if nm(width) < carried:
+        raise ValueError(f"wire {net}: {width:g} um is narrower than the {carried / 1000:g} um "
+                         f"that its current needs in met2 and via1")
     if not rules.on_grid(width):
         raise ValueError(f"wire {net}: {width:g} um is off the 5 nm grid")
     return nm(width)
 
 
-def track_widths(nets, wires, ports, mirror):
+def track_widths(nets, wires, ports, mirror, needs=None):
     """Return {net: met2 track width in nm}, the two nets of a mirrored pair both at the larger of their widths."""
-    own = {net: track_width(net, wires, net in ports) for net in nets}
+    own = {net: track_width(net, wires, net in ports, needs) for net in nets}
     return {net: max(width, own.get(mirror.get(net), width)) for net, width in own.items()}
 
 
@@ -394,6 +472,22 @@ def joint_sides(shared, mirror, symmetric):
     return left + singles, right + singles
 
 
+def check_contacts(row, needs):
+    """Refuse a row whose risers or contact columns are too small for their nets' currents."""
+    for riser in row.all_risers():
+        riser_need(riser.net, needs, riser.x1 - riser.x0)
+    for stack in row.stacks:
+        for region in stack.regions:
+            need = needs.get(region.net)
+            if need is not None and region.mcons < need.mcon:
+                raise ValueError(f"net {region.net} needs {need.mcon} mcon cuts in every contact column of "
+                                 f"stack {stack.name}, which holds {region.mcons}")
+    need = needs.get(row.body)
+    if need is not None and need.mcon > 1:
+        raise ValueError(f"body net {row.body} needs {need.mcon} mcon cuts at each tap ring riser, which "
+                         f"holds one")
+
+
 def draw_cell(name, cell):
     """Return the layout of a cell and the facts of its drawing."""
     if "arrays" in cell:
@@ -416,7 +510,10 @@ def draw_cell(name, cell):
     for net in mirror:
         if net not in used:
             raise ValueError(f"cell {name}: mirrored net {net} is on no row")
-    widths = track_widths(sorted(used), wires, ports, mirror)
+    needs = wire_needs(name, cell, mirror)
+    for row in rows:
+        check_contacts(row, needs)
+    widths = track_widths(sorted(used), wires, ports, mirror, needs)
 
     # Order each row's band of tracks, the upper row's facing it from above
     bands = [band_order(row.nets, mirror) for row in rows]
@@ -498,13 +595,14 @@ def draw_cell(name, cell):
     edge = {"left": min(riser_lefts) - nm(rules.M1_SPACE), "right": max(riser_rights) + nm(rules.M1_SPACE)}
     for side, nets in (("left", left_nets), ("right", right_nets)):
         for net in nets:
+            joint = riser_need(net, needs, riser_width())
             if side == "left":
                 x1 = edge["left"]
-                x0 = x1 - riser_width()
+                x0 = x1 - joint
                 edge["left"] = x0 - nm(rules.M1_SPACE)
             else:
                 x0 = edge["right"]
-                x1 = x0 + riser_width()
+                x1 = x0 + joint
                 edge["right"] = x1 + nm(rules.M1_SPACE)
             cuts = [c for g in (0, 1) for track in tracks[(g, net)] for c in via_cuts(x0, x1, track.y0, track.y1)]
             vias += cuts

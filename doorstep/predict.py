@@ -345,7 +345,8 @@ def footprint(cell, constants_of=constants):
     groups = [bands[0][0]] + ([list(reversed(bands[1][0]))] if len(rows) == 2 else [])
     height = sum(row["height"] for row in rows)
     last_widths = []
-    widths_of = draw.track_widths(sorted({net for nets in groups for net in nets}), wires, ports, mirror)
+    needs = draw.wire_needs("cell", cell, mirror)
+    widths_of = draw.track_widths(sorted({net for nets in groups for net in nets}), wires, ports, mirror, needs)
     for nets in groups:
         tracks, widths = track_heights(nets, widths_of)
         if last_widths:

@@ -74,7 +74,7 @@ def ring_edges(width, strips):
     return -space - draw.tap_width(), (len(strips) - 1) * pitch(width) + width + space + draw.tap_width()
 
 
-def band_plans(width, body, strips, ports, mirror):
+def band_plans(width, body, strips, ports, mirror, needs=None):
     """{side: (rows, sources, full)} of the two bands of tracks.
 
     sources lists (net, riser left edge, strip place or None for the ring) of every riser. Each row of a band
@@ -84,7 +84,7 @@ def band_plans(width, body, strips, ports, mirror):
     rise, mcon, inset = riser_width(), nm(rules.MCON_SIZE), nm(rules.TAP_ENCLOSE_LICON)
     x0, x1 = ring_edges(width, strips)
     widths = draw.track_widths(sorted({body} | {net for strip in strips for net in (strip["top"], strip["bottom"])}),
-                               {}, ports, mirror)
+                               {}, ports, mirror, needs)
     plans = {}
     for side in ("top", "bottom"):
         nets, full = band_nets(strips, side, body, mirror)
@@ -112,6 +112,20 @@ def band_plans(width, body, strips, ports, mirror):
 
 
 # Drawing
+
+def check_contacts(body, strips, needs, head_cuts):
+    """Refuse an array whose risers or head contacts are too small for their nets' currents."""
+    for strip in strips:
+        for net in (strip["top"], strip["bottom"]):
+            draw.riser_need(net, needs, riser_width())
+            need = needs.get(net)
+            if need is not None and not strip["dummy"] and head_cuts < need.mcon:
+                raise ValueError(f"net {net} needs {need.mcon} mcon cuts at each strip head, which holds "
+                                 f"{head_cuts}")
+    need = needs.get(body)
+    if need is not None and need.mcon > 1:
+        raise ValueError(f"body net {body} needs {need.mcon} mcon cuts at each tap ring riser, which holds one")
+
 
 def strip_shapes(x, width, length):
     """The shapes of one strip whose body runs from y = -length to 0, and its two heads' met1 boxes."""
@@ -183,6 +197,7 @@ def draw_cell(name, cell):
         x = place * step
         found, top, bottom = strip_shapes(x, width, nm(strip["length"]))
         shapes += found
+        head_cuts = sum(1 for layer, box in found if layer == "mcon") // 2
         heads.append((top, bottom))
         if strip["dummy"]:
             shapes.append(("met1", top + bottom))
@@ -212,7 +227,9 @@ def draw_cell(name, cell):
         shapes.append(("met1", metal + kdb.Box(top.left, metal.bottom, top.right, metal.top)))
 
     # Lay out each band's tracks outside the ring, above the tops and below the bottoms
-    plans = band_plans(width, body, strips, ports, mirror)
+    needs = draw.wire_needs(name, cell, mirror)
+    check_contacts(body, strips, needs, head_cuts)
+    plans = band_plans(width, body, strips, ports, mirror, needs)
     tracks, vias, risers, segments = {}, [], [], []
     rise, end = riser_width(), nm(rules.M1_ENCLOSE_MCON_END)
     for side, start, sense in (("top", y1 + band_gap(), 1), ("bottom", y0 - band_gap(), -1)):
@@ -332,7 +349,7 @@ def footprint(cell):
 
     # Add a band of tracks above and below the ring, or the implant where it reaches farther
     height = longest + 2 * head + 2 * ring
-    for rows, _, _ in band_plans(width, body, strips, ports, mirror).values():
+    for rows, _, _ in band_plans(width, body, strips, ports, mirror, draw.wire_needs("cell", cell, mirror)).values():
         tracks, overshoot = band_height(rows)
         height += max(implant, band_gap() + tracks + overshoot)
     return {"width_um": across / 1000, "height_um": height / 1000,

@@ -1,0 +1,306 @@
+"""Wire check"""
+
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as kdb
+
+from doorstep import check_prediction, predict
+from doorstep.layers import LAYERS
+
+# Conductors from li1 up, each cut layer with the conductors it joins
+CONDUCTORS = ("li", "met1", "met2", "met3", "met4")
+CUTS = {"mcon": ("li", "met1"), "via": ("met1", "met2"), "via2": ("met2", "met3"), "via3": ("met3", "met4")}
+METALS = ("met1", "met2", "met3", "met4")
+LABELS = {"met1": "met1_label", "met2": "met2_label", "met3": "met3_label", "met4": "met4_label"}
+UNCHECKED = ("li1", "licon")
+
+
+class WireError(ValueError):
+    """The check found narrow wires or short cut arrays, or could not read a cell; lines holds what it printed."""
+
+    def __init__(self, message, lines=()):
+        super().__init__(message)
+        self.lines = list(lines)
+
+
+@dataclass
+class Figure:
+    """The computed figures of one current-carrying net: widths in nm and cut counts by layer."""
+    net: str
+    current: float
+    corner: str
+    widths: dict
+    cuts: dict
+
+
+# Sizing files
+
+def garbled(path, message):
+    raise WireError(f"{path}: {message}")
+
+
+def read_figures(path, cell, facts):
+    """[Figure] of the current-carrying nets of a cell, stopping on a cell whose wires were not sized."""
+    currents = facts.get("currents")
+    if currents is None:
+        garbled(path, f"cell {cell} has no currents, so its wires were not sized")
+    nets = currents.get("nets") if isinstance(currents, dict) else None
+    if not isinstance(nets, dict) or not nets:
+        garbled(path, f"cell {cell}: currents hold no nets")
+    found = []
+    for net, entry in nets.items():
+        if not isinstance(entry, dict) or not isinstance(entry.get("carrying"), bool):
+            garbled(path, f"cell {cell}: net {net} does not say whether it carries current")
+        if not entry["carrying"]:
+            continue
+        try:
+            current = float(entry["current_ma"])
+            widths = {layer: round(float(value) * 1000) for layer, value in entry["widths_um"].items()}
+            cuts = {layer: int(value) for layer, value in entry["cuts"].items()}
+        except (KeyError, TypeError, ValueError, AttributeError):
+            garbled(path, f"cell {cell}: net {net} has no readable current, widths or cuts")
+        for layer in widths:
+            if layer not in METALS and layer != "met5":
+                garbled(path, f"cell {cell}: net {net} gives a width for {layer}, which is no metal")
+        for layer in cuts:
+            if layer not in CUTS and layer != "via4":
+                garbled(path, f"cell {cell}: net {net} gives a cut count for {layer}, which is no cut layer")
+        missing = [layer for layer in ("met1", "met2") if layer not in widths] + \
+                  [layer for layer in ("mcon", "via") if layer not in cuts]
+        if missing:
+            garbled(path, f"cell {cell}: net {net} has no figure for {', '.join(missing)}")
+        found.append(Figure(net, current, str(entry.get("corner", "")), widths, cuts))
+    return found
+
+
+def read_cells(arguments):
+    """{cell: (sizing path, [Figure])} of every --sizing argument."""
+    cells = {}
+    for argument in arguments:
+        try:
+            path, _, chosen = predict.read_sizing(argument)
+        except ValueError as problem:
+            raise WireError(str(problem)) from None
+        for cell, facts in chosen.items():
+            if not isinstance(facts, dict):
+                garbled(path, f"cell {cell} is no table")
+            if cell in cells:
+                raise WireError(f"cell {cell} is in both {cells[cell][0]} and {path}, so the check cannot tell "
+                                f"which sizing was drawn")
+            cells[cell] = (path, read_figures(path, cell, facts))
+    return cells
+
+
+# GDS
+
+def read_layout(cell, path):
+    """(layout, top cell) of a GDS file, flattened."""
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as problem:
+        raise WireError(f"{path}: not a readable GDS file ({problem})") from None
+    top = layout.cell(cell)
+    if top is None:
+        raise WireError(f"{path}: holds no cell {cell}")
+    layout.flatten(top.cell_index(), -1, True)
+    return layout, top
+
+
+def boxes(layout, top, layer):
+    """The shapes of one layer as boxes, stopping on a shape that is no rectangle."""
+    found = []
+    for shape in top.shapes(layout.layer(*LAYERS[layer])).each():
+        if shape.is_box():
+            found.append(shape.box)
+        elif shape.is_polygon() and shape.polygon.is_box():
+            found.append(shape.polygon.bbox())
+        elif not shape.is_text():
+            raise WireError(f"{layout.cell_name(top.cell_index())}: a {layer} shape is no rectangle, which the "
+                            f"check cannot measure")
+    return found
+
+
+def connect(layout, top):
+    """A LayoutToNetlist of the cell's conductors and cuts, with the port labels on their metals."""
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+    regions = {}
+    for layer in CONDUCTORS + tuple(CUTS):
+        if layer in LAYERS:
+            regions[layer] = l2n.make_layer(layout.layer(*LAYERS[layer]), layer)
+            l2n.connect(regions[layer])
+    for cut, (lower, upper) in CUTS.items():
+        if cut in regions:
+            l2n.connect(regions[cut], regions[lower])
+            l2n.connect(regions[cut], regions[upper])
+    for metal, label in LABELS.items():
+        if label in LAYERS and metal in regions:
+            texts = l2n.make_text_layer(layout.layer(*LAYERS[label]), label)
+            l2n.connect(regions[metal], texts)
+    l2n.extract_netlist()
+    return l2n, regions
+
+
+def track_points(drawn_path, layout, top):
+    """{net: [(layer, point)]} of the drawn tracks that drawn.json names, to name unlabelled nets."""
+    if not drawn_path.is_file():
+        raise WireError(f"{drawn_path}: no such file, so the check cannot name the cell's unlabelled nets")
+    try:
+        drawn = json.loads(drawn_path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as problem:
+        raise WireError(f"{drawn_path}: cannot read it as JSON ({problem})") from None
+    tracks = drawn.get("tracks") if isinstance(drawn, dict) else None
+    if not isinstance(tracks, list):
+        raise WireError(f"{drawn_path}: holds no tracks")
+    metal = boxes(layout, top, "met2")
+    points = {}
+    for track in tracks:
+        try:
+            net, (low, high) = str(track["net"]), [round(float(y) * 1000) for y in track["y_um"]]
+        except (KeyError, TypeError, ValueError):
+            raise WireError(f"{drawn_path}: a track has no net and y_um") from None
+        found = [box for box in metal if box.bottom == low and box.top == high]
+        if not found:
+            raise WireError(f"{drawn_path}: track {net} at {low / 1000:g} to {high / 1000:g} um is on no met2 "
+                            f"box of the GDS")
+        points.setdefault(net, []).extend(("met2", box.center()) for box in found)
+    return points
+
+
+def name_nets(l2n, regions, points):
+    """{cluster id: net name} from the drawn tracks, stopping where two names meet."""
+    names = {}
+    for net, probes in points.items():
+        for layer, point in probes:
+            found = l2n.probe_net(regions[layer], point)
+            if found is None:
+                raise WireError(f"net {net}: no conductor at its track")
+            other = names.setdefault(found.cluster_id, net)
+            if other != net:
+                raise WireError(f"nets {other} and {net} are one conductor in the GDS")
+    return names
+
+
+# Judgement
+
+def um(value):
+    return f"{value / 1000:g}"
+
+
+def judge_net(figure, shapes, cut_boxes):
+    """([finding], errors) of one net: every metal segment and every cut array against its figure."""
+    findings, errors = [], 0
+    for layer in METALS:
+        least = figure.widths.get(layer)
+        segments = shapes.get(layer, [])
+        if least is None or not segments:
+            continue
+        narrow = [box for box in segments if min(box.width(), box.height()) < least]
+        narrowest = min(min(box.width(), box.height()) for box in segments)
+        findings.append(f"{layer} {len(segments)} segments, narrowest {um(narrowest)} um against {um(least)} um")
+        errors += len(narrow)
+    for cut, (lower, upper) in CUTS.items():
+        least = figure.cuts.get(cut)
+        if least is None or not cut_boxes.get(cut):
+            continue
+        joined = kdb.Region(shapes.get(lower, [])).merged() & kdb.Region(shapes.get(upper, [])).merged()
+        counts = []
+        for piece in joined.each():
+            inside = [c for c in cut_boxes[cut] if piece.inside(c.center())]
+            if inside:
+                counts.append(len(inside))
+        if not counts:
+            continue
+        short = [count for count in counts if count < least]
+        findings.append(f"{cut} {len(counts)} arrays, fewest {min(counts)} cuts against {least}")
+        errors += len(short)
+    return findings, errors
+
+
+def judge_cell(cell, figures, layout, top, drawn_path):
+    """([line], errors) of one cell."""
+    if not figures:
+        return [f"wires: {cell}: no current-carrying net"], 0
+    l2n, regions = connect(layout, top)
+    points = track_points(drawn_path, layout, top)
+    names = name_nets(l2n, regions, points)
+    shapes = {}
+    for layer in CONDUCTORS + tuple(CUTS):
+        if layer not in LAYERS:
+            continue
+        for box in boxes(layout, top, layer):
+            found = l2n.probe_net(regions[layer], box.center())
+            if found is None:
+                continue
+            net = names.get(found.cluster_id) or found.expanded_name()
+            shapes.setdefault(net, {}).setdefault(layer, []).append(box)
+    lines, total = [], 0
+    for figure in figures:
+        if figure.net not in shapes:
+            raise WireError(f"{cell}: carrying net {figure.net} is drawn nowhere in the GDS")
+        mine = shapes[figure.net]
+        findings, errors = judge_net(figure, {k: v for k, v in mine.items() if k in CONDUCTORS},
+                                     {k: v for k, v in mine.items() if k in CUTS})
+        verdict = "pass" if not errors else f"{errors} error{'s' if errors != 1 else ''}"
+        lines.append(f"wires: {cell} {figure.net} {figure.current:.4g} mA ({figure.corner}): "
+                     f"{', '.join(findings)}, {verdict}")
+        total += errors
+    return lines, total
+
+
+def run(sizing_paths, gds_dirs, netlist_path=None):
+    """([printed line], wire errors) of every cell of the sizing files; a WireError names what was unreadable."""
+    cells = read_cells(sizing_paths)
+    if not cells:
+        raise WireError("the sizing files hold no cell")
+    lines, problems, total = [], [], 0
+    if netlist_path is not None:
+        subcircuits = check_prediction.netlist_ports(netlist_path)
+        for cell in cells:
+            if cell.lower() not in subcircuits:
+                raise WireError(f"{netlist_path}: no .subckt {cell}, so its GDS is not the circuit that was extracted")
+        lines.append(f"wires: every cell is a .subckt of {netlist_path}")
+    for cell, (_, figures) in cells.items():
+        try:
+            path = check_prediction.find_gds(cell, gds_dirs)
+            layout, top = read_layout(cell, path)
+            printed, errors = judge_cell(cell, figures, layout, top, Path(path).with_suffix(".drawn.json"))
+        except ValueError as problem:
+            problems.append(f"wires: {problem}")
+            continue
+        lines += printed
+        total += errors
+    lines.append(f"wires: {' and '.join(UNCHECKED)}: no kit limit, not checked")
+    if problems:
+        raise WireError("\n".join(problems), lines)
+    lines.append(f"wire_errors = {total}")
+    return lines, total
+
+
+def main(arguments):
+    """Run the check from the command line, and fail unless every cell was read and meets its figures."""
+    try:
+        lines, errors = run(arguments.sizing, arguments.gds, arguments.netlist)
+    except WireError as problem:
+        for line in problem.lines:
+            print(line)
+        raise
+    for line in lines:
+        print(line)
+    if errors:
+        raise WireError(f"wires: {errors} error{'s' if errors != 1 else ''}, each a segment narrower or a cut array "
+                        f"with fewer cuts than its net's current needs")
+
+
+def add_command(checks):
+    command = checks.add_parser("wires", help="check every wire and cut array of the current-carrying nets in "
+                                              "the GDS against the widths and cut counts of sizing.json")
+    command.add_argument("--sizing", action="append", required=True,
+                         help="sizing.json, or PATH:CELL,CELL for those cells only (repeatable)")
+    command.add_argument("--gds", action="append", required=True,
+                         help="folder of CELL.gds and CELL.drawn.json, or FOLDER:CELL,CELL for those cells only "
+                              "(repeatable)")
+    command.add_argument("--netlist", help="extracted netlist that must hold every cell")
+    command.set_defaults(run=main)
