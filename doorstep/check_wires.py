@@ -189,18 +189,32 @@ def um(value):
     return f"{value / 1000:g}"
 
 
-def judge_net(figure, shapes, cut_boxes):
-    """([finding], errors) of one net: every metal segment and every cut array against its figure."""
-    findings, errors = [], 0
+@dataclass
+class Measure:
+    """The drawn least of one layer of a net against its figure: a width in nm or a cut count."""
+    layer: str
+    count: int
+    drawn: int
+    figure: int
+    errors: int
+
+    def text(self):
+        if self.layer in METALS:
+            return (f"{self.layer} {self.count} segments, narrowest {um(self.drawn)} um against "
+                    f"{um(self.figure)} um")
+        return f"{self.layer} {self.count} arrays, fewest {self.drawn} cuts against {self.figure}"
+
+
+def measure_net(figure, shapes, cut_boxes):
+    """[Measure] of one net: every metal segment and every cut array against its figure."""
+    found = []
     for layer in METALS:
         least = figure.widths.get(layer)
         segments = shapes.get(layer, [])
         if least is None or not segments:
             continue
-        narrow = [box for box in segments if min(box.width(), box.height()) < least]
-        narrowest = min(min(box.width(), box.height()) for box in segments)
-        findings.append(f"{layer} {len(segments)} segments, narrowest {um(narrowest)} um against {um(least)} um")
-        errors += len(narrow)
+        widths = [min(box.width(), box.height()) for box in segments]
+        found.append(Measure(layer, len(widths), min(widths), least, sum(1 for w in widths if w < least)))
     for cut, (lower, upper) in CUTS.items():
         least = figure.cuts.get(cut)
         if least is None or not cut_boxes.get(cut):
@@ -208,19 +222,17 @@ def judge_net(figure, shapes, cut_boxes):
         joined = kdb.Region(shapes.get(lower, [])).merged() & kdb.Region(shapes.get(upper, [])).merged()
         counts = []
         for piece in joined.each():
-            inside = [c for c in cut_boxes[cut] if piece.inside(c.center())]
+            inside = sum(1 for c in cut_boxes[cut] if piece.inside(c.center()))
             if inside:
-                counts.append(len(inside))
-        if not counts:
-            continue
-        short = [count for count in counts if count < least]
-        findings.append(f"{cut} {len(counts)} arrays, fewest {min(counts)} cuts against {least}")
-        errors += len(short)
-    return findings, errors
+                counts.append(inside)
+        if counts:
+            found.append(Measure(cut, len(counts), min(counts), least, sum(1 for c in counts if c < least)))
+    return found
 
 
-def judge_cell(cell, figures, layout, top, drawn_path):
-    """([line], errors) of one cell."""
+def judge_cell(cell, figures, layout, top, drawn_path, table=None):
+    """([line], errors) of one cell, adding (cell, Figure, [Measure]) of each carrying net to table."""
+    table = [] if table is None else table
     if not figures:
         return [f"wires: {cell}: no current-carrying net"], 0
     l2n, regions = connect(layout, top)
@@ -241,8 +253,11 @@ def judge_cell(cell, figures, layout, top, drawn_path):
         if figure.net not in shapes:
             raise WireError(f"{cell}: carrying net {figure.net} is drawn nowhere in the GDS")
         mine = shapes[figure.net]
-        findings, errors = judge_net(figure, {k: v for k, v in mine.items() if k in CONDUCTORS},
-                                     {k: v for k, v in mine.items() if k in CUTS})
+        measures = measure_net(figure, {k: v for k, v in mine.items() if k in CONDUCTORS},
+                               {k: v for k, v in mine.items() if k in CUTS})
+        findings = [m.text() for m in measures]
+        errors = sum(m.errors for m in measures)
+        table.append((cell, figure, measures))
         verdict = "pass" if not errors else f"{errors} error{'s' if errors != 1 else ''}"
         lines.append(f"wires: {cell} {figure.net} {figure.current:.4g} mA ({figure.corner}): "
                      f"{', '.join(findings)}, {verdict}")
@@ -250,8 +265,11 @@ def judge_cell(cell, figures, layout, top, drawn_path):
     return lines, total
 
 
-def run(sizing_paths, gds_dirs, netlist_path=None):
-    """([printed line], wire errors) of every cell of the sizing files; a WireError names what was unreadable."""
+def run(sizing_paths, gds_dirs, netlist_path=None, table=None):
+    """([printed line], wire errors) of every cell of the sizing files; a WireError names what was unreadable.
+
+    table, where given, gains (cell, Figure, [Measure]) of every current-carrying net.
+    """
     cells = read_cells(sizing_paths)
     if not cells:
         raise WireError("the sizing files hold no cell")
@@ -266,7 +284,7 @@ def run(sizing_paths, gds_dirs, netlist_path=None):
         try:
             path = check_prediction.find_gds(cell, gds_dirs)
             layout, top = read_layout(cell, path)
-            printed, errors = judge_cell(cell, figures, layout, top, Path(path).with_suffix(".drawn.json"))
+            printed, errors = judge_cell(cell, figures, layout, top, Path(path).with_suffix(".drawn.json"), table)
         except ValueError as problem:
             problems.append(f"wires: {problem}")
             continue
