@@ -5,17 +5,26 @@ import json
 import sys
 from pathlib import Path
 
-from doorstep import check_diffusion, check_dummies, check_prediction, check_symmetry, draw, kit, sizing, spice
+from doorstep import check_diffusion, check_dummies, check_prediction, check_symmetry, draw, kit, sizing, spice, wires
 
 
 def run_size(arguments):
     plan = sizing.read_plan(arguments.layout)
+    prepared = wires.prepare(plan)
     sized = sizing.size(plan)
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
     init = kit.write_spice_init(out)
-    spice.write(sized, out / f"{sized['design']}.spice")
+    netlist = out / f"{sized['design']}.spice"
+    spice.write(sized, netlist)
+
+    # Size the wires from the branch currents of the sized netlist
+    currents, notes = wires.size_wires(plan, prepared, netlist, out)
+    for name, entry in currents.items():
+        sized["cells"][name]["currents"] = entry
+    sized["notes"] += notes
     (out / "sizing.json").write_text(json.dumps(sized, indent=1) + "\n")
+
     for name, group in sized["groups"].items():
         print(f"size: {name}: W_g = {group['unit_width']:g} um, M = {group['fragments']}, "
               f"N_F = {group['folds']}, W_d = {group['finger_width']:g} um, {group['islands']} island(s)")
@@ -23,9 +32,15 @@ def run_size(arguments):
         for device, facts in group["devices"].items():
             print(f"size: {name}: {device} {facts['resistance']:g} ohm as {facts['strips']} x {group['width']:g} um "
                   f"x {facts['length']:g} um strips, {facts['drawn']:g} ohm drawn")
+    for name, entry in currents.items():
+        for line in wires.wire_lines(name, entry):
+            print(f"size: wires: {line}")
+    if currents:
+        unchecked = next(iter(currents.values()))["unchecked"]
+        print(f"size: wires: {' and '.join(unchecked)}: {wires.NOT_CHECKED}")
     for note in sized["notes"]:
         print(f"size: note: {note}")
-    print(f"size: wrote {out / 'sizing.json'} and {out / (sized['design'] + '.spice')}")
+    print(f"size: wrote {out / 'sizing.json'} and {netlist}")
     print(f"size: wrote {init}, the kit's ngspice init that {sized['design']}.spice needs "
           f"(run ngspice in {out} or set SPICE_USERINIT_DIR to it)")
 

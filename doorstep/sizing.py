@@ -14,8 +14,8 @@ from doorstep import capacitance, diffusion, draw, folding, junction, kit, netli
 GROUP_ORDER = ("name", "cell", "devices", "pattern", "node", "bias", "folds", "dummies", "scenario", "end_columns")
 GROUP_KEYS = set(GROUP_ORDER)
 CHOICE_ATTEMPTS = 8
-CELL_KEYS = {"name", "netlist", "rows"}
-TOP_KEYS = {"kit", "design", "cell", "group"}
+CELL_KEYS = {"name", "netlist", "rows", "instance"}
+TOP_KEYS = {"kit", "design", "cell", "group", "currents"}
 
 
 class LayoutError(ValueError):
@@ -53,9 +53,14 @@ class Cell:
     groups: dict = field(default_factory=dict)
     file: str = ""
     line: int = 0
+    instance: str = ""
+    instance_line: int = 0
 
     def origin(self):
         return f"cell {self.name} of {self.file}:{self.line}"
+
+    def instance_origin(self):
+        return f"{self.file}:{self.instance_line}"
 
 
 @dataclass
@@ -64,6 +69,7 @@ class Plan:
     kit: str
     design: str
     cells: dict
+    currents: object = None
 
 
 def whole(value):
@@ -72,8 +78,9 @@ def whole(value):
 
 
 KEY_WORDS = {
-    "top": "the top-level keys are kit and design, and the tables are [[cell]] and [[group]]",
-    "cell": "the keys of a [[cell]] are name, netlist and rows",
+    "top": "the top-level keys are kit and design, and the tables are [[cell]], [[group]] and [currents]",
+    "cell": "the keys of a [[cell]] are name, netlist, rows and instance",
+    "currents": "the keys of [currents] are bench and corners",
     "group": f"the keys of a [[group]] are {', '.join(GROUP_ORDER[:-1])} and {GROUP_ORDER[-1]}",
 }
 
@@ -179,6 +186,7 @@ def read_plan(path):
         check_rows(table["rows"], path, place.keys.get("rows", place.line), where)
         netlist_file = netlist_path(path, table["netlist"], place.keys.get("netlist", place.line), where)
         cells[table["name"]] = Cell(table["name"], netlist_file, table["rows"], file=str(path), line=place.line)
+        read_instance(cells[table["name"]], table, place, path, where)
     for table, place in read_tables(data, "group", path, tables):
         name = table.get("name", "?")
         where = f"{path}:{place.line}: group {name}"
@@ -225,7 +233,7 @@ def read_plan(path):
         cells[group.cell].groups[group.name] = group
     if not cells:
         raise LayoutError(f"{path}: defines no cell")
-    return Plan(str(path), data["kit"], design, cells)
+    return Plan(str(path), data["kit"], design, cells, read_currents(data, path, tables, cells))
 
 
 def check_pattern(group):
@@ -1164,3 +1172,87 @@ def resistor_twins(groups, members):
             if len(images.get(image, ())) == 1 and [image, net] not in pairs:
                 pairs.append([net, image])
     return pairs
+
+
+# Branch currents of the wire rules
+
+CURRENTS_KEYS = {"bench", "corners"}
+
+# Corner temperatures of the operating-point benches (C)
+CORNER_TEMPERATURES = {"tt": 27, "ss": 85, "ff": -40}
+
+
+@dataclass
+class Currents:
+    """The op bench that biases the design's cells, and its corners."""
+    bench: str
+    corners: list
+    file: str = ""
+    line: int = 0
+
+    @property
+    def temperatures(self):
+        """{corner: temperature in C} in the order of corners."""
+        return {corner: CORNER_TEMPERATURES[corner] for corner in self.corners}
+
+
+def read_instance(cell, table, place, path, where):
+    """Take a cell's instance in the currents bench, a plain identifier."""
+    if "instance" not in table:
+        return
+    line = place.keys.get("instance", place.line)
+    value = table["instance"]
+    if not isinstance(value, str) or not re.match(r"[A-Za-z][A-Za-z0-9_]*$", value) or value[0] not in "Xx":
+        raise LayoutError(f"{path}:{line}: {where}instance must name an X instance of the currents bench in quotes, "
+                          f"such as instance = \"xtail\"")
+    cell.instance, cell.instance_line = value, line
+
+
+def read_currents(data, path, tables, cells):
+    """The [currents] table of layout.toml, or None where no cell names an instance."""
+    place = next((table for table in tables if table.kind == "currents"), None)
+    named = [cell for cell in cells.values() if cell.instance]
+    if "currents" not in data:
+        if named:
+            raise LayoutError(f"{path}:{named[0].instance_line}: cell {named[0].name}: instance is given, but no "
+                              f"[currents] table names the bench that holds it")
+        return None
+    table = data["currents"]
+    line = place.line if place else 0
+    if not isinstance(table, dict) or place is None:
+        raise LayoutError(f"{path}:{line}: currents must be written as one [currents] table")
+    unknown_keys(table, CURRENTS_KEYS, path, place.keys, "currents", "[currents]: ", place.line)
+
+    # Read the bench from the folder of layout.toml
+    if "bench" not in table:
+        raise LayoutError(f"{path}:{line}: [currents] has no bench; {KEY_WORDS['currents']}")
+    bench_line = place.keys.get("bench", line)
+    value = table["bench"]
+    if not isinstance(value, str) or not value:
+        raise LayoutError(f"{path}:{bench_line}: [currents]: bench must be a file name in quotes")
+    bench = Path(os.path.normpath(path.parent / value))
+    if not bench.is_file():
+        raise LayoutError(f"{path}:{bench_line}: [currents]: bench = \"{value}\": no such file {bench} (the bench is "
+                          f"read from the folder of {path.name})")
+
+    # Take the corners in the written order
+    corners = table.get("corners", list(CORNER_TEMPERATURES))
+    corners_line = place.keys.get("corners", line)
+    allowed = ", ".join(CORNER_TEMPERATURES)
+    if (not isinstance(corners, list) or not corners or not all(isinstance(corner, str) for corner in corners)
+            or len(set(corners)) != len(corners)):
+        raise LayoutError(f"{path}:{corners_line}: [currents]: corners must be a list of distinct corners in quotes, "
+                          f"such as corners = [\"tt\", \"ss\", \"ff\"]")
+    for corner in corners:
+        if corner not in CORNER_TEMPERATURES:
+            raise LayoutError(f"{path}:{corners_line}: [currents]: the corner {corner} has no temperature; the "
+                              f"corners are {allowed}")
+
+    # Give every instance to one cell
+    seen = {}
+    for cell in named:
+        earlier = seen.setdefault(cell.instance.lower(), cell)
+        if earlier is not cell:
+            raise LayoutError(f"{path}:{cell.instance_line}: cell {cell.name}: the instance {cell.instance} is "
+                              f"already the instance of {earlier.name}")
+    return Currents(str(bench), list(corners), str(path), line)
