@@ -29,7 +29,7 @@ build/vga/%.xschem.spice: design/vga/%.sch
 
 size: build/vga/sizing.json
 
-build/vga/sizing.json build/vga/vga.spice &: design/vga/layout.toml $(NETLISTS) $(SOURCES)
+build/vga/sizing.json build/vga/vga.spice &: design/vga/layout.toml benches/vga/op_wires.sp $(NETLISTS) $(SOURCES)
 	$(PYTHON) -m doorstep size design/vga/layout.toml --out build/vga
 
 draw: $(LAYOUTS)
