@@ -56,7 +56,9 @@ def design_plan():
 
     # Read a copy of layout.toml beside the new netlists, since its paths are read from its own folder
     copy = NETLISTS / "layout.toml"
-    copy.write_text(re.sub(r'(?m)^netlist = "[^"]*/([^/"]+)"', r'netlist = "\1"', text))
+    text = re.sub(r'(?m)^netlist = "[^"]*/([^/"]+)"', r'netlist = "\1"', text)
+    text = re.sub(r'(?m)^bench = "([^"]*)"', lambda match: f'bench = "{(DESIGN.parent / match[1]).resolve()}"', text)
+    copy.write_text(text)
     return sizing.read_plan(copy)
 
 

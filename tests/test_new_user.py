@@ -116,9 +116,11 @@ def test_missing_netlist_names_the_key():
 # Keys of layout.toml
 
 @pytest.mark.parametrize("case, key, words", [
-    ("key_top", "kti", "the top-level keys are kit and design, and the tables are [[cell]] and [[group]]"),
-    ("key_table", "[[cel]]", "the top-level keys are kit and design, and the tables are [[cell]] and [[group]]"),
-    ("key_cell", "netlsit", "the keys of a [[cell]] are name, netlist and rows"),
+    ("key_top", "kti", "the top-level keys are kit and design, and the tables are [[cell]], [[group]] and "
+                       "[currents]"),
+    ("key_table", "[[cel]]", "the top-level keys are kit and design, and the tables are [[cell]], [[group]] and "
+                             "[currents]"),
+    ("key_cell", "netlsit", "the keys of a [[cell]] are name, netlist, rows and instance"),
     ("key_group", "patern", "the keys of a [[group]] are name, cell, devices, pattern, node, bias, folds, dummies, "
                             "scenario and end_columns"),
 ])
@@ -138,7 +140,7 @@ def readme_rows():
 
 def test_readme_gives_every_key():
     rows = readme_rows()
-    keys = (sizing.TOP_KEYS - {"cell", "group"}) | sizing.CELL_KEYS | sizing.GROUP_KEYS
+    keys = (sizing.TOP_KEYS - {"cell", "group"}) | sizing.CELL_KEYS | sizing.GROUP_KEYS | sizing.CURRENTS_KEYS
     print(f"every key of layout.toml needs a table row in the README: {sorted(keys)}")
     assert not sorted(keys - rows)
 

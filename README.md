@@ -95,6 +95,7 @@ layout.toml names the cells, their rows and the matched groups. Every path in it
 |---|---|
 | kit | the process kit, `"sky130"` |
 | design | the name of the sized netlist, DESIGN.spice (default: the name of the folder of layout.toml) |
+| currents | the `[currents]` table of the operating point that sizes the wires |
 
 Each cell has a `[[cell]]` table.
 
@@ -103,6 +104,14 @@ Each cell has a `[[cell]]` table.
 | name | the cell, which is the `.subckt` of this name in the netlist |
 | netlist | the netlist that xschem writes for the cell, its testbench or a parent, read from the folder of layout.toml |
 | rows | one or two rows, the first at the bottom, each a list of groups and of devices in no group, from left to right (`rows = [["pair", "M5"], ["mirror"]]`) |
+| instance | the cell's instance at the top level of the currents bench (`instance = "xtail"`); a cell without one gets no wire figures |
+
+The `[currents]` table names the bench whose operating point gives the branch currents (see "Wire widths and vias").
+
+| key of [currents] | meaning |
+|---|---|
+| bench | a plain ngspice op deck that biases the cells, read from the folder of layout.toml |
+| corners | the corners of the operating point, from tt, ss and ff (default all three) |
 
 Each matched group has a `[[group]]` table. A device in no group is sized alone and named in a row by its name in the netlist (M5 for XM5).
 
@@ -177,6 +186,43 @@ In a row that holds a mirrored pair, the drawing places the met2 tracks as a pal
 
 `doorstep check symmetry` compares the extracted wiring of each mirrored pair: the two totals, and each net's coupling to a third net against its twin's coupling to that net's twin, in % of the larger total. signoff holds the worst at 5 % or less in the row `wiring_symmetry`. A single-island pair whose trail ends on one of its own mirrored nets (a common-source pair in ABBA at N_F = 1) cannot reach it, and neither can two mirrored gate nets strapped at two heights in one island, so give such a pair an N_F that ends its trail on its shared net. The test cells of this kind have a row each in signoff/stacks.toml, listed in signoff/pending.
 
+## Wire widths and vias
+
+`doorstep size` gives every net of a cell that names an `instance` the least width of each metal and the least cut count of each via that its current needs (Eqs. 21 and 22 of the appendix "Analog and Mixed-Signal Layout Rules", section A.4.3). The limits are the DCCURRENTDENSITY AVERAGE values of the kit's technology LEF ($PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef), in mA/um for met1 to met5 and in mA per cut for mcon, via, via2, via3 and via4. The least width of each metal is read from the same file.
+
+| figure | rule |
+|---|---|
+| width W | I / J_max, rounded up to the 5 nm grid; the drawing takes the larger of W and the layer's least width |
+| cuts N | ceil(I / I_max) for one cut, at least 1 on a current-carrying net |
+
+The LEF gives no limit for li1 and licon. Every current-carrying finger is therefore strapped to met1 through mcon, and sizing.json lists li1 and licon as "no kit limit, not checked". A missing LEF, a missing limit for met1 to met5 or mcon to via4, and a LEF statement that cannot be read stop the size step with the file and line. A LEF that gives li1 or licon a limit is refused as well, because the sizer would not apply it.
+
+### Branch currents
+
+The currents come from an ngspice operating point of the sized netlist in the bench of `[currents]`. The bench is a plain deck: a title line, the `.lib` of the kit's combined library at tt, an `.include` of DESIGN.spice, the sources and one instance of each cell, and no `.control` block or analysis. For each corner, `doorstep size` writes a copy into its --out folder (op_wires.tt.sp for the VGA) with the library at that corner, the corner's temperature (tt 27 C, ss 85 C, ff -40 C, as in op_cells.sh) and its own op and prints. The corners run in parallel, one ngspice process each, with the kit's init file and one thread.
+
+Every device terminal of a named instance is read through a 0 V source in series with it, which the tool adds in a copy of the sized netlist (op_wires.ammeters.spice). The BSIM4 model of ngspice reports no source or bulk current, and its [id] stays positive when a device conducts from source to drain, so the device's own figures cannot give the terminal currents.
+
+The current of a net is the total that flows into it, (sum of |I_k| + |sum of I_k|) / 2 over the device terminals on the net, where I_k flows into the device at terminal k and the cell's port supplies the rest. The largest over the corners is kept with its corner, rounded up to 1 nA, and the figures are taken from that value. A net that carries more than 1 uA is current-carrying. A run that fails, an operating point that ngspice reaches only past a singular matrix or through a transient op, and a current that is missing or cannot be read stop `doorstep size` with the corner and the device named.
+
+For each cell with an instance, sizing.json holds the figures of every net in mA and um:
+
+    "currents": {
+     "bench": "benches/vga/op_wires.sp",
+     "corners": ["tt", "ss", "ff"],
+     "nets": {
+      "vss": {"current_ma": 0.980027, "corner": "ss", "carrying": true,
+              "widths_um": {"met1": 0.355, "met2": 0.355, "met3": 0.145, "met4": 0.145, "met5": 0.1},
+              "cuts": {"mcon": 3, "via": 4, "via2": 3, "via3": 3, "via4": 1}},
+      "vcas": {"current_ma": 0.0, "corner": "tt", "carrying": false, "widths_um": {}, "cuts": {}}
+     },
+     "unchecked": {"li1": "no kit limit, not checked", "licon": "no kit limit, not checked"}
+    }
+
+`doorstep size` prints one line for each current-carrying net with the layers drawn inside a cell (`size: wires: vga_tail vss 0.980 mA (ss): met1 0.355 um, met2 0.355 um, mcon 3, via 4`), and a note for each cell without an instance, whose wires are not sized.
+
+benches/vga/op_wires.sp biases the four signed-off cells of the VGA as op_cells.sp does. The loads run from vdd = 1.2 V to the outputs, and ideal current sources stand in for the PMOS sources at three quarters of each pair current, where the common-mode loop holds them. The degeneration sits between s1 and s2 at code 7 with ideal switches, so it carries only the DC that an imbalance drives, which is none in this bench. The Makefile sizes the VGA again when the bench changes.
+
 ## Layout of the repository
 
 | folder | contents |
@@ -195,7 +241,7 @@ Build products go under build/ and are never committed.
 | step | output | command |
 |---|---|---|
 | netlist | build/vga/CELL.xschem.spice | `make netlists` |
-| size | build/vga/sizing.json, build/vga/vga.spice | `make size` |
+| size | build/vga/sizing.json, build/vga/vga.spice, the corner decks and logs of the wire currents | `make size` |
 | draw | build/gds/CELL.gds | `make draw` |
 | sign off | build/signoff/vga/report.json | `signoff run signoff/vga.toml` |
 | diffusion prediction | predicted against extracted AD, AS, PD and PS of every node, `error_pct` | `build/venv/bin/python -m doorstep check diffusion --sizing build/vga/sizing.json --netlist build/extracted/vga_pair.spice` (after `signoff extract signoff/vga.toml vga_pair`) |
