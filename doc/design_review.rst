@@ -71,7 +71,9 @@ Review of the plan
      - Fingers strapped to met1 through mcon, li1 and licon at rule width
        and reported as not checked.
      - The MOS primitive straps every region in met1 through an mcon
-       column. The wire sizing from the LEF is not built yet
+       column. ``tests/test_wires.py::test_li1_and_licon_are_named_not_checked``,
+       ``test_bad_lef_fails_at_its_line`` and ``test_kit_lef_limits`` read
+       the LEF; the drawing does not take the wire figures yet
        (``plan:sizer:wire_widths``).
    * - R7
      - W_g = 2 um at N_F = 3 gives 0.667 um fingers, off the 5 nm grid.
@@ -1612,3 +1614,51 @@ were built, each by running the named bench or test on the drawn cells.
      - ``plan:cell:vga_degeneration``;
        ``tests/test_resistor_cells.py::test_refused_with_rule_and_place``
        (mixed).
+
+Wire currents
+-------------
+
+Rows W1 to W3 were found while the wire figures were built, each by running
+``doorstep size`` on the VGA and single-device ngspice runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - The BSIM4 model of ngspice gives [id] but no source, gate or bulk
+       current, and [id] stays positive when a device conducts from source
+       to drain (an nfet with its drain at 0 V, its source at 0.9 V and its
+       body at 0.95 V read +3.25 mA, while 4.32 mA flowed out of its drain,
+       1.08 mA of it through the drain junction), so device figures give
+       wrong net currents.
+     - medium
+     - Every terminal of a named instance is read through a 0 V source in
+       series with it, in a copy of the sized netlist.
+     - ``tests/test_wires.py::test_ota_terminal_currents_by_two_methods``
+       (the terminals of every device sum to zero, and the supply's own
+       current and the tail's [id] agree within 1e-6).
+   * - W2
+     - Each tail side carries 0.480013 mA at ss, 13 nA over the 0.48 mA of
+       one via2 or via3 cut, and the tail's vss 0.980027 mA is 27 nA over
+       0.35 um of met1. ngspice resolves the currents to about 0.1 %
+       (reltol), so these counts and widths follow the side of the limit on
+       which the run lands.
+     - low
+     - None. The figures take the current as found, and the drawing takes
+       the larger of a figure and the layer's rule width.
+     - Listed miss
+       ``tests/test_wires.py::test_count_holds_within_the_simulator_tolerance``
+       (strict xfail).
+   * - W3
+     - The op bench is balanced, so the degeneration carries no DC and none
+       of its nets is current-carrying. The signal current through it at a
+       large input is an AC current, which the LEF's DC limits do not cover.
+     - low
+     - None. The LEF's ACCURRENTDENSITY RMS limits are not read.
+     - ``tests/test_wires.py::test_vga_cells_hold_their_currents``.

@@ -399,8 +399,7 @@ def ammeter(instance, terminal):
 
 
 def run_corner(deck, log):
-    """Run one corner's deck in its folder with one thread and the kit's init file there."""
-    kit.write_spice_init(deck.parent)
+    """Run one corner's deck in its folder with one thread and the kit's init file, which must be there."""
     environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(deck.parent))
     try:
         run = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment, capture_output=True,
@@ -452,6 +451,9 @@ def branch_currents(bench, cells, netlist, out, temperatures):
     """
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
+
+    # Copy the kit's init file once before the runs, because a run can read a copy in progress as empty
+    kit.write_spice_init(out)
     text, terminals = instrument(Path(netlist).read_text(), cells)
     metered = out / f"{bench.path.stem}.ammeters.spice"
     metered.write_text(text)
@@ -462,13 +464,13 @@ def branch_currents(bench, cells, netlist, out, temperatures):
             figures[name] = (instance, cell, terminal)
             names[name] = ammeter(instance, terminal)
 
-    # Write and run every corner
+    # Write every corner and run them, no more at a time than the machine has cores
     decks = {}
     for corner, temperature in temperatures.items():
         deck = out / f"{bench.path.stem}.{corner}.sp"
         deck.write_text(corner_deck(bench, corner, temperature, metered.resolve(), list(names.items())))
         decks[corner] = deck
-    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+    with ThreadPoolExecutor(max_workers=min(len(decks), os.cpu_count() or 1)) as pool:
         codes = dict(zip(decks, pool.map(lambda deck: run_corner(deck, deck.with_suffix(".log")), decks.values())))
 
     found = {}

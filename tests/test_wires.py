@@ -9,11 +9,11 @@ from pathlib import Path
 
 import pytest
 
-from doorstep import sizing, spice, wires
+from doorstep import kit, sizing, spice, wires
+from test_fold_choice import design_plan
 
 CASES = Path("tests/cases/wires")
 OTA = CASES / "ota"
-DESIGN = Path("design/vga/layout.toml")
 VGA_CELLS = ("vga_pair", "vga_tail", "vga_degeneration", "vga_loads")
 ROUTING_LIMITS = {"met1": 2.8, "met2": 2.8, "met3": 6.8, "met4": 6.8, "met5": 10.17}
 CUT_LIMITS = {"mcon": 0.36, "via": 0.29, "via2": 0.48, "via3": 0.48, "via4": 2.49}
@@ -302,6 +302,7 @@ def test_ota_terminal_currents_by_two_methods(tmp_path):
     # Read the same currents without ammeters: the supply's own and the tail's drain current
     figures = [("c0", "i(vmeter)"), ("c1", "@m.x1.xm5.msky130_fd_pr__nfet_01v8_lvt[id]")]
     deck = tmp_path / "plain.tt.sp"
+    kit.write_spice_init(tmp_path)
     deck.write_text(wires.corner_deck(bench, "tt", 27, netlist.resolve(), figures))
     print(f"running {deck} without ammeters")
     code = wires.run_corner(deck, deck.with_suffix(".log"))
@@ -338,6 +339,22 @@ def test_ota_size_writes_its_currents(tmp_path):
     assert (tmp_path / "ota_op.ff.sp").is_file() and (tmp_path / "ota_op.ff.log").is_file()
 
 
+def test_cell_without_instance_gets_a_note(tmp_path):
+    layout = Path("tests/cases/user_ota/layout.toml")
+    print(f"doorstep size {layout} --out {tmp_path}, whose cell names no instance")
+    run = subprocess.run([sys.executable, "-m", "doorstep", "size", str(layout), "--out", str(tmp_path)],
+                         capture_output=True, text=True)
+    print(run.stdout + run.stderr)
+    assert run.returncode == 0, run.stderr
+    sized = json.loads((tmp_path / "sizing.json").read_text())
+    assert "currents" not in sized["cells"]["ota5t"]
+    note = (f"cell ota5t of {layout}:{line_of(layout, '[[cell]]')}: the cell names no instance in a currents bench, "
+            f"so its wires were not sized")
+    assert note in sized["notes"] and f"size: note: {note}" in run.stdout
+    assert "size: wires:" not in run.stdout
+    assert not list(tmp_path.glob("*.log"))
+
+
 @pytest.mark.ngspice
 def test_deck_without_operating_point_fails(tmp_path):
     need_ngspice()
@@ -354,28 +371,26 @@ def test_deck_without_operating_point_fails(tmp_path):
 
 @pytest.fixture(scope="module")
 def vga(tmp_path_factory):
-    """sizing.json and the folder of the VGA, sized once with its currents."""
+    """sizing.json, the folder and the plan of the VGA, sized once with its currents from netlists written afresh."""
     need_ngspice()
-    missing = [cell for cell in VGA_CELLS if not Path(f"build/vga/{cell}.xschem.spice").is_file()]
-    if missing:
-        pytest.fail(f"build/vga holds no netlist of {', '.join(missing)}; run make netlists first")
+    plan = design_plan()
     out = tmp_path_factory.mktemp("vga")
-    print(f"doorstep size {DESIGN} --out {out}")
-    run = subprocess.run([sys.executable, "-m", "doorstep", "size", str(DESIGN), "--out", str(out)],
+    print(f"doorstep size {plan.file} --out {out}")
+    run = subprocess.run([sys.executable, "-m", "doorstep", "size", plan.file, "--out", str(out)],
                          capture_output=True, text=True)
     print(run.stdout[-3000:] + run.stderr)
     assert run.returncode == 0, run.stderr
-    return json.loads((out / "sizing.json").read_text()), out, run.stdout
+    return json.loads((out / "sizing.json").read_text()), out, run.stdout, plan
 
 
 @pytest.mark.ngspice
 def test_vga_cells_hold_their_currents(vga):
-    sized, _, stdout = vga
+    sized, _, stdout, _ = vga
     for cell in VGA_CELLS:
         currents = sized["cells"][cell]["currents"]
         carrying = {net: facts["current_ma"] for net, facts in currents["nets"].items() if facts["carrying"]}
         print(f"{cell}: {carrying}")
-        assert currents["bench"] == "benches/vga/op_wires.sp"
+        assert currents["bench"] == str(Path("benches/vga/op_wires.sp").resolve())
         assert currents["corners"] == ["tt", "ss", "ff"]
         assert set(sized["cells"][cell]["ports"]) <= set(currents["nets"])
         for net, facts in currents["nets"].items():
@@ -413,12 +428,11 @@ def test_vga_tail_t1_by_hand(vga):
 
 @pytest.mark.ngspice
 def test_vga_tail_s1_against_drain_currents(vga):
-    sized, out, _ = vga
+    sized, out, _, plan = vga
     facts = sized["cells"]["vga_tail"]["currents"]["nets"]["s1"]
     corner = facts["corner"]
 
     # Read the cascodes' drain currents at that corner without ammeters
-    plan = sizing.read_plan(DESIGN)
     bench = wires.read_bench(plan.currents.bench, plan.design)
     figures = [(f"c{index}", f"@m.xtail.xm7_{index}.msky130_fd_pr__nfet_01v8_lvt[id]") for index in range(3)]
     deck = out / f"plain.{corner}.sp"

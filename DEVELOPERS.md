@@ -18,4 +18,4 @@ signoff/pending lists every row, cell and planted fault that is not built or not
 
 ## Runs
 
-Give each ngspice run one thread and a fixed seed, and keep at most two runs at a time on a 2-core machine. Each run spends 12 to 16 s reading the kit's models, so the number of runs sets the CI time.
+Give each ngspice run one thread and a fixed seed, and keep at most two runs at a time on a 2-core machine. Each run spends 12 to 16 s reading the kit's models, so the number of runs sets the CI time. `doorstep size` runs one ngspice process for each corner of `[currents]`, as many at a time as the machine has cores and at most three.
