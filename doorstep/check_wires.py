@@ -158,10 +158,15 @@ def track_points(drawn_path, layout, top):
     points = {}
     for track in tracks:
         try:
-            net, (low, high) = str(track["net"]), [round(float(y) * 1000) for y in track["y_um"]]
+            net = str(track["net"])
+            if "box_um" in track:
+                left, low, right, high = [round(float(v) * 1000) for v in track["box_um"]]
+            else:
+                (low, high), left, right = [round(float(y) * 1000) for y in track["y_um"]], None, None
         except (KeyError, TypeError, ValueError):
-            raise WireError(f"{drawn_path}: a track has no net and y_um") from None
-        found = [box for box in metal if box.bottom == low and box.top == high]
+            raise WireError(f"{drawn_path}: a track has no net and y_um or box_um") from None
+        found = [box for box in metal if box.bottom == low and box.top == high
+                 and (left is None or (box.left == left and box.right == right))]
         if not found:
             raise WireError(f"{drawn_path}: track {net} at {low / 1000:g} to {high / 1000:g} um is on no met2 "
                             f"box of the GDS")

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from doorstep import (check_diffusion, check_dummies, check_prediction, check_symmetry, check_wires, draw, kit,
-                      sizing, spice, wires)
+                      predict, sizing, spice, wires)
 
 
 def run_size(arguments):
@@ -20,9 +20,10 @@ def run_size(arguments):
     spice.write(sized, netlist)
 
     # Size the wires from the branch currents of the sized netlist
-    currents, notes = wires.size_wires(plan, prepared, netlist, out)
+    currents, notes = wires.size_wires(plan, prepared, netlist, out, sized["cells"])
     for name, entry in currents.items():
         sized["cells"][name]["currents"] = entry
+        sized["cells"][name]["prediction"] = predict.cell_prediction(sized["cells"][name])
     sized["notes"] += notes
     (out / "sizing.json").write_text(json.dumps(sized, indent=1) + "\n")
 

@@ -50,36 +50,57 @@ def strip_currents(cell, device_currents):
     return largest
 
 
-def joined_nets(cell):
-    """Nets that both rows of a two-row cell use, which met1 joints beside the rows carry between them."""
+def row_nets(row):
+    """Every net that a row's band of tracks carries: its body and its fingers' nets."""
+    nets = {row.get("body")}
+    for stack in row.get("stacks") or []:
+        for finger in stack.get("fingers") or []:
+            nets |= {finger["left"], finger["right"], finger["gate"]}
+    return nets
+
+
+def joint_currents(cell, device_nets):
+    """{net: current in mA} that the met1 joints of a two-row cell carry between the rows.
+
+    device_nets is {device: {net: current into the device from that net in mA}}. A port is labelled on the lower
+    row's track where that row uses it, so the joints carry what the upper row's devices draw from it, and the
+    other way round. An inner net carries what either row draws, which is the same by KCL.
+    """
     rows = cell.get("rows") or []
     if len(rows) != 2:
-        return set()
-    used = []
-    for row in rows:
-        nets = {row.get("body")}
-        for stack in row.get("stacks") or []:
-            for finger in stack.get("fingers") or []:
-                nets |= {finger["left"], finger["right"], finger["gate"]}
-        used.append(nets)
-    return used[0] & used[1]
+        return {}
+    members = [{finger["device"] for stack in row.get("stacks") or [] for finger in stack.get("fingers") or []}
+               for row in rows]
+    bands = [row_nets(row) for row in rows]
+    ports = set(cell.get("ports") or [])
+    found = {}
+    for net in bands[0] & bands[1]:
+        sums = [abs(sum(device_nets.get(device, {}).get(net, 0.0) for device in devices)) for devices in members]
+        found[net] = sums[1] if net in ports else max(sums)
+    return found
 
 
-def layer_currents(cell, net_currents, device_currents):
+def layer_currents(cell, net_currents, device_currents, device_nets=None):
     """{net: {layer: current in mA}} that the most loaded segment of each layer carries.
 
     A met2 track, and every layer above it, carries the net's whole current. A met1 riser, its via1 cuts and
     the mcon cuts of a contact column carry one diffusion region or strip head. A met1 joint between the rows
-    of a two-row cell, and its via1 cuts, carry the net's whole current, because one joint may carry it all.
+    of a two-row cell, and its via1 cuts, carry what one row draws from the net (joint_currents). Without
+    device_nets a joint is taken to carry the net's whole current.
     """
     contacts = region_currents(cell, device_currents)
     contacts.update({net: max(current, contacts.get(net, 0.0))
                      for net, current in strip_currents(cell, device_currents).items()})
-    joined = joined_nets(cell)
+    rows = cell.get("rows") or []
+    if device_nets is not None:
+        joints = joint_currents(cell, device_nets)
+    else:
+        joints = {net: net_currents.get(net, 0.0) for net in (row_nets(rows[0]) & row_nets(rows[1]) if len(rows) == 2
+                                                                else set())}
     found = {}
     for net, total in net_currents.items():
         contact = min(contacts.get(net, 0.0), total)
-        riser = total if net in joined else contact
+        riser = min(max(contact, joints.get(net, 0.0)), total)
         found[net] = {"met1": riser, "via": riser, "mcon": contact,
                       "met2": total, "met3": total, "met4": total, "met5": total,
                       "via2": total, "via3": total, "via4": total}

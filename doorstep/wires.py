@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from doorstep import kit
+from doorstep import kit, segments
 
 LEF = Path("sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef")
 ROUTING = ("met1", "met2", "met3", "met4", "met5")
@@ -196,13 +196,26 @@ def worst(values, corners):
     return values[corner], corner
 
 
-def net_entry(current, corner, limits):
-    """The sizing.json entry of one net: its current in mA, its corner and, where it carries current, its figures."""
-    current = math.ceil(current * 1e6 - 1e-6) / 1e6
+def recorded(current):
+    """A current in mA rounded up to 1 nA, as sizing.json records it."""
+    return math.ceil(current * 1e6 - 1e-6) / 1e6
+
+
+def net_entry(current, corner, limits, layers=None):
+    """The sizing.json entry of one net: its current in mA, its corner and, where it carries current, its figures.
+
+    layers gives the current in mA that the most loaded segment of each layer carries, where it is less than the
+    net's; the figures of the other layers follow from the net's current.
+    """
+    current = recorded(current)
     carrying = current > CARRYING_MA
-    widths = {layer: least_width(current, limits.density[layer]) for layer in ROUTING} if carrying else {}
-    cuts = {layer: least_cuts(current, limits.cut[layer]) for layer in CUTS} if carrying else {}
-    return {"current_ma": current, "corner": corner, "carrying": carrying, "widths_um": widths, "cuts": cuts}
+    loads = {layer: min(current, recorded((layers or {}).get(layer, current))) for layer in ROUTING + CUTS}
+    widths = {layer: least_width(loads[layer], limits.density[layer]) for layer in ROUTING} if carrying else {}
+    cuts = {layer: least_cuts(loads[layer], limits.cut[layer]) for layer in CUTS} if carrying else {}
+    entry = {"current_ma": current, "corner": corner, "carrying": carrying, "widths_um": widths, "cuts": cuts}
+    if carrying:
+        entry["segment_ma"] = {layer: loads[layer] for layer in CELL_LAYERS}
+    return entry
 
 
 # The operating-point bench
@@ -484,16 +497,72 @@ def branch_currents(bench, cells, netlist, out, temperatures):
     return found
 
 
-def cell_entry(cell, nets, found, corners, bench, limits):
+BULK_PINS = ("b", "sub")
+
+
+def device_currents(terminals, names):
+    """{device: current in mA} of a cell's devices, each instance's largest current at a pin other than its bulk,
+    summed over the repeated instances XNAME_k of one device. names holds the devices that sizing.json gives."""
+    wanted = {name.lower(): name for name in names}
+    totals = {}
+    for terminal, current in terminals.items():
+        if terminal.pin in BULK_PINS:
+            continue
+        base = terminal.device[1:] if terminal.device.startswith("x") else terminal.device
+        if base not in wanted:
+            base = re.sub(r"_\d+$", "", base)
+        if base not in wanted:
+            continue
+        key = (wanted[base], terminal.device)
+        totals[key] = max(totals.get(key, 0.0), abs(current))
+    found = {}
+    for (name, _), current in totals.items():
+        found[name] = found.get(name, 0.0) + current
+    return found
+
+
+def device_net_currents(terminals, names):
+    """{device: {net: current into the device from that net in mA}} of the devices that sizing.json gives."""
+    wanted = {name.lower(): name for name in names}
+    found = {}
+    for terminal, current in terminals.items():
+        base = terminal.device[1:] if terminal.device.startswith("x") else terminal.device
+        if base not in wanted:
+            base = re.sub(r"_\d+$", "", base)
+        if base in wanted:
+            nets = found.setdefault(wanted[base], {})
+            nets[terminal.net] = nets.get(terminal.net, 0.0) + current
+    return found
+
+
+def sized_devices(sized_cell):
+    """Every device that a sized cell's rows and arrays name."""
+    names = {finger["device"] for row in sized_cell.get("rows") or [] for stack in row.get("stacks") or []
+             for finger in stack.get("fingers") or []}
+    names |= {strip["device"] for array in sized_cell.get("arrays") or [] for strip in array.get("strips") or []
+              if strip.get("device")}
+    return names
+
+
+def cell_entry(cell, nets, found, corners, bench, limits, sized_cell=None):
     """The "currents" entry of one cell in sizing.json."""
     per_net = {net: {corner: [] for corner in corners} for net in nets}
+    layers = {net: {} for net in nets}
     for corner in corners:
         for terminal, current in found[corner][cell].items():
             per_net[terminal.net][corner].append(current)
+        if sized_cell is not None:
+            totals = {net: net_current(per_net[net][corner]) for net in nets}
+            names = sized_devices(sized_cell)
+            devices = device_currents(found[corner][cell], names)
+            nets_of = device_net_currents(found[corner][cell], names)
+            for net, loads in segments.layer_currents(sized_cell, totals, devices, nets_of).items():
+                for layer, value in loads.items():
+                    layers[net][layer] = max(layers[net].get(layer, 0.0), value)
     entries = {}
     for net in nets:
         value, corner = worst({name: net_current(per_net[net][name]) for name in corners}, corners)
-        entries[net] = net_entry(value, corner, limits)
+        entries[net] = net_entry(value, corner, limits, layers[net] if sized_cell is not None else None)
     return {"bench": bench, "corners": list(corners), "nets": entries, "unchecked": dict(limits.unchecked)}
 
 
@@ -508,8 +577,12 @@ def prepare(plan):
     return limits, bench
 
 
-def size_wires(plan, prepared, netlist, out):
-    """(the "currents" entry of each cell with an instance, notes) for a sized design."""
+def size_wires(plan, prepared, netlist, out, sized_cells=None):
+    """(the "currents" entry of each cell with an instance, notes) for a sized design.
+
+    With sized_cells, the cells of sizing.json, the met1, mcon and via1 figures follow the current of the most
+    loaded riser, contact column or joint that the drawing gives each net, and the others the net's whole current.
+    """
     notes = [f"{cell.origin()}: the cell names no instance in a currents bench, so its wires were not sized"
              for cell in plan.cells.values() if not cell.instance]
     if prepared is None:
@@ -519,7 +592,7 @@ def size_wires(plan, prepared, netlist, out):
     found = branch_currents(bench, cells, netlist, out, plan.currents.temperatures)
     text = Path(netlist).read_text()
     entries = {name: cell_entry(name, cell_nets(text, name), found, plan.currents.corners, plan.currents.bench,
-                                limits)
+                                limits, (sized_cells or {}).get(name))
                for name in cells}
     return entries, notes
 

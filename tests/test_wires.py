@@ -394,7 +394,8 @@ def test_vga_cells_hold_their_currents(vga):
         assert currents["corners"] == ["tt", "ss", "ff"]
         assert set(sized["cells"][cell]["ports"]) <= set(currents["nets"])
         for net, facts in currents["nets"].items():
-            assert set(facts) == {"current_ma", "corner", "carrying", "widths_um", "cuts"}
+            assert set(facts) == {"current_ma", "corner", "carrying", "widths_um", "cuts"} | \
+                ({"segment_ma"} if facts["carrying"] else set())
             if facts["carrying"]:
                 assert list(facts["widths_um"]) == list(ROUTING_LIMITS) and list(facts["cuts"]) == list(CUT_LIMITS)
                 assert f"size: wires: {cell} {net} {facts['current_ma']:.3f} mA ({facts['corner']}): met1 " in stdout
@@ -415,15 +416,21 @@ def test_vga_tail_t1_by_hand(vga):
     met1, met2: 0.480014 / 2.8 = 0.171434 um, so 0.175 um
     met3, met4: 0.480014 / 6.8 = 0.070590 um, so 0.075 um
     met5: 0.480014 / 10.17 = 0.047199 um, so 0.05 um
-    mcon: 0.480014 / 0.36 = 1.33, so 2; via: 0.480014 / 0.29 = 1.66, so 2
     via2, via3: 0.480014 / 0.48 = 1.00003, so 2; via4: 0.480014 / 2.49 = 0.19, so 1
+    t1 is used by both rows, so a met1 joint beside the rows may carry all of it:
+    met1 0.175 um as above; via: 0.480014 / 0.29 = 1.66, so 2
+    M5 is 48 fingers in the sink row (A24 B24 C2 B24 A24), 0.480014 / 48 = 0.0100003 mA each, and a t1 region
+    between two of them carries 0.0200006 mA, recorded as 0.020001 (M7 has as many fingers in the cascode row)
+    mcon: 0.020001 / 0.36 = 0.056, so 1
     """
     facts = vga[0]["cells"]["vga_tail"]["currents"]["nets"]["t1"]
     print(f"t1: {facts}")
     assert facts["corner"] == "ss"
     assert facts["current_ma"] == pytest.approx(0.480014, abs=2e-6)
     assert facts["widths_um"] == {"met1": 0.175, "met2": 0.175, "met3": 0.075, "met4": 0.075, "met5": 0.05}
-    assert facts["cuts"] == {"mcon": 2, "via": 2, "via2": 2, "via3": 2, "via4": 1}
+    assert facts["cuts"] == {"mcon": 1, "via": 2, "via2": 2, "via3": 2, "via4": 1}
+    assert facts["segment_ma"] == {"met1": pytest.approx(0.480014, abs=2e-6), "met2": pytest.approx(0.480014, abs=2e-6),
+                                   "mcon": pytest.approx(0.020001, abs=2e-6), "via": pytest.approx(0.480014, abs=2e-6)}
 
 
 @pytest.mark.ngspice
