@@ -2,7 +2,7 @@
 
 PYTHON ?= build/venv/bin/python
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS = vga_pair vga_tail vga_degeneration vga_loads
+CELLS = vga_pair vga_tail vga_degeneration vga_loads vga_mim
 NETLISTS = $(CELLS:%=build/vga/%.xschem.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 SOURCES = $(wildcard doorstep/*.py)

@@ -23,6 +23,9 @@ def run_size(arguments):
         for device, facts in group["devices"].items():
             print(f"size: {name}: {device} {facts['resistance']:g} ohm as {facts['strips']} x {group['width']:g} um "
                   f"x {facts['length']:g} um strips, {facts['drawn']:g} ohm drawn")
+    for name, facts in sized.get("capacitors", {}).items():
+        print(f"size: {name}: {facts['device']} {facts['capacitance']:g} F as {facts['width']:g} um x "
+              f"{facts['length']:g} um, {facts['drawn']:.6g} F drawn ({facts['error_pct']:+.3f} %)")
     for note in sized["notes"]:
         print(f"size: note: {note}")
     print(f"size: wrote {out / 'sizing.json'} and {out / (sized['design'] + '.spice')}")

@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from . import rules, strips
+from . import plates
 from .layers import LAYERS, ORDER
 from .mos import (Riser, build_stack, column_pitch, contact_height, contact_offset, gate_pitch,
                   li_overhang, model_name, poly_contact_space, riser_width, snap, spread)
@@ -396,6 +397,8 @@ def joint_sides(shared, mirror, symmetric):
 
 def draw_cell(name, cell):
     """Return the layout of a cell and the facts of its drawing."""
+    if "capacitors" in cell:
+        return plates.draw_cell(name, cell)
     if "arrays" in cell:
         if "rows" in cell:
             raise ValueError(f"cell {name}: a cell of MOS rows and resistor arrays is not drawn yet")

@@ -18,6 +18,10 @@ LAYERS = {
     "via2": (69, 44),
     "met3": (70, 20),
     "met3_label": (70, 5),
+    "capm": (89, 44),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4_label": (71, 5),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "urpm": (79, 20),
@@ -29,5 +33,5 @@ LAYERS = {
 # Drawing order of the GDS, bottom layers first
 ORDER = [
     "nwell", "lvtn", "nsdm", "psdm", "urpm", "diff", "tap", "poly", "poly_res", "npc", "licon",
-    "li", "mcon", "met1", "via", "met2", "boundary",
+    "li", "mcon", "met1", "via", "met2", "met3", "capm", "via3", "met4", "boundary",
 ]

@@ -7,7 +7,7 @@ derives its own region lengths from the rules (doorstep.mos) and never reads the
 import json
 from pathlib import Path
 
-from doorstep import diffusion, draw, mos, rules, strips
+from doorstep import diffusion, draw, mos, plates, rules, strips
 
 FIGURES = ("ad", "as", "pd", "ps")
 
@@ -393,6 +393,8 @@ def taps(cell, constants_of=constants):
 
 def cell_prediction(cell):
     """The predictions of one sized cell, as sizing.json holds them."""
+    if "capacitors" in cell:
+        return {"devices": [], "taps": [], "footprint": plates.footprint(cell)}
     if "arrays" in cell:
         return {"devices": [], "taps": [], "footprint": strips.footprint(cell)}
     return {"devices": devices(cell), "taps": taps(cell), "footprint": footprint(cell)}

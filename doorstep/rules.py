@@ -97,3 +97,13 @@ PSDM_ENCLOSE_RES = 0.11            # rpm.4
 URPM_ENCLOSE_RES = 0.2             # rpm.3
 URPM_WIDTH = 1.27                  # urpm.1a
 RES_SPACE_TAP = 0.48               # poly.9
+
+# MiM capacitor (cap_mim_m3_1)
+CAPM_WIDTH = 1.0                   # capm.1
+CAPM_SPACE = 0.84                  # capm.2a
+PLATE_SPACE = 1.2                  # capm.2b, capm.2b_a, between a bottom plate and other met3
+M3_ENCLOSE_CAPM = 0.14             # capm.3
+CAPM_ENCLOSE_VIA3 = 0.14           # capm.4, Magic's via3.4 plus its 0.08 um MiM contact surround
+VIA3_SIZE = 0.2                    # via3.1
+VIA3_SPACE = 0.2                   # via3.2
+M4_ENCLOSE_VIA3 = 0.065            # m4.3

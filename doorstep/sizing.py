@@ -9,9 +9,11 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from doorstep import capacitance, diffusion, draw, folding, junction, kit, netlist, predict, resistor, rules, twins
+from doorstep import (capacitance, capacitor, diffusion, draw, folding, junction, kit, netlist, predict, resistor, rules,
+                      twins)
 
-GROUP_ORDER = ("name", "cell", "devices", "pattern", "node", "bias", "folds", "dummies", "scenario", "end_columns")
+GROUP_ORDER = ("name", "cell", "devices", "pattern", "node", "bias", "folds", "dummies", "scenario", "end_columns",
+               "capacitance", "aspect", "area")
 GROUP_KEYS = set(GROUP_ORDER)
 CHOICE_ATTEMPTS = 8
 CELL_KEYS = {"name", "netlist", "rows"}
@@ -34,6 +36,9 @@ class Group:
     folds: int = None
     end_columns: int = 1
     scenario: int = None
+    capacitance: float = None
+    aspect: float = None
+    area: float = None
     file: str = ""
     line: int = 0
     keys: dict = field(default_factory=dict)
@@ -222,6 +227,7 @@ def read_plan(path):
             raise LayoutError(f"{at('bias')}: {problem}") from None
         if group.bias and not group.node:
             raise LayoutError(f"{at('bias')}: bias is given, but no node")
+        check_capacitor_keys(group, at)
         cells[group.cell].groups[group.name] = group
     if not cells:
         raise LayoutError(f"{path}: defines no cell")
@@ -937,10 +943,19 @@ def check_drawable_array(cell, entry):
 
 def size(plan):
     """The sizing result of every cell of a plan, as one JSON-ready dict."""
-    sized = {"kit": plan.kit, "design": plan.design, "cells": {}, "groups": {}, "resistors": {}, "netlists": {},
-             "notes": []}
+    sized = {"kit": plan.kit, "design": plan.design, "cells": {}, "groups": {}, "resistors": {}, "capacitors": {},
+             "netlists": {}, "notes": []}
     for cell in plan.cells.values():
         circuit = netlist.read_cell(cell.netlist, cell.name)
+        if any(kit.kind_of(device.model) == "capacitor" for device in circuit.devices.values()):
+            entry, summaries, notes = size_capacitor_cell(cell, circuit, set(plan.cells))
+            sized["notes"] += circuit.notes + notes
+            sized["cells"][cell.name] = entry
+            check_drawable_array(cell, entry)
+            entry["prediction"] = predict.cell_prediction(entry)
+            sized["capacitors"].update(summaries)
+            continue
+        refuse_capacitor_keys(cell)
         if any(kit.kind_of(device.model) == "resistor" for device in circuit.devices.values()):
             entry, summaries = size_array_cell(cell, circuit, set(plan.cells))
             sized["notes"] += circuit.notes
@@ -1164,3 +1179,132 @@ def resistor_twins(groups, members):
             if len(images.get(image, ())) == 1 and [image, net] not in pairs:
                 pairs.append([net, image])
     return pairs
+
+
+# MiM capacitors
+
+CAPACITOR_KEYS = ("capacitance", "aspect", "area")
+
+
+def check_capacitor_keys(group, at):
+    """Stop on a capacitance, aspect ratio or area that no capacitor can take, at its own line."""
+    if group.capacitance is not None:
+        try:
+            capacitor.check_capacitance(group.capacitance, f"group {group.name}")
+        except ValueError as problem:
+            raise LayoutError(f"{at('capacitance')}: {problem}") from None
+    for key, label, unit in (("aspect", "an aspect ratio of", ""), ("area", "an area of", " um2")):
+        value = getattr(group, key)
+        if value is not None:
+            try:
+                capacitor.check_positive(value, label, unit, f"group {group.name}")
+            except ValueError as problem:
+                raise LayoutError(f"{at(key)}: {problem}") from None
+    if group.aspect is not None and group.area is not None:
+        raise LayoutError(f"{at('area')}: give a capacitor group an aspect or an area, not both")
+    if (group.aspect is not None or group.area is not None) and group.capacitance is None:
+        key = "aspect" if group.aspect is not None else "area"
+        raise LayoutError(f"{at(key)}: {key} shapes a capacitor, and the group gives no capacitance")
+
+
+def refuse_capacitor_keys(cell):
+    """Stop on a capacitor key in a group of MOS devices or resistors."""
+    for group in cell.groups.values():
+        for key in CAPACITOR_KEYS:
+            if key in group.keys:
+                raise LayoutError(f"{group.file}:{group.keys[key]}: group {group.name}: {key} is a key of "
+                                  f"capacitor groups, and the group holds no capacitor")
+
+
+def capacitor_group(group, circuit):
+    """The one capacitor of a group, after the keys that other groups take are refused."""
+    for key in MOS_ONLY_KEYS + ("pattern", "dummies"):
+        if key in group.keys:
+            raise LayoutError(f"{group.file}:{group.keys[key]}: group {group.name}: {key} is no key of capacitor "
+                              f"groups, because a MiM has no folds, no pattern and no dummies")
+    if group.capacitance is None:
+        raise LayoutError(f"{group.file}:{group.line}: group {group.name}: a capacitor group gives its "
+                          f"capacitance in F, such as capacitance = 1e-12")
+    if len(group.devices) != 1:
+        raise LayoutError(f"{group.file}:{group.keys.get('devices', group.line)}: group {group.name}: a capacitor "
+                          f"group holds one capacitor, not {len(group.devices)}")
+    return find_device(circuit, group.devices[0], group)
+
+
+def schematic_sides(device):
+    """(W, L) of a schematic's cap_mim_m3_1, refused where it is not one plate of the kit's model."""
+    if device.model != capacitor.MODEL:
+        raise LayoutError(f"{device.where()}: {device.name} is a {device.model}, and the sizer draws capacitors in "
+                          f"{capacitor.MODEL} only")
+    for key in ("W", "L"):
+        if key not in device.params:
+            raise LayoutError(f"{device.where()}: {device.name} gives no {key}")
+    for key in ("m", "MF", "mult"):
+        value = device.params.get(key, device.params.get(key.lower(), 1))
+        if value != 1:
+            raise LayoutError(f"{device.where()}: {device.name} has {key}={value:g}; draw each plate as a "
+                              f"capacitor of its own")
+    return device.params["W"], device.params["L"]
+
+
+def size_capacitor_cell(cell, circuit, cells=()):
+    """The sizing.json entry of a cell of MiM capacitors, with each capacitor's summary, and the notes."""
+    refuse_foreign(cell, circuit, cells)
+    others = [device for device in circuit.devices.values() if kit.kind_of(device.model) != "capacitor"]
+    if others:
+        raise LayoutError(f"{others[0].where()}: {others[0].name} is a {others[0].model} in the capacitor cell "
+                          f"{cell.name} ({cell.origin()}); a cell of capacitors and other devices is not drawn "
+                          f"yet, so size the capacitors as a cell of their own")
+    if len(cell.rows) != 1:
+        raise LayoutError(f"{cell.file}:{cell.line}: cell {cell.name}: a capacitor cell is one row, and "
+                          f"{len(cell.rows)} rows are given")
+    model = capacitor.mim_model()
+
+    # Take the groups and the capacitors that no group names
+    groups, members = dict(cell.groups), {}
+    for name, group in cell.groups.items():
+        members[name] = capacitor_group(group, circuit)
+    grouped = {id(device) for device in members.values()}
+    for device in circuit.devices.values():
+        if id(device) not in grouped:
+            single = Group(short_name(device), cell.name, [short_name(device)], file=cell.file)
+            groups[single.name], members[single.name] = single, device
+    row = cell.rows[0]
+    for name in row:
+        if name not in groups:
+            raise LayoutError(f"{cell.file}:{cell.line}: cell {cell.name}: a row names {name}, which is no group "
+                              f"or device")
+    for name, group in groups.items():
+        if name not in row:
+            raise located(group, members[name], f"is in no row of {cell.origin()}")
+
+    # Size each capacitor, from its group's value or from the schematic's sides
+    entries, summaries, notes = [], {}, []
+    for name in row:
+        group, device = groups[name], members[name]
+        key = short_name(device)
+        width, length = schematic_sides(device)
+        try:
+            if group.capacitance is None:
+                sized = capacitor.schematic_capacitor(width, length, model, key)
+            else:
+                sized = capacitor.size_capacitor(group.capacitance, group.aspect, group.area, model, key)
+        except ValueError as problem:
+            raise located(group, device, str(problem)) from None
+        if rules.nm(width) != rules.nm(sized.width) or rules.nm(length) != rules.nm(sized.length):
+            notes.append(f"{group.origin()}: {key} is drawn {sized.width:g} um x {sized.length:g} um for "
+                         f"{group.capacitance:g} F, while the schematic gives W = {width:g} um and L = {length:g} um")
+        pins = device.pins
+        entries.append({"device": key, "group": name, "top": pins[capacitor.TOP_PIN],
+                        "bottom": pins[capacitor.BOTTOM_PIN], "width": sized.width, "length": sized.length})
+        summaries[f"{cell.name}.{name}"] = {
+            "cell": cell.name, "device": key, "model": capacitor.MODEL, "pins": pins,
+            "capacitance": sized.capacitance, "width": sized.width, "length": sized.length,
+            "drawn": float(f"{sized.value:.9g}"), "error_pct": round(100 * sized.error / sized.capacitance, 4),
+            "plate_area_um2": round(sized.area, 6),
+            "aspect": group.aspect, "area": group.area,
+            "kit": {"c_area_f_per_um2": float(f"{model.area:.9g}"),
+                    "c_perimeter_f_per_um": float(f"{model.perimeter:.9g}"),
+                    "side_correction_um": model.offset, "model": f"{model.path}:{model.line}",
+                    "side_limits": f"{model.limits_path}:{model.limits_line}"}}
+    return {"ports": circuit.ports, "capacitors": entries}, summaries, notes

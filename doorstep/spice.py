@@ -74,11 +74,29 @@ def array_subcircuit(name, cell, resistors):
     return "\n".join(lines)
 
 
+def capacitor_subcircuit(name, cell, capacitors):
+    """The .subckt of one MiM cell, each capacitor at its drawn sides."""
+    lines = [f".subckt {name} {' '.join(cell['ports'])}"]
+    taken = {}
+    for facts in capacitors.values():
+        instance = f"X{facts['device']}"
+        claim(taken, name, instance, f"the capacitor {facts['device']}")
+        pins = facts["pins"]
+        lines.append(f"{instance} {pins['c0']} {pins['c1']} {kit.PREFIX}{facts['model']} W={facts['width']:g} "
+                     f"L={facts['length']:g} m=1")
+    lines.append(f".ends {name}")
+    return "\n".join(lines)
+
+
 def write(sized, path):
     """Write every cell of a sizing result into one netlist file."""
     parts = [f"* {sized['design']} sized netlist, written by doorstep size from the xschem netlists\n"
              f"* ngspice must read the kit's init file (the .spiceinit that doorstep size writes beside this file)"]
     for name, cell in sized["cells"].items():
+        if "capacitors" in cell:
+            capacitors = {key: facts for key, facts in sized.get("capacitors", {}).items() if facts["cell"] == name}
+            parts.append(capacitor_subcircuit(name, cell, capacitors))
+            continue
         if "arrays" in cell:
             resistors = {key: group for key, group in sized.get("resistors", {}).items() if group["cell"] == name}
             parts.append(array_subcircuit(name, cell, resistors))

@@ -4,6 +4,7 @@ import json
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import klayout.db as kdb
@@ -503,12 +504,21 @@ def test_netlist_without_the_cell_fails(capsys, tmp_path):
 
 # Drawn cells of the project
 
+def bench_sizing():
+    """The --sizing argument of the dummies bench of signoff/vga.toml, which names the cells it judges."""
+    benches = tomllib.loads(Path("signoff/vga.toml").read_text())["bench"]
+    command = next(bench["command"] for bench in benches if bench["name"] == "dummies")
+    return re.search(r"--sizing (\S+)", command)[1]
+
+
 def test_vga_cells_pass(capsys):
     if shutil.which("xschem") is None:
         pytest.fail("xschem is not on PATH, so the VGA netlists cannot be written")
     print("drawing the VGA cells with make all")
     subprocess.run(["make", "all"], check=True)
-    code, lines, _, errors = check(capsys, "build/vga/sizing.json", "build/gds")
+    sizing = bench_sizing()
+    print(f"checking {sizing}, as the dummies bench of signoff/vga.toml does")
+    code, lines, _, errors = check(capsys, sizing, "build/gds")
     assert code == 0 and errors == 0
     assert all(line.endswith(", pass") for line in lines[:-1])
     for cell in ("vga_pair", "vga_tail"):
