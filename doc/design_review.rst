@@ -1612,3 +1612,70 @@ were built, each by running the named bench or test on the drawn cells.
      - ``plan:cell:vga_degeneration``;
        ``tests/test_resistor_cells.py::test_refused_with_rule_and_place``
        (mixed).
+
+MiM capacitors
+--------------
+
+Rows M1 to M5 were found while the cap_mim_m3_1 reader, the plate primitive
+and the decoupling cell vga_mim were built, each by running the named test,
+bench or extraction on the drawn cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - The kit models cap_mim_m3_1 twice. Its ngspice library gives
+       C_A (X + d)(Y + d) + 2 C_P (X + Y + 2d) with d = -0.025 um, and its
+       combined library, which the sized netlist and the benches load, gives
+       C_A (X + 0.15 um)(Y + 0.15 um) with no perimeter term. They differ by
+       up to 0.69 % (a 2 x 30 um plate).
+     - low
+     - The sizer reads the ngspice library, and the drawn value is checked
+       against ngspice with both libraries within 1 % (0.13 % and 0.19 %
+       with the combined library on C1 and C2).
+     - ``tests/test_mim.py::test_drawn_value_against_ngspice`` for both
+       libraries.
+   * - M2
+     - The dummies bench read every cell of sizing.json and stopped on
+       vga_mim ("cell vga_mim has no stacks and no arrays"), so the row
+       dummies and the fault deleted_dummies failed in
+       ``signoff run signoff/vga.toml``.
+     - medium
+     - The bench and the fault name the cells they judge, and vga_mim is
+       left out with the reason in a comment, as it is from the symmetry
+       bench.
+     - The dummies row of ``signoff run signoff/vga.toml``;
+       ``tests/test_check_dummies.py::test_vga_cells_pass`` reads the
+       bench's own cell list.
+   * - M3
+     - Magic's extraction adds 42.11 fF between vcas and vss and 21.06 fF
+       between vcmfb and vdd beside the two devices, about 0.47 fF per um of
+       top-plate edge and 4.2 % of each value, on top of the model's own
+       perimeter term.
+     - low
+     - None yet. A decoupling capacitor takes it as margin, and a matched
+       MiM would have to count it (``plan:sizer:mim_fringe``).
+     - ``tests/test_mim.py::test_extracted_plates_within_one_percent``,
+       a strict xfail.
+   * - M4
+     - Eq. 31 holds a rectangle only for areas close to the square that
+       holds C. For 0.5 pF an area 2 % under that square (239.9 um2) gives a
+       4.23 um x 56.7 um plate, past the 30 um limit.
+     - low
+     - The refusal gives the range of X of Eq. 32 and the aspect ratios that
+       reach it, and the VGA's capacitors are sized by aspect ratio.
+     - ``tests/test_mim.py::test_area_by_eq_31`` and
+       ``::test_value_past_limits_refused``.
+   * - M5
+     - Two capacitors of one cell on one net (both to vss) would be drawn
+       as two met3 plates that only their labels join.
+     - low
+     - The drawing refuses a net on two plates until a MiM cell joins them.
+     - ``tests/test_mim.py::test_net_on_two_plates_refused``.
+

@@ -10,7 +10,8 @@ from M9 at 24:1, so 20 uA into ibias sets 0.48 mA per side. M10 keeps M9 at
 the V_ds of the sinks, so the ratio holds. The cascode gate vcas will come
 from a bias cell that is not built yet. The testbench holds it at an ideal
 0.78 V until the hd3 bench of the assembled VGA chooses its value. The
-resistor cells follow in the section "Degeneration and loads".
+resistor cells follow in the section "Degeneration and loads", and the MiM
+capacitors in "Decoupling cell".
 
 Ports
 -----
@@ -781,3 +782,149 @@ The values are taken at tt and 27 C, with no mismatch and no wire
 resistance (the cells are extracted with parasitics = "c"). The branch
 values come from the plan's budget, and the schematic design of the whole
 VGA will set them again with the switches and r_t included.
+
+Decoupling cell
+---------------
+
+The cell ``vga_mim`` holds two cap_mim_m3_1 capacitors that hold the VGA's
+two bias lines against the signal. C1 decouples the cascode gate vcas to
+vss, and C2 decouples vcmfb to vdd. vcmfb is the gate line of the
+pfet_01v8_lvt current sources, which the common-mode loop drives. Each
+capacitor's top plate (c0, capm under met4) is on the bias line and its
+bottom plate (c1, met3) on the supply. The bias line is the higher-impedance
+node, and the bottom plate carries the larger coupling to the substrate
+(9.2 fF on vss and 5.2 fF on vdd in the extraction, against 2.4 fF on vcas
+and 1.6 fF on vcmfb), which then lands on a supply. vcas is decoupled to vss
+because the cascodes' gate voltage counts from vss. vcmfb is decoupled to
+vdd, the sources of the PMOS devices, so that ripple on vdd above the loop's
+bandwidth moves gate and source together and leaves the PMOS current
+unchanged.
+
+The schematic is written by ``design/vga/make_mim_cell.py`` from the groups
+of layout.toml, with the sides that the sizer chooses, so that it agrees
+with the sized netlist.
+
+.. list-table:: vga_mim
+   :header-rows: 1
+
+   * - port
+     - direction
+     - connects to
+   * - vcas
+     - input
+     - top plate of C1, the cascode gate line
+   * - vcmfb
+     - input
+     - top plate of C2, the gate line of the PMOS current sources
+   * - vdd
+     - inout
+     - bottom plate of C2
+   * - vss
+     - inout
+     - bottom plate of C1
+
+Values
+~~~~~~
+
+vcas comes from a diode-connected nfet_01v8_lvt fed from the bias input, so
+the line's impedance is about 1/g_m of that diode. At 20 uA and the 0.25 to
+0.3 V of overdrive that a 0.7 V gate leaves over the lvt threshold, g_m/I_D
+is about 7 /V and 1/g_m about 7 kOhm. This is an estimate until the bias
+cell is drawn. With 1 pF the line's corner lies at 1/(2 pi 7 kOhm 1 pF),
+about 23 MHz, a factor 6.6 under the 150 MHz band edge, so a kick from the
+tail nodes at 150 MHz reaches vcas about 16 dB weaker than without the
+capacitor. The cascodes' own gate capacitance (about 1.6 pF) does not do
+this, because it ends on their sources t1 and t2, which move with the
+signal's common mode.
+
+The common-mode loop sets its dominant pole at the PMOS gate. In the plan's
+sketch it reached unity gain at 31 to 64 MHz with 83 to 92 degrees of phase
+margin over the corners, with about 2.1 pF of gate capacitance on vcmfb
+(2/3 W L C_ox of two 192 um / 1 um devices at about 8.2 fF/um2). C2 adds
+0.5 pF to that pole only, so the unity-gain frequency falls by 2.1/2.6 to
+about 25 to 52 MHz and the phase margin can only rise, which leaves room for
+the wiring that the assembled block adds at the loop's other nodes. The
+differential signal does not load vcmfb, because outp and outn couple onto
+the shared gate line in opposite phase.
+
+Both values cost area against the block's 12,000 um2. The plan's cells come
+to about 9,220 um2 with the loop, and vga_mim adds 787 um2, which leaves
+about 2,000 um2 for the channels. C2 is drawn twice as tall as wide, so that
+both plates stand at one height and the cell wastes no corner.
+
+Sides and values
+~~~~~~~~~~~~~~~~
+
+layout.toml gives each capacitor its value in F and an aspect ratio (Y/X),
+from which the sizer takes X by Eq. 34 and Y by Eq. 33 on the 5 nm grid.
+The kit's model at tt is C = C_A (X + d)(Y + d) + 2 C_P (X + Y + 2d) with
+C_A = 2.00 fF/um2, C_P = 0.19 fF/um and d = -0.025 um, read from the kit's
+ngspice library, and the side limits 2.00 to 30.0 um from Magic's device
+defaults. The sides and drawn values are those that ``make size`` printed,
+the ngspice figures come from
+``tests/test_mim.py::test_drawn_value_against_ngspice`` (an AC run at 1 MHz
+and tt, once with the kit's ngspice library, which the sizer reads, and once
+with its combined library, which the benches use), and the extracted
+figures from ``signoff extract signoff/vga.toml vga_mim``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - capacitor
+     - value (pF)
+     - aspect ratio
+     - X x Y (um)
+     - plate area (um2)
+     - drawn (fF)
+     - ngspice library (fF)
+     - combined library (fF)
+     - wiring beside it (fF)
+   * - C1, vcas to vss
+     - 1.0
+     - 1
+     - 22.195 x 22.2
+     - 492.7
+     - 1000.091
+     - 1000.091
+     - 998.822
+     - 42.11
+   * - C2, vcmfb to vdd
+     - 0.5
+     - 2
+     - 11.055 x 22.12
+     - 244.5
+     - 500.003
+     - 500.003
+     - 499.071
+     - 21.06
+
+The drawn value and the kit's ngspice library agree exactly, because both
+evaluate the same expression. The combined library models the MiM as C_A
+(X + 0.15 um)(Y + 0.15 um) with no perimeter term, which reads 0.13 % and
+0.19 % less here and at most 0.7 % less on any allowed plate (2 x 30 um).
+Rounding both sides to the grid leaves at most half a grid step of Y, which
+is under 0.13 % of C on every allowed plate.
+
+Magic's extraction adds about 0.47 fF per um of top-plate edge between the
+two plates beside the device, 4.2 % of each value, on top of the model's own
+perimeter term. A decoupling capacitor takes it as margin. A matched MiM
+would have to count it, and that is listed as ``plan:sizer:mim_fringe``.
+
+Decoupling layout
+~~~~~~~~~~~~~~~~~
+
+Each capacitor is a capm top plate with a met3 bottom plate 0.14 um beyond
+it on every side (capm.3), a via3 array of 0.2 um cuts at a 0.4 um pitch at
+least 0.14 um inside the top plate (capm.4), and a met4 plate 0.065 um
+beyond the array (m4.3). The bottom plates stand 1.2 um apart (capm.2b). The
+top plate's net is labelled on met4 and the bottom plate's on the met3
+margin, where no capm lies over it. The cell is 35.01 x 22.48 um
+(787.02 um2), which the prediction bench of ``signoff run
+signoff/vga.toml`` found equal to its footprint from the rules.
+
+Magic extracts the top plate as the first terminal, so c0 is the top plate
+and c1 the bottom plate in every netlist, and it reads the horizontal side
+as w and the vertical side as l, as the sizer writes them. The symmetry and
+dummies benches leave vga_mim out, because it has no mirrored pair and no
+stack or array with ends.
+

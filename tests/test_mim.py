@@ -172,6 +172,12 @@ def test_area_by_eq_31():
     with pytest.raises(ValueError, match="Eq. 31"):
         capacitor.size_capacitor(target, area=300.0, model=model)
 
+    square = capacitor.aspect_width(target, 1.0, model) ** 2
+    print(f"the square that holds 0.5 pF is {square:.1f} um2, and 2 % less needs a plate past 30 um")
+    with pytest.raises(ValueError, match="X = 4.229 um and Y = 56.745 um") as caught:
+        capacitor.size_capacitor(target, area=0.98 * square, model=model)
+    print(caught.value)
+
 
 def test_area_and_aspect_both_refused():
     with pytest.raises(ValueError, match="not both"):

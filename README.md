@@ -2,7 +2,7 @@
 
 doorstep turns a transistor-level xschem schematic into the smallest SKY130 layout that still meets its specification. You draw the circuit with the kit's symbols and name its matched groups in a layout.toml. `doorstep size` reads the netlist that xschem writes and sizes every group with the layout equations of "Appendix A: Analog and Mixed-Signal Layout Rules" (folding, stacking on closed Euler trails, fold counts, areas). `doorstep draw` draws each cell with klayout.db from the project's own primitives. The machine's `signoff` command then runs the kit's DRC, LVS, parasitic extraction and the benches at every corner.
 
-The first design is a 1.2 V source-degenerated variable-gain amplifier (VGA). Its input pair, cascoded tail, degeneration resistors and loads are drawn and signed off as cells; the rest of the block is listed in signoff/pending.
+The first design is a 1.2 V source-degenerated variable-gain amplifier (VGA). Its input pair, cascoded tail, degeneration resistors, loads and decoupling capacitors are drawn and signed off as cells; the rest of the block is listed in signoff/pending.
 
 ## Commands on a fresh machine
 
@@ -74,7 +74,7 @@ Every Python package that the project imports is served by PyPI at the pinned ve
 
 | in the netlist | what the sizer does |
 |---|---|
-| a device of the kit (`sky130_fd_pr__...`) | reads it with the kit's own pins, draws nfet_01v8_lvt, pfet_01v8_lvt and res_xhigh_po, and refuses every other kit device with its line |
+| a device of the kit (`sky130_fd_pr__...`) | reads it with the kit's own pins, draws nfet_01v8_lvt, pfet_01v8_lvt, res_xhigh_po and cap_mim_m3_1, and refuses every other kit device with its line |
 | `.control` ... `.endc`, `.save`, `.include`, `.lib`, `.option` | skips it, as in ngspice |
 | `.param`, wherever it stands, and the defaults of a `.subckt` line | evaluates them before any device |
 | a 0 V source (xschem's ammeter) | draws a wire in its place and prints a note, but refuses one between two ports |
@@ -118,6 +118,9 @@ Each matched group has a `[[group]]` table. A device in no group is sized alone 
 | dummies | a dummy gate at each end of every stack (default true) |
 | scenario | the regions of Eq. 4: 1 or 2 with dummies, 3 or 4 without, 1 and 3 leaving the gate edges out of the perimeter (default 2 with dummies, 4 without) |
 | end_columns | contact columns in each end region, 1 or 2 |
+| capacitance | the value of a MiM group's one capacitor in F (`capacitance = 1e-12`), which sets its sides |
+| aspect | the ratio Y/X of the capacitor's vertical side to its horizontal side (default 1) |
+| area | the drawn top-plate area X Y in um2, in place of aspect |
 
 The letters of a pattern must name exactly the group's devices, and every device must have its centroid at the same place, so AB, AABB and ABAB are refused and ABBA, ABBAABBA and ABCCBA are taken. The units are drawn in the written order where the stack can hold it. Otherwise `doorstep size` prints a note with the drawn order and the reason. The usual reasons are that the order is no trail of the group's nets, that it would give one device's drain more diffusion than its twin's, or that a unit of more than two fingers is interleaved with the others two fingers at a time.
 
@@ -159,6 +162,22 @@ A pair without a pattern is drawn as a mirror image: the row lists the pairs fro
 
 The sized netlist writes every strip as an instance of its own (ngspice ignores m= and mult= on the kit's res_xhigh_po subcircuits) and leaves the dummies out. `benches/vga/resistor_values.py` feeds a test current into every branch half and load in the schematic, the sized and the extracted netlist with ngspice, and fails where one differs from the schematic by more than 1 %.
 
+## MiM capacitors
+
+Capacitors are drawn in cap_mim_m3_1. A cell of capacitors is one row of plates, and a cell that holds capacitors and other devices is refused for now. A capacitor in a group takes its value from the group's capacitance, and one in no group keeps the W and L of the schematic. The sizer reads the kit's model from the .lib tt section of its ngspice library, $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice, and the files it includes: C = C_A (X + d)(Y + d) + 2 C_P (X + Y + 2d), with C_A = camimc, C_P = cpmimc and d = m3_dw + tol_m3. The side limits (wmin, wmax, lmin, lmax, 2 to 30 um) come from Magic's device defaults of the kit. A kit update therefore needs no change to the project.
+
+X is the horizontal side (w in every netlist) and Y the vertical side (l). For a given C, X follows from the aspect ratio (Eq. 34) or from the area (Eq. 31), must lie in the range of Eq. 32, and Y follows from Eq. 33. X is rounded to the nearest 5 nm step in that range and Y is solved again and rounded, which moves C by at most 0.13 %. `doorstep size` prints each capacitor's sides and drawn value. It stops with the file and line at fault on a value that no side pair between the limits gives, on a value or ratio that is zero or negative, on an area and an aspect ratio given together, and on a model file that is missing or cannot be read. Note that Eq. 31 holds a rectangle only for areas close to the square that holds C, so an aspect ratio is the usual choice.
+
+| drawn | rule |
+|---|---|
+| top plate | capm, X by Y |
+| bottom plate | met3, 0.14 um beyond the top plate (capm.3) |
+| contacts | via3 cuts of 0.2 um at a 0.4 um pitch, at least 0.14 um inside the top plate (capm.4) |
+| top metal | met4, 0.065 um beyond the cuts (m4.3) |
+| next plate | 1.2 um from the bottom plate (capm.2b) |
+
+The top plate is the first pin (c0) and the bottom plate the second (c1), as Magic extracts them. The top plate's net is labelled on met4 and the bottom plate's on its met3 margin. Put the bias or signal line on c0 and the supply on c1, because the bottom plate carries the coupling to the substrate. The sized netlist writes each capacitor with its drawn W and L.
+
 ## Dummies
 
 Every MOS stack sized with dummies has one dummy gate at each end, and every resistor array one dummy strip at each end, each at the pitch of the active gates or strips beside it. `doorstep check dummies` reads the GDS and sizing.json of each cell and prints one line for every stack and array. A gate is read as a dummy where its poly is joined through licon and li to a diffusion region beside it, and a strip where its two heads lie on one met1 shape. Pitches are measured centre to centre and must agree exactly in database units. Beside a lone active gate or strip, the drawing's own pitch stands in. The stacks and arrays of sizing.json are matched with the diffusion islands and URPM polygons of the GDS in bands from the bottom up, left to right in each band.
@@ -167,7 +186,7 @@ Every MOS stack sized with dummies has one dummy gate at each end, and every res
 |---|---|
 | dummy_errors | array ends without exactly one dummy (or with one where the sizing has none), dummies off the active pitch, and arrays whose active count differs from sizing.json |
 
-The check exits 0 only when dummy_errors is 0. A missing or garbled sizing.json, a cell without its CELL.gds, a GDS without the cell or a strip that cannot be read stops it with the file named, and no figure is printed. signoff/vga.toml runs it as the bench dummies on every cell, with the row dummies at 0, and plants the fault deleted_dummies (tests/faults/deleted_dummies.patch), which draws the resistor arrays without their dummy strips.
+The check exits 0 only when dummy_errors is 0. A missing or garbled sizing.json, a cell without its CELL.gds, a GDS without the cell or a strip that cannot be read stops it with the file named, and no figure is printed. signoff/vga.toml runs it as the bench dummies on every cell but vga_mim, which has no stack or array, with the row dummies at 0, and plants the fault deleted_dummies (tests/faults/deleted_dummies.patch), which draws the resistor arrays without their dummy strips.
 
 ## Matched cells
 
@@ -206,5 +225,6 @@ Build products go under build/ and are never committed.
 | test stacks and case cells | build/stacks/CASE/, build/signoff/stacks/report.json | `make signoff-stacks` |
 | operating points | a table on the terminal | `benches/vga/op_cells.sh` |
 | resistor values | each branch half and load in the schematic, sized and extracted netlists | `build/venv/bin/python benches/vga/resistor_values.py` (after `signoff extract signoff/vga.toml vga_degeneration vga_loads`) |
+| MiM values | each capacitor of vga_mim against ngspice with the kit's model at tt | `build/venv/bin/python -m pytest -m ngspice tests/test_mim.py` |
 
 The sized netlist build/vga/vga.spice is the LVS reference and the netlist of the schematic benches. It is written from the xschem connectivity and the sizing result, never from the drawn shapes, so a drawing error shows up in LVS. Every dummy gate is written in it as a shorted device with its own diffusion, so the schematic benches see the whole junction area of every node, and LVS compares those devices with the drawn dummies.
