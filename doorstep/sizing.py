@@ -1284,13 +1284,17 @@ def size_capacitor_cell(cell, circuit, cells=()):
         group, device = groups[name], members[name]
         key = short_name(device)
         width, length = schematic_sides(device)
-        try:
-            if group.capacitance is None:
+        if group.capacitance is None:
+            try:
                 sized = capacitor.schematic_capacitor(width, length, model, key)
-            else:
+            except ValueError as problem:
+                raise located(group, device, str(problem)) from None
+        else:
+            try:
                 sized = capacitor.size_capacitor(group.capacitance, group.aspect, group.area, model, key)
-        except ValueError as problem:
-            raise located(group, device, str(problem)) from None
+            except ValueError as problem:
+                raise LayoutError(f"{group.file}:{group.keys['capacitance']}: group {name}, {device.name} of "
+                                  f"{device.where()}: {problem}") from None
         if rules.nm(width) != rules.nm(sized.width) or rules.nm(length) != rules.nm(sized.length):
             notes.append(f"{group.origin()}: {key} is drawn {sized.width:g} um x {sized.length:g} um for "
                          f"{group.capacitance:g} F, while the schematic gives W = {width:g} um and L = {length:g} um")

@@ -217,7 +217,9 @@ def test_layout_key_refused_at_its_line(tmp_path, old, new, line, words):
 
 @pytest.mark.parametrize("old, new, words", [
     ("aspect = 1.0", "aspect = 1.0\nfolds = 2", "layout.toml:16: group first: folds is no key of capacitor groups"),
-    ("capacitance = 0.25e-12", "capacitance = 2e-12", "decap.spice:4: XC1 (group first of"),
+    ("capacitance = 0.25e-12", "capacitance = 2e-12", "layout.toml:14: group first, XC1 of "),
+    ("capacitance = 0.25e-12", "capacitance = 2e-12", "no allowed side pair makes it"),
+    ("aspect = 1.0", "aspect = 40.0", "layout.toml:14: group first"),
     ("aspect = 1.0", "aspect = 40.0", "X must lie between"),
     ('devices = ["C1"]', 'devices = ["C1", "C2"]', "layout.toml:13: group first: a capacitor group holds one"),
 ])
