@@ -314,7 +314,7 @@ def read_model(root, corner):
             raise ModelError(f"{where}: the subcircuit {subcircuit.name} sets no {key}, the side that its "
                              f"capacitance sees")
 
-    # Refuse a temperature coefficient, which the sizing at the corner's 27 C would leave out
+    # Refuse a temperature coefficient, which the sizer does not model
     for key, value, line in subcircuit.element.options:
         if key in ("tc1", "tc2") and resistor.evaluate(value, scope, path, line) != 0:
             raise ModelError(f"{path}:{line}: the capacitor of {subcircuit.name} has {key} = {value}, and the "

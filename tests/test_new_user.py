@@ -120,7 +120,7 @@ def test_missing_netlist_names_the_key():
     ("key_table", "[[cel]]", "the top-level keys are kit and design, and the tables are [[cell]] and [[group]]"),
     ("key_cell", "netlsit", "the keys of a [[cell]] are name, netlist and rows"),
     ("key_group", "patern", "the keys of a [[group]] are name, cell, devices, pattern, node, bias, folds, dummies, "
-                            "scenario and end_columns"),
+                            "scenario, end_columns, capacitance, aspect and area"),
 ])
 def test_unknown_key_at_its_own_line(case, key, words):
     path = CASES / f"{case}.toml"
