@@ -860,8 +860,8 @@ from which the sizer takes X by Eq. 34 and Y by Eq. 33 on the 5 nm grid.
 The kit's model at tt is C = C_A (X + d)(Y + d) + 2 C_P (X + Y + 2d) with
 C_A = 2.00 fF/um2, C_P = 0.19 fF/um and d = -0.025 um, read from the kit's
 ngspice library, and the side limits 2.00 to 30.0 um from Magic's device
-defaults. The sides and drawn values are those that ``make size`` printed,
-the ngspice figures come from
+defaults. The sides and drawn values are those that ``make size`` printed
+at commit ddc5c42, the ngspice figures come from
 ``tests/test_mim.py::test_drawn_value_against_ngspice`` (an AC run at 1 MHz
 and tt, once with the kit's ngspice library, which the sizer reads, and once
 with its combined library, which the benches use), and the extracted
@@ -918,9 +918,13 @@ it on every side (capm.3), a via3 array of 0.2 um cuts at a 0.4 um pitch at
 least 0.14 um inside the top plate (capm.4), and a met4 plate 0.065 um
 beyond the array (m4.3). The bottom plates stand 1.2 um apart (capm.2b). The
 top plate's net is labelled on met4 and the bottom plate's on the met3
-margin, where no capm lies over it. The cell is 35.01 x 22.48 um
-(787.02 um2), which the prediction bench of ``signoff run
-signoff/vga.toml`` found equal to its footprint from the rules.
+margin, where no capm lies over it.
+
+``signoff run signoff/vga.toml`` at commit ddc5c42 passed drc (the kit's
+KLayout deck and Magic's full rules), lvs (2 devices and 4 ports) and pex
+(83.63 fF of wiring) for vga_mim. The cell is 35.01 x 22.48 um
+(787.02 um2), and the prediction bench found it equal to its footprint from
+the rules (0.00 %).
 
 Magic extracts the top plate as the first terminal, so c0 is the top plate
 and c1 the bottom plate in every netlist, and it reads the horizontal side
