@@ -1239,8 +1239,8 @@ def schematic_sides(device):
     for key in ("W", "L"):
         if key not in device.params:
             raise LayoutError(f"{device.where()}: {device.name} gives no {key}")
-    for key in ("m", "MF", "mult"):
-        value = device.params.get(key, device.params.get(key.lower(), 1))
+    for key in ("m", "mult"):
+        value = device.params.get(key, 1)
         if value != 1:
             raise LayoutError(f"{device.where()}: {device.name} has {key}={value:g}; draw each plate as a "
                               f"capacitor of its own")

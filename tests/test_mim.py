@@ -263,6 +263,15 @@ def test_schematic_side_past_limit_refused(tmp_path):
     assert "decap.spice:4:" in str(caught.value) and "outside the kit's limits" in str(caught.value)
 
 
+def test_repeated_plate_refused(tmp_path):
+    path = edited_case(tmp_path, "schematic", "schematic", "schematic.toml")
+    text = (tmp_path / "decap.spice").read_text().replace("W=10 L=10 MF=1 m=1", "W=10 L=10 MF=2 m=2")
+    (tmp_path / "decap.spice").write_text(text)
+    with pytest.raises(ValueError, match="decap.spice:4: XC1 has m=2; draw each plate") as caught:
+        sizing.size(sizing.read_plan(path))
+    print(caught.value)
+
+
 def test_capacitor_beside_resistor_refused(tmp_path):
     path = edited_case(tmp_path, "schematic", "schematic", "schematic.toml")
     text = (tmp_path / "decap.spice").read_text().replace(
