@@ -122,7 +122,7 @@ def test_missing_netlist_names_the_key():
                              "[currents]"),
     ("key_cell", "netlsit", "the keys of a [[cell]] are name, netlist, rows and instance"),
     ("key_group", "patern", "the keys of a [[group]] are name, cell, devices, pattern, node, bias, folds, dummies, "
-                            "scenario and end_columns"),
+                            "scenario, end_columns, capacitance, aspect and area"),
 ])
 def test_unknown_key_at_its_own_line(case, key, words):
     path = CASES / f"{case}.toml"
