@@ -73,8 +73,9 @@ Review of the plan
      - The MOS primitive straps every region in met1 through an mcon
        column. ``tests/test_wires.py::test_li1_and_licon_are_named_not_checked``,
        ``test_bad_lef_fails_at_its_line`` and ``test_kit_lef_limits`` read
-       the LEF; the drawing does not take the wire figures yet
-       (``plan:sizer:wire_widths``).
+       the LEF; the wires row of ``signoff run signoff/vga.toml`` checks
+       every drawn segment and cut array of the VGA cells and prints li1 and
+       licon as not checked.
    * - R7
      - W_g = 2 um at N_F = 3 gives 0.667 um fingers, off the 5 nm grid.
      - medium
@@ -1618,8 +1619,11 @@ were built, each by running the named bench or test on the drawn cells.
 Wire currents
 -------------
 
-Rows W1 to W3 were found while the wire figures were built, each by running
-``doorstep size`` on the VGA and single-device ngspice runs.
+Rows J1 to J3 were found while the wire figures were built, each by running
+``doorstep size`` on the VGA and single-device ngspice runs. Rows J4 to J8
+were found while the drawing, the check and the planted faults were built,
+by running ``make all``, ``doorstep check wires`` and ``signoff run`` on the
+VGA cells, except J5, which is reasoned only.
 
 .. list-table::
    :header-rows: 1
@@ -1630,7 +1634,7 @@ Rows W1 to W3 were found while the wire figures were built, each by running
      - severity
      - fix
      - covered by
-   * - W1
+   * - J1
      - The BSIM4 model of ngspice gives [id] but no source, gate or bulk
        current, and [id] stays positive when a device conducts from source
        to drain (an nfet with its drain at 0 V, its source at 0.9 V and its
@@ -1643,7 +1647,7 @@ Rows W1 to W3 were found while the wire figures were built, each by running
      - ``tests/test_wires.py::test_ota_terminal_currents_by_two_methods``
        (the terminals of every device sum to zero, and the supply's own
        current and the tail's [id] agree within 1e-6).
-   * - W2
+   * - J2
      - Each tail side carries 0.480013 mA at ss, 13 nA over the 0.48 mA of
        one via2 or via3 cut, and the tail's vss 0.980027 mA is 27 nA over
        0.35 um of met1. ngspice resolves the currents to about 0.1 %
@@ -1655,18 +1659,69 @@ Rows W1 to W3 were found while the wire figures were built, each by running
      - Listed miss
        ``tests/test_wires.py::test_count_holds_within_the_simulator_tolerance``
        (strict xfail).
-   * - W3
+   * - J3
      - The op bench is balanced, so the degeneration carries no DC and none
        of its nets is current-carrying. The signal current through it at a
        large input is an AC current, which the LEF's DC limits do not cover.
      - low
      - None. The LEF's ACCURRENTDENSITY RMS limits are not read.
      - ``tests/test_wires.py::test_vga_cells_hold_their_currents``.
+   * - J4
+     - With every figure taken from the net's whole current, the tail's vss
+       (0.98 mA) needed 0.355 um of met1 on each of its 60 risers, which are
+       0.26 um wide over their contact columns, and ``make all`` stopped in
+       ``doorstep draw``. Each of those risers carries one region, 0.02 mA.
+     - high
+     - The figures of met1, mcon and via1 follow the most loaded riser,
+       contact column or joint of the net, and met2 and above the whole
+       current (README "Segment currents").
+     - ``tests/test_wires.py::test_vga_tail_t1_by_hand`` (segment currents of
+       t1 by hand); the wires row of ``signoff run signoff/vga.toml``.
+   * - J5
+     - A port that both rows of a cell use is labelled on the lower row's
+       track, so its joints are sized for what the upper row draws (the bulk
+       current for the tail's vss). A block that feeds the port through the
+       upper row's track instead would send the whole current through
+       0.26 um joints with one via1 cut. Reasoned only.
+     - medium
+     - None yet. The assembler must land a port's column on its labelled
+       track, or the joints must take the port's whole current.
+     - Not covered; the block routing waits for the assembled VGA
+       (``plan:cell:vga``).
+   * - J6
+     - The check names a cell's unlabelled nets (t0, t1, t2 of the tail)
+       from the track boxes of CELL.drawn.json. A drawing that wrote a wrong
+       net name there would have its widths judged against another net's
+       figures.
+     - low
+     - The check stops where a drawn.json track is on no met2 box of the
+       GDS or where two names meet on one conductor, and LVS checks the
+       drawn connectivity.
+     - ``tests/test_check_wires.py::test_missing_drawn_facts_fail``.
+   * - J7
+     - A body net whose regions need more than one mcon, or a riser wider
+       than its contact column, cannot be drawn yet (the tap ring's risers
+       hold one mcon each).
+     - low
+     - ``doorstep draw`` stops with the net named rather than drawing a
+       narrow wire.
+     - ``tests/test_check_wires.py::test_riser_too_narrow_for_its_current_``
+       ``is_refused``.
+   * - J8
+     - The fault merged_trail cannot be planted in the sizer's trail: the
+       sizer's own chain check refuses fingers of M1 and M2 that share no
+       net ("fingers of M1 and M2 share no diffusion"), and so does the
+       drawing's stack reader.
+     - low
+     - The patch places the second island of the pair's row on the first
+       one's end region, so only lvs sees the merged diffusion.
+     - The fault merged_trail of ``signoff run signoff/vga.toml`` (lvs:
+       "the ports inp and s1 are shorted").
 
 MiM capacitors
 --------------
 
-Rows M1 to M5 were found while the cap_mim_m3_1 reader, the plate primitive
+Rows Y1 to Y5 were found while the cap_mim_m3_1 reader, the plate primitive
 and the decoupling cell vga_mim were built, each by running the named test,
 bench or extraction on the drawn cell.
 
@@ -1679,7 +1734,7 @@ bench or extraction on the drawn cell.
      - severity
      - fix
      - covered by
-   * - M1
+   * - Y1
      - The kit models cap_mim_m3_1 twice. Its ngspice library gives
        C_A (X + d)(Y + d) + 2 C_P (X + Y + 2d) with d = -0.025 um, and its
        combined library, which the sized netlist and the benches load, gives
@@ -1691,7 +1746,7 @@ bench or extraction on the drawn cell.
        with the combined library on C1 and C2).
      - ``tests/test_mim.py::test_drawn_value_against_ngspice`` for both
        libraries.
-   * - M2
+   * - Y2
      - The dummies bench read every cell of sizing.json and stopped on
        vga_mim ("cell vga_mim has no stacks and no arrays"), so the row
        dummies and the fault deleted_dummies failed in
@@ -1703,7 +1758,7 @@ bench or extraction on the drawn cell.
      - The dummies row of ``signoff run signoff/vga.toml``;
        ``tests/test_check_dummies.py::test_vga_cells_pass`` reads the
        bench's own cell list.
-   * - M3
+   * - Y3
      - Magic's extraction adds 42.11 fF between vcas and vss and 21.06 fF
        between vcmfb and vdd beside the two devices, about 0.47 fF per um of
        top-plate edge and 4.2 % of each value, on top of the model's own
@@ -1713,7 +1768,7 @@ bench or extraction on the drawn cell.
        MiM would have to count it (``plan:sizer:mim_fringe``).
      - ``tests/test_mim.py::test_extracted_plates_within_one_percent``,
        a strict xfail.
-   * - M4
+   * - Y4
      - Eq. 31 holds a rectangle only for areas close to the square that
        holds C. For 0.5 pF an area 2 % under that square (239.9 um2) gives a
        4.23 um x 56.7 um plate, past the 30 um limit.
@@ -1722,7 +1777,7 @@ bench or extraction on the drawn cell.
        reach it, and the VGA's capacitors are sized by aspect ratio.
      - ``tests/test_mim.py::test_area_by_eq_31`` and
        ``::test_value_past_limits_refused``.
-   * - M5
+   * - Y5
      - Two capacitors of one cell on one net (both to vss) would be drawn
        as two met3 plates that only their labels join.
      - low

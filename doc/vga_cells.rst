@@ -932,3 +932,154 @@ as w and the vertical side as l, as the sizer writes them. The symmetry and
 dummies benches leave vga_mim out, because it has no mirrored pair and no
 stack or array with ends.
 
+
+Wires
+-----
+
+Every current-carrying net of a cell is drawn at least as wide, and with at
+least as many cuts, as its current needs by the DC limits of the kit's
+technology LEF. The currents come from ``benches/vga/op_wires.sp``, an
+operating point of the sized netlist at tt (27 C), ss (85 C) and ff (-40 C),
+and the largest of the three is used. The 20 uA bias and the 24:1 mirror set
+almost every current, so the corners differ by less than 1 %. The
+degeneration carries no DC in the balanced bench and vga_mim none at all.
+
+A met2 track carries its net's whole current, a riser and its mcon and via1
+cuts one diffusion region or strip head, and a met1 joint between the two rows
+of the tail what one row draws from the net. In the tail, t1 and t2 cross
+between the rows whole (0.48 mA), so each of their via1 crossings takes two
+cuts and their tracks are 0.58 um wide, and the vss trunk is 0.355 um wide for
+its 0.98 mA. This made the tail 1.58 um taller, 132.86 x 24.8 um
+(3294.9 um2) against 3085.0 um2. The other cells kept their size, because
+their figures lie under the rule widths. li1 and licon have no limit in the
+LEF and are not checked.
+
+The table below was printed by ``build/venv/bin/python
+benches/vga/wire_table.py`` after ``make all`` at the commit that added it.
+Each entry gives the narrowest drawn segment, or the fewest cuts in one
+array, against the figure. ``doorstep check wires`` found no error, and the
+``signoff run signoff/vga.toml`` of the same build passed the wires row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - net
+     - current (mA)
+     - corner
+     - met1 drawn / needed
+     - met2 drawn / needed
+     - mcon drawn / needed
+     - via drawn / needed
+   * - vga_pair
+     - outp
+     - 0.4800
+     - ss
+     - 0.26 / 0.09
+     - 0.28 / 0.175
+     - 70 / 1
+     - 1 / 1
+   * - vga_pair
+     - outn
+     - 0.4800
+     - ss
+     - 0.26 / 0.09
+     - 0.28 / 0.175
+     - 70 / 1
+     - 1 / 1
+   * - vga_pair
+     - s1
+     - 0.4800
+     - ss
+     - 0.26 / 0.045
+     - 0.28 / 0.175
+     - 70 / 1
+     - 1 / 1
+   * - vga_pair
+     - s2
+     - 0.4800
+     - ss
+     - 0.26 / 0.045
+     - 0.28 / 0.175
+     - 70 / 1
+     - 1 / 1
+   * - vga_tail
+     - s1
+     - 0.4800
+     - ss
+     - 0.26 / 0.01
+     - 0.28 / 0.175
+     - 17 / 1
+     - 1 / 1
+   * - vga_tail
+     - s2
+     - 0.4800
+     - ss
+     - 0.26 / 0.01
+     - 0.28 / 0.175
+     - 17 / 1
+     - 1 / 1
+   * - vga_tail
+     - ibias
+     - 0.0200
+     - tt
+     - 0.26 / 0.01
+     - 0.28 / 0.01
+     - 1 / 1
+     - 1 / 1
+   * - vga_tail
+     - vss
+     - 0.9800
+     - ss
+     - 0.26 / 0.01
+     - 0.355 / 0.355
+     - 1 / 1
+     - 1 / 1
+   * - vga_tail
+     - t1
+     - 0.4800
+     - ss
+     - 0.26 / 0.175
+     - 0.58 / 0.175
+     - 17 / 1
+     - 2 / 2
+   * - vga_tail
+     - t2
+     - 0.4800
+     - ss
+     - 0.26 / 0.175
+     - 0.58 / 0.175
+     - 17 / 1
+     - 2 / 2
+   * - vga_tail
+     - t0
+     - 0.0200
+     - ff
+     - 0.26 / 0.01
+     - 0.26 / 0.01
+     - 17 / 1
+     - 1 / 1
+   * - vga_loads
+     - outp
+     - 0.1200
+     - ss
+     - 0.26 / 0.015
+     - 0.28 / 0.045
+     - 20 / 1
+     - 1 / 1
+   * - vga_loads
+     - outn
+     - 0.1200
+     - ss
+     - 0.26 / 0.015
+     - 0.28 / 0.045
+     - 20 / 1
+     - 1 / 1
+   * - vga_loads
+     - vdd
+     - 0.2400
+     - ss
+     - 0.26 / 0.015
+     - 0.28 / 0.09
+     - 20 / 1
+     - 1 / 1

@@ -28,4 +28,8 @@ xtail s1 s2 vcas ibias 0 vga_tail
 xdegeneration s1 s2 m0 m0 m1 m1 m2 m2 m3 m3 m4 m4 m5 m5 m6 m6 m7 m7 0 vga_degeneration
 xloads outp outn vdd 0 vga_loads
 
+* decoupling, its PMOS gate line held where the loop would hold it
+vcmfb vcmfb 0 0.6
+xmim vcas vcmfb vdd 0 vga_mim
+
 .end

@@ -18,12 +18,9 @@ def cell_text(measures, layer):
 
 
 def main(sizing="build/vga/sizing.json", gds="build/gds"):
-    """Print an RST table of every current-carrying net's figures against the drawn ones."""
+    """Print an RST table of every current-carrying net's figures against the drawn ones, and fail on an error."""
     table = []
-    lines, errors = check_wires.run([sizing], [gds], table=table)
-    for line in lines:
-        print(f".. {line}")
-    print()
+    _, errors = check_wires.run([sizing], [gds], table=table)
     print(".. list-table::")
     print("   :header-rows: 1")
     print()

@@ -224,23 +224,48 @@ Every device terminal of a named instance is read through a 0 V source in series
 
 The current of a net is the total that flows into it, (sum of |I_k| + |sum of I_k|) / 2 over the device terminals on the net, where I_k flows into the device at terminal k and the cell's port supplies the rest. The largest over the corners is kept with its corner, rounded up to 1 nA, and the figures are taken from that value. A net that carries more than 1 uA is current-carrying. A run that fails, an operating point that ngspice reaches only past a singular matrix or through a transient op, and a current that is missing or cannot be read stop `doorstep size` with the corner and the device named.
 
-For each cell with an instance, sizing.json holds the figures of every net in mA and um:
+### Segment currents
+
+A net's current flows whole only through its met2 tracks and the block's wiring above them. The sizer therefore takes each layer's figure from the current that the most loaded segment of that layer carries in the drawing:
+
+| segment | layers | current |
+|---|---|---|
+| met2 track, and the block's met3, met4, via2 and via3 | met2 to met5, via2 to via4 | the net's whole current |
+| riser over one contact column, with its mcon and via1 cuts | met1, mcon, via | one diffusion region (the fingers on both sides of it, each at its device's current over its finger count) or one strip head |
+| joint beside the rows of a two-row cell, with its via1 cuts | met1, via | what one row's devices draw from the net, because one joint may carry it all |
+
+A port is labelled on the lower row's track where that row uses the net, so the joints of a port carry what the upper row draws (the tail's vss joints carry only the cascode row's bulk current, while t1 and t2 cross between the rows whole).
+
+For each cell with an instance, sizing.json holds the figures of every net in mA and um, with the segment currents of the four layers drawn inside a cell:
 
     "currents": {
      "bench": "benches/vga/op_wires.sp",
      "corners": ["tt", "ss", "ff"],
      "nets": {
       "vss": {"current_ma": 0.980027, "corner": "ss", "carrying": true,
-              "widths_um": {"met1": 0.355, "met2": 0.355, "met3": 0.145, "met4": 0.145, "met5": 0.1},
-              "cuts": {"mcon": 3, "via": 4, "via2": 3, "via3": 3, "via4": 1}},
+              "widths_um": {"met1": 0.01, "met2": 0.355, "met3": 0.145, "met4": 0.145, "met5": 0.1},
+              "cuts": {"mcon": 1, "via": 1, "via2": 3, "via3": 3, "via4": 1},
+              "segment_ma": {"met1": 0.020001, "met2": 0.980027, "mcon": 0.020001, "via": 0.020001}},
       "vcas": {"current_ma": 0.0, "corner": "tt", "carrying": false, "widths_um": {}, "cuts": {}}
      },
      "unchecked": {"li1": "no kit limit, not checked", "licon": "no kit limit, not checked"}
     }
 
-`doorstep size` prints one line for each current-carrying net with the layers drawn inside a cell (`size: wires: vga_tail vss 0.980 mA (ss): met1 0.355 um, met2 0.355 um, mcon 3, via 4`), and a note for each cell without an instance, whose wires are not sized.
+`doorstep size` prints one line for each current-carrying net with the layers drawn inside a cell (`size: wires: vga_tail vss 0.980 mA (ss): met1 0.01 um, met2 0.355 um, mcon 1, via 1`), and a note for each cell without an instance, whose wires are not sized.
 
-benches/vga/op_wires.sp biases the four signed-off cells of the VGA as op_cells.sp does. The loads run from vdd = 1.2 V to the outputs, and ideal current sources stand in for the PMOS sources at three quarters of each pair current, where the common-mode loop holds them. The degeneration sits between s1 and s2 at code 7 with ideal switches, so it carries only the DC that an imbalance drives, which is none in this bench. The Makefile sizes the VGA again when the bench changes.
+benches/vga/op_wires.sp biases the five signed-off cells of the VGA as op_cells.sp does. The loads run from vdd = 1.2 V to the outputs, and ideal current sources stand in for the PMOS sources at three quarters of each pair current, where the common-mode loop holds them. The degeneration sits between s1 and s2 at code 7 with ideal switches, so it carries only the DC that an imbalance drives, which is none in this bench. The PMOS gate line vcmfb of vga_mim is held at 0.6 V. The Makefile sizes the VGA again when the bench changes.
+
+### Drawing and checking the wires
+
+The drawing widens a net's met2 tracks to the larger of the rule width and the figure, and gives every riser and joint crossing enough via1 rows for the via figure. A riser is never widened. Where a net needs more met1 than its riser, more mcon cuts than a contact column or strip head holds, or more than one mcon at a tap ring riser of the body net, `doorstep draw` stops with the net named. The two nets of a mirrored pair are drawn at the larger figure of the two.
+
+`doorstep check wires` reads the GDS, CELL.drawn.json (for the names of nets without a port label) and sizing.json of each cell, follows every net through li1, mcon, met1, via1 and met2, and prints one line per current-carrying net with the narrowest segment and the fewest cuts of every layer against their figures. A cut array is the set of cuts inside one overlap of the net's lower and upper conductor. The check exits 0 only when wire_errors is 0. A cell without currents, a missing or garbled sizing.json, GDS or drawn.json, a shape that is no rectangle, or a current-carrying net that is drawn nowhere stops it with the cause named.
+
+| figure | meaning |
+|---|---|
+| wire_errors | segments narrower than their layer's figure and cut arrays with fewer cuts, over every current-carrying net |
+
+signoff/vga.toml runs it as the bench wires on every cell, with the row wires at 0, and plants the fault narrow_trunks (tests/faults/narrow_trunks.patch), which draws every met2 track at its rule width. `build/venv/bin/python benches/vga/wire_table.py` prints the table of every current-carrying net of the VGA cells that doc/vga_cells.rst holds. The test stacks and case cells of signoff/stacks.toml have no operating-point bench, so their wires are drawn at rule widths and not checked (signoff/pending).
 
 ## Layout of the repository
 
@@ -266,6 +291,7 @@ Build products go under build/ and are never committed.
 | diffusion prediction | predicted against extracted AD, AS, PD and PS of every node, `error_pct` | `build/venv/bin/python -m doorstep check diffusion --sizing build/vga/sizing.json --netlist build/extracted/vga_pair.spice` (after `signoff extract signoff/vga.toml vga_pair`) |
 | area prediction | predicted against built bounding box of each cell, `area_error_pct` | `build/venv/bin/python -m doorstep check prediction --sizing build/vga/sizing.json --gds build/gds` |
 | dummies | dummy gates and strips at each array end and their pitch, `dummy_errors` | `build/venv/bin/python -m doorstep check dummies --sizing build/vga/sizing.json --gds build/gds` |
+| wires | every segment and cut array of the current-carrying nets against their figures, `wire_errors` | `build/venv/bin/python -m doorstep check wires --sizing build/vga/sizing.json --gds build/gds` |
 | wiring symmetry | the worst difference between the extracted wiring of two mirrored nets, `asym_pct` | `build/venv/bin/python -m doorstep check symmetry --sizing build/vga/sizing.json --netlist build/extracted/vga_pair.spice` (after `signoff extract signoff/vga.toml vga_pair`) |
 | named-node capacitance | a table of every named node, drawn and at N_F = 1 | `PYTHONPATH=. build/venv/bin/python benches/stacks/node_capacitance.py` |
 | test stacks and case cells | build/stacks/CASE/, build/signoff/stacks/report.json | `make signoff-stacks` |
