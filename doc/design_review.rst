@@ -1718,6 +1718,118 @@ VGA cells, except J5, which is reasoned only.
      - The fault merged_trail of ``signoff run signoff/vga.toml`` (lvs:
        "the ports inp and s1 are shorted").
 
+Review of the wire rule
+-----------------------
+
+The segment currents of the section "Segment currents" of the README were
+reviewed once by a reviewer who got only the requirements, the plan and that
+section. The reviewer ran ``make all``, ``doorstep check wires`` on the VGA
+cells, a resistor-network solve of vga_tail's vss from the GDS shapes (LEF
+sheet and cut resistances, 0.98 mA spread evenly over the sink row's vss
+risers), drc and lvs of an edited tail, synthetic calls of the check, a cell
+of their own and three ngspice runs of the loads. They ran no pytest, no pex
+and no spec bench. The figures below are theirs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - The body vss has two met2 tracks in each band of the tail, and every
+       riser drops via1 on both, so the risers form a ladder. Near the port
+       label a riser carries 0.094 mA against its figure of 0.020 mA, and a
+       side joint up to 0.198 mA in met1 and 0.225 mA through one via1 cut
+       (78 % of its limit) where the README said it carried the bulk current
+       only. Nothing is overloaded as drawn (risers 0.26 um, one cut).
+     - medium
+     - The figures hold only where the block feeds every met2 track of a
+       port net with its own via2, so that no current crosses between two
+       tracks of one net in a cell. The README says so, and the assembler
+       must do it (``plan:wires:port_tracks``). The check cannot see a
+       current between parallel tracks.
+     - Not covered until the block is assembled; the reviewer's solve is the
+       only figure.
+   * - L2
+     - The check named tracks by their height only, so a tail whose vss port
+       track was cut to a 1.8 um stub over one riser passed drc, lvs and the
+       check while one via1 cut carried 0.98 mA (limit 0.29 mA).
+     - medium
+     - drawn.json records the box of every track, and the check stops where
+       that box is not a met2 shape of the GDS.
+     - ``tests/test_check_wires.py::test_track_cut_short_fails``.
+   * - L3
+     - Widths were measured box by box, so two 0.355 um met2 boxes that meet
+       over 0.15 um passed with a neck of 0.15 to 0.21 um.
+     - medium
+     - Each metal of a net is also measured merged, by a width check at its
+       figure.
+     - ``tests/test_check_wires.py::test_neck_between_two_wide_boxes_fails``.
+   * - L4
+     - A current-carrying net with no met2 or no via1 was never judged on
+       that layer.
+     - medium
+     - A missing met1, met2, mcon or via1 on a carrying net is an error.
+     - ``tests/test_check_wires.py::test_carrying_net_without_a_layer_fails``.
+   * - L5
+     - A diode-connected nfet of 0.725 mA needs two mcon cuts in each vss
+       region, and the drawing refused it because each tap ring riser holds
+       one, although the ring carries only the bulk current. The gate strap's
+       mcon of the diode's drain net failed the check the same way.
+     - high
+     - sizing.json gives each net a ring_mcon and a gate_mcon figure from its
+       bulk and gate currents, and the check judges an mcon array by what
+       its li reaches through licon: a diffusion region or strip head, a tap
+       ring or a gate strap.
+     - ``tests/test_check_wires.py::test_sink_with_a_busy_body_is_drawn_``
+       ``and_checked``.
+   * - L6
+     - A joint's figure is folded into the riser figure of its net, so the
+       two-cut via of t1 and t2 in the tail (for 0.48 mA across the rows)
+       takes every t1 and t2 crossing to two cuts and their tracks to
+       0.58 um, about 1.2 um of the tail's height. A net that crosses
+       between the rows with more than 0.728 mA cannot be drawn, because
+       joints are never widened.
+     - medium
+     - None yet. Joints need figures of their own and a width and cut count
+       of their own (``plan:sizer:joint_figures``).
+     - Not covered.
+   * - L7
+     - The met3, met4, via2 and via3 figures of a cell are its own current
+       on the net. A block trunk carries the sum of its pins (the VGA's vdd
+       feeds the loads and the PMOS sources, about 0.96 mA against the
+       loads' 0.24 mA).
+     - medium
+     - None yet. The router must size a trunk from the pins along it
+       (``plan:cell:vga``).
+     - Not covered until the block is assembled.
+   * - L8
+     - The operating point of the wires runs every corner at 1.2 V with the
+       outputs held by ideal sources, vcas at 0.78 V and the input at
+       1.025 V. At 1.26 V and a 0.63 V common mode the loads carry 0.143 mA
+       against the 0.120 mA recorded, still under every rule width.
+     - low
+     - None yet. The bench will bias the cells through the assembled
+       block's own loop and bias at each corner's supply.
+     - Not covered.
+   * - L9
+     - vga_degeneration passes with nothing judged, because no DC flows in
+       it, and the resistance budgets of s1, s2 and vss are not applied.
+     - low
+     - None yet (``plan:wires:resistance_budgets``).
+     - Not covered.
+   * - L10
+     - "The net's whole current" did not say whether the cell's or the
+       block's, met5 and via4 are not used, and the vss joints carry only
+       the bulk current only where the block feeds every vss track.
+     - low
+     - The README says each, with the rule of L1.
+     - README "Segment currents".
+
 MiM capacitors
 --------------
 

@@ -33,6 +33,8 @@ class Figure:
     corner: str
     widths: dict
     cuts: dict
+    ring: int = 0
+    gate: int = 0
 
 
 # Sizing files
@@ -71,7 +73,13 @@ def read_figures(path, cell, facts):
                   [layer for layer in ("mcon", "via") if layer not in cuts]
         if missing:
             garbled(path, f"cell {cell}: net {net} has no figure for {', '.join(missing)}")
-        found.append(Figure(net, current, str(entry.get("corner", "")), widths, cuts))
+        contacts = {}
+        for kind in ("ring", "gate"):
+            count = entry.get(f"{kind}_mcon", cuts["mcon"])
+            if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+                garbled(path, f"cell {cell}: net {net} has no readable {kind}_mcon")
+            contacts[kind] = count
+        found.append(Figure(net, current, str(entry.get("corner", "")), widths, cuts, **contacts))
     return found
 
 
@@ -159,17 +167,14 @@ def track_points(drawn_path, layout, top):
     for track in tracks:
         try:
             net = str(track["net"])
-            if "box_um" in track:
-                left, low, right, high = [round(float(v) * 1000) for v in track["box_um"]]
-            else:
-                (low, high), left, right = [round(float(y) * 1000) for y in track["y_um"]], None, None
+            left, low, right, high = [round(float(v) * 1000) for v in track["box_um"]]
         except (KeyError, TypeError, ValueError):
-            raise WireError(f"{drawn_path}: a track has no net and y_um or box_um") from None
-        found = [box for box in metal if box.bottom == low and box.top == high
-                 and (left is None or (box.left == left and box.right == right))]
+            raise WireError(f"{drawn_path}: a track has no net and box_um") from None
+        found = [box for box in metal if box == kdb.Box(left, low, right, high)]
         if not found:
-            raise WireError(f"{drawn_path}: track {net} at {low / 1000:g} to {high / 1000:g} um is on no met2 "
-                            f"box of the GDS")
+            raise WireError(f"{drawn_path}: the track of {net} from ({left / 1000:g}, {low / 1000:g}) to "
+                            f"({right / 1000:g}, {high / 1000:g}) um is no met2 box of the GDS, so the drawing is not "
+                            f"the one that drawn.json records")
         points.setdefault(net, []).extend(("met2", box.center()) for box in found)
     return points
 
@@ -204,34 +209,77 @@ class Measure:
     errors: int
 
     def text(self):
+        if not self.count:
+            return f"no {self.layer} drawn against {um(self.figure) + ' um' if self.layer in METALS else self.figure}"
         if self.layer in METALS:
             return (f"{self.layer} {self.count} segments, narrowest {um(self.drawn)} um against "
                     f"{um(self.figure)} um")
         return f"{self.layer} {self.count} arrays, fewest {self.drawn} cuts against {self.figure}"
 
 
-def measure_net(figure, shapes, cut_boxes):
-    """[Measure] of one net: every metal segment and every cut array against its figure."""
+# Layers that every current-carrying net of a cell must use, from its contacts to its met2 tracks
+REQUIRED = ("met1", "met2", "mcon", "via")
+
+
+def contact_kind(piece, li, under):
+    """What the li under an mcon array joins through its licons: a diffusion region or a strip head, a tap ring
+    or a gate strap."""
+    contacts = under["licon"].interacting(li.interacting(kdb.Region(piece)))
+    for kind, layer in (("mcon", "diff"), ("ring", "tap"), ("gate", "gate")):
+        if not contacts.interacting(under[layer]).is_empty():
+            return kind
+    return "mcon"
+
+
+def measure_net(figure, shapes, cut_boxes, under=None):
+    """[Measure] of one net: every metal segment and every cut array against its figure.
+
+    A metal is measured on the net's merged shapes, so a neck where two boxes meet counts as well as a narrow
+    box. A layer that the net needs and does not use counts as one error with nothing drawn.
+    """
     found = []
     for layer in METALS:
         least = figure.widths.get(layer)
         segments = shapes.get(layer, [])
-        if least is None or not segments:
+        if least is None:
+            continue
+        if not segments:
+            if layer in REQUIRED:
+                found.append(Measure(layer, 0, 0, least, 1))
             continue
         widths = [min(box.width(), box.height()) for box in segments]
-        found.append(Measure(layer, len(widths), min(widths), least, sum(1 for w in widths if w < least)))
+        necks = kdb.Region(segments).merged().width_check(least).count() if least > 0 else 0
+        found.append(Measure(layer, len(widths), min(widths), least,
+                             max(necks, sum(1 for w in widths if w < least))))
     for cut, (lower, upper) in CUTS.items():
         least = figure.cuts.get(cut)
-        if least is None or not cut_boxes.get(cut):
+        if least is None:
             continue
-        joined = kdb.Region(shapes.get(lower, [])).merged() & kdb.Region(shapes.get(upper, [])).merged()
-        counts = []
+        if not cut_boxes.get(cut):
+            if cut in REQUIRED:
+                found.append(Measure(cut, 0, 0, least, 1))
+            continue
+        below = kdb.Region(shapes.get(lower, [])).merged()
+        joined = below & kdb.Region(shapes.get(upper, [])).merged()
+        counts = {"mcon": [], "ring": [], "gate": []}
         for piece in joined.each():
             inside = sum(1 for c in cut_boxes[cut] if piece.inside(c.center()))
-            if inside:
-                counts.append(inside)
-        if counts:
-            found.append(Measure(cut, len(counts), min(counts), least, sum(1 for c in counts if c < least)))
+            if not inside:
+                continue
+            kind = contact_kind(piece, below, under) if cut == "mcon" and under is not None else "mcon"
+            counts[kind].append(inside)
+        if cut != "mcon":
+            counts = {cut: counts["mcon"]}
+        if counts[cut if cut != "mcon" else "mcon"]:
+            found_counts = counts[cut if cut != "mcon" else "mcon"]
+            found.append(Measure(cut, len(found_counts), min(found_counts), least,
+                                 sum(1 for c in found_counts if c < least)))
+        elif cut in REQUIRED:
+            found.append(Measure(cut, 0, 0, least, 1))
+        for kind, label, needed in (("ring", "mcon at taps", figure.ring), ("gate", "mcon at gates", figure.gate)):
+            if counts.get(kind):
+                found.append(Measure(label, len(counts[kind]), min(counts[kind]), needed,
+                                     sum(1 for c in counts[kind] if c < needed)))
     return found
 
 
@@ -253,13 +301,18 @@ def judge_cell(cell, figures, layout, top, drawn_path, table=None):
                 continue
             net = names.get(found.cluster_id) or found.expanded_name()
             shapes.setdefault(net, {}).setdefault(layer, []).append(box)
+    # Tell contacts on diffusion from those on taps and gate straps, strip heads lying under URPM
+    poly = kdb.Region(boxes(layout, top, "poly")).merged()
+    under = {"diff": kdb.Region(boxes(layout, top, "diff")), "tap": kdb.Region(boxes(layout, top, "tap")),
+             "gate": poly - poly.interacting(kdb.Region(boxes(layout, top, "urpm"))),
+             "licon": kdb.Region(boxes(layout, top, "licon"))}
     lines, total = [], 0
     for figure in figures:
         if figure.net not in shapes:
             raise WireError(f"{cell}: carrying net {figure.net} is drawn nowhere in the GDS")
         mine = shapes[figure.net]
         measures = measure_net(figure, {k: v for k, v in mine.items() if k in CONDUCTORS},
-                               {k: v for k, v in mine.items() if k in CUTS})
+                               {k: v for k, v in mine.items() if k in CUTS}, under)
         findings = [m.text() for m in measures]
         errors = sum(m.errors for m in measures)
         table.append((cell, figure, measures))

@@ -99,6 +99,8 @@ class WireNeed:
     met2: int = 0
     mcon: int = 0
     via: int = 0
+    ring: int = 0
+    gate: int = 0
 
 
 NEED_LAYERS = {"met1": "widths_um", "met2": "widths_um", "mcon": "cuts", "via": "cuts"}
@@ -130,7 +132,13 @@ def wire_needs(name, cell, mirror=None):
                 raise ValueError(f"cell {name}: currents of {net} lack a readable {layer} figure") from None
             if figures[layer] < 0 or (key == "cuts" and figures[layer] != float(value)):
                 raise ValueError(f"cell {name}: {layer} figure {value!r} of {net} is no count or width")
-        needs[net] = WireNeed(**figures)
+        contacts = {}
+        for kind in ("ring", "gate"):
+            count = facts.get(f"{kind}_mcon", figures["mcon"])
+            if isinstance(count, bool) or not isinstance(count, int) or count < 0:
+                raise ValueError(f"cell {name}: {kind}_mcon figure {count!r} of {net} is no count")
+            contacts[kind] = count
+        needs[net] = WireNeed(**figures, **contacts)
     for net, image in (mirror or {}).items():
         if net in needs or image in needs:
             a, b = needs.get(net, WireNeed()), needs.get(image, WireNeed())
@@ -483,9 +491,15 @@ def check_contacts(row, needs):
             if need is not None and region.mcons < need.mcon:
                 raise ValueError(f"net {region.net} needs {need.mcon} mcon cuts in every contact column of "
                                  f"stack {stack.name}, which holds {region.mcons}")
+    for stack in row.stacks:
+        for net in stack.gate_nets:
+            need = needs.get(net)
+            if need is not None and need.gate > 1:
+                raise ValueError(f"gate net {net} needs {need.gate} mcon cuts at its strap in stack {stack.name}, "
+                                 f"which holds one")
     need = needs.get(row.body)
-    if need is not None and need.mcon > 1:
-        raise ValueError(f"body net {row.body} needs {need.mcon} mcon cuts at each tap ring riser, which "
+    if need is not None and need.ring > 1:
+        raise ValueError(f"body net {row.body} needs {need.ring} mcon cuts at each tap ring riser, which "
                          f"holds one")
 
 
@@ -641,7 +655,7 @@ def draw_cell(name, cell):
         labels.append((port, move * point))
 
     layout = write_layout(name, shapes, labels)
-    drawn = drawn_facts(name, rows, placements, move, tracks, extent)
+    drawn = drawn_facts(name, rows, placements, move, tracks, extent, (track_left, track_right))
     return layout, drawn
 
 
@@ -659,8 +673,8 @@ def write_layout(name, shapes, labels):
     return layout
 
 
-def drawn_facts(name, rows, placements, move, tracks, extent):
-    """Return the drawn lengths, pitches and boxes of a cell in um."""
+def drawn_facts(name, rows, placements, move, tracks, extent, span=None):
+    """Return the drawn lengths, pitches and boxes of a cell in um; span gives the tracks' left and right ends."""
     facts = {
         "cell": name,
         "bbox": box_um(extent),
@@ -712,9 +726,11 @@ def drawn_facts(name, rows, placements, move, tracks, extent):
         facts["rows"].append(row_facts)
     for found in tracks.values():
         for track in found:
-            facts["tracks"].append({"net": track.net, "row": track.group,
-                                    "y_um": [(track.y0 + move.disp.y) / 1000,
-                                             (track.y1 + move.disp.y) / 1000]})
+            entry = {"net": track.net, "row": track.group,
+                     "y_um": [(track.y0 + move.disp.y) / 1000, (track.y1 + move.disp.y) / 1000]}
+            if span is not None:
+                entry["box_um"] = box_um(kdb.Box(span[0], track.y0, span[1], track.y1).transformed(move))
+            facts["tracks"].append(entry)
     facts["tracks"].sort(key=lambda t: t["y_um"])
     return facts
 

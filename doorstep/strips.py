@@ -123,8 +123,8 @@ def check_contacts(body, strips, needs, head_cuts):
                 raise ValueError(f"net {net} needs {need.mcon} mcon cuts at each strip head, which holds "
                                  f"{head_cuts}")
     need = needs.get(body)
-    if need is not None and need.mcon > 1:
-        raise ValueError(f"body net {body} needs {need.mcon} mcon cuts at each tap ring riser, which holds one")
+    if need is not None and need.ring > 1:
+        raise ValueError(f"body net {body} needs {need.ring} mcon cuts at each tap ring riser, which holds one")
 
 
 def strip_shapes(x, width, length):

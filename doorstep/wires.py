@@ -215,6 +215,11 @@ def net_entry(current, corner, limits, layers=None):
     entry = {"current_ma": current, "corner": corner, "carrying": carrying, "widths_um": widths, "cuts": cuts}
     if carrying:
         entry["segment_ma"] = {layer: loads[layer] for layer in CELL_LAYERS}
+        for kind in ("ring", "gate"):
+            if kind in (layers or {}):
+                load = min(current, recorded(layers[kind]))
+                entry["segment_ma"][kind] = load
+                entry[f"{kind}_mcon"] = least_cuts(load, limits.cut["mcon"])
     return entry
 
 
@@ -498,6 +503,7 @@ def branch_currents(bench, cells, netlist, out, temperatures):
 
 
 BULK_PINS = ("b", "sub")
+GATE_PINS = ("g",)
 
 
 def device_currents(terminals, names):
@@ -559,6 +565,15 @@ def cell_entry(cell, nets, found, corners, bench, limits, sized_cell=None):
             for net, loads in segments.layer_currents(sized_cell, totals, devices, nets_of).items():
                 for layer, value in loads.items():
                     layers[net][layer] = max(layers[net].get(layer, 0.0), value)
+
+            # Take the tap ring's and the gates' contacts at the bulk and gate currents that reach them
+            for kind, pins in (("ring", BULK_PINS), ("gate", GATE_PINS)):
+                drawn = {net: 0.0 for net in nets}
+                for terminal, current in found[corner][cell].items():
+                    if terminal.pin in pins:
+                        drawn[terminal.net] += abs(current)
+                for net, value in drawn.items():
+                    layers[net][kind] = max(layers[net].get(kind, 0.0), value)
     entries = {}
     for net in nets:
         value, corner = worst({name: net_current(per_net[net][name]) for name in corners}, corners)

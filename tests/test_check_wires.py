@@ -183,3 +183,65 @@ def test_cell_without_carrying_nets_passes_with_a_line(tail, tmp_path):
     lines, errors = check_wires.run([sizing_path], [gds])
     assert errors == 0
     assert "wires: vga_tail: no current-carrying net" in lines
+
+
+def test_track_cut_short_fails(tail, tmp_path):
+    """A port track cut back from its drawn span is no longer the drawing that drawn.json records."""
+    def shorten(layout, top):
+        facts = draw.draw_cell("vga_tail", tail)[1]
+        track = next(t for t in facts["tracks"] if t["net"] == "vss")
+        left, low, right, high = [round(v * 1000) for v in track["box_um"]]
+        for shape in shapes_of(layout, top, "met2"):
+            if shape.box == kdb.Box(left, low, right, high):
+                print(f"cutting the vss track at {shape.box} to 1.8 um")
+                shape.box = kdb.Box(left, low, left + 1800, high)
+    sizing_path, gds = drawn(tail, tmp_path, change=shorten)
+    with pytest.raises(check_wires.WireError, match="is no met2 box of the GDS"):
+        check_wires.run([sizing_path], [gds])
+
+
+def test_neck_between_two_wide_boxes_fails():
+    """Two 0.355 um met2 boxes that meet at a jog over 0.15 um leave a neck narrower than either."""
+    figure = check_wires.Figure("vss", 0.98, "ss", {"met1": 10, "met2": 355}, {"mcon": 1, "via": 1})
+    shapes = {"met2": [kdb.Box(0, 0, 5000, 355), kdb.Box(4850, 205, 9850, 560)],
+              "met1": [kdb.Box(0, 0, 260, 2000)], "li": [kdb.Box(0, 0, 260, 2000)]}
+    cuts = {"via": [kdb.Box(55, 100, 205, 250)], "mcon": [kdb.Box(45, 1000, 215, 1170)]}
+    measures = check_wires.measure_net(figure, shapes, cuts)
+    met2 = next(m for m in measures if m.layer == "met2")
+    print(met2.text(), met2.errors)
+    assert met2.drawn == 355 and met2.errors >= 1
+
+
+@pytest.mark.parametrize("missing", ["met2", "via"])
+def test_carrying_net_without_a_layer_fails(missing):
+    figure = check_wires.Figure("t1", 0.48, "ss", {"met1": 175, "met2": 175}, {"mcon": 1, "via": 2})
+    shapes = {"met1": [kdb.Box(0, 0, 260, 2000)], "met2": [kdb.Box(0, 1500, 3000, 2080)],
+              "li": [kdb.Box(0, 0, 260, 1000)]}
+    cuts = {"via": [kdb.Box(55, 1555, 205, 1705), kdb.Box(55, 1875, 205, 2025)],
+            "mcon": [kdb.Box(45, 100, 215, 270)]}
+    if missing == "met2":
+        del shapes["met2"]
+    else:
+        del cuts["via"]
+    measures = check_wires.measure_net(figure, shapes, cuts)
+    lost = next(m for m in measures if m.layer == missing)
+    print(lost.text())
+    assert lost.count == 0 and lost.errors == 1
+    assert lost.text().startswith(f"no {missing} drawn")
+
+
+@pytest.mark.ngspice
+def test_sink_with_a_busy_body_is_drawn_and_checked(tmp_path):
+    """A diode-connected nfet at 0.725 mA puts 0.3625 mA into each vss region, so its contacts need two mcon cuts,
+    while its tap ring carries only the bulk current and its gate strap only the gate current (one cut each)."""
+    from doorstep import cli
+    out = tmp_path / "sink"
+    assert cli.main(["size", "tests/cases/wires/sink/layout.toml", "--out", str(out)]) == 0
+    assert cli.main(["draw", str(out / "sizing.json"), "--out", str(out / "gds")]) == 0
+    lines, errors = check_wires.run([str(out / "sizing.json")], [str(out / "gds")])
+    print("\n".join(lines))
+    assert errors == 0
+    vss = next(line for line in lines if " vss " in line)
+    assert "mcon at taps 2 arrays, fewest 1 cuts against 1" in vss
+    d = next(line for line in lines if " d " in line)
+    assert "mcon at gates 1 arrays, fewest 1 cuts against 1" in d

@@ -230,11 +230,11 @@ A net's current flows whole only through its met2 tracks and the block's wiring 
 
 | segment | layers | current |
 |---|---|---|
-| met2 track, and the block's met3, met4, via2 and via3 | met2 to met5, via2 to via4 | the net's whole current |
+| met2 track, and the block's met3, met4, via2 and via3 over the cell | met2 to met5, via2 to via4 | the cell's whole current on the net (a block trunk carries the sum of the cells it feeds) |
 | riser over one contact column, with its mcon and via1 cuts | met1, mcon, via | one diffusion region (the fingers on both sides of it, each at its device's current over its finger count) or one strip head |
 | joint beside the rows of a two-row cell, with its via1 cuts | met1, via | what one row's devices draw from the net, because one joint may carry it all |
 
-A port is labelled on the lower row's track where that row uses the net, so the joints of a port carry what the upper row draws (the tail's vss joints carry only the cascode row's bulk current, while t1 and t2 cross between the rows whole).
+A port is labelled on the lower row's track where that row uses the net, so the joints of a port carry what the upper row draws (the tail's vss joints carry only the cascode row's bulk current, while t1 and t2 cross between the rows whole). This holds only where the block lands a via2 on every met2 track of a port net, because no figure counts a current between two tracks of one net (the body has a track at each end of a mirrored band). The contacts of a tap ring and of a gate strap are judged against the bulk and gate currents of their net (ring_mcon and gate_mcon in sizing.json).
 
 For each cell with an instance, sizing.json holds the figures of every net in mA and um, with the segment currents of the four layers drawn inside a cell:
 
