@@ -395,7 +395,7 @@ def test_vga_cells_hold_their_currents(vga):
         assert set(sized["cells"][cell]["ports"]) <= set(currents["nets"])
         for net, facts in currents["nets"].items():
             assert set(facts) == {"current_ma", "corner", "carrying", "widths_um", "cuts"} | \
-                ({"segment_ma"} if facts["carrying"] else set())
+                ({"segment_ma", "ring_mcon", "gate_mcon"} if facts["carrying"] else set())
             if facts["carrying"]:
                 assert list(facts["widths_um"]) == list(ROUTING_LIMITS) and list(facts["cuts"]) == list(CUT_LIMITS)
                 assert f"size: wires: {cell} {net} {facts['current_ma']:.3f} mA ({facts['corner']}): met1 " in stdout
@@ -430,7 +430,9 @@ def test_vga_tail_t1_by_hand(vga):
     assert facts["widths_um"] == {"met1": 0.175, "met2": 0.175, "met3": 0.075, "met4": 0.075, "met5": 0.05}
     assert facts["cuts"] == {"mcon": 1, "via": 2, "via2": 2, "via3": 2, "via4": 1}
     assert facts["segment_ma"] == {"met1": pytest.approx(0.480014, abs=2e-6), "met2": pytest.approx(0.480014, abs=2e-6),
-                                   "mcon": pytest.approx(0.020001, abs=2e-6), "via": pytest.approx(0.480014, abs=2e-6)}
+                                   "mcon": pytest.approx(0.020001, abs=2e-6), "via": pytest.approx(0.480014, abs=2e-6),
+                                   "ring": pytest.approx(0.0, abs=1e-5), "gate": pytest.approx(0.0, abs=1e-5)}
+    assert facts["ring_mcon"] == 1 and facts["gate_mcon"] == 1
 
 
 @pytest.mark.ngspice

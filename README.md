@@ -245,7 +245,9 @@ For each cell with an instance, sizing.json holds the figures of every net in mA
       "vss": {"current_ma": 0.980027, "corner": "ss", "carrying": true,
               "widths_um": {"met1": 0.01, "met2": 0.355, "met3": 0.145, "met4": 0.145, "met5": 0.1},
               "cuts": {"mcon": 1, "via": 1, "via2": 3, "via3": 3, "via4": 1},
-              "segment_ma": {"met1": 0.020001, "met2": 0.980027, "mcon": 0.020001, "via": 0.020001}},
+              "segment_ma": {"met1": 0.020001, "met2": 0.980027, "mcon": 0.020001, "via": 0.020001,
+                             "ring": 1e-06, "gate": 0.0},
+              "ring_mcon": 1, "gate_mcon": 1},
       "vcas": {"current_ma": 0.0, "corner": "tt", "carrying": false, "widths_um": {}, "cuts": {}}
      },
      "unchecked": {"li1": "no kit limit, not checked", "licon": "no kit limit, not checked"}
