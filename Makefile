@@ -43,7 +43,7 @@ test:
 # Test stacks and case cells, each layout file in a folder of its own
 stacks: $(STACK_DRAWN)
 
-build/stacks/%/sizing.json: tests/cases/layouts/%.toml $(SOURCES)
+build/stacks/%/sizing.json: tests/cases/layouts/%.toml benches/stacks/op_%.sp $(SOURCES)
 	$(PYTHON) -m doorstep size $< --out build/stacks/$*
 
 build/stacks/%/drawn: build/stacks/%/sizing.json $(SOURCES)

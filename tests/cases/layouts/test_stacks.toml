@@ -2,49 +2,63 @@
 kit = "sky130"
 design = "test_stacks"
 
+# Operating point of the branch currents that size the wires
+[currents]
+bench = "../../../benches/stacks/op_test_stacks.sp"
+corners = ["tt", "ss", "ff"]
+
 [[cell]]
 name = "stack_free"
 netlist = "../netlists/test_stacks.spice"
+instance = "xfree"
 rows = [["pair"]]
 
 [[cell]]
 name = "stack_dummies"
 netlist = "../netlists/test_stacks.spice"
+instance = "xdummies"
 rows = [["mirror"]]
 
 [[cell]]
 name = "stack_odd"
 netlist = "../netlists/test_stacks.spice"
+instance = "xodd"
 rows = [["star"]]
 
 [[cell]]
 name = "stack_single"
 netlist = "../netlists/test_stacks.spice"
+instance = "xsingle"
 rows = [["M1"]]
 
 [[cell]]
 name = "stack_six"
 netlist = "../netlists/test_stacks.spice"
+instance = "xsix"
 rows = [["sinks"]]
 
 [[cell]]
 name = "stack_pfet"
 netlist = "../netlists/test_stacks.spice"
+instance = "xpfet"
 rows = [["mirror"]]
 
 [[cell]]
 name = "stack_loads"
 netlist = "../netlists/test_stacks.spice"
+instance = "xloads"
 rows = [["loads"]]
 
 [[cell]]
 name = "stack_moscap"
 netlist = "../netlists/test_stacks.spice"
+instance = "xmoscap"
 rows = [["cap"]]
 
 [[cell]]
 name = "stack_follower"
 netlist = "../netlists/test_stacks.spice"
+instance = "xfollower"
 rows = [["follower", "sink"], ["load"]]
 
 # Dummy-free pair, the shared source inside the stack

@@ -2,49 +2,63 @@
 kit = "sky130"
 design = "trails"
 
+# Operating point of the branch currents that size the wires
+[currents]
+bench = "../../../benches/stacks/op_trails.sp"
+corners = ["tt", "ss", "ff"]
+
 [[cell]]
 name = "cs_pair"
 netlist = "../netlists/trails.spice"
+instance = "xcspair"
 rows = [["pair"]]
 
 [[cell]]
 name = "mirror"
 netlist = "../netlists/trails.spice"
+instance = "xmirror"
 rows = [["mirror"]]
 
 [[cell]]
 name = "chain"
 netlist = "../netlists/trails.spice"
+instance = "xchain"
 rows = [["chain"]]
 
 [[cell]]
 name = "chain_unfolded"
 netlist = "../netlists/trails.spice"
+instance = "xchainunfolded"
 rows = [["chain"]]
 
 [[cell]]
 name = "degenerated"
 netlist = "../netlists/trails.spice"
+instance = "xdegenerated"
 rows = [["pair"]]
 
 [[cell]]
 name = "mirror331"
 netlist = "../netlists/trails.spice"
+instance = "xmirror331"
 rows = [["mirror"]]
 
 [[cell]]
 name = "cs_pair_folded"
 netlist = "../netlists/trails.spice"
+instance = "xcspairfolded"
 rows = [["pair"]]
 
 [[cell]]
 name = "nand2_stack"
 netlist = "../netlists/trails.spice"
+instance = "xnand"
 rows = [["stack"]]
 
 [[cell]]
 name = "mirror111"
 netlist = "../netlists/trails.spice"
+instance = "xmirror111"
 rows = [["mirror"]]
 
 # Common-source pair, one unit of each device per half

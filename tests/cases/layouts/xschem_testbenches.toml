@@ -2,6 +2,11 @@
 kit = "sky130"
 design = "xschem_testbenches"
 
+# Operating point of the branch currents that size the wires
+[currents]
+bench = "../../../benches/stacks/op_xschem_testbenches.sp"
+corners = ["tt", "ss", "ff"]
+
 # Values of the one instance, over the symbol's defaults
 [[cell]]
 name = "amp_defaults"
@@ -12,4 +17,5 @@ rows = [["M1"], ["M2"]]
 [[cell]]
 name = "case_nets"
 netlist = "../netlists/case_nets.xschem.spice"
+instance = "xcase"
 rows = [["M1"], ["M2"]]
