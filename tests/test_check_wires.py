@@ -6,7 +6,7 @@ import json
 import klayout.db as kdb
 import pytest
 
-from doorstep import check_wires, draw, sizing
+from doorstep import check_wires, draw, segments, sizing, wires
 from doorstep.layers import LAYERS
 from test_fold_choice import design_plan
 
@@ -128,6 +128,25 @@ def test_riser_too_narrow_for_its_current_is_refused(tail):
     cell["currents"]["nets"]["vss"]["widths_um"]["met1"] = 0.5
     with pytest.raises(ValueError, match="net vss needs met1 of 0.5 um"):
         draw.draw_cell("vga_tail", cell)
+
+
+@pytest.mark.xfail(strict=True, raises=ValueError,
+                   reason="listed miss: a met1 riser is never widened past its contact column (0.26 um, 0.728 mA), "
+                          "so chain_unfolded at 1 mA a side, whose s regions each take two 50 um fingers, is "
+                          "refused; its bench runs the VGA pair's 0.48 mA a side")
+def test_chain_unfolded_at_one_milliamp_a_side_is_drawn():
+    cell = sizing.size(sizing.read_plan("tests/cases/layouts/trails.toml"))["cells"]["chain_unfolded"]
+
+    # Take 1 mA through each side and the figures of the segments that carry it
+    totals = {"s": 2.0, "d1": 1.0, "d2": 1.0, "d3": 1.0, "d4": 1.0}
+    loads = segments.layer_currents(cell, totals, {"M1": 1.0, "M2": 1.0, "M3": 1.0, "M4": 1.0})
+    limits = wires.read_lef()
+    nets = {net: wires.net_entry(current, "ss", limits, loads[net]) for net, current in totals.items()}
+    for net, facts in nets.items():
+        print(f"chain_unfolded {net} {facts['current_ma']} mA: riser {facts['segment_ma']['met1']} mA, "
+              f"met1 {facts['widths_um']['met1']} um")
+    cell["currents"] = {"bench": "tests", "corners": ["ss"], "nets": nets, "unchecked": {}}
+    draw.draw_cell("chain_unfolded", cell)
 
 
 def test_missing_gds_fails(tail, tmp_path):
