@@ -1623,7 +1623,9 @@ Rows J1 to J3 were found while the wire figures were built, each by running
 ``doorstep size`` on the VGA and single-device ngspice runs. Rows J4 to J8
 were found while the drawing, the check and the planted faults were built,
 by running ``make all``, ``doorstep check wires`` and ``signoff run`` on the
-VGA cells, except J5, which is reasoned only.
+VGA cells, except J5, which is reasoned only. Row J9 was found while the
+operating-point decks of the test stacks and case cells were built, by
+running ``make stacks``.
 
 .. list-table::
    :header-rows: 1
@@ -1717,6 +1719,19 @@ VGA cells, except J5, which is reasoned only.
        one's end region, so only lvs sees the merged diffusion.
      - The fault merged_trail of ``signoff run signoff/vga.toml`` (lvs:
        "the ports inp and s1 are shorted").
+   * - J9
+     - At 1 mA a side from a 2 mA tail, chain_unfolded (N_F = 1, 50 um
+       fingers) was refused by ``doorstep draw``: each s region takes two
+       fingers, 1 mA, which needs 0.36 um of met1, and d1 and d2 need
+       0.27 um, over risers of 0.26 um (0.728 mA). chain (N_F = 2) drew at
+       the same bias.
+     - low
+     - None in the drawing, since a riser is never widened. Both chains run
+       at 0.48 mA a side, the current of the VGA's input pair, whose devices
+       M1 and M2 repeat.
+     - Listed miss
+       ``tests/test_check_wires.py::test_chain_unfolded_at_one_milliamp_``
+       ``a_side_is_drawn`` (strict xfail).
 
 MiM capacitors
 --------------

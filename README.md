@@ -265,7 +265,7 @@ The drawing widens a net's met2 tracks to the larger of the rule width and the f
 |---|---|
 | wire_errors | segments narrower than their layer's figure and cut arrays with fewer cuts, over every current-carrying net |
 
-signoff/vga.toml runs it as the bench wires on every cell, with the row wires at 0, and plants the fault narrow_trunks (tests/faults/narrow_trunks.patch), which draws every met2 track at its rule width. `build/venv/bin/python benches/vga/wire_table.py` prints the table of every current-carrying net of the VGA cells that doc/vga_cells.rst holds. The test stacks and case cells of signoff/stacks.toml have no operating-point bench, so their wires are drawn at rule widths and not checked (signoff/pending).
+signoff/vga.toml runs it as the bench wires on every cell, with the row wires at 0, and plants the fault narrow_trunks (tests/faults/narrow_trunks.patch), which draws every met2 track at its rule width. `build/venv/bin/python benches/vga/wire_table.py` prints the table of every current-carrying net of the VGA cells that doc/vga_cells.rst holds. The test stacks and case cells are checked too. signoff/stacks.toml runs the same check as its bench wires on every cell it signs off, with the row wires at 0. Each layout file of those cases names a deck of benches/stacks/ (op_trails.sp for trails.toml), which biases every signed-off cell from 1.8 V as its circuit would be biased, for example a mirror from a current source into its diode or a pair from a tail source with its gates at a common mode. The chains carry 0.48 mA a side, as the VGA's input pair does, so their tracks and via1 rows are wider than the rule widths. The Makefile sizes a case again when its deck changes.
 
 ## Layout of the repository
 
@@ -274,6 +274,7 @@ signoff/vga.toml runs it as the bench wires on every cell, with the row wires at
 | doorstep/ | netlist reader, folding and sizing, sized netlist writer, layout primitives, command line |
 | design/vga/ | xschem schematics and layout.toml (groups, named nodes, rows) |
 | benches/vga/ | ngspice decks and their runners |
+| benches/stacks/ | the operating-point decks of the test stacks and case cells (op_CASE.sp), and the table of named-node capacitance |
 | signoff/ | vga.toml, stacks.toml, the locked limits, pending |
 | tests/ | pytest tests; tests/cases holds the project's own netlists and layouts, the xschem schematics from which tests/cases/xschem/netlist.sh writes the `*.xschem.spice` cases, and tests/cases/random/make_groups.py, which writes the random groups from a fixed seed |
 | doc/ | cell notes, the design review table |
@@ -294,7 +295,7 @@ Build products go under build/ and are never committed.
 | wires | every segment and cut array of the current-carrying nets against their figures, `wire_errors` | `build/venv/bin/python -m doorstep check wires --sizing build/vga/sizing.json --gds build/gds` |
 | wiring symmetry | the worst difference between the extracted wiring of two mirrored nets, `asym_pct` | `build/venv/bin/python -m doorstep check symmetry --sizing build/vga/sizing.json --netlist build/extracted/vga_pair.spice` (after `signoff extract signoff/vga.toml vga_pair`) |
 | named-node capacitance | a table of every named node, drawn and at N_F = 1 | `PYTHONPATH=. build/venv/bin/python benches/stacks/node_capacitance.py` |
-| test stacks and case cells | build/stacks/CASE/, build/signoff/stacks/report.json | `make signoff-stacks` |
+| test stacks and case cells | build/stacks/CASE/ with the corner decks and logs of the wire currents, build/signoff/stacks/report.json | `make signoff-stacks` |
 | operating points | a table on the terminal | `benches/vga/op_cells.sh` |
 | resistor values | each branch half and load in the schematic, sized and extracted netlists | `build/venv/bin/python benches/vga/resistor_values.py` (after `signoff extract signoff/vga.toml vga_degeneration vga_loads`) |
 | MiM values | each capacitor of vga_mim against ngspice with the kit's model at tt | `build/venv/bin/python -m pytest -m ngspice tests/test_mim.py` |
