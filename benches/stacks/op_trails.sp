@@ -27,7 +27,7 @@ imirror vdd mirror1 50u
 rmirror2 vdd mirror2 8k
 xmirror mirror1 mirror2 0 mirror
 
-* Cascoded sinks from a 0.96 mA tail, 0.48 mA each as in the VGA's input pair, whose devices M1 and M2 repeat,
+* Cascoded sinks from a 0.96 mA tail, 0.48 mA a side as in the VGA's input pair (the devices of M1 and M2),
 * the sink gates at 1.0 V and the cascode gates at 1.45 V
 vchaing12 chaing12 0 1.0
 vchaing34 chaing34 0 1.45
