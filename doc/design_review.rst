@@ -1727,8 +1727,9 @@ running ``make stacks``.
        the same bias.
      - low
      - None in the drawing, since a riser is never widened. Both chains run
-       at 0.48 mA a side, the current of the VGA's input pair, whose devices
-       M1 and M2 repeat.
+       at 0.5 mA a side, about the 0.48 mA of the VGA's input pair, whose
+       devices M1 and M2 repeat. At 0.48 mA itself the via2 counts and the
+       mcon count of d1 and d2 sit exactly on their limits (row J2).
      - Listed miss
        ``tests/test_check_wires.py::test_chain_unfolded_at_one_milliamp_``
        ``a_side_is_drawn`` (strict xfail).

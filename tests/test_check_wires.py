@@ -133,7 +133,7 @@ def test_riser_too_narrow_for_its_current_is_refused(tail):
 @pytest.mark.xfail(strict=True, raises=ValueError,
                    reason="listed miss: a met1 riser is never widened past its contact column (0.26 um, 0.728 mA), "
                           "so chain_unfolded at 1 mA a side, whose s regions each take two 50 um fingers, is "
-                          "refused; its bench runs the VGA pair's 0.48 mA a side")
+                          "refused; its bench runs 0.5 mA a side, about the VGA pair's current")
 def test_chain_unfolded_at_one_milliamp_a_side_is_drawn():
     cell = sizing.size(sizing.read_plan("tests/cases/layouts/trails.toml"))["cells"]["chain_unfolded"]
 

@@ -27,15 +27,16 @@ imirror vdd mirror1 50u
 rmirror2 vdd mirror2 8k
 xmirror mirror1 mirror2 0 mirror
 
-* Cascoded sinks from a 0.96 mA tail, 0.48 mA a side as in the VGA's input pair (the devices of M1 and M2),
-* the sink gates at 1.0 V and the cascode gates at 1.45 V
+* Cascoded sinks from a 1 mA tail, the sink gates at 1.0 V and the cascode gates at 1.45 V. Each side carries
+* 0.5 mA, about the 0.48 mA of the VGA's input pair (the devices of M1 and M2), because 0.48 mA would put the
+* via2 and mcon counts exactly on their limits, where the simulator's rounding picks the count.
 vchaing12 chaing12 0 1.0
 vchaing34 chaing34 0 1.45
-itailchain chains 0 960u
+itailchain chains 0 1m
 rchain3 vdd chaind3 800
 rchain4 vdd chaind4 800
 xchain chaing12 chaing34 chains chaind3 chaind4 0 chain
-itailunfolded unfoldeds 0 960u
+itailunfolded unfoldeds 0 1m
 runfolded3 vdd unfoldedd3 800
 runfolded4 vdd unfoldedd4 800
 xchainunfolded chaing12 chaing34 unfoldeds unfoldedd3 unfoldedd4 0 chain_unfolded

@@ -265,7 +265,7 @@ The drawing widens a net's met2 tracks to the larger of the rule width and the f
 |---|---|
 | wire_errors | segments narrower than their layer's figure and cut arrays with fewer cuts, over every current-carrying net |
 
-signoff/vga.toml runs it as the bench wires on every cell, with the row wires at 0, and plants the fault narrow_trunks (tests/faults/narrow_trunks.patch), which draws every met2 track at its rule width. `build/venv/bin/python benches/vga/wire_table.py` prints the table of every current-carrying net of the VGA cells that doc/vga_cells.rst holds. The test stacks and case cells are checked too. signoff/stacks.toml runs the same check as its bench wires on every cell it signs off, with the row wires at 0. Each layout file of those cases names a deck of benches/stacks/ (op_trails.sp for trails.toml), which biases every signed-off cell from 1.8 V as its circuit would be biased, for example a mirror from a current source into its diode or a pair from a tail source with its gates at a common mode. The chains carry 0.48 mA a side, as the VGA's input pair does, so their tracks and via1 rows are wider than the rule widths. The Makefile sizes a case again when its deck changes.
+signoff/vga.toml runs it as the bench wires on every cell, with the row wires at 0, and plants the fault narrow_trunks (tests/faults/narrow_trunks.patch), which draws every met2 track at its rule width. `build/venv/bin/python benches/vga/wire_table.py` prints the table of every current-carrying net of the VGA cells that doc/vga_cells.rst holds. The test stacks and case cells are checked too. signoff/stacks.toml runs the same check as its bench wires on every cell it signs off, with the row wires at 0. Each layout file of those cases names a deck of benches/stacks/ (op_trails.sp for trails.toml), which biases every signed-off cell from 1.8 V as its circuit would be biased, for example a mirror from a current source into its diode or a pair from a tail source with its gates at a common mode. The chains carry 0.5 mA a side, about the current of the VGA's input pair, so their tracks and via1 rows are wider than the rule widths. The Makefile sizes a case again when its deck changes.
 
 ## Layout of the repository
 
