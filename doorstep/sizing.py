@@ -9,7 +9,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from doorstep import (capacitance, capacitor, diffusion, draw, folding, junction, kit, netlist, predict, resistor, rules,
+from doorstep import (block, capacitance, capacitor, diffusion, draw, folding, junction, kit, netlist, predict, resistor, rules,
                       twins)
 
 GROUP_ORDER = ("name", "cell", "devices", "pattern", "node", "bias", "folds", "dummies", "scenario", "end_columns",
@@ -17,7 +17,8 @@ GROUP_ORDER = ("name", "cell", "devices", "pattern", "node", "bias", "folds", "d
 GROUP_KEYS = set(GROUP_ORDER)
 CHOICE_ATTEMPTS = 8
 CELL_KEYS = {"name", "netlist", "rows", "instance"}
-TOP_KEYS = {"kit", "design", "cell", "group", "currents"}
+TOP_KEYS = {"kit", "design", "cell", "group", "currents", "block"}
+BLOCK_KEYS = {"name", "netlist"}
 
 
 class LayoutError(ValueError):
@@ -75,6 +76,19 @@ class Plan:
     design: str
     cells: dict
     currents: object = None
+    blocks: dict = field(default_factory=dict)
+
+
+@dataclass
+class Block:
+    """A block of layout.toml: its name, the xschem netlist of its schematic and where it is given."""
+    name: str
+    netlist: str
+    file: str
+    line: int
+
+    def origin(self):
+        return f"{self.file}:{self.line}"
 
 
 def whole(value):
@@ -83,7 +97,8 @@ def whole(value):
 
 
 KEY_WORDS = {
-    "top": "the top-level keys are kit and design, and the tables are [[cell]], [[group]] and [currents]",
+    "top": "the top-level keys are kit and design, and the tables are [[cell]], [[group]], [[block]] and [currents]",
+    "block": "the keys of a [[block]] are name and netlist",
     "cell": "the keys of a [[cell]] are name, netlist, rows and instance",
     "currents": "the keys of [currents] are bench and corners",
     "group": f"the keys of a [[group]] are {', '.join(GROUP_ORDER[:-1])} and {GROUP_ORDER[-1]}",
@@ -239,7 +254,22 @@ def read_plan(path):
         cells[group.cell].groups[group.name] = group
     if not cells:
         raise LayoutError(f"{path}: defines no cell")
-    return Plan(str(path), data["kit"], design, cells, read_currents(data, path, tables, cells))
+    blocks = {}
+    for table, place in read_tables(data, "block", path, tables):
+        where = f"block {table.get('name', '?')}: "
+        unknown_keys(table, BLOCK_KEYS, path, place.keys, "block", where, place.line)
+        for key in ("name", "netlist"):
+            if key not in table:
+                raise LayoutError(f"{path}:{place.line}: {where}no {key} is given; {KEY_WORDS['block']}")
+        name = table["name"]
+        if not isinstance(name, str) or not re.match(r"[A-Za-z_][A-Za-z0-9_]*$", name):
+            raise LayoutError(f"{path}:{place.keys['name']}: {where}the name must be a plain identifier, because it "
+                              f"names the subcircuit")
+        if name in cells or name in blocks:
+            raise LayoutError(f"{path}:{place.keys['name']}: {where}{name} is already a cell or block")
+        netlist_file = netlist_path(path, table["netlist"], place.keys.get("netlist", place.line), where)
+        blocks[name] = Block(name, netlist_file, str(path), place.line)
+    return Plan(str(path), data["kit"], design, cells, read_currents(data, path, tables, cells), blocks)
 
 
 def check_pattern(group):
@@ -982,6 +1012,19 @@ def size(plan):
                                + balance_notes(group, results[name]))
         for name, group in groups.items():
             sized["groups"][f"{cell.name}.{name}"] = group_summary(group, results[name])
+
+    # Take each block's instances, and the schematic cells that are not sized yet
+    ports = {name: cell["ports"] for name, cell in sized["cells"].items()}
+    for name, entry in plan.blocks.items():
+        try:
+            sized.setdefault("blocks", {})[name] = block.read_block(name, entry.netlist, ports, entry.origin())
+        except block.BlockError as problem:
+            raise LayoutError(f"block {name} of {entry.origin()}: {problem}") from None
+        unsized = sized["blocks"][name]["schematic_cells"]
+        if unsized:
+            sized["notes"].append(f"block {name} of {entry.origin()}: {', '.join(unsized)} "
+                                  f"{'is' if len(unsized) == 1 else 'are'} taken with schematic values, not sized "
+                                  f"or drawn")
     return sized
 
 

@@ -103,6 +103,8 @@ def write(sized, path):
             continue
         groups = {key: group for key, group in sized["groups"].items() if group["cell"] == name}
         parts.append(subcircuit(name, cell, groups))
+    for entry in (sized.get("blocks") or {}).values():
+        parts.append(entry["text"])
     path.write_text("\n\n".join(parts) + "\n")
 
 

@@ -1,0 +1,51 @@
+VGA small-signal gain, bandwidth, supply current and operating point
+
+* gain word from the code
+.param code={code} level={vdd}
+.param bit2='floor(code/4)' bit1='floor(code/2)-2*floor(code/4)' bit0='code-2*floor(code/2)'
+.param vin_cm=1.05
+
+* supply, bias and gain word
+vdd vdd 0 {vdd}
+vss vss 0 0
+ibias 0 ibias 20u
+vg2 g2 0 {bit2*level}
+vg1 g1 0 {bit1*level}
+vg0 g0 0 {bit0*level}
+
+* differential input and load
+vinp inp 0 dc {vin_cm} ac 0.5
+vinn inn 0 dc {vin_cm} ac -0.5
+cload outp outn 100f
+
+xdut inp inn outp outn g2 g1 g0 ibias vdd vss vga
+
+.control
+set num_threads=1
+
+* operating point and its window
+op
+let vcm_out_v = (v(outp) + v(outn)) / 2
+let vdiff_out_v = v(outp) - v(outn)
+let idd_ma = (-i(vdd) + 20e-6) * 1000
+let tail_v = v(xdut.s1)
+echo "vcm_out_v = $&vcm_out_v"
+echo "vdiff_out_v = $&vdiff_out_v"
+echo "tail_v = $&tail_v"
+if (vcm_out_v < 0.55) | (vcm_out_v > 0.9) | (abs(vdiff_out_v) > 0.2)
+  echo "ac: operating point outside its window (output common mode 0.55 to 0.9 V, differential under 0.2 V)"
+  quit 1
+end
+echo "idd_ma = $&idd_ma"
+
+* gain and bandwidth
+ac dec 100 1e5 3e9
+let vd = v(outp) - v(outn)
+meas ac gain_db find vdb(vd) at=1e6
+let edge = gain_db - 3
+meas ac bw_hz when vdb(vd)=edge fall=1
+let bw_mhz = bw_hz / 1e6
+echo "gain_db = $&gain_db"
+echo "bw_mhz = $&bw_mhz"
+.endc
+.end
