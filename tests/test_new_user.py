@@ -116,9 +116,9 @@ def test_missing_netlist_names_the_key():
 # Keys of layout.toml
 
 @pytest.mark.parametrize("case, key, words", [
-    ("key_top", "kti", "the top-level keys are kit and design, and the tables are [[cell]], [[group]] and "
+    ("key_top", "kti", "the top-level keys are kit and design, and the tables are [[cell]], [[group]], [[block]] and "
                        "[currents]"),
-    ("key_table", "[[cel]]", "the top-level keys are kit and design, and the tables are [[cell]], [[group]] and "
+    ("key_table", "[[cel]]", "the top-level keys are kit and design, and the tables are [[cell]], [[group]], [[block]] and "
                              "[currents]"),
     ("key_cell", "netlsit", "the keys of a [[cell]] are name, netlist, rows and instance"),
     ("key_group", "patern", "the keys of a [[group]] are name, cell, devices, pattern, node, bias, folds, dummies, "

@@ -96,6 +96,7 @@ layout.toml names the cells, their rows and the matched groups. Every path in it
 | kit | the process kit, `"sky130"` |
 | design | the name of the sized netlist, DESIGN.spice (default: the name of the folder of layout.toml) |
 | currents | the `[currents]` table of the operating point that sizes the wires |
+| block | a `[[block]]` table for each block of cells |
 
 Each cell has a `[[cell]]` table.
 
@@ -112,6 +113,13 @@ The `[currents]` table names the bench whose operating point gives the branch cu
 |---|---|
 | bench | a plain ngspice op deck that biases the cells, read from the folder of layout.toml |
 | corners | the corners of the operating point, from tt, ss and ff (default all three) |
+
+A block instantiates cells in its own xschem schematic, and its `[[block]]` table names the netlist that xschem writes for it (see "Blocks").
+
+| key of a block | meaning |
+|---|---|
+| name | the block, which is the `.subckt` of this name in the netlist |
+| netlist | the hierarchical netlist that xschem writes for the block's schematic, read from the folder of layout.toml |
 
 Each matched group has a `[[group]]` table. A device in no group is sized alone and named in a row by its name in the netlist (M5 for XM5).
 
@@ -134,6 +142,12 @@ Each matched group has a `[[group]]` table. A device in no group is sized alone 
 The letters of a pattern must name exactly the group's devices, and every device must have its centroid at the same place, so AB, AABB and ABAB are refused and ABBA, ABBAABBA and ABCCBA are taken. The units are drawn in the written order where the stack can hold it. Otherwise `doorstep size` prints a note with the drawn order and the reason. The usual reasons are that the order is no trail of the group's nets, that it would give one device's drain more diffusion than its twin's, or that a unit of more than two fingers is interleaved with the others two fingers at a time.
 
 Every device is drawn at L = 0.35 um or longer, the project's least length for every MOS.
+
+## Blocks
+
+A block is drawn from its cells, and its schematic instantiates their symbols, so xschem writes its netlist with the block's `.subckt` first and a `.subckt` for every cell below it. `doorstep size` writes the block into the sized netlist after the cells: one X line for each instance, with the cell's sized `.subckt`. A cell of the block that layout.toml does not size yet is taken with its schematic values from the block's netlist, and `doorstep size` prints a note naming it. The block itself holds only instances of cells, so a device, a kit device or a dot card at its top level is refused with its line, and so is an instance whose pins differ from its cell's ports or a sized cell whose ports the schematic gives in another order.
+
+The VGA's block schematic design/vga/vga.sch is written by design/vga/make_vga.py from the cells' symbols, one instance of each cell with a net label on every pin, so every net of the block has the name of the cell ports on it. The symbols are written by design/vga/make_symbols.py from each cell's schematic and netlist, with the pins in the order of the cell's `.subckt` line, inputs on the left. xschem must run in design/vga so that it finds them.
 
 ## Groups and stacks
 
