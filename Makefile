@@ -3,7 +3,8 @@
 PYTHON ?= build/venv/bin/python
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS = vga_pair vga_tail vga_degeneration vga_loads vga_mim
-NETLISTS = $(CELLS:%=build/vga/%.xschem.spice)
+SCHEMATIC_CELLS = vga_sources vga_cmfb vga_bias vga_switches vga_decoder
+NETLISTS = $(CELLS:%=build/vga/%.xschem.spice) $(SCHEMATIC_CELLS:%=build/vga/%.xschem.spice) build/vga/vga.xschem.spice
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 SOURCES = $(wildcard doorstep/*.py)
 STACK_CASES = test_stacks trails random_accepted xschem_cells xschem_testbenches
@@ -21,11 +22,17 @@ setup:
 netlists: $(NETLISTS)
 
 # xschem in batch needs $HOME/.xschem, and exits 0 even when it writes nothing
+# It runs in design/vga, so that it finds the cells' symbols there.
 build/vga/%.xschem.spice: design/vga/%.sch
 	@mkdir -p build/vga $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "set top_is_subckt 1; set undo_type memory" \
-		-o build/vga -N $*.xschem.spice $< > build/vga/$*.xschem.out 2>&1 || { cat build/vga/$*.xschem.out; exit 1; }
+	cd design/vga && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "set top_is_subckt 1; set undo_type memory" \
+		-o $(CURDIR)/build/vga -N $*.xschem.spice $*.sch > $(CURDIR)/build/vga/$*.xschem.out 2>&1 \
+		|| { cat $(CURDIR)/build/vga/$*.xschem.out; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@"; cat build/vga/$*.xschem.out; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "xschem found no symbol for an instance of $*"; grep 'IS MISSING' $@; exit 1; }
+
+# The block's netlist holds every cell below it
+build/vga/vga.xschem.spice: $(wildcard design/vga/*.sch design/vga/*.sym)
 
 size: build/vga/sizing.json
 
