@@ -35,6 +35,10 @@ xtail s1_tail s2_tail vcas ibias 0 vga_tail
 xloads outp outn vdd 0 vga_loads
 rdegeneration s1 s2 1k
 
+* The ideal sources admit a second operating point with the outputs about
+* 2 V apart (found at ss, code 1), so the solver starts from the balanced one.
+.nodeset v(outp)=0.7 v(outn)=0.7 v(s1)=0.35 v(s2)=0.35
+
 .control
 set num_threads=1
 
