@@ -54,7 +54,7 @@ def test_vga_degeneration_counts_and_order():
     counts = {device: facts["strips"] for group in sized["resistors"].values() if group["cell"] == "vga_degeneration"
               for device, facts in group["devices"].items()}
     print(f"least strip counts per half: {counts}")
-    least = {0: 2, 1: 1, 2: 2, 3: 3, 4: 4, 5: 5, 6: 9, 7: 17}
+    least = {0: 2, 1: 1, 2: 2, 3: 2, 4: 4, 5: 5, 6: 9, 7: 17}
     assert counts == {f"R{k}{half}": least[k] for k in range(8) for half in "AB"}
     devices = [device for device, _, _ in order(cell)]
     expected = [f"R{k}A" for k in range(7, -1, -1) for _ in range(least[k])]

@@ -13,7 +13,7 @@ fail() {
     exit 1
 }
 
-[ $# -ge 1 ] || fail "usage: benches/vga/corners.sh DECK [tt|ss|ff ...]"
+[ $# -ge 1 ] || fail "usage: benches/vga/corners.sh DECK [tt ss ff ss_cold ff_hot ss_low ff_high ...]"
 name=$(basename "$1" .sp)
 shift
 corners=("$@")
@@ -28,18 +28,19 @@ mkdir -p "$build"
 # Copy the kit's ngspice init beside the decks
 cp "$spinit" "$build/.spiceinit"
 
-# corners of the specification
-declare -A temperature=([tt]=27 [ss]=85 [ff]=-40)
-declare -A supply=([tt]=1.2 [ss]=1.14 [ff]=1.26)
-declare -A passive=([tt]="" [ss]=high [ff]=low)
+# corners of the specification, then the crossings
+declare -A process=([tt]=tt [ss]=ss [ff]=ff [ss_cold]=ss [ff_hot]=ff [ss_low]=ss [ff_high]=ff)
+declare -A temperature=([tt]=27 [ss]=85 [ff]=-40 [ss_cold]=-40 [ff_hot]=85 [ss_low]=85 [ff_high]=-40)
+declare -A supply=([tt]=1.2 [ss]=1.14 [ff]=1.26 [ss_cold]=1.14 [ff_hot]=1.14 [ss_low]=1.14 [ff_high]=1.26)
+declare -A passive=([tt]="" [ss]=high [ff]=low [ss_cold]=high [ff_hot]=low [ss_low]=low [ff_high]=high)
 
 # Write a corner copy of the deck and run it
 run_deck() {
     local corner=$1
-    local temp=${temperature[$corner]} vdd=${supply[$corner]} res=${passive[$corner]}
+    [ -n "${process[$corner]:-}" ] || fail "unknown corner $corner"
+    local models=${process[$corner]} temp=${temperature[$corner]} vdd=${supply[$corner]} res=${passive[$corner]}
     local deck=$build/$name.$corner.sp log=$build/$name.$corner.log
-    [ -n "$temp" ] || fail "unknown corner $corner"
-    echo "running $name at $corner ($vdd V, $temp C${res:+, $res resistors and capacitors})"
+    echo "running $name at $corner ($models, $vdd V, $temp C${res:+, $res resistors and capacitors})"
 
     # The combined library pairs its passive corners with typical transistors
     # only, so the resistor and capacitor parameters of the corner are read
@@ -48,10 +49,10 @@ run_deck() {
     if [ -n "$res" ]; then
         passives=".include $combined/continuous/parameters_res_$res.spice\n.include $combined/continuous/parameters_cap_$res.spice"
     fi
-    sed -e "s|^\(\.lib .*sky130\.lib\.spice\) tt$|\1 $corner${passives:+\n$passives}|" \
+    sed -e "s|^\(\.lib .*sky130\.lib\.spice\) tt$|\1 $models${passives:+\n$passives}|" \
         -e "s/^\.temp 27$/.temp $temp/" \
         -e "s/^\.param vdd=1\.2$/.param vdd=$vdd/" "$benches/$name.sp" >"$deck"
-    grep -q "^\.lib .*sky130\.lib\.spice $corner$" "$deck" || fail "$name.sp has no .lib line for the corner"
+    grep -q "^\.lib .*sky130\.lib\.spice $models$" "$deck" || fail "$name.sp has no .lib line for the corner"
     grep -qx "\.temp $temp" "$deck" || fail "$name.sp has no .temp 27 line"
     grep -qx "\.param vdd=$vdd" "$deck" || fail "$name.sp has no .param vdd=1.2 line"
 
