@@ -583,14 +583,17 @@ Degeneration and loads
 The VGA's resistors are two cells of res_xhigh_po strips in design/vga/. The
 degeneration network vga_degeneration holds the base branch and the seven
 switched branches, each split into two equal halves: R\ *k*\ A from s1 to a\ *k*
-and R\ *k*\ B from s2 to b\ *k*. The switch of each branch will sit between a\ *k*
-and b\ *k*, where the differential signal is zero, and is not drawn yet. The
-load cell vga_loads holds the two loads R_L from vdd to outp and outn.
+and R\ *k*\ B from s2 to b\ *k*. The switch of each branch sits between a\ *k*
+and b\ *k*, where the differential signal is zero, in the cell vga_switches
+(see "Gain control" in "VGA design"), which is not drawn yet. The load cell
+vga_loads holds the two loads R_L from vdd to outp and outn.
 
-Both schematics are written by ``design/vga/make_resistor_cells.py`` from the
-branch totals of the plan's operating-point budget, one res_xhigh_po_1p41
-symbol for each half or load, with the length that gives its value at tt and
-27 C. The sizer turns each into parallel strips of at least 5 squares.
+Both schematics are written by ``design/vga/make_resistor_cells.py``, one
+res_xhigh_po_1p41 symbol for each half or load, with the length that gives
+its value at tt and 27 C. The branch totals are those solved in "Gain
+control" of "VGA design", and the loads those of the plan's
+operating-point budget. The sizer turns each into parallel strips of at
+least 5 squares.
 
 Resistor ports
 --------------
@@ -629,7 +632,7 @@ mirror image: the row lists the branches from the left end to the axis
 it. The loads are interleaved as ABBABAAB, four strips each, which is its own
 mirror image with outp and outn swapped. Each array has a dummy strip at
 each end with both heads on vss. The figures are those that ``doorstep
-size`` printed at commit 1b3c689.
+size`` printed at commit 4f05353.
 
 .. list-table::
    :header-rows: 1
@@ -645,50 +648,50 @@ size`` printed at commit 1b3c689.
      - 7.24
      - 5371.43
    * - R1A, R1B
-     - 11315.97
+     - 11739.89
      - 1
-     - 7.63
-     - 11318.92
+     - 7.915
+     - 11739.89
    * - R2A, R2B
-     - 7716.26
+     - 7985.09
      - 2
-     - 10.415
-     - 7716.33
+     - 10.78
+     - 7985.90
    * - R3A, R3B
-     - 5159.39
-     - 3
-     - 10.445
-     - 5158.99
+     - 5333.69
+     - 2
+     - 7.19
+     - 5334.50
    * - R4A, R4B
-     - 3358.80
+     - 3468.11
      - 4
-     - 9.065
-     - 3359.64
+     - 9.36
+     - 3468.58
    * - R5A, R5B
-     - 2100.31
+     - 2162.35
      - 5
-     - 7.075
-     - 2099.83
+     - 7.285
+     - 2161.86
    * - R6A, R6B
-     - 1228.82
+     - 1258.36
      - 9
-     - 7.455
-     - 1228.94
+     - 7.635
+     - 1258.48
    * - R7A, R7B
-     - 639.45
+     - 649.79
      - 17
-     - 7.325
-     - 639.32
+     - 7.445
+     - 649.74
    * - RLP, RLN
      - 4398.69
      - 4
      - 11.88
      - 4399.15
 
-The least strip counts give 43 strips for each side of the degeneration, 86
-in all. The plan's budget counted 92, with 3, 6 and 18 strips for the base
-branch and branches 5 and 7, which would keep every strip at 7.3 um or
-longer. One 1.41 um strip of exactly 5 squares (7.05 um) reads 10,462 ohm,
+The least strip counts give 42 strips for each side of the degeneration, 84
+in all. The plan's budget counted 92, with 3, 3, 6 and 18 strips for the
+base branch and branches 3, 5 and 7, which would keep every strip at 7.3 um
+or longer. One 1.41 um strip of exactly 5 squares (7.05 um) reads 10,462 ohm,
 so the least counts are legal. Branch 1 keeps one strip per half, which is
 the branch that the planted fault double_strip will lengthen once the VGA is
 assembled.
@@ -700,7 +703,7 @@ Resistance after extraction
 the other ends on ground, and reads the node voltage with ngspice at tt and
 27 C, once on each netlist: the schematic that xschem writes, the sized
 netlist (the LVS reference) and Magic's extraction from ``signoff extract``.
-The figures below are from its run on the cells of commit 1b3c689. The
+The figures below are from its run on the cells of commit 4f05353. The
 extraction reads every strip at its drawn length (7.24 um for the base
 branch, for example), and LVS matched the same devices.
 
@@ -718,40 +721,40 @@ branch, for example), and LVS matched the same devices.
      - 5371.41
      - 0.015
    * - a1, b1
-     - 11315.96
-     - 11318.92
-     - 11318.85
-     - 0.026
-   * - a2, b2
-     - 7716.26
-     - 7716.33
-     - 7716.30
+     - 11739.89
+     - 11739.89
+     - 11739.82
      - 0.001
-   * - a3, b3
-     - 5159.39
-     - 5158.99
-     - 5158.98
-     - 0.008
-   * - a4, b4
-     - 3358.80
-     - 3359.64
-     - 3359.64
-     - 0.025
-   * - a5, b5
-     - 2100.31
-     - 2099.83
-     - 2099.82
-     - 0.023
-   * - a6, b6
-     - 1228.82
-     - 1228.94
-     - 1228.94
+   * - a2, b2
+     - 7985.09
+     - 7985.90
+     - 7985.87
      - 0.010
+   * - a3, b3
+     - 5333.69
+     - 5334.50
+     - 5334.48
+     - 0.015
+   * - a4, b4
+     - 3468.11
+     - 3468.58
+     - 3468.57
+     - 0.014
+   * - a5, b5
+     - 2162.35
+     - 2161.86
+     - 2161.86
+     - 0.022
+   * - a6, b6
+     - 1258.36
+     - 1258.48
+     - 1258.48
+     - 0.009
    * - a7, b7
-     - 639.45
-     - 639.32
-     - 639.32
-     - 0.021
+     - 649.79
+     - 649.74
+     - 649.74
+     - 0.007
    * - outp, outn
      - 4398.68
      - 4399.15
@@ -764,12 +767,14 @@ exits non-zero where any figure is more than 1 % off its schematic value.
 Resistor layout
 ---------------
 
-``signoff run signoff/vga.toml`` at commit 1b3c689 passed drc (the kit's
-KLayout deck and Magic's full rules), lvs and pex for both cells. The
-degeneration is 167.55 x 19.585 um (3,281.5 um2) and the loads 20.13 x 20.6
-um (414.7 um2), each predicted exactly by its footprint from the rules. The
-symmetry bench read 0.0000 % for the degeneration (s1 and s2 at 49.451 fF
-each) and 0.1268 % for the loads (outp 8.149 fF against outn 8.139 fF).
+``signoff run signoff/vga.toml --only drc,lvs,pex,spec`` at commit 4f05353
+passed drc (the kit's KLayout deck and Magic's full rules), lvs (84 strips
+and 19 ports) and pex for the degeneration, and drc, lvs and pex for the
+loads. The degeneration is 163.77 x 19.92 um (3,262.3 um2) and the loads
+20.13 x 20.6 um (414.7 um2), each predicted exactly by its footprint from the
+rules. The symmetry bench read 0.69 % for the degeneration (a1 and b1
+coupled 1.094 fF against 1.083 fF to vss, s1 and s2 at 48.304 fF each) and
+0.13 % for the loads (outp 8.149 fF against outn 8.139 fF).
 
 The bottom band of the degeneration needs only two rows of tracks for its
 seventeen nets, because the halves' risers do not overlap: a0 to a7 and b0
@@ -779,9 +784,7 @@ Limits of the resistor figures
 ------------------------------
 
 The values are taken at tt and 27 C, with no mismatch and no wire
-resistance (the cells are extracted with parasitics = "c"). The branch
-values come from the plan's budget, and the schematic design of the whole
-VGA will set them again with the switches and r_t included.
+resistance (the cells are extracted with parasitics = "c").
 
 Decoupling cell
 ---------------

@@ -2,7 +2,7 @@
 
 doorstep turns a transistor-level xschem schematic into the smallest SKY130 layout that still meets its specification. You draw the circuit with the kit's symbols and name its matched groups in a layout.toml. `doorstep size` reads the netlist that xschem writes and sizes every group with the layout equations of "Appendix A: Analog and Mixed-Signal Layout Rules" (folding, stacking on closed Euler trails, fold counts, areas). `doorstep draw` draws each cell with klayout.db from the project's own primitives. The machine's `signoff` command then runs the kit's DRC, LVS, parasitic extraction and the benches at every corner.
 
-The first design is a 1.2 V source-degenerated variable-gain amplifier (VGA). Its input pair, cascoded tail, degeneration resistors, loads and decoupling capacitors are drawn and signed off as cells; the rest of the block is listed in signoff/pending.
+The first design is a 1.2 V source-degenerated variable-gain amplifier (VGA). Its input pair, cascoded tail, degeneration resistors, loads and decoupling capacitors are drawn and signed off as cells. The degeneration switches and the gain decoder are netlisted and simulated but not drawn yet, and the rest of the block is listed in signoff/pending.
 
 ## Commands on a fresh machine
 
@@ -297,6 +297,10 @@ Build products go under build/ and are never committed.
 | test stacks and case cells | build/stacks/CASE/, build/signoff/stacks/report.json | `make signoff-stacks` |
 | operating points | a table on the terminal | `benches/vga/op_cells.sh` |
 | resistor values | each branch half and load in the schematic, sized and extracted netlists | `build/venv/bin/python benches/vga/resistor_values.py` (after `signoff extract signoff/vga.toml vga_degeneration vga_loads`) |
+| switch resistance | each degeneration branch and its switch at the corners, `share_pct_k` | `benches/vga/corners.sh switch_ron` |
+| decoder | the decoder lines and the switches at every code and corner, `decoder_errors`, `switch_errors` | `benches/vga/corners.sh decoder` |
+| gain steps | gain at every code through the decoder and switches, with ideal PMOS sources and loop, `step_db_k` | `benches/vga/corners.sh gain_steps` |
+| branch totals | the degeneration totals for 3.0 dB steps at tt, and the steps they give at ss and ff | `build/venv/bin/python benches/vga/solve_branches.py` |
 | MiM values | each capacitor of vga_mim against ngspice with the kit's model at tt | `build/venv/bin/python -m pytest -m ngspice tests/test_mim.py` |
 
 The sized netlist build/vga/vga.spice is the LVS reference and the netlist of the schematic benches. It is written from the xschem connectivity and the sizing result, never from the drawn shapes, so a drawing error shows up in LVS. Every dummy gate is written in it as a shorted device with its own diffusion, so the schematic benches see the whole junction area of every node, and LVS compares those devices with the drawn dummies.
