@@ -118,7 +118,7 @@ def main():
         previous = needed
     totals = [round(total) for total in totals]
     print("\nbranch totals (ohm at tt), base first")
-    print(f"{'branch':6} {'before':>8} {'after':>8} {'switch share at tt (%)':>23}")
+    print(f"{'branch':6} {'present':>8} {'solved':>8} {'switch share at tt (%)':>23}")
     for k in range(8):
         print(f"{k:<6} {BRANCHES[k]:8} {totals[k]:8} {100 * share[k]:23.2f}")
 
@@ -128,8 +128,8 @@ def main():
     for k, resistance in enumerate(degeneration(totals, scale, share)):
         print(f"{k:<4} {resistance:10.1f} {hand_gain(op, resistance):10.2f} {curve.gain(resistance):10.2f}")
 
-    table("before, predicted from the sweeps", BRANCHES, corners)
-    table("after, predicted from the sweeps", totals, corners)
+    table("present totals, predicted from the sweeps", BRANCHES, corners)
+    table("solved totals, predicted from the sweeps", totals, corners)
     print(f"\nBRANCHES = {tuple(totals)}")
 
 
