@@ -4,6 +4,9 @@ PYTHON ?= build/venv/bin/python
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS = vga_pair vga_tail vga_degeneration vga_loads vga_mim
 NETLISTS = $(CELLS:%=build/vga/%.xschem.spice)
+# Cells proved at schematic level only, not sized or drawn yet
+SCHEMATIC_CELLS = vga_sources vga_cmfb vga_bias
+SCHEMATIC_NETLISTS = $(SCHEMATIC_CELLS:%=build/vga/%.xschem.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 SOURCES = $(wildcard doorstep/*.py)
 STACK_CASES = test_stacks trails random_accepted xschem_cells xschem_testbenches
@@ -13,12 +16,12 @@ STACK_DRAWN = $(STACK_CASES:%=build/stacks/%/drawn)
 .DELETE_ON_ERROR:
 .PRECIOUS: build/stacks/%/sizing.json
 
-all: $(LAYOUTS)
+all: $(LAYOUTS) $(SCHEMATIC_NETLISTS)
 
 setup:
 	bash .ci/setup
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(SCHEMATIC_NETLISTS)
 
 # xschem in batch needs $HOME/.xschem, and exits 0 even when it writes nothing
 build/vga/%.xschem.spice: design/vga/%.sch
