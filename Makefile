@@ -3,6 +3,7 @@
 PYTHON ?= build/venv/bin/python
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS = vga_pair vga_tail vga_degeneration vga_loads vga_mim
+# Cells proved at schematic level only, not sized or drawn yet
 SCHEMATIC_CELLS = vga_sources vga_cmfb vga_bias vga_switches vga_decoder
 NETLISTS = $(CELLS:%=build/vga/%.xschem.spice) $(SCHEMATIC_CELLS:%=build/vga/%.xschem.spice) build/vga/vga.xschem.spice
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
