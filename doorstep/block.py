@@ -54,9 +54,30 @@ def subcircuits(path):
             found[current.name.lower()] = current
             current = None
         elif words and not head.startswith("*"):
-            current.cards.append((number, words))
+            current.cards.append((number, tokens(line)))
     if current is not None:
         raise BlockError(f"{path}:{current.line}: .subckt {current.name} has no .ends")
+    return found
+
+
+def tokens(card):
+    """The words of a card, a quoted or braced value kept whole with its key."""
+    found, word, depth, quoted = [], "", 0, False
+    for char in card:
+        if char == "'" and depth == 0:
+            quoted = not quoted
+        elif char == "{" and not quoted:
+            depth += 1
+        elif char == "}" and not quoted:
+            depth -= 1
+        if char.isspace() and not quoted and depth == 0:
+            if word:
+                found.append(word)
+            word = ""
+        else:
+            word += char
+    if word:
+        found.append(word)
     return found
 
 

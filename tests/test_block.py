@@ -60,3 +60,9 @@ def test_missing_block_netlist_and_subcircuit_fail(tmp_path):
         block.read_block("amp", tmp_path / "none.spice", SIZED, "layout.toml:1")
     with pytest.raises(block.BlockError, match="holds no .subckt vga"):
         block.read_block("vga", GOOD, SIZED, "layout.toml:1")
+
+
+def test_quoted_values_are_one_word():
+    words = block.tokens("XM1 d g s b sky130_fd_pr__nfet_01v8_lvt ad='int((nf+1)/2) * W/nf * 0.29' l={L * 2} m=1")
+    assert words == ["XM1", "d", "g", "s", "b", "sky130_fd_pr__nfet_01v8_lvt", "ad='int((nf+1)/2) * W/nf * 0.29'",
+                     "l={L * 2}", "m=1"]

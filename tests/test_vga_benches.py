@@ -12,8 +12,12 @@ MOCK = Path("tests/cases/benches/mock_vga.spice").resolve()
 
 
 def run_deck(name, tmp_path, code, extra="", vdd=1.2):
-    """Run a bench deck on the stand-in block and return (exit code, {figure: value}, log)."""
-    text = (BENCHES / f"{name}.sp").read_text().replace("{code}", str(code)).replace("{vdd}", str(vdd))
+    """Run a bench deck on the stand-in block, with the code and vdd parameters that signoff defines, and return
+    (exit code, {figure: value}, log)."""
+    text = (BENCHES / f"{name}.sp").read_text()
+    lines = text.splitlines()
+    lines.insert(1, f".param code={code} vdd={vdd}")
+    text = "\n".join(lines) + "\n"
     text = text.replace("\nxdut ", f"\n.include {MOCK}\n{extra}\nxdut ", 1)
     deck = tmp_path / f"{name}.sp"
     deck.write_text(text)

@@ -1,17 +1,17 @@
 VGA small-signal gain, bandwidth, supply current and operating point
 
-* gain word from the code
-.param code={code} level={vdd}
-.param bit2='floor(code/4)' bit1='floor(code/2)-2*floor(code/4)' bit0='code-2*floor(code/2)'
+* gain word from the code that the row gives
+.param word={code}
+.param bit2='floor(word/4)' bit1='floor(word/2)-2*floor(word/4)' bit0='word-2*floor(word/2)'
 .param vin_cm=1.05
 
 * supply, bias and gain word
 vdd vdd 0 {vdd}
 vss vss 0 0
 ibias 0 ibias 20u
-vg2 g2 0 {bit2*level}
-vg1 g1 0 {bit1*level}
-vg0 g0 0 {bit0*level}
+vg2 g2 0 {bit2*vdd}
+vg1 g1 0 {bit1*vdd}
+vg0 g0 0 {bit0*vdd}
 
 * differential input and load
 vinp inp 0 dc {vin_cm} ac 0.5

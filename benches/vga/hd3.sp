@@ -1,17 +1,17 @@
 VGA third harmonic at 200 mVpp differential output and 10 MHz
 
-* gain word of the code
-.param code={code} level={vdd}
-.param bit2='floor(code/4)' bit1='floor(code/2)-2*floor(code/4)' bit0='code-2*floor(code/2)'
+* gain word of the code that the row gives
+.param word={code}
+.param bit2='floor(word/4)' bit1='floor(word/2)-2*floor(word/4)' bit0='word-2*floor(word/2)'
 .param vin_cm=1.05 amplitude=0.01
 
 * supply, bias and gain word
 vdd vdd 0 {vdd}
 vss vss 0 0
 ibias 0 ibias 20u
-vg2 g2 0 {bit2*level}
-vg1 g1 0 {bit1*level}
-vg0 g0 0 {bit0*level}
+vg2 g2 0 {bit2*vdd}
+vg1 g1 0 {bit1*vdd}
+vg0 g0 0 {bit0*vdd}
 
 * differential input, its amplitude set from the gain at 10 MHz, and load
 vinp inp 0 dc {vin_cm} ac 0.5 sin({vin_cm} {amplitude} 10e6 0 0 0)
@@ -28,8 +28,9 @@ op
 let vcm_out_v = (v(outp) + v(outn)) / 2
 let vdiff_out_v = v(outp) - v(outn)
 echo "vcm_out_v = $&vcm_out_v"
+echo "vdiff_out_v = $&vdiff_out_v"
 if (vcm_out_v < 0.55) | (vcm_out_v > 0.9) | (abs(vdiff_out_v) > 0.2)
-  echo "hd3: operating point outside its window at code {code}"
+  echo "hd3: operating point outside its window"
   quit 1
 end
 

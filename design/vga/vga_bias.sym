@@ -1,29 +1,21 @@
-v {xschem version=3.4.7 file_version=1.2
-}
-G {}
+v {xschem version=3.4.7 file_version=1.2}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
+generator="design/vga/make_symbols.py"
 }
-V {}
-S {}
-E {}
-L 4 -60 -10 60 -10 {}
-L 4 -60 70 60 70 {}
-L 4 -60 -10 -60 70 {}
-L 4 60 -10 60 70 {}
-L 7 -80 10 -60 10 {}
-B 5 -82.5 7.5 -77.5 12.5 {name=ibias dir=in}
-T {ibias} -55 4 0 0 0.2 0.2 {}
-L 7 80 10 60 10 {}
-B 5 77.5 7.5 82.5 12.5 {name=vcas dir=out}
-T {vcas} 55 4 0 1 0.2 0.2 {}
-L 7 80 30 60 30 {}
-B 5 77.5 27.5 82.5 32.5 {name=vdd dir=inout}
-T {vdd} 55 24 0 1 0.2 0.2 {}
-L 7 80 50 60 50 {}
-B 5 77.5 47.5 82.5 52.5 {name=vss dir=inout}
-T {vss} 55 44 0 1 0.2 0.2 {}
-T {@symname} -55 80 0 0 0.25 0.25 {}
-T {@name} -55 -30 0 0 0.25 0.25 {}
-T {cascode bias} -55 95 0 0 0.15 0.15 {}
+T {@symname} -60 35 0 0 0.3 0.3 {}
+T {@name} 135 -55 0 0 0.2 0.2 {}
+P 4 5 130 -40 -130 -40 -130 30 130 30 130 -40 {}
+B 5 -152.5 -22.5 -147.5 -17.5 {name=ibias dir=in}
+L 4 -150 -20 -130 -20 {}
+T {ibias} -125 -24 0 0 0.2 0.2 {}
+B 5 147.5 -22.5 152.5 -17.5 {name=vcas dir=out}
+L 4 130 -20 150 -20 {}
+T {vcas} 125 -24 0 1 0.2 0.2 {}
+B 5 147.5 -2.5 152.5 2.5 {name=vdd dir=inout}
+L 7 130 0 150 0 {}
+T {vdd} 125 -4 0 1 0.2 0.2 {}
+B 5 147.5 17.5 152.5 22.5 {name=vss dir=inout}
+L 7 130 20 150 20 {}
+T {vss} 125 16 0 1 0.2 0.2 {}

@@ -1,41 +1,33 @@
-v {xschem version=3.4.7 file_version=1.2
-}
-G {}
+v {xschem version=3.4.7 file_version=1.2}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
+generator="design/vga/make_symbols.py"
 }
-V {}
-S {}
-E {}
-L 4 -60 -10 60 -10 {}
-L 4 -60 110 60 110 {}
-L 4 -60 -10 -60 110 {}
-L 4 60 -10 60 110 {}
-L 7 80 10 60 10 {}
-B 5 77.5 7.5 82.5 12.5 {name=outp dir=inout}
-T {outp} 55 4 0 1 0.2 0.2 {}
-L 7 80 30 60 30 {}
-B 5 77.5 27.5 82.5 32.5 {name=outn dir=inout}
-T {outn} 55 24 0 1 0.2 0.2 {}
-L 7 -80 10 -60 10 {}
-B 5 -82.5 7.5 -77.5 12.5 {name=inp dir=in}
-T {inp} -55 4 0 0 0.2 0.2 {}
-L 7 -80 30 -60 30 {}
-B 5 -82.5 27.5 -77.5 32.5 {name=inn dir=in}
-T {inn} -55 24 0 0 0.2 0.2 {}
-L 7 80 50 60 50 {}
-B 5 77.5 47.5 82.5 52.5 {name=vcmfb dir=out}
-T {vcmfb} 55 44 0 1 0.2 0.2 {}
-L 7 -80 50 -60 50 {}
-B 5 -82.5 47.5 -77.5 52.5 {name=ibias dir=in}
-T {ibias} -55 44 0 0 0.2 0.2 {}
-L 7 80 70 60 70 {}
-B 5 77.5 67.5 82.5 72.5 {name=vdd dir=inout}
-T {vdd} 55 64 0 1 0.2 0.2 {}
-L 7 80 90 60 90 {}
-B 5 77.5 87.5 82.5 92.5 {name=vss dir=inout}
-T {vss} 55 84 0 1 0.2 0.2 {}
-T {@symname} -55 120 0 0 0.25 0.25 {}
-T {@name} -55 -30 0 0 0.25 0.25 {}
-T {common-mode loop} -55 135 0 0 0.15 0.15 {}
+T {@symname} -60 55 0 0 0.3 0.3 {}
+T {@name} 135 -75 0 0 0.2 0.2 {}
+P 4 5 130 -60 -130 -60 -130 50 130 50 130 -60 {}
+B 5 147.5 -42.5 152.5 -37.5 {name=outp dir=inout}
+L 7 130 -40 150 -40 {}
+T {outp} 125 -44 0 1 0.2 0.2 {}
+B 5 147.5 -22.5 152.5 -17.5 {name=outn dir=inout}
+L 7 130 -20 150 -20 {}
+T {outn} 125 -24 0 1 0.2 0.2 {}
+B 5 -152.5 -42.5 -147.5 -37.5 {name=inp dir=in}
+L 4 -150 -40 -130 -40 {}
+T {inp} -125 -44 0 0 0.2 0.2 {}
+B 5 -152.5 -22.5 -147.5 -17.5 {name=inn dir=in}
+L 4 -150 -20 -130 -20 {}
+T {inn} -125 -24 0 0 0.2 0.2 {}
+B 5 147.5 -2.5 152.5 2.5 {name=vcmfb dir=out}
+L 4 130 0 150 0 {}
+T {vcmfb} 125 -4 0 1 0.2 0.2 {}
+B 5 -152.5 -2.5 -147.5 2.5 {name=ibias dir=in}
+L 4 -150 0 -130 0 {}
+T {ibias} -125 -4 0 0 0.2 0.2 {}
+B 5 147.5 17.5 152.5 22.5 {name=vdd dir=inout}
+L 7 130 20 150 20 {}
+T {vdd} 125 16 0 1 0.2 0.2 {}
+B 5 147.5 37.5 152.5 42.5 {name=vss dir=inout}
+L 7 130 40 150 40 {}
+T {vss} 125 36 0 1 0.2 0.2 {}
