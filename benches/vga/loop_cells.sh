@@ -71,9 +71,17 @@ run_one() {
     local log=$build/$name.$tag.log
     (cd "$build" && ngspice -b "$name.$tag.sp") >"$log" 2>&1 || { echo "ngspice failed on $name.$tag" >"$log.fail"; return; }
     grep -q "Compatibility modes selected: hs a" "$log" || echo "no kit init" >"$log.fail"
-    if grep -qiE "^error|singular|timestep too small|no convergence" "$log"; then
+    if grep -qiE "timestep too small|no convergence|simulation\(s\) aborted" "$log"; then
         echo "ngspice reported a problem" >"$log.fail"
     fi
+}
+
+# Count the messages that ngspice survives: singular matrices while gmin stepping
+# searches the operating point, and range errors of a model expression in a rejected time step
+survived() {
+    local kind=$1
+    shift
+    cat "$@" | grep -ciE "$kind" || true
 }
 
 # Queue runs, at most two at a time
@@ -142,6 +150,16 @@ done
 for run in "${pending[@]}"; do
     case $run in loop_op.* | loop_gain.* | loop_hd3.*) check_window "$build/$run.log" ;; esac
 done
+
+# The operating point must be the state that the start-up transient reaches
+for corner in "${corners[@]}"; do
+    error=$(figure "$build/loop_startup.$corner.code0.log" final_error_mv) || fail "loop_startup.$corner lacks final_error_mv"
+    awk -v e="$error" 'BEGIN { exit !(e < 5 && e > -5) }' \
+        || fail "loop_startup.$corner.code0: the start-up ends $error mV away from the operating point"
+done
+logs=()
+for run in "${pending[@]}"; do logs+=("$build/$run.log"); done
+echo "runs: ${#pending[@]}, singular-matrix warnings in operating-point searches: $(survived "singular matrix" "${logs[@]}"), range errors of model expressions: $(survived "out of range" "${logs[@]}")"
 
 # operating point table
 echo
