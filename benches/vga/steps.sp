@@ -21,8 +21,8 @@ cload outp outn 100f
 xdut inp inn outp outn g2 g1 g0 ibias vdd vss vga
 
 * Newton's first try can land on a state with the outputs beyond the rails, so the
-* operating point is searched by source stepping from the start.
-.option noopiter gminsteps=0
+* operating point is searched by gmin stepping from the start (see doc/vga_design.rst).
+.option noopiter gmin=1e-14
 
 .control
 set num_threads=1
