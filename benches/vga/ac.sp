@@ -20,8 +20,9 @@ cload outp outn 100f
 
 xdut inp inn outp outn g2 g1 g0 ibias vdd vss vga
 
-* Newton's first try can land on a state with the outputs beyond the rails, so the
-* operating point is searched by gmin stepping from the start (see doc/vga_design.rst).
+* Newton's first try, and gmin stepping to 1e-15 S, can land on a state with the outputs
+* beyond the rails, so the search starts with gmin stepping and keeps gmin at 1e-14 S.
+* The window check fails any run that lands elsewhere.
 .option noopiter gmin=1e-14
 
 .control
