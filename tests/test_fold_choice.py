@@ -46,13 +46,16 @@ def design_plan():
     (Path.home() / ".xschem").mkdir(exist_ok=True)
     NETLISTS.mkdir(parents=True, exist_ok=True)
     rcfile = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.tech/xschem/xschemrc"
-    for cell in [table["name"] for table in tomllib.loads(text)["cell"]]:
+    data = tomllib.loads(text)
+    names = [table["name"] for table in data["cell"]] + [table["name"] for table in data.get("block", [])]
+    for cell in names:
         target = NETLISTS / f"{cell}.xschem.spice"
         target.unlink(missing_ok=True)
         print(f"netlisting design/vga/{cell}.sch into {target}")
+        # Run xschem in design/vga, where a block finds its cells' symbols
         subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile), "--tcl",
-                        "set top_is_subckt 1; set undo_type memory", "-o", str(NETLISTS), "-N", target.name,
-                        f"design/vga/{cell}.sch"], check=True, capture_output=True)
+                        "set top_is_subckt 1; set undo_type memory", "-o", str(NETLISTS.resolve()), "-N",
+                        target.name, f"{cell}.sch"], check=True, capture_output=True, cwd="design/vga")
 
     # Read a copy of layout.toml beside the new netlists, since its paths are read from its own folder
     copy = NETLISTS / "layout.toml"

@@ -20,10 +20,12 @@ cload outp outn 100f
 
 xdut inp inn outp outn g2 g1 g0 ibias vdd vss vga
 
-* Newton's first try, and gmin stepping to 1e-15 S, can land on a state with the outputs
-* beyond the rails, so the search starts with gmin stepping and keeps gmin at 1e-14 S.
-* The window check fails any run that lands elsewhere.
-.option noopiter gmin=1e-14
+* The kit's res_xhigh_po turns negative past about 90 V across a strip, so the DC solver
+* can settle with nodes far beyond the rails. The search starts from the state that the
+* start-up transient reaches at tt, and the window check fails any run that lands elsewhere.
+.nodeset v(outp)=0.67 v(outn)=0.67 v(xdut.s1)=0.37 v(xdut.s2)=0.37 v(xdut.vcas)=0.72 v(xdut.vcmfb)=0.48
+.nodeset v(xdut.xcmfb.sense)=0.84 v(xdut.xcmfb.vref)=0.84 v(xdut.xcmfb.rs)=0.35 v(xdut.xcmfb.tc)=0.27
+.nodeset v(xdut.xcmfb.da)=0.46 v(xdut.xcmfb.sp)=0.75 v(xdut.xcmfb.sn)=0.75 v(xdut.xcmfb.lift)=1.02
 
 .control
 set num_threads=1
