@@ -283,6 +283,21 @@ The drawing widens a net's met2 tracks to the larger of the rule width and the f
 
 signoff/vga.toml runs it as the bench wires on every cell, with the row wires at 0, and plants the fault narrow_trunks (tests/faults/narrow_trunks.patch), which draws every met2 track at its rule width. `build/venv/bin/python benches/vga/wire_table.py` prints the table of every current-carrying net of the VGA cells that doc/vga_cells.rst holds. The test stacks and case cells of signoff/stacks.toml have no operating-point bench, so their wires are drawn at rule widths and not checked (signoff/pending).
 
+## Benches of the VGA
+
+The binding rows of the specification are measured on the block vga by plain ngspice decks in benches/vga/, which signoff runs at tt, ss and ff (with their supplies, temperatures and passive corners) for each code that a row names. Until the block is drawn, each row's item ROW/schematic holds the sized netlist's block to it. Each deck drives the block as the port table gives it: 1.05 V input common mode, 20 uA into ibias, 100 fF between the outputs and the gain word from the row's code on g2, g1 and g0.
+
+| bench | deck | prints |
+|---|---|---|
+| ac | ac.sp | gain_db at 1 MHz, bw_mhz (-3 dB), idd_ma (vdd plus the 20 uA reference), vcm_out_v, tail_v (s1) |
+| steps | steps.sp | step_db, the gain at the code less the gain at the code below it |
+| hd3 | hd3.sp | hd3_dbc at 200 mVpp differential output and 10 MHz, the input set from the gain at 10 MHz; vout_pp, vcm_out_v |
+| codes | codes.sp | decoder_errors and switch_errors over all eight codes, the least and most gate drive of the switches |
+
+Every deck checks its operating point before it measures: the output common mode must lie between 0.55 and 0.9 V and the differential output under 0.2 V at zero input, and a run that lands elsewhere prints the reason and exits with an error, so it gives no figure. The kit's res_xhigh_po grows a negative resistance past about 90 V across a strip, so the DC solver can settle on states with nodes far beyond the rails. The decks therefore start the search with a `.nodeset` at the state that the start-up transient reaches at tt, on the outputs, the source nodes, vcas, vcmfb and the nodes of the common-mode loop. HD3 is the ratio of the third to the first Fourier coefficient of the differential output over two settled periods (100 to 300 ns at a 0.5 ns step), computed in the deck.
+
+signoff/vga.toml adds the project's own rows: hd3_mismatch (HD3 at code 0 in each of 40 mismatch samples at ss and at ff) and decoder and switches at 0. benches/vga/crossings.toml holds the crossings that are run once outside CI (ss at -40 C and 1.14 V, ff at 85 C and 1.14 V, and tt with high and with low resistors and capacitors), with `signoff sim benches/vga/crossings.toml BENCH --schematic --corner NAME`.
+
 ## Layout of the repository
 
 | folder | contents |
@@ -317,6 +332,7 @@ Build products go under build/ and are never committed.
 | decoder | the decoder lines and the switches at every code and corner, `decoder_errors`, `switch_errors` | `benches/vga/corners.sh decoder` |
 | gain steps | gain at every code through the decoder and switches, with ideal PMOS sources and loop, `step_db_k` | `benches/vga/corners.sh gain_steps` |
 | branch totals | the degeneration totals for 3.0 dB steps at tt, and the steps they give at ss and ff | `build/venv/bin/python benches/vga/solve_branches.py` |
+| binding rows on the schematic | every row at tt, ss and ff, hd3 under mismatch | `signoff sim signoff/vga.toml ac --schematic` (and steps, hd3, codes) |
 | MiM values | each capacitor of vga_mim against ngspice with the kit's model at tt | `build/venv/bin/python -m pytest -m ngspice tests/test_mim.py` |
 
 The sized netlist build/vga/vga.spice is the LVS reference and the netlist of the schematic benches. It is written from the xschem connectivity and the sizing result, never from the drawn shapes, so a drawing error shows up in LVS. Every dummy gate is written in it as a shorted device with its own diffusion, so the schematic benches see the whole junction area of every node, and LVS compares those devices with the drawn dummies.
