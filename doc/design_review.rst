@@ -32,21 +32,25 @@ Review of the plan
      - r_t from ``benches/vga/op_cells.sh``: 66.0 kOhm at ss, 109.6 kOhm at
        tt, 148.5 kOhm at ff, and 67.5 kOhm at the ss, -40 C crossing run by
        hand ("VGA cells", Operating point and Crossings).
-       spec:gain_step at code 1 waits for the assembled VGA
-       (``vga:spec:gain_step``), the crossings of the VGA for
-       ``plan:run:crossings``.
+       On the schematic block, the steps bench gives 2.835 to 3.114 dB at
+       tt, ss and ff (gain_step/schematic of ``signoff run
+       signoff/vga.toml``) and 2.817 to 3.250 dB at the crossings ("VGA
+       design", Crossings).
    * - R2
      - R_out without the PMOS r_o gives 7.9 dB at code 7 with a 0.35 um
        PMOS source.
      - high
      - PMOS source at least 1 um long, R_out with the kit's g_ds.
-     - The PMOS sources are not drawn yet (``plan:cell:vga_sources``);
-       spec:gain_max waits for the VGA (``vga:spec:gain_max``).
+     - gain_max/schematic: 14.21 dB at ss, 13.72 dB at the ff, 85 C,
+       1.14 V crossing, with the 192 um / 1 um PMOS sources of vga_sources
+       ("VGA design", Binding rows on the schematic).
    * - R3
      - Output node budgeted at half its capacitance leaves 155 MHz at ff.
      - high
      - About 300 fF per side, bandwidth budgeted at ff and -40 C.
-     - spec:bandwidth at ff (``vga:spec:bandwidth``).
+     - bandwidth/schematic: 168.1 MHz at ss, 209.7 MHz at ff, 162.5 MHz at
+       the ss, -40 C crossing, before the block's wiring
+       (``vga:spec:bandwidth`` for the layout).
    * - R4
      - At 0.85 V input common mode the tail node falls to 0.11 V at ss and
        -40 C and the sinks leave saturation.
@@ -54,7 +58,8 @@ Review of the plan
      - 1.025 V input common mode, tail node of at least 0.28 V.
      - Tail node from ``benches/vga/op_cells.sh``: 0.343 V at ff, 0.344 V
        at ss, 0.348 V at tt, and 0.297 V at the ss, -40 C crossing run by
-       hand. The crossings of the VGA wait for ``plan:run:crossings``.
+       hand. On the schematic block the ac bench prints the tail node:
+       0.362 to 0.367 V at tt, ss and ff.
    * - R5
      - One strip unit over the whole degeneration array needs about 194
        strips and 15,600 um2.
@@ -114,19 +119,22 @@ Review of the plan
        85 C.
      - high
      - 1.025 V input common mode, cascode bias that tracks the corners.
-     - spec:hd3 at code 0 (``vga:spec:hd3``) and ``plan:run:crossings``.
+     - hd3/schematic: -45.8 dBc at ss, code 0, the worst code and corner;
+       -46.2 dBc at the ff, 85 C, 1.14 V crossing.
    * - A1
      - 100 fF between the outputs counted as 100 fF per side.
      - high
      - 200 fF per side plus devices, the ac bench loads between outp and
        outn.
-     - spec:bandwidth (``vga:spec:bandwidth``).
+     - The ac deck loads 100 fF between outp and outn;
+       bandwidth/schematic.
    * - A2
      - Loads carrying the whole tail current drop more than the supply.
      - high
      - PMOS sources carry about three quarters of the tail current, the ac
        bench prints vcm_out_v.
-     - The ac bench waits for the assembled VGA (``vga:spec:gain_max``).
+     - vcm_out_v of the ac bench: 0.665 V at tt, 0.622 V at ss, 0.704 V at
+       ff.
    * - A3
      - The VGA's stacks all have dummies, so swapped_constants changes no
        prediction there.
@@ -150,7 +158,9 @@ Review of the plan
      - Three binary switches give steps from 6 dB down to under 1 dB.
      - high
      - A 3-to-7 thermometer decoder and seven branches.
-     - The decoder is not drawn yet (``plan:cell:vga_decoder``).
+     - gain_step/schematic at every code, and the rows decoder and switches
+       of the codes bench (0 errors at tt, ss and ff). The decoder is not
+       drawn yet (``plan:cell:vga_decoder``).
    * - A7
      - A floating dummy gate, or a dummy whose outer diffusion has its own
        net, is an extra device in LVS.
@@ -1717,6 +1727,107 @@ VGA cells, except J5, which is reasoned only.
        one's end region, so only lvs sees the merged diffusion.
      - The fault merged_trail of ``signoff run signoff/vga.toml`` (lvs:
        "the ports inp and s1 are shorted").
+
+The VGA at schematic level
+--------------------------
+
+Rows H1 to H10 are the plan's findings on the block at schematic level, and
+rows G1 to G4 were found while the block and its benches were built, by
+running ``signoff sim`` and ``signoff run`` on the sized netlist's block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H1
+     - An open-loop PMOS reference moves the output common mode by more than
+       100 mV over the corners.
+     - high
+     - vga_cmfb senses the real outputs and sets vcmfb.
+     - vcm_out_v of the ac bench at tt, ss and ff and the crossings
+       (0.585 to 0.704 V, "VGA design").
+   * - H2
+     - A replica loop spreads the output common mode by a sigma of 42 mV
+       under mismatch, and HD3 fails.
+     - high
+     - Sense resistors of 9 R_L on the real outputs.
+     - hd3_mismatch/schematic: sigma 8.3 mV at ss and 7.8 mV at ff, 80 of
+       80 samples under -40 dBc.
+   * - H5
+     - HD3 at code 0 under mismatch fails at ss in 8 of 20 replica-loop
+       samples.
+     - high
+     - The project's row hd3_mismatch at ss and ff with 40 samples each.
+     - hd3_mismatch/schematic: worst -41.0 dBc at ss, sample 5; -41.7 dBc
+       worst at ff, 85 C, 1.14 V, run once outside CI. The margin at ss is
+       1.0 dB.
+   * - H6
+     - A fixed output common mode target fails HD3 at ss or at ff, 85 C.
+     - high
+     - The loop's target tracks the copy of the pair's source node.
+     - hd3/schematic at every code and corner, and the crossings.
+   * - H7
+     - A 1 us hd3 transient at a 0.1 ns step takes 44 s a run.
+     - medium
+     - 300 ns at a 0.5 ns step, two settled periods measured.
+     - ``.ci/run`` prints the number of ngspice runs and the CI time.
+   * - H8
+     - The block was estimated at 5,000 um2.
+     - medium
+     - Cells sized by the sizer and estimated from their footprints.
+     - ``vga:spec:area`` waits for the assembled block.
+   * - H9
+     - A false operating point (outputs 1.38 V apart) gave -15.9 dBc.
+     - high
+     - Every deck checks the output common mode and the differential output
+       before it measures, and fails the run that lands elsewhere.
+     - ``tests/test_vga_benches.py::test_wrong_nodeset_fails_the_run`` on
+       a stand-in block with a false state.
+   * - H10
+     - The copy of the pair rectifies the input at code 0 and moves the
+       reference.
+     - high
+     - A 20 um / 10 um MOS capacitor on vref.
+     - hd3/schematic at code 0: -45.8 dBc at ss.
+   * - G1
+     - Newton's first try at tt, code 0 settled with the outputs 2.23 V
+       apart and the tail node at -0.24 V, and gmin stepping at 1e-15 and
+       1e-13 S gave false states in one mismatch sample each. The kit's
+       res_xhigh_po turns negative past about 90 V across a strip.
+     - high
+     - Every deck starts from a ``.nodeset`` at the start-up state of tt.
+     - Every row of ``signoff run signoff/vga.toml`` ran at every corner and
+       sample.
+   * - G2
+     - At the ss, -40 C, 1.14 V crossing, 2 of 40 mismatch samples still
+       settle in false states from that ``.nodeset``. Leaving vcmfb out of
+       it finds them, but lets gmin stepping overflow the resistor model at
+       ff, codes 1 and 2 (an ngspice error, which voids the run).
+     - medium
+     - None yet. The window check fails both runs, so no false figure is
+       reported; the crossing is not part of the mismatch row.
+     - "VGA design", Crossings.
+   * - G3
+     - signoff hands a deck ``code`` and ``vdd`` as parameters, so a deck
+       that writes ``.param code={code}`` defines code by itself and the
+       gain word went wrong, and the control block cannot read either.
+     - medium
+     - The decks take the gain word from ``{code}`` through ``.param
+       word`` and read the code and supply back from the node voltages.
+     - ``tests/test_vga_benches.py`` runs the decks with the parameters
+       signoff defines; the steps rows met at every code.
+   * - G4
+     - The bandwidth at code 0 lies past 3 GHz, so the ac deck's measure
+       failed there and voided the run that also carries the supply
+       current.
+     - medium
+     - The ac sweep runs to 100 GHz (7.2 to 8.1 GHz at code 0).
+     - supply_current/schematic at codes 0 and 7.
 
 Review of the wire rule
 -----------------------

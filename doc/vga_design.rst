@@ -1421,3 +1421,150 @@ term changes with R_out, and the steps must be checked again on the
 assembled VGA. The switches and the decoder are not drawn, so no wiring is
 included. No mismatch samples were run, and HD3 and the supply current were
 not simulated in this work.
+
+Binding rows on the schematic
+-----------------------------
+
+The block vga is the sized netlist's ``.subckt vga``: the signed-off cells
+with their sized devices, and vga_sources, vga_cmfb, vga_bias, vga_switches
+and vga_decoder with their schematic values. ``signoff run
+signoff/vga.toml`` runs the ac, steps, hd3 and codes benches on it at the
+three corners of the specification, and holds each binding row's item
+ROW/schematic to it until the block is drawn. The figures below are from
+that run at commit ba6628f, which met every schematic item (the layout items
+wait for the assembled block and stand in signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss
+     - ff
+     - worst margin
+   * - gain at code 7 (dB)
+     - at least 12
+     - 15.21
+     - 14.21
+     - 15.92
+     - 2.21 dB at ss
+   * - gain steps (dB)
+     - 2.6 to 3.4
+     - 2.928 to 3.053
+     - 2.835 to 2.953
+     - 2.974 to 3.114
+     - 0.235 dB at ss, code 1
+   * - bandwidth at code 7 (MHz)
+     - at least 150
+     - 183.4
+     - 168.1
+     - 209.7
+     - 18.1 MHz (12.1 %) at ss
+   * - supply current (mA)
+     - at most 1.5
+     - 1.041
+     - 1.042
+     - 1.039
+     - 0.458 mA at ss
+   * - HD3, worst code (dBc)
+     - at most -40
+     - -56.5
+     - -45.8 (code 0)
+     - -61.8
+     - 5.8 dB at ss, code 0
+   * - HD3 at code 0, 40 mismatch samples (dBc)
+     - at most -40
+     -
+     - -47.6 to -41.0
+     - -65.3 to -57.8
+     - 1.0 dB at ss, sample 5
+   * - decoder and switch errors
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+
+The output common mode is 0.665 V at tt, 0.622 V at ss and 0.704 V at ff,
+and the tail node 0.367, 0.362 and 0.364 V. Under mismatch the output common
+mode spreads with a sigma of 8.3 mV at ss (0.600 to 0.633 V) and 7.8 mV at ff
+(0.683 to 0.714 V), and the differential output at zero input stays within
+-25 to +35 mV.
+
+HD3 is taken in the hd3 deck as the ratio of the third to the first Fourier
+coefficient of the differential output over two settled periods. The same
+waveform at ss, code 0 gave -45.83 dBc in the deck and -45.89 dBc from
+ngspice's own ``fourier`` command (harmonic 3 at 0.50380 mV against
+99.225 mV), run once by hand on the deck of that run. On a stand-in block
+with a known cubic term the deck agrees with the hand figure and with
+``fourier`` within 0.5 dB (``tests/test_vga_benches.py``).
+
+Operating point
+~~~~~~~~~~~~~~~
+
+The kit's res_xhigh_po model grows its resistance with the voltage across a
+strip and turns negative past about 90 V, so the DC solver can settle on
+states with nodes far beyond the rails. Newton's first try at tt, code 0 gave
+the outputs 2.23 V apart with the tail node at -0.24 V, and gmin stepping
+down to 1e-15 S or 1e-13 S gave such states in one of 80 mismatch samples.
+Every deck therefore starts its search from a ``.nodeset`` at the state that
+the start-up transient reaches at tt (the outputs, the source nodes, vcas,
+vcmfb and the nodes of the common-mode loop), and checks the operating point
+it finds before it measures: a run whose output common mode lies outside
+0.55 to 0.9 V, or whose differential output exceeds 0.2 V at zero input,
+exits with an error and gives no figure. A test plants a wrong ``.nodeset``
+on a stand-in block with a false state and sees every bench fail.
+
+Crossings
+~~~~~~~~~
+
+The ac, steps and hd3 benches were run once outside CI at the crossings of
+``benches/vga/crossings.toml`` with ``signoff sim benches/vga/crossings.toml
+BENCH --schematic --corner NAME``, at commit ba6628f.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - gain at code 7 (dB)
+     - steps (dB)
+     - bandwidth (MHz)
+     - supply (mA)
+     - HD3, worst code (dBc)
+   * - ss, -40 C, 1.14 V, high R and C
+     - 15.59
+     - 2.840 to 3.250
+     - 162.5
+     - 1.041
+     - -51.1
+   * - ff, 85 C, 1.14 V, low R and C
+     - 13.72
+     - 2.817 to 2.943
+     - 228.7
+     - 1.039
+     - -46.2
+   * - tt, high R and C
+     - 15.25
+     - 2.910 to 3.130
+     - 164.7
+     - 1.041
+     - -55.5
+   * - tt, low R and C
+     - 15.10
+     - 2.945 to 2.969
+     - 208.2
+     - 1.041
+     - -57.8
+
+Every crossing meets every row. HD3 at code 0 with 40 mismatch samples at
+ff, 85 C, 1.14 V ranged from -49.2 to -41.7 dBc, every sample met, with the
+output common mode at 0.657 to 0.687 V. The same mismatch run at the tt
+crossings met in every sample (worst -53.4 and -55.4 dBc). At ss, -40 C,
+1.14 V, 2 of 40 samples settled in false states (the output common mode at
+-0.36 V in one, the outputs 2.0 V apart in the other), which the window check
+failed, so that run gave no figure. A trial of the decks without vcmfb in the
+``.nodeset`` found the working state of both samples and met in all 40
+(worst -47.7 dBc), but let gmin stepping overflow the resistor model's
+expression at ff, codes 1 and 2. The ``.nodeset`` stays as it is, and the two
+samples are listed in the design review.
