@@ -2,7 +2,7 @@
 
 doorstep turns a transistor-level xschem schematic into the smallest SKY130 layout that still meets its specification. You draw the circuit with the kit's symbols and name its matched groups in a layout.toml. `doorstep size` reads the netlist that xschem writes and sizes every group with the layout equations of "Appendix A: Analog and Mixed-Signal Layout Rules" (folding, stacking on closed Euler trails, fold counts, areas). `doorstep draw` draws each cell with klayout.db from the project's own primitives. The machine's `signoff` command then runs the kit's DRC, LVS, parasitic extraction and the benches at every corner.
 
-The first design is a 1.2 V source-degenerated variable-gain amplifier (VGA). Its input pair, cascoded tail, degeneration resistors, loads and decoupling capacitors are drawn and signed off as cells; the rest of the block is listed in signoff/pending.
+The first design is a 1.2 V source-degenerated variable-gain amplifier (VGA). Its input pair, cascoded tail, degeneration resistors, loads and decoupling capacitors are drawn and signed off as cells. The degeneration switches and the gain decoder are netlisted and simulated but not drawn yet, and the rest of the block is listed in signoff/pending.
 
 ## Commands on a fresh machine
 
@@ -96,6 +96,7 @@ layout.toml names the cells, their rows and the matched groups. Every path in it
 | kit | the process kit, `"sky130"` |
 | design | the name of the sized netlist, DESIGN.spice (default: the name of the folder of layout.toml) |
 | currents | the `[currents]` table of the operating point that sizes the wires |
+| block | a `[[block]]` table for each block of cells |
 
 Each cell has a `[[cell]]` table.
 
@@ -112,6 +113,13 @@ The `[currents]` table names the bench whose operating point gives the branch cu
 |---|---|
 | bench | a plain ngspice op deck that biases the cells, read from the folder of layout.toml |
 | corners | the corners of the operating point, from tt, ss and ff (default all three) |
+
+A block instantiates cells in its own xschem schematic, and its `[[block]]` table names the netlist that xschem writes for it (see "Blocks").
+
+| key of a block | meaning |
+|---|---|
+| name | the block, which is the `.subckt` of this name in the netlist |
+| netlist | the hierarchical netlist that xschem writes for the block's schematic, read from the folder of layout.toml |
 
 Each matched group has a `[[group]]` table. A device in no group is sized alone and named in a row by its name in the netlist (M5 for XM5).
 
@@ -134,6 +142,12 @@ Each matched group has a `[[group]]` table. A device in no group is sized alone 
 The letters of a pattern must name exactly the group's devices, and every device must have its centroid at the same place, so AB, AABB and ABAB are refused and ABBA, ABBAABBA and ABCCBA are taken. The units are drawn in the written order where the stack can hold it. Otherwise `doorstep size` prints a note with the drawn order and the reason. The usual reasons are that the order is no trail of the group's nets, that it would give one device's drain more diffusion than its twin's, or that a unit of more than two fingers is interleaved with the others two fingers at a time.
 
 Every device is drawn at L = 0.35 um or longer, the project's least length for every MOS.
+
+## Blocks
+
+A block is drawn from its cells, and its schematic instantiates their symbols, so xschem writes its netlist with the block's `.subckt` first and a `.subckt` for every cell below it. `doorstep size` writes the block into the sized netlist after the cells: one X line for each instance, with the cell's sized `.subckt`. A cell of the block that layout.toml does not size yet is taken with its schematic values from the block's netlist, and `doorstep size` prints a note naming it. The block itself holds only instances of cells, so a device, a kit device or a dot card at its top level is refused with its line, and so is an instance whose pins differ from its cell's ports or a sized cell whose ports the schematic gives in another order.
+
+The VGA's block schematic design/vga/vga.sch is written by design/vga/make_vga.py from the cells' symbols, one instance of each cell with a net label on every pin, so every net of the block has the name of the cell ports on it. The symbols are written by design/vga/make_symbols.py from each cell's schematic and netlist, with the pins in the order of the cell's `.subckt` line, inputs on the left. xschem must run in design/vga so that it finds them.
 
 ## Groups and stacks
 
@@ -269,6 +283,21 @@ The drawing widens a net's met2 tracks to the larger of the rule width and the f
 
 signoff/vga.toml runs it as the bench wires on every cell, with the row wires at 0, and plants the fault narrow_trunks (tests/faults/narrow_trunks.patch), which draws every met2 track at its rule width. `build/venv/bin/python benches/vga/wire_table.py` prints the table of every current-carrying net of the VGA cells that doc/vga_cells.rst holds. The test stacks and case cells are checked too. signoff/stacks.toml runs the same check as its bench wires on every cell it signs off, with the row wires at 0. Each layout file of those cases names a deck of benches/stacks/ (op_trails.sp for trails.toml), which biases every signed-off cell from 1.8 V as its circuit would be biased, for example a mirror from a current source into its diode or a pair from a tail source with its gates at a common mode. The chains carry 0.5 mA a side, about the current of the VGA's input pair, so their tracks and via1 rows are wider than the rule widths. The Makefile sizes a case again when its deck changes.
 
+## Benches of the VGA
+
+The binding rows of the specification are measured on the block vga by plain ngspice decks in benches/vga/, which signoff runs at tt, ss and ff (with their supplies, temperatures and passive corners) for each code that a row names. Until the block is drawn, each row's item ROW/schematic holds the sized netlist's block to it. Each deck drives the block as the port table gives it: 1.05 V input common mode, 20 uA into ibias, 100 fF between the outputs and the gain word from the row's code on g2, g1 and g0.
+
+| bench | deck | prints |
+|---|---|---|
+| ac | ac.sp | gain_db at 1 MHz, bw_mhz (-3 dB), idd_ma (vdd plus the 20 uA reference), vcm_out_v, tail_v (s1) |
+| steps | steps.sp | step_db, the gain at the code less the gain at the code below it |
+| hd3 | hd3.sp | hd3_dbc at 200 mVpp differential output and 10 MHz, the input set from the gain at 10 MHz; vout_pp, vcm_out_v |
+| codes | codes.sp | decoder_errors and switch_errors over all eight codes, the least and most gate drive of the switches |
+
+Every deck checks its operating point before it measures: the output common mode must lie between 0.55 and 0.9 V and the differential output under 0.2 V at zero input, and a run that lands elsewhere prints the reason and exits with an error, so it gives no figure. The kit's res_xhigh_po grows a negative resistance past about 90 V across a strip, so the DC solver can settle on states with nodes far beyond the rails. The decks therefore start the search with a `.nodeset` at the state that the start-up transient reaches at tt, on the outputs, the source nodes, vcas, vcmfb and the nodes of the common-mode loop. HD3 is the ratio of the third to the first Fourier coefficient of the differential output over two settled periods (100 to 300 ns at a 0.5 ns step), computed in the deck.
+
+signoff/vga.toml adds the project's own rows: hd3_mismatch (HD3 at code 0 in each of 40 mismatch samples at ss and at ff) and decoder and switches at 0. benches/vga/crossings.toml holds the crossings that are run once outside CI (ss at -40 C and 1.14 V, ff at 85 C and 1.14 V, and tt with high and with low resistors and capacitors), with `signoff sim benches/vga/crossings.toml BENCH --schematic --corner NAME`.
+
 ## Layout of the repository
 
 | folder | contents |
@@ -300,6 +329,11 @@ Build products go under build/ and are never committed.
 | test stacks and case cells | build/stacks/CASE/ with the corner decks and logs of the wire currents, build/signoff/stacks/report.json | `make signoff-stacks` |
 | operating points | a table on the terminal | `benches/vga/op_cells.sh` |
 | resistor values | each branch half and load in the schematic, sized and extracted netlists | `build/venv/bin/python benches/vga/resistor_values.py` (after `signoff extract signoff/vga.toml vga_degeneration vga_loads`) |
+| switch resistance | each degeneration branch and its switch at the corners, `share_pct_k` | `benches/vga/corners.sh switch_ron` |
+| decoder | the decoder lines and the switches at every code and corner, `decoder_errors`, `switch_errors` | `benches/vga/corners.sh decoder` |
+| gain steps | gain at every code through the decoder and switches, with ideal PMOS sources and loop, `step_db_k` | `benches/vga/corners.sh gain_steps` |
+| branch totals | the degeneration totals for 3.0 dB steps at tt, and the steps they give at ss and ff | `build/venv/bin/python benches/vga/solve_branches.py` |
+| binding rows on the schematic | every row at tt, ss and ff, hd3 under mismatch | `signoff sim signoff/vga.toml ac --schematic` (and steps, hd3, codes) |
 | MiM values | each capacitor of vga_mim against ngspice with the kit's model at tt | `build/venv/bin/python -m pytest -m ngspice tests/test_mim.py` |
 
 The sized netlist build/vga/vga.spice is the LVS reference and the netlist of the schematic benches. It is written from the xschem connectivity and the sizing result, never from the drawn shapes, so a drawing error shows up in LVS. Every dummy gate is written in it as a shorted device with its own diffusion, so the schematic benches see the whole junction area of every node, and LVS compares those devices with the drawn dummies.
