@@ -95,17 +95,6 @@ class Element:
     line: int
 
 
-@dataclass(frozen=True)
-class Subcircuit:
-    name: str
-    path: Path
-    line: int
-    ports: tuple
-    defaults: tuple
-    parameters: tuple
-    element: Element
-
-
 def read_element(statement):
     """The Element of 'cname n1 n2 value [tc1 = ...]' or 'cname n1 n2 c = value'."""
     words = statement.head()
@@ -121,47 +110,23 @@ def read_element(statement):
 
 
 def read_subcircuit(path, name):
-    """The ports, parameters and one capacitor line of the kit's subcircuit called name in a file."""
-    found, depth, level, elements = None, 0, None, []
-    for statement in resistor.statements(path):
-        card, words = statement.card, statement.words
-        if card == ".subckt":
-            depth += 1
-            if level is None and found is None and len(words) > 1 and words[1].lower() == name:
-                start = statement.text.index(words[1]) + len(words[1])
-                found = dict(ports=tuple(port.lower() for port in statement.head(start)),
-                             defaults=[(key, value, path, line) for key, value, line in statement.assignments(start)],
-                             parameters=[], line=statement.line)
-                level = depth
-        elif card == ".ends":
-            level = None if depth == level else level
-            depth -= 1
-        elif level is not None and depth == level:
-            if card == ".param":
-                found["parameters"] += [(key, value, path, line)
-                                        for key, value, line in statement.assignments(len(".param"))]
-            elif card.startswith("c"):
-                elements.append(read_element(statement))
-    if found is None:
-        raise ModelError(f"{path}: no subcircuit {name}")
-    where = f"{path}:{found['line']}"
-    if level is not None:
-        raise ModelError(f"{where}: the subcircuit {name} has no .ends")
-    if len(elements) != 1:
-        raise ModelError(f"{where}: the subcircuit {name} holds {len(elements)} capacitor lines, and the sizer "
-                         f"reads one")
-    keys = {key for key, _, _, _ in found["defaults"]}
+    """The kit's subcircuit called name, checked to hold one capacitor line and to take w and l."""
+    subcircuit = resistor.read_subcircuit(path, name, "c", read_element)
+    where = f"{path}:{subcircuit.line}"
+    if len(subcircuit.elements) != 1:
+        raise ModelError(f"{where}: the subcircuit {name} holds {len(subcircuit.elements)} capacitor lines, and the "
+                         f"sizer reads one")
+    keys = {key for key, _, _, _ in subcircuit.defaults}
     for key in ("w", "l"):
         if key not in keys:
             raise ModelError(f"{where}: the subcircuit {name} takes no parameter {key}")
-    return Subcircuit(name, path, found["line"], found["ports"], tuple(found["defaults"]),
-                      tuple(found["parameters"]), elements[0])
+    return subcircuit
 
 
 def free_names(subcircuit):
     """The names that the subcircuit's expressions read and do not set."""
     texts = [value for _, value, _, _ in subcircuit.defaults + subcircuit.parameters]
-    texts += [subcircuit.element.value] + [value for _, value, _ in subcircuit.element.options]
+    texts += [subcircuit.elements[0].value] + [value for _, value, _ in subcircuit.elements[0].options]
     local = {key for key, _, _, _ in subcircuit.defaults + subcircuit.parameters}
     functions = {name.lower() for name in resistor.FUNCTIONS} | {"agauss", "gauss", "aunif", "unif"}
     names = set()
@@ -315,7 +280,7 @@ def read_model(root, corner):
                              f"capacitance sees")
 
     # Refuse a temperature coefficient, which the sizer does not model
-    for key, value, line in subcircuit.element.options:
+    for key, value, line in subcircuit.elements[0].options:
         if key in ("tc1", "tc2") and resistor.evaluate(value, scope, path, line) != 0:
             raise ModelError(f"{path}:{line}: the capacitor of {subcircuit.name} has {key} = {value}, and the "
                              f"sizer takes no temperature coefficient")
@@ -326,7 +291,7 @@ def read_model(root, corner):
         local_scope = subcircuit_scope(subcircuit, scope, width, length)
         side_w, side_l = (resistor.evaluate(key, local_scope, path, subcircuit.line) for key in SIDE_PARAMETERS)
         offsets |= {round(side_w - width, 9), round(side_l - length, 9)}
-        value = resistor.evaluate(subcircuit.element.value, local_scope, path, subcircuit.element.line)
+        value = resistor.evaluate(subcircuit.elements[0].value, local_scope, path, subcircuit.elements[0].line)
         probes.append((width, length, value))
     if len(offsets) != 1:
         raise ModelError(f"{where}: {' and '.join(SIDE_PARAMETERS)} of {subcircuit.name} differ from w and l by "

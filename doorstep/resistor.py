@@ -189,8 +189,10 @@ def read_element(statement):
     return Element(words[0], tuple(words[1:3]), words[3] if len(words) == 4 else "", value, statement.path, line)
 
 
-def read_subcircuit(path, name):
-    """The Subcircuit called name in a kit file."""
+def read_subcircuit(path, name, kind="r", element=None):
+    """The Subcircuit called name in a kit file, with its element lines of one kind (resistors by default),
+    each read by element."""
+    element = element or read_element
     found, top_cards, depth, level = None, {}, 0, None
     for statement in statements(path):
         card, words = statement.card, statement.words
@@ -211,8 +213,8 @@ def read_subcircuit(path, name):
                                         for key, value, line in statement.assignments(len(".param"))]
             elif card == ".model" and len(words) > 1:
                 found["cards"][words[1].lower()] = statement
-            elif card.startswith("r"):
-                found["elements"].append(read_element(statement))
+            elif card.startswith(kind):
+                found["elements"].append(element(statement))
         elif depth == 0 and card == ".model" and len(words) > 1:
             top_cards[words[1].lower()] = statement
     if found is None:
