@@ -350,6 +350,11 @@ into ibias, 100 fF between outp and outn and an ideal switch stand-in of
 1 mOhm across every branch that the code turns on (a0 to b0 alone at
 code 0).
 
+The benches cost 134 ngspice runs in ``signoff run signoff/vga.toml`` (6
+ac, 21 steps, 24 hd3, 80 hd3 under mismatch and 3 codes). A clean clone's
+``bash .ci/run`` held to two cores with ``taskset -c 0,1`` took 426 s in all,
+of which the VGA's sign-off took 205 s, at commit 84e540d.
+
 Operating point
 ~~~~~~~~~~~~~~~
 
