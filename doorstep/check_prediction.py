@@ -12,7 +12,7 @@ FIGURES = ("width_um", "height_um", "area_um2")
 
 
 def read_footprints(sizing_paths):
-    """{cell: (footprint, sizing path, ports)} of every cell that the sizing files predict."""
+    """{cell: (footprint, sizing path, ports, sized cell)} of every cell that the sizing files predict."""
     found = {}
     for argument in sizing_paths:
         path, wanted = predict.sizing_source(argument)
@@ -43,7 +43,7 @@ def read_footprints(sizing_paths):
                 raise ValueError(f"{path}: cell {name} has no list of ports")
             if name in found:
                 raise ValueError(f"cell {name} is predicted in both {found[name][1]} and {path}")
-            found[name] = (footprint, path, ports)
+            found[name] = (footprint, path, ports, cell)
     return found
 
 
@@ -111,8 +111,17 @@ def error_pct(predicted, built):
     return 100 * abs(predicted - built) / built
 
 
+def floor_of(name, footprints):
+    """The device floor of a cell in um2, stopping on a cell whose floor cannot be computed."""
+    try:
+        return predict.device_floor(footprints[name][3])["area_um2"]
+    except ValueError as problem:
+        raise ValueError(f"{footprints[name][1]}: cell {name} has no device floor ({problem})") from None
+
+
 def compare(sizing_paths, gds_dirs, names=None, netlist_path=None):
-    """[(cell, footprint, built box, error in %)] for the named cells, or for every cell predicted.
+    """[(cell, footprint, built box, error in %, device floor in um2)] for the named cells, or for every cell
+    predicted.
 
     With a netlist, every cell must also be a .subckt of it with the ports of its sizing file.
     """
@@ -130,21 +139,30 @@ def compare(sizing_paths, gds_dirs, names=None, netlist_path=None):
     for name in chosen:
         footprint = footprints[name][0]
         box = built_box(name, find_gds(name, gds_dirs))
-        results.append((name, footprint, box, error_pct(footprint["area_um2"], box.area())))
+        results.append((name, footprint, box, error_pct(footprint["area_um2"], box.area()), floor_of(name, footprints)))
     return results
 
 
 def run(sizing_paths, gds_dirs, names=None, netlist_path=None):
-    """Print one line per cell and the largest area error, and return that error."""
+    """Print one line per cell and the largest area error, then each cell's area ratio and the largest, and
+    return that error."""
     results = compare(sizing_paths, gds_dirs, names, netlist_path)
     if netlist_path is not None:
         print(f"prediction: every cell is a .subckt of {netlist_path} with the ports of its sizing file")
-    for name, footprint, box, error in results:
+    for name, footprint, box, error, _ in results:
         print(f"prediction: {name} predicted {footprint['width_um']:.3f} x {footprint['height_um']:.3f} um "
               f"({footprint['area_um2']:.2f} um2) against built {box.width():.3f} x {box.height():.3f} um "
               f"({box.area():.2f} um2), {error:.2f}%")
-    worst = max(error for *_, error in results)
+    worst = max(error for *_, error, _ in results)
 
     # Round up, so that an error just past the limit never prints under it
     print(f"area_error_pct = {math.ceil(worst * 1000 - 1e-9) / 1000:.3f}")
+
+    # Print each built area against its device floor
+    ratios = []
+    for name, _, box, _, floor in results:
+        ratios.append(box.area() / floor)
+        print(f"prediction: {name} area ratio {ratios[-1]:.2f} ({box.area():.1f} um2 against a device floor of "
+              f"{floor:.1f} um2)")
+    print(f"area_ratio_max = {max(ratios):.3f}")
     return worst

@@ -5,6 +5,7 @@ derives its own region lengths from the rules (doorstep.mos) and never reads the
 """
 
 import json
+import math
 from pathlib import Path
 
 from doorstep import diffusion, draw, mos, plates, rules, strips
@@ -399,3 +400,125 @@ def cell_prediction(cell):
     if "arrays" in cell:
         return {"devices": [], "taps": [], "footprint": strips.footprint(cell)}
     return {"devices": devices(cell), "taps": taps(cell), "footprint": footprint(cell)}
+
+
+# Device floor
+
+def positive(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value) and value > 0
+
+
+def own_nets(cell, nets):
+    """The ports, wire widths and current figures of a sized cell that fall on these nets, and no mirrored pairs."""
+    facts = {"ports": [port for port in cell.get("ports") or [] if port in nets]}
+    wires = cell.get("wires")
+    if isinstance(wires, dict):
+        facts["wires"] = {net: width for net, width in wires.items() if net in nets}
+    currents = cell.get("currents")
+    if currents is not None:
+        found = currents.get("nets") if isinstance(currents, dict) else None
+        if not isinstance(found, dict):
+            raise ValueError("currents hold no nets")
+        facts["currents"] = dict(currents, nets={net: value for net, value in found.items() if net in nets})
+    return facts
+
+
+def transistor_floors(cell):
+    """[(device, one-group cell)] of a MOS cell: each device alone as a two-finger stack in a row of its own."""
+    rows = cell.get("rows")
+    if not isinstance(rows, list) or not rows:
+        raise ValueError("no rows")
+    found = {}
+    for row in rows:
+        if not isinstance(row, dict) or not isinstance(row.get("stacks"), list) or not row["stacks"]:
+            raise ValueError("a row without stacks")
+        model, body = mos.model_name(row.get("device")), row.get("body")
+        if not isinstance(body, str):
+            raise ValueError(f"a row of {model} has no body net")
+        for stack in row["stacks"]:
+            fingers = stack.get("fingers") if isinstance(stack, dict) else None
+            if not isinstance(fingers, list) or not fingers:
+                raise ValueError("a stack without fingers")
+            if not isinstance(stack.get("dummies"), bool) or stack.get("end_columns") not in (1, 2):
+                raise ValueError(f"stack {stack.get('name')!r} has no dummies flag or end column count")
+
+            # Sum each device's width, keeping the pins, length and stack of its first finger
+            for finger in fingers:
+                if not isinstance(finger, dict) or not all(isinstance(finger.get(key), str)
+                                                           for key in ("device", "gate", "source", "drain")):
+                    raise ValueError(f"stack {stack.get('name')!r}: a finger without its device and pins")
+                if not positive(finger.get("width")) or not positive(finger.get("length")):
+                    raise ValueError(f"{finger['device']}: a finger whose width or length is no positive number")
+                pins = (model, body, finger["gate"], finger["source"], finger["drain"], finger["length"])
+                entry = found.setdefault(finger["device"], {"pins": pins, "stack": stack, "width": 0.0})
+                if entry["pins"] != pins:
+                    raise ValueError(f"{finger['device']}: fingers of more than one model, body, pin set or length")
+                entry["width"] += finger["width"]
+
+    # Fold each device into two fingers of half its width, source, drain, source
+    floors = []
+    for name, entry in found.items():
+        model, body, gate, source, drain, length = entry["pins"]
+        half = entry["width"] / 2
+        fingers = [{"device": name, "gate": gate, "left": left, "right": right, "source": source, "drain": drain,
+                    "width": half, "length": length} for left, right in ((source, drain), (drain, source))]
+        stack = {"name": f"{name}.floor", "group": entry["stack"].get("group"), "dummies": entry["stack"]["dummies"],
+                 "end_columns": entry["stack"]["end_columns"], "fingers": fingers}
+        floors.append((name, {**own_nets(cell, {body, gate, source, drain}),
+                              "rows": [{"device": model, "body": body, "stacks": [stack]}]}))
+    return floors
+
+
+def resistor_floors(cell):
+    """[(device, one-array cell)] of a resistor cell: each resistor's strips alone in an array of their own."""
+    arrays = cell.get("arrays")
+    if not isinstance(arrays, list) or not arrays:
+        raise ValueError("no arrays")
+    floors = []
+    for index, array in enumerate(arrays):
+        if not isinstance(array, dict):
+            raise ValueError(f"array {index} is no table")
+        _, body, placed = strips.read_array(index, array)
+        names = list(dict.fromkeys(strip["device"] for strip in placed if not strip["dummy"]))
+        for name in names:
+            own = [strip for strip in array["strips"] if strip["device"] == name]
+            nets = {body} | {strip[side] for strip in own for side in ("top", "bottom")}
+            floors.append((name, {**own_nets(cell, nets), "arrays": [dict(array, strips=own)]}))
+    return floors
+
+
+def capacitor_floors(cell):
+    """[(device, one-plate cell)] of a MiM cell: each capacitor's plate alone."""
+    floors = []
+    for capacitor in plates.read_capacitors("cell", cell):
+        nets = {capacitor["top"], capacitor["bottom"]}
+        floors.append((capacitor["device"], {**own_nets(cell, nets), "capacitors": [capacitor]}))
+    return floors
+
+
+def device_floor(cell, constants_of=constants):
+    """The device floor of a sized cell: {"area_um2", "devices": {device: area in um2}}.
+
+    The floor is the sum over the cell's devices of the footprint of each device alone in its own primitive: a
+    MOS device as one two-finger stack of its total width in a row with its tap ring and tracks, a resistor's
+    strips in an array with its dummies and ring, and a capacitor's plate.
+    """
+    if not isinstance(cell, dict):
+        raise ValueError("the cell is no table")
+    if "capacitors" in cell:
+        floors = capacitor_floors(cell)
+    elif "arrays" in cell:
+        floors = resistor_floors(cell)
+    else:
+        floors = transistor_floors(cell)
+    areas = {}
+    for name, alone in floors:
+        if "rows" in alone:
+            areas[name] = footprint(alone, constants_of)["area_um2"]
+        elif "arrays" in alone:
+            areas[name] = strips.footprint(alone)["area_um2"]
+        else:
+            areas[name] = plates.footprint(alone)["area_um2"]
+    if not areas:
+        raise ValueError("no devices")
+    return {"area_um2": round(sum(areas.values()), 6), "devices": areas}

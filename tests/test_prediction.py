@@ -271,16 +271,17 @@ def planted(built, tmp_path, factors):
 
 
 def bench(capsys, sizing_paths, gds_dirs, *more):
-    """Run the bench, returning its exit code, its output lines and the printed area_error_pct."""
+    """Run the bench, returning its exit code, its lines up to area_error_pct and that figure as printed."""
     words = ["check", "prediction"]
     words += [item for path in sizing_paths for item in ("--sizing", str(path))]
     words += [item for path in gds_dirs for item in ("--gds", str(path))]
     code = cli.main(words + list(more))
     out, err = capsys.readouterr()
     lines = out.splitlines()
-    figures = [line for line in lines if FIGURE.match(line)]
-    value = float(figures[-1].split("=")[1]) if figures else None
-    return code, lines, value, err
+    figures = [number for number, line in enumerate(lines) if line.startswith("area_error_pct = ")]
+    if not figures:
+        return code, lines, None, err
+    return code, lines[:figures[0] + 1], float(lines[figures[0]].split("=")[1]), err
 
 
 def test_bench_on_built_cells(built, capsys):
@@ -288,10 +289,9 @@ def test_bench_on_built_cells(built, capsys):
     print("\n".join(lines))
     assert code == 0
     assert value == pytest.approx(0, abs=1e-3)
-    print("one line per cell, and only the last line reads name = number")
+    print("one line per cell, and no figure before area_error_pct")
     assert [line.split()[1] for line in lines[:-1]] == ["vga_pair", "vga_tail"]
     assert [line for line in lines if FIGURE.match(line)] == [lines[-1]]
-    assert lines[-1].startswith("area_error_pct = ")
 
 
 def test_bench_on_named_cell(built, capsys):
