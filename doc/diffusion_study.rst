@@ -476,3 +476,286 @@ matches the drawing exactly.
 Note that the bounding box of a two-row cell includes the empty corner beside
 the shorter row (about 1,000 um2 of vga_tail), because the rows are aligned at
 their left ends.
+
+Area ratio
+~~~~~~~~~~
+
+The prediction bench also prints the area ratio of every cell, which is the
+bounding box of the built cell over its device floor, and the largest ratio as
+``area_ratio_max``. No row of the specification bounds this figure, so
+``signoff run`` keeps it only in the bench's log
+(build/signoff/NAME/spec/prediction/tt/command.log).
+
+The device floor is the sum over the cell's devices of the footprint that the
+prediction gives for each device alone in its own primitive
+(``predict.device_floor``):
+
+- A MOS device is folded into two fingers of half its total width, ordered
+  source, drain, source, at its own length. The total width is the sum of its
+  finger widths in sizing.json, so a multiplier m is included. The stack takes
+  the dummies and the end columns of the first stack of the cell that holds
+  the device, and it stands in a row of the device's model with a tap ring on
+  the device's body. The one-group cell that ``predict.footprint`` is given
+  holds that row, the cell's ports, wire widths and current figures on the
+  device's own nets, and no mirrored pairs.
+- A resistor's strips stand in an array of their own, with the strip width,
+  body and dummy strips of the cell's array and the tap ring around them,
+  through the footprint of the resistor array.
+- A MiM capacitor's plate stands alone, through the footprint of the MiM
+  primitive.
+
+The half width is taken as it falls, without snapping it to the 5 nm grid,
+and a device narrower than 0.84 um gives fingers narrower than the kit
+allows. A cell whose floor cannot be computed (a finger without a width, an
+unknown model, a garbled array) fails the bench before any figure is printed.
+
+Note that the floor is no lower bound. Each device alone takes its own tap
+ring, tracks and dummies, which a cell shares between its devices, and a wide
+device stands as two tall fingers (the 288 um sinks and cascodes of vga_tail
+as two 144 um fingers each). A cell that shares well therefore comes out below
+1, and a cell that holds one device as a two-finger stack comes out at exactly
+1 (random_02). The test of tests/test_area_ratio.py that the floor lies under
+the built cell lists vga_tail as a strict expected failure for this reason.
+
+The column before the joint fold choice was made at commit a6744db with these
+commands:
+
+.. code-block:: sh
+
+   make all
+   make stacks
+   build/venv/bin/python -m doorstep check prediction --sizing build/vga/sizing.json --gds build/gds
+   for folder in test_stacks trails random_accepted xschem_cells; do
+       build/venv/bin/python -m doorstep check prediction \
+           --sizing build/stacks/$folder/sizing.json --gds build/stacks/$folder/gds
+   done
+   build/venv/bin/python -m doorstep check prediction \
+       --sizing build/stacks/xschem_testbenches/sizing.json:case_nets \
+       --gds build/stacks/xschem_testbenches/gds:case_nets
+
+The built areas of this run are larger than those of the table of predicted
+areas above, which was made at an earlier commit. At this commit the bench
+prints ``area_error_pct = 0.000`` on every cell.
+
+.. list-table:: Area ratio of every cell against its device floor
+   :header-rows: 1
+
+   * - cell
+     - sizing.json in
+     - device floor (um2)
+     - built before the joint fold choice (um2)
+     - ratio before the joint fold choice
+   * - vga_pair
+     - build/vga
+     - 466.52
+     - 487.76
+     - 1.05
+   * - vga_tail
+     - build/vga
+     - 3630.67
+     - 3294.93
+     - 0.91
+   * - vga_degeneration
+     - build/vga
+     - 3670.01
+     - 3262.30
+     - 0.89
+   * - vga_loads
+     - build/vga
+     - 486.21
+     - 414.68
+     - 0.85
+   * - vga_mim
+     - build/vga
+     - 759.14
+     - 787.02
+     - 1.04
+   * - stack_free
+     - build/stacks/test_stacks
+     - 31.90
+     - 29.35
+     - 0.92
+   * - stack_dummies
+     - build/stacks/test_stacks
+     - 43.96
+     - 37.09
+     - 0.84
+   * - stack_odd
+     - build/stacks/test_stacks
+     - 62.48
+     - 37.54
+     - 0.60
+   * - stack_single
+     - build/stacks/test_stacks
+     - 11.33
+     - 10.13
+     - 0.89
+   * - stack_six
+     - build/stacks/test_stacks
+     - 69.52
+     - 43.30
+     - 0.62
+   * - stack_pfet
+     - build/stacks/test_stacks
+     - 52.11
+     - 41.46
+     - 0.80
+   * - stack_loads
+     - build/stacks/test_stacks
+     - 48.75
+     - 47.64
+     - 0.98
+   * - stack_moscap
+     - build/stacks/test_stacks
+     - 39.01
+     - 54.99
+     - 1.41
+   * - stack_follower
+     - build/stacks/test_stacks
+     - 70.41
+     - 96.89
+     - 1.38
+   * - cs_pair
+     - build/stacks/trails
+     - 39.24
+     - 36.72
+     - 0.94
+   * - mirror
+     - build/stacks/trails
+     - 53.87
+     - 52.41
+     - 0.97
+   * - chain
+     - build/stacks/trails
+     - 1369.48
+     - 592.49
+     - 0.43
+   * - chain_unfolded
+     - build/stacks/trails
+     - 1376.98
+     - 637.94
+     - 0.46
+   * - degenerated
+     - build/stacks/trails
+     - 39.24
+     - 97.23
+     - 2.48
+   * - mirror331
+     - build/stacks/trails
+     - 85.75
+     - 98.65
+     - 1.15
+   * - cs_pair_folded
+     - build/stacks/trails
+     - 39.24
+     - 47.26
+     - 1.20
+   * - nand2_stack
+     - build/stacks/trails
+     - 32.92
+     - 28.60
+     - 0.87
+   * - mirror111
+     - build/stacks/trails
+     - 82.27
+     - 87.34
+     - 1.06
+   * - random_02
+     - build/stacks/random_accepted
+     - 18.88
+     - 18.88
+     - 1.00
+   * - random_03
+     - build/stacks/random_accepted
+     - 44.44
+     - 70.46
+     - 1.59
+   * - random_04
+     - build/stacks/random_accepted
+     - 22.71
+     - 18.39
+     - 0.81
+   * - random_06
+     - build/stacks/random_accepted
+     - 34.80
+     - 34.80
+     - 1.00
+   * - random_08
+     - build/stacks/random_accepted
+     - 65.80
+     - 83.17
+     - 1.26
+   * - random_11
+     - build/stacks/random_accepted
+     - 25.36
+     - 25.36
+     - 1.00
+   * - random_13
+     - build/stacks/random_accepted
+     - 80.94
+     - 76.57
+     - 0.95
+   * - random_14
+     - build/stacks/random_accepted
+     - 108.81
+     - 79.44
+     - 0.73
+   * - random_15
+     - build/stacks/random_accepted
+     - 29.22
+     - 29.22
+     - 1.00
+   * - random_16
+     - build/stacks/random_accepted
+     - 68.99
+     - 54.36
+     - 0.79
+   * - random_18
+     - build/stacks/random_accepted
+     - 10.87
+     - 10.87
+     - 1.00
+   * - random_19
+     - build/stacks/random_accepted
+     - 22.01
+     - 13.71
+     - 0.62
+   * - random_20
+     - build/stacks/random_accepted
+     - 10.87
+     - 10.87
+     - 1.00
+   * - control_block
+     - build/stacks/xschem_cells
+     - 54.96
+     - 69.22
+     - 1.26
+   * - source_ammeter
+     - build/stacks/xschem_cells
+     - 25.20
+     - 25.20
+     - 1.00
+   * - amp_defaults
+     - build/stacks/xschem_cells
+     - 57.07
+     - 69.22
+     - 1.21
+   * - param_after_ends
+     - build/stacks/xschem_cells
+     - 54.56
+     - 56.30
+     - 1.03
+   * - hierarchy
+     - build/stacks/xschem_cells
+     - 89.09
+     - 103.39
+     - 1.16
+   * - case_nets
+     - build/stacks/xschem_testbenches
+     - 54.96
+     - 69.22
+     - 1.26
+
+Over the 37 cells of signoff/stacks.toml the ratio lies between 0.43 (chain)
+and 2.48 (degenerated), and over the five VGA cells between 0.85 (vga_loads)
+and 1.05 (vga_pair).

@@ -95,6 +95,12 @@ def test_floor_ignores_the_drawn_fold():
     assert predict.device_floor(single) == predict.device_floor(lone_cell())
 
 
+def test_floor_of_a_two_finger_cell_is_its_footprint():
+    print("a cell that holds M1 alone as two 2 um fingers is its own floor, so its ratio is 1")
+    cell = mos_cell(transistor("M1", 4.0, 2, "g", "s", "d"), ports=["d", "g", "s", "vss"])
+    assert predict.device_floor(cell)["area_um2"] == predict.footprint(cell)["area_um2"]
+
+
 def test_floor_sums_a_device_over_its_stacks():
     print("M1 split over two stacks of 2 um keeps its total width of 4 um")
     halves = mos_cell(transistor("M1", 2.0, 1, "g", "s", "d"), transistor("M1", 2.0, 1, "g", "s", "d"),

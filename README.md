@@ -321,7 +321,7 @@ Build products go under build/ and are never committed.
 | draw | build/gds/CELL.gds | `make draw` |
 | sign off | build/signoff/vga/report.json | `signoff run signoff/vga.toml` |
 | diffusion prediction | predicted against extracted AD, AS, PD and PS of every node, `error_pct` | `build/venv/bin/python -m doorstep check diffusion --sizing build/vga/sizing.json --netlist build/extracted/vga_pair.spice` (after `signoff extract signoff/vga.toml vga_pair`) |
-| area prediction | predicted against built bounding box of each cell, `area_error_pct` | `build/venv/bin/python -m doorstep check prediction --sizing build/vga/sizing.json --gds build/gds` |
+| area prediction | predicted against built bounding box of each cell, `area_error_pct`. It also prints each cell's built area over its device floor, the sum of every device alone in its own primitive (a MOS device as a two-finger stack in its own tap ring), and the largest of these ratios as `area_ratio_max`, which no row bounds | `build/venv/bin/python -m doorstep check prediction --sizing build/vga/sizing.json --gds build/gds` |
 | dummies | dummy gates and strips at each array end and their pitch, `dummy_errors` | `build/venv/bin/python -m doorstep check dummies --sizing build/vga/sizing.json --gds build/gds` |
 | wires | every segment and cut array of the current-carrying nets against their figures, `wire_errors` | `build/venv/bin/python -m doorstep check wires --sizing build/vga/sizing.json --gds build/gds` |
 | wiring symmetry | the worst difference between the extracted wiring of two mirrored nets, `asym_pct` | `build/venv/bin/python -m doorstep check symmetry --sizing build/vga/sizing.json --netlist build/extracted/vga_pair.spice` (after `signoff extract signoff/vga.toml vga_pair`) |
