@@ -758,4 +758,6 @@ prints ``area_error_pct = 0.000`` on every cell.
 
 Over the 37 cells of signoff/stacks.toml the ratio lies between 0.43 (chain)
 and 2.48 (degenerated), and over the five VGA cells between 0.85 (vga_loads)
-and 1.05 (vga_pair).
+and 1.05 (vga_pair). ``signoff run signoff/vga.toml`` printed
+``area_ratio_max = 1.046`` at commit a6744db, and ``signoff run
+signoff/stacks.toml`` printed ``area_ratio_max = 2.478`` at commit 456830e.

@@ -405,6 +405,7 @@ def cell_prediction(cell):
 # Device floor
 
 def positive(value):
+    """Whether a value read from sizing.json is a finite number above 0."""
     return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value) and value > 0
 
 
@@ -439,7 +440,8 @@ def transistor_floors(cell):
             fingers = stack.get("fingers") if isinstance(stack, dict) else None
             if not isinstance(fingers, list) or not fingers:
                 raise ValueError("a stack without fingers")
-            if not isinstance(stack.get("dummies"), bool) or stack.get("end_columns") not in (1, 2):
+            columns = stack.get("end_columns")
+            if not isinstance(stack.get("dummies"), bool) or isinstance(columns, bool) or columns not in (1, 2):
                 raise ValueError(f"stack {stack.get('name')!r} has no dummies flag or end column count")
 
             # Sum each device's width, keeping the pins, length and stack of its first finger
@@ -519,6 +521,4 @@ def device_floor(cell, constants_of=constants):
             areas[name] = strips.footprint(alone)["area_um2"]
         else:
             areas[name] = plates.footprint(alone)["area_um2"]
-    if not areas:
-        raise ValueError("no devices")
     return {"area_um2": round(sum(areas.values()), 6), "devices": areas}
