@@ -73,6 +73,11 @@ class Track:
     group: int
     y0: int
     y1: int
+    x0: int = None
+    x1: int = None
+
+    def box(self):
+        return kdb.Box(self.x0, self.y0, self.x1, self.y1)
 
 
 def box_um(box):
@@ -459,6 +464,86 @@ def band_order(nets, mirror):
     return outer + lower + middle + upper + list(reversed(outer)), True
 
 
+def via_lefts(x0, x1):
+    """Return the left edges of the via1 columns that a met1 riser or joint from x0 to x1 holds."""
+    via = nm(rules.VIA_SIZE)
+    return spread(x0 + nm(rules.M1_ENCLOSE_VIA), x1 - nm(rules.M1_ENCLOSE_VIA), via, via + nm(rules.VIA_SPACE))
+
+
+def joint_places(left_nets, right_nets, risers):
+    """Return (net, left, right) in nm of every joint, each side's nets from the rows outwards.
+
+    risers holds (net, left, right) of every riser of both rows in the cell's own x.
+    """
+    joints = []
+    edge = min(left for _, left, _ in risers) - nm(rules.M1_SPACE)
+    for net in left_nets:
+        joints.append((net, edge - riser_width(), edge))
+        edge -= riser_width() + nm(rules.M1_SPACE)
+    edge = max(right for _, _, right in risers) + nm(rules.M1_SPACE)
+    for net in right_nets:
+        joints.append((net, edge, edge + riser_width()))
+        edge += riser_width() + nm(rules.M1_SPACE)
+    return joints
+
+
+def band_columns(risers, joints):
+    """Return {net: via1 column left edges} of each band, from its own row's risers and every joint."""
+    columns = []
+    for found in risers:
+        band = {}
+        for net, x0, x1 in found:
+            band.setdefault(net, []).extend(via_lefts(x0, x1))
+        for net, x0, x1 in joints:
+            band[net].extend(via_lefts(x0, x1))
+        columns.append(band)
+    return columns
+
+
+def track_ends(columns):
+    """Return the left and right ends in nm of a track across every via1 column of the cell."""
+    lefts = [x for band in columns for found in band.values() for x in found]
+    return (min(lefts) - nm(rules.M2_ENCLOSE_VIA_END),
+            max(lefts) + nm(rules.VIA_SIZE) + nm(rules.M2_ENCLOSE_VIA_END))
+
+
+def segment_ends(lefts, port=False):
+    """Return the left and right ends in nm of a net's track segment over via1 columns with these left edges.
+
+    A port's segment is lengthened about its middle where it would be too short for a via2 landing.
+    """
+    left = min(lefts) - nm(rules.M2_ENCLOSE_VIA_END)
+    right = max(lefts) + nm(rules.VIA_SIZE) + nm(rules.M2_ENCLOSE_VIA_END)
+    short = nm(rules.VIA2_SIZE) + 2 * nm(rules.M2_ENCLOSE_VIA2_END) - (right - left)
+    if port and short > 0:
+        left -= snap(short // 2)
+        right = left + nm(rules.VIA2_SIZE) + 2 * nm(rules.M2_ENCLOSE_VIA2_END)
+    return left, right
+
+
+def band_rows(nets, columns, widths, ports, whole=None):
+    """Return the rows of track segments of one band from its row outwards, each (height, [(net, left, right)]).
+
+    Segments are taken by their left ends, the band's order breaking a tie, and each is put on the first row
+    where it keeps the met2 space to every segment there. With whole as (left, right), every net of the band
+    instead gets a row of its own across the whole cell, in the band's order.
+    """
+    if whole is not None:
+        return [(widths[net], [(net, *whole)]) for net in nets]
+    segments = [(net, *segment_ends(columns[net], net in ports)) for net in nets]
+    rows = []
+    for net, left, right in sorted(segments, key=lambda segment: segment[1]):
+        row = next((row for row in rows
+                    if all(right + track_space(widths[net], widths[other]) <= a
+                           or b + track_space(widths[net], widths[other]) <= left for other, a, b in row[1])), None)
+        if row is None:
+            row = [0, []]
+            rows.append(row)
+        row[0] = max(row[0], widths[net])
+        row[1].append((net, left, right))
+    return [tuple(row) for row in rows]
+
+
 def riser_reach(track):
     """Return how far past the far edge of a track a riser reaches over its via1 cuts, in nm."""
     cuts = via_cuts(0, riser_width(), track.y0, track.y1)
@@ -532,37 +617,53 @@ def draw_cell(name, cell):
         check_contacts(row, needs)
     widths = track_widths(sorted(used), wires, ports, mirror, needs)
 
-    # Order each row's band of tracks, the upper row's facing it from above
+    # Order each row's band of tracks
     bands = [band_order(row.nets, mirror) for row in rows]
     symmetric = any(full for _, full in bands)
-    groups = [bands[0][0]]
-    if len(rows) == 2:
-        groups.append(list(reversed(bands[1][0])))
 
-    # Stack the tracks above the bottom row, then the upper row's own tracks
+    # Centre the upper row on the lower one
+    shifts = [0]
+    if len(rows) == 2:
+        lower, upper = rows[0].extent(), rows[1].extent()
+        shifts.append(snap((lower.left + lower.right - upper.left - upper.right) // 2))
+
+    # Place a joint beside every riser for each net that both rows use
+    # With mirrored pairs the two nets of a pair are joined on opposite sides, other nets on both.
+    shared = [net for net in dict.fromkeys(bands[0][0]) if len(rows) == 2 and net in bands[1][0]]
+    left_nets, right_nets = joint_sides(shared, mirror, symmetric)
+    for net in left_nets + right_nets:
+        riser_need(net, needs, riser_width())
+    risers = [[(r.net, r.x0 + shift, r.x1 + shift) for r in row.all_risers()] for row, shift in zip(rows, shifts)]
+    joints = joint_places(left_nets, right_nets, [riser for found in risers for riser in found])
+
+    # Lay out the rows of track segments of each band, one full-width track per net where pairs are mirrored
+    columns = band_columns(risers, joints)
+    whole = track_ends(columns) if symmetric else None
+    layouts = [band_rows(nets, found, widths, ports, whole) for (nets, _), found in zip(bands, columns)]
+
+    # Stack the rows above the bottom row, then the upper row's own from the far side
     riser_end = nm(rules.M1_ENCLOSE_VIA_END) - nm(rules.M2_ENCLOSE_VIA)
     group_gap = nm(rules.M1_SPACE) + 2 * riser_end
     tracks = {}
     y = rows[0].extent().top
     previous = None
-    for g, nets in enumerate(groups):
-        for i, net in enumerate(nets):
-            width = widths[net]
+    stacked = [layouts[0]] + [list(reversed(layout)) for layout in layouts[1:]]
+    for g, band in enumerate(stacked):
+        for i, (height, segments) in enumerate(band):
             if previous is not None:
-                space = track_space(previous, width)
+                space = track_space(previous, height)
                 y += max(space, group_gap) if i == 0 else space
-            tracks.setdefault((g, net), []).append(Track(net, g, y, y + width))
-            y += width
-            previous = width
+            for net, left, right in segments:
+                tracks.setdefault((g, net), []).append(Track(net, g, y, y + widths[net], left, right))
+            y += height
+            previous = height
     band_tracks = [[t for (g, _), found in tracks.items() if g == index for t in found]
-                   for index in range(len(groups))]
+                   for index in range(len(stacked))]
 
-    # Centre the rows on one axis and mirror the upper row so that its gate contacts face the channel
+    # Mirror the upper row so that its gate contacts face the channel
     placements = [kdb.Trans()]
     if len(rows) == 2:
-        lower, upper = rows[0].extent(), rows[1].extent()
-        shift = snap((lower.left + lower.right - upper.left - upper.right) // 2)
-        placements.append(kdb.Trans(0, True, shift, y + upper.top))
+        placements.append(kdb.Trans(0, True, shifts[1], y + upper.top))
 
     shapes = []
     for row, trans in zip(rows, placements):
@@ -580,7 +681,6 @@ def draw_cell(name, cell):
     # In a band with mirrored pairs every riser crosses the whole band, so that the risers of both nets of a
     # pair cross the same tracks.
     vias = []
-    riser_lefts, riser_rights = [], []
     for g, (row, trans) in enumerate(zip(rows, placements)):
         full = bands[g][1]
         far = max(band_tracks[g], key=lambda t: t.y1) if g == 0 else min(band_tracks[g], key=lambda t: t.y0)
@@ -599,43 +699,24 @@ def draw_cell(name, cell):
                 if full:
                     bottom = min(bottom, far.y0 - riser_reach(far))
                 shapes.append(("met1", kdb.Box(x0, bottom, x1, start)))
-            riser_lefts.append(x0)
-            riser_rights.append(x1)
 
-    # Join the tracks of a net that both rows use, beside every riser
-    # With mirrored pairs the two nets of a pair are joined on opposite sides, other nets on both, and every
-    # joint crosses both bands whole.
-    shared = [net for net in dict.fromkeys(groups[0]) if len(groups) == 2 and net in groups[1]]
-    left_nets, right_nets = joint_sides(shared, mirror, symmetric)
+    # Draw the joints, each across both bands whole where pairs are mirrored
     lowest = min(t.y0 for found in tracks.values() for t in found)
     highest = max(t.y1 for found in tracks.values() for t in found)
-    edge = {"left": min(riser_lefts) - nm(rules.M1_SPACE), "right": max(riser_rights) + nm(rules.M1_SPACE)}
-    for side, nets in (("left", left_nets), ("right", right_nets)):
-        for net in nets:
-            joint = riser_need(net, needs, riser_width())
-            if side == "left":
-                x1 = edge["left"]
-                x0 = x1 - joint
-                edge["left"] = x0 - nm(rules.M1_SPACE)
-            else:
-                x0 = edge["right"]
-                x1 = x0 + joint
-                edge["right"] = x1 + nm(rules.M1_SPACE)
-            cuts = [c for g in (0, 1) for track in tracks[(g, net)] for c in via_cuts(x0, x1, track.y0, track.y1)]
-            vias += cuts
-            bottom = min(c.bottom for c in cuts) - nm(rules.M1_ENCLOSE_VIA_END)
-            top = max(c.top for c in cuts) + nm(rules.M1_ENCLOSE_VIA_END)
-            if symmetric:
-                bottom, top = min(bottom, lowest - riser_end), max(top, highest + riser_end)
-            shapes.append(("met1", kdb.Box(x0, bottom, x1, top)))
+    for net, x0, x1 in joints:
+        cuts = [c for g in (0, 1) for track in tracks[(g, net)] for c in via_cuts(x0, x1, track.y0, track.y1)]
+        vias += cuts
+        bottom = min(c.bottom for c in cuts) - nm(rules.M1_ENCLOSE_VIA_END)
+        top = max(c.top for c in cuts) + nm(rules.M1_ENCLOSE_VIA_END)
+        if symmetric:
+            bottom, top = min(bottom, lowest - riser_end), max(top, highest + riser_end)
+        shapes.append(("met1", kdb.Box(x0, bottom, x1, top)))
 
-    # Draw the tracks over every via
+    # Draw the track segments over every via
     shapes += [("via", cut) for cut in vias]
-    track_left = min(c.left for c in vias) - nm(rules.M2_ENCLOSE_VIA_END)
-    track_right = max(c.right for c in vias) + nm(rules.M2_ENCLOSE_VIA_END)
     for found in tracks.values():
         for track in found:
-            shapes.append(("met2", kdb.Box(track_left, track.y0, track_right, track.y1)))
+            shapes.append(("met2", track.box()))
 
     # Move the cell to the origin and mark its boundary
     extent = kdb.Box()
@@ -651,11 +732,11 @@ def draw_cell(name, cell):
     for port in ports:
         found = tracks.get((0, port)) or tracks[(1, port)]
         track = found[len(found) // 2]
-        point = kdb.Point(snap((track_left + track_right) // 2), snap((track.y0 + track.y1) // 2))
+        point = kdb.Point(snap((track.x0 + track.x1) // 2), snap((track.y0 + track.y1) // 2))
         labels.append((port, move * point))
 
     layout = write_layout(name, shapes, labels)
-    drawn = drawn_facts(name, rows, placements, move, tracks, extent, (track_left, track_right))
+    drawn = drawn_facts(name, rows, placements, move, tracks, extent)
     return layout, drawn
 
 
@@ -673,8 +754,8 @@ def write_layout(name, shapes, labels):
     return layout
 
 
-def drawn_facts(name, rows, placements, move, tracks, extent, span=None):
-    """Return the drawn lengths, pitches and boxes of a cell in um; span gives the tracks' left and right ends."""
+def drawn_facts(name, rows, placements, move, tracks, extent):
+    """Return the drawn lengths, pitches and boxes of a cell in um."""
     facts = {
         "cell": name,
         "bbox": box_um(extent),
@@ -726,12 +807,10 @@ def drawn_facts(name, rows, placements, move, tracks, extent, span=None):
         facts["rows"].append(row_facts)
     for found in tracks.values():
         for track in found:
-            entry = {"net": track.net, "row": track.group,
-                     "y_um": [(track.y0 + move.disp.y) / 1000, (track.y1 + move.disp.y) / 1000]}
-            if span is not None:
-                entry["box_um"] = box_um(kdb.Box(span[0], track.y0, span[1], track.y1).transformed(move))
-            facts["tracks"].append(entry)
-    facts["tracks"].sort(key=lambda t: t["y_um"])
+            facts["tracks"].append({"net": track.net, "row": track.group,
+                                    "y_um": [(track.y0 + move.disp.y) / 1000, (track.y1 + move.disp.y) / 1000],
+                                    "box_um": box_um(track.box().transformed(move))})
+    facts["tracks"].sort(key=lambda t: (t["y_um"], t["box_um"][0]))
     return facts
 
 

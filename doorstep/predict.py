@@ -269,12 +269,14 @@ def row_footprint(row, constants_of, mirror=None):
     span = sum(lengths) + sum(gaps)
     below = ring_below(polarity, any(stack["dummies"] for stack in stacks))
     inner_height = max(heights) + below
+    starts = [sum(lengths[:i]) + sum(gaps[:i]) for i in range(len(stacks))]
+    column_edges = [start + length + side_space(side[1]) for start, length, side in zip(starts, lengths, sides)][:columns]
 
     # Add the tap ring and the implant or well around it
     outside = ring + outline_margin(polarity)
     return {"left": -(left + outside), "right": span + right + outside, "ring_left": -(left + ring),
             "ring_right": span + right + ring, "height": inner_height + 2 * outside, "nets": nets,
-            "diffusion": sum(areas),
+            "diffusion": sum(areas), "starts": starts, "columns": column_edges,
             "tap": tap_ring(row["body"], polarity, left + span + right, inner_height, ring, columns)}
 
 
@@ -307,11 +309,74 @@ def riser_end(track):
     return max(0.0, um(rules.nm(rules.M1_ENCLOSE_VIA_END) - enclose - slack))
 
 
-def track_heights(nets, widths_of):
-    """Height of the met2 tracks of one group of nets, spaces between them included, with widths in nm."""
-    widths = [um(widths_of[net]) for net in nets]
-    spaces = [um(draw.track_space(rules.nm(a), rules.nm(b))) for a, b in zip(widths, widths[1:])]
-    return sum(widths) + sum(spaces), widths
+def track_heights(rows):
+    """Height of the rows of met2 tracks of one band, spaces between them included, with heights in nm."""
+    heights = [um(height) for height, _ in rows]
+    spaces = [um(draw.track_space(rules.nm(a), rules.nm(b))) for a, b in zip(heights, heights[1:])]
+    return sum(heights) + sum(spaces), heights
+
+
+# Risers
+
+def stack_risers(stack, constants_of, model, mirror):
+    """[(net, left, right)] in nm of the met1 risers of one stack from its diffusion's left end: one over the
+    contact columns of every region, then one for each gate net."""
+    fingers = stack["fingers"]
+    inner, end = (rules.nm(value) for value in constants_of(model, fingers[0]["length"], stack["end_columns"]))
+    gate = rules.nm(fingers[0]["length"])
+    nets = [fingers[0]["left"]] + [f["right"] for f in fingers]
+    middle = nets if stack["dummies"] else nets[1:-1]
+    plan = [(nets[0], "end")] + [(net, "inner") for net in middle] + [(nets[-1], "end")]
+    size, gap, pitch = rules.nm(rules.LICON_SIZE), rules.nm(rules.LICON_SPACE_GATE), mos.column_pitch()
+
+    # Rise over the contact columns of every region
+    risers, x = [], 0
+    for index, (net, kind) in enumerate(plan):
+        if kind == "inner":
+            lefts = [x + mos.snap((inner - size) // 2)]
+            x += inner
+        elif index == 0:
+            lefts = [x + end - gap - size - k * pitch for k in reversed(range(stack["end_columns"]))]
+            x += end
+        else:
+            lefts = [x + gap + k * pitch for k in range(stack["end_columns"])]
+            x += end
+        margin = (mos.riser_width(len(lefts)) - (lefts[-1] + size - lefts[0])) // 2
+        risers.append((net, lefts[0] - margin, lefts[-1] + size + margin))
+        x += gate
+
+    # Lift the gate nets right of the regions, or a mirrored pair at both ends
+    gates = list(dict.fromkeys(f["gate"] for f in fingers))
+    space, width = rules.nm(rules.M1_SPACE), mos.riser_width()
+    if mos.split_gates(gates, (nets[0], nets[-1]), mirror):
+        right = min(left for _, left, _ in risers) - space
+        risers.append((gates.pop(0), right - width, right))
+    left = max(right for _, _, right in risers) + space
+    for net in gates:
+        risers.append((net, left, left + width))
+        left += width + space
+    return risers
+
+
+def row_risers(row, facts, constants_of, mirror):
+    """[(net, left, right)] in nm of every met1 riser of a row, with x from its first diffusion's left end.
+
+    facts is the row's footprint, whose tap ring gives the body risers at both channel-side corners and over
+    every tap column.
+    """
+    model = mos.model_name(row["device"])
+    risers = []
+    for stack, start in zip(row["stacks"], facts["starts"]):
+        shift = rules.nm(start)
+        risers += [(net, left + shift, right + shift)
+                   for net, left, right in stack_risers(stack, constants_of, model, mirror)]
+    inset, mcon, width = rules.nm(rules.TAP_ENCLOSE_LICON), rules.nm(rules.MCON_SIZE), mos.riser_width()
+    contacts = [rules.nm(facts["ring_left"]) + inset] + [rules.nm(edge) + inset for edge in facts["columns"]]
+    contacts.append(rules.nm(facts["ring_right"]) - inset - rules.nm(rules.LICON_SIZE))
+    for contact in contacts:
+        left = contact - (width - mcon) // 2
+        risers.append((row["body"], left, left + width))
+    return risers
 
 
 def mirror_of(cell):
@@ -338,25 +403,6 @@ def footprint(cell, constants_of=constants):
     mirror = mirror_of(cell)
     rows = [row_footprint(row, constants_of, mirror) for row in entries]
 
-    # Stack the tracks of the lower row, then those of the upper row, facing each other
-    group_gap = rules.M1_SPACE + 2 * (rules.M1_ENCLOSE_VIA_END - rules.M2_ENCLOSE_VIA)
-    bands = [draw.band_order(row["nets"], mirror) for row in rows]
-    symmetric = any(full for _, full in bands)
-    groups = [bands[0][0]] + ([list(reversed(bands[1][0]))] if len(rows) == 2 else [])
-    height = sum(row["height"] for row in rows)
-    last_widths = []
-    needs = draw.wire_needs("cell", cell, mirror)
-    widths_of = draw.track_widths(sorted({net for nets in groups for net in nets}), wires, ports, mirror, needs)
-    for nets in groups:
-        tracks, widths = track_heights(nets, widths_of)
-        if last_widths:
-            space = um(draw.track_space(rules.nm(last_widths[-1]), rules.nm(widths[0])))
-            height += max(space, group_gap)
-        height += tracks
-        last_widths = widths
-    if len(rows) == 1:
-        height += riser_end(last_widths[-1])
-
     # Centre the upper row on the lower one, on the drawing's grid
     shifts = [0]
     if len(rows) == 2:
@@ -367,7 +413,9 @@ def footprint(cell, constants_of=constants):
     right = max(row["right"] + shift for row, shift in zip(rows, shifts))
 
     # Widen the cell beside both rows where their shared nets are joined
-    shared = [net for net in dict.fromkeys(groups[0]) if len(groups) == 2 and net in groups[1]]
+    bands = [draw.band_order(row["nets"], mirror) for row in rows]
+    symmetric = any(full for _, full in bands)
+    shared = [net for net in dict.fromkeys(bands[0][0]) if len(rows) == 2 and net in bands[1][0]]
     on_left, on_right = draw.joint_sides(shared, mirror, symmetric)
     riser = um(mos.riser_width())
     step = rules.M1_SPACE + riser
@@ -380,6 +428,36 @@ def footprint(cell, constants_of=constants):
         body_riser = max(row["ring_right"] + shift for row, shift in zip(rows, shifts)) - rules.TAP_ENCLOSE_LICON \
             + riser_margin()
         right = max(right, body_riser + len(on_right) * step - overhang)
+
+    # Share rows of tracks among nets whose segments do not overlap, unless pairs are mirrored
+    needs = draw.wire_needs("cell", cell, mirror)
+    widths_of = draw.track_widths(sorted({net for nets, _ in bands for net in nets}), wires, ports, mirror, needs)
+    if symmetric:
+        layouts = [[(widths_of[net], [net]) for net in nets] for nets, _ in bands]
+    else:
+        risers = [[(net, x0 + rules.nm(shift), x1 + rules.nm(shift))
+                   for net, x0, x1 in row_risers(entry, row, constants_of, mirror)]
+                  for entry, row, shift in zip(entries, rows, shifts)]
+        joints = draw.joint_places(on_left, on_right, [found for band in risers for found in band])
+        columns = draw.band_columns(risers, joints)
+        layouts = [draw.band_rows(nets, found, widths_of, ports) for (nets, _), found in zip(bands, columns)]
+        segments = [segment for layout in layouts for _, found in layout for segment in found]
+        left = min(left, um(min(x0 for _, x0, _ in segments)))
+        right = max(right, um(max(x1 for _, _, x1 in segments)))
+
+    # Stack the rows of tracks of the lower band, then those of the upper band, facing each other
+    group_gap = rules.M1_SPACE + 2 * (rules.M1_ENCLOSE_VIA_END - rules.M2_ENCLOSE_VIA)
+    height = sum(row["height"] for row in rows)
+    last = []
+    for layout in [layouts[0]] + [list(reversed(layout)) for layout in layouts[1:]]:
+        tracks, heights = track_heights(layout)
+        if last:
+            space = um(draw.track_space(rules.nm(last[-1]), rules.nm(heights[0])))
+            height += max(space, group_gap)
+        height += tracks
+        last = heights
+    if len(rows) == 1:
+        height += riser_end(last[-1])
 
     # Round to the database unit of the drawing
     width, height = round(right - left, 3), round(height, 3)

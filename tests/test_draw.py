@@ -374,8 +374,7 @@ def stack_pieces(layout, drawn_stack):
 
 def track_band(drawn, row, net):
     track = next(t for t in drawn["tracks"] if t["row"] == row and t["net"] == net)
-    low, high = (rules.nm(y) for y in track["y_um"])
-    return kdb.Region(kdb.Box(-10**8, low, 10**8, high))
+    return kdb.Region(um_box(track["box_um"]))
 
 
 @pytest.fixture(scope="module", params=sorted(GATE_CELLS))
@@ -482,13 +481,13 @@ def shape_digest(layout):
 
 
 # Digests of the cells as drawn once matched cells were given equal wiring (port tracks that take a via2,
-# bands of like neighbours, tap columns between the stacks of a matched row); a change that moves any
-# shape of them must renew these on purpose
+# bands of like neighbours, tap columns between the stacks of a matched row) and the nets of other cells
+# shared rows of track segments; a change that moves any shape of them must renew these on purpose
 DRAWN_DIGESTS = {
-    "nends": "16a2b68356682aaaeed8dd977be53f54c0cbb1748e7068e4b4766cae8d686e9d",
-    "pair": "2a2328f988dccc361560bcbacc165ad3a634435aad4b2e6efb90f1b4cd502647",
-    "pstack": "1327404f204f57603dea9518699604c84c6a56f6e14daa370da898376c3a8e39",
-    "tail": "6db20e316d35f9da8ecdd73b28d9898a91b2383a0a5f37994d0838ab7dc4c156",
+    "nends": "fb63028ede79c9b421ea3ddf5dc189ff53503131c4070d0f2b4b77c035b9b212",
+    "pair": "2ca10a5af1055af30e7d19047d86de5c4c5f4d2d8bcf2d9bd8b8cf6d49dff71a",
+    "pstack": "c6fcfe1aa385aefebbd95566d17b58c325896ac2f5906387e78e8bf4994c785f",
+    "tail": "07dc2fbff5e2ee2ba9a2e56ce940ca4f540807906d12bfcfa0fa753b9b508e0a",
     "vga_pair": "ba861f8dd871065097fd6780b1a871e5b697e83c74ddcf81a66048a6862330bb",
     "vga_tail": "6fef3bf58247343026701b8c4802f1e2ef4b6962bea127a2458da9dc31d4749b",
 }

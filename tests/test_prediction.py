@@ -122,13 +122,23 @@ def test_footprint_of_one_stack_by_hand():
     row = 0.125 + tap + below + 2.0 + above + tap + 0.125
     assert row == pytest.approx(3.615)
 
-    print("met2 port tracks of vss, g, a and b wide enough for a via2 landing, at m2.2, and the last riser's")
-    print("via.5a past the top track, whose via1 sits 0.01 um above its m2.4 enclosure")
+    # Hand calculation of the segments, x in um from the diffusion's left end: a via1 column lies 0.055 um
+    # inside its riser, and a segment runs 0.085 um past its outer columns (m2.5) and keeps 0.14 um (m2.2)
+    # from the next one on its row.
+    #   vss  ring risers at -0.525 and 4.655, columns at -0.47 and 4.71       segment -0.555 to 4.945
+    #   a    end columns 0.07, 0.39, inner 1.97, end columns 3.55, 3.87       segment -0.015 to 4.105
+    #   b    inner columns at 1.19 and 2.75                                   segment  1.105 to 2.985
+    #   g    gate riser at 4.235, column at 4.29, 0.32 um long, lengthened
+    #        to 0.37 um for a via2 landing (via2.1a and via2.4a)              segment  4.18 to 4.55
+    # By their left ends: vss takes row 1 and a row 2, b clears neither and opens row 3, and g clears b
+    # (2.985 + 0.14 < 4.18) but not a (4.105 + 0.14 > 4.18), so g shares row 3 and the band has 3 rows.
+    print("met2 port tracks of vss, g, a and b wide enough for a via2 landing, on 3 rows (g shares b's row),")
+    print("at m2.2, and the last riser's via.5a past the top row, whose via1 sits 0.01 um above its m2.4 enclosure")
     port = 0.2 + 2 * 0.04                 # via2.1a and via2.4
-    tracks = 4 * port + 3 * 0.14
+    tracks = 3 * port + 2 * 0.14
     cut_top = 0.055 + 0.01 + 0.15         # m2.4, half the slack of 0.28 - 0.11 - 0.15, via.1a
     height = row + tracks + (cut_top + 0.085 - port)
-    assert height == pytest.approx(5.175)
+    assert height == pytest.approx(4.755)
 
     found = predict.footprint(solo_cell())
     print(f"predicted {found}")
