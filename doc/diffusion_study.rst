@@ -399,8 +399,9 @@ The rows then add the margins that the kit's rules give the MOS primitive:
   gate ties below it, each with its space to the tap ring,
 - the tap ring, the implant around it (psdm for NMOS) or the n-well of a PMOS
   row,
-- one met2 track for every net of a row, stacked above the lower row, and the
-  upper row mirrored above its own tracks,
+- the met2 track segments of every net of a row, nets whose spans do not
+  overlap sharing a row of the band, stacked above the lower row, and the
+  upper row mirrored above its own band,
 - the met1 joints of the nets that both rows share, left of both rings.
 
 No shape is built or measured for the prediction. The prediction bench

@@ -211,11 +211,19 @@ Every MOS stack sized with dummies has one dummy gate at each end, and every res
 
 The check exits 0 only when dummy_errors is 0. A missing or garbled sizing.json, a cell without its CELL.gds, a GDS without the cell or a strip that cannot be read stops it with the file named, and no figure is printed. signoff/vga.toml runs it as the bench dummies on every cell but vga_mim, which has no stack or array, with the row dummies at 0, and plants the fault deleted_dummies (tests/faults/deleted_dummies.patch), which draws the resistor arrays without their dummy strips.
 
+## Channel tracks
+
+Each row of MOS stacks has a band of met2 tracks in the channel beside its gate contacts, and in a cell of two rows the upper row's band faces the lower one's across the channel. Every net of a row gets one track segment in the band, from its leftmost to its rightmost via1 there. A net that both rows use is joined left of the rows, so its two segments run out to the joint. Segments whose spans do not overlap, with the met2 space between them, share one row of the band. The segments are taken by their left ends, the band's order breaking a tie, and each goes to the first row from the devices outwards where it fits. This left-edge assignment gives a band the fewest rows that its spans allow, and each row is as high as its widest segment. A port's segment is lengthened to at least 0.37 um where it is shorter, so that a via2 can land on it, and its label lies in its middle.
+
+CELL.drawn.json lists every segment as a track with its net, its band (`row`) and its `box_um`, and `doorstep check wires` names the unlabelled nets from them. The footprint that `doorstep size` predicts places the same risers, joints and rows from the sized stacks and the rules, without building a shape, so the prediction bench finds the built bounding box exactly.
+
+The rows are filled by the left ends alone, so a band of segments of unlike widths can come out higher than it need be, and the segments of nets that both rows use cannot share a row with one another because all of them reach the joints on the left. Both are listed misses in tests/test_shared_tracks.py.
+
 ## Matched cells
 
 A matched cell gives the two nets of each mirrored pair the same wiring, not only the same devices. The mirrored nets are the twins of a cell's common-centroid groups: the drain, gate and source of two devices of equal width and length, swapped pin by pin (inp and inn, outn and outp, s1 and s2 in the input pair). A net that one pair keeps and another swaps, such as the drain of a diode-connected device, has no twin. sizing.json lists the pairs of each cell under `mirrored`.
 
-In a row that holds a mirrored pair, the drawing places the met2 tracks as a palindrome under the mirror (the body at both ends, the two nets of a pair at equal distance from the middle and never side by side, both at the wider of their two widths), runs every riser across the whole band, and puts a tap column with a body strap between every two stacks. Two mirrored gate nets of one stack rise at opposite ends where the trail ends on an unmirrored net. The second row of a cell is centred on the first, and a net that both rows use is joined at both sides. Every port track is wide enough for a via2. The section "Equal wiring of matched cells" of the cell notes "VGA cells" shows the rules on the input pair, with their cost in area and capacitance.
+In a row that holds a mirrored pair, the drawing places the met2 tracks as a palindrome under the mirror (the body at both ends, the two nets of a pair at equal distance from the middle and never side by side, both at the wider of their two widths), runs every riser across the whole band, and puts a tap column with a body strap between every two stacks. Two mirrored gate nets of one stack rise at opposite ends where the trail ends on an unmirrored net. The second row of a cell is centred on the first, and a net that both rows use is joined at both sides. Every port track is wide enough for a via2. A cell with a mirrored pair shares no rows of tracks, and every net keeps a track across the whole cell in each band. Because the risers there cross the whole band, shared rows would have to keep the segments of every pair mirror images with like neighbours, which the drawing does not attempt, so the VGA's input pair and tail keep their full channels. The section "Equal wiring of matched cells" of the cell notes "VGA cells" shows the rules on the input pair, with their cost in area and capacitance.
 
 `doorstep check symmetry` compares the extracted wiring of each mirrored pair: the two totals, and each net's coupling to a third net against its twin's coupling to that net's twin, in % of the larger total. signoff holds the worst at 5 % or less in the row `wiring_symmetry`. A single-island pair whose trail ends on one of its own mirrored nets (a common-source pair in ABBA at N_F = 1) cannot reach it, and neither can two mirrored gate nets strapped at two heights in one island, so give such a pair an N_F that ends its trail on its shared net. The test cells of this kind have a row each in signoff/stacks.toml, listed in signoff/pending.
 
