@@ -233,8 +233,9 @@ def row_nets(row):
 def row_footprint(row, constants_of, mirror=None):
     """Predicted outline of one row in um: its tap ring, implant or well, and the stacks inside.
 
-    Returns {"left", "right", "ring_left", "ring_right", "height", "nets", "diffusion", "tap"} (diffusion in
-    um2), with x measured from the first diffusion's left end. A row whose nets hold a mirrored pair has a tap
+    Returns {"left", "right", "ring_left", "ring_right", "height", "nets", "diffusion", "starts", "columns",
+    "tap"} (diffusion in um2), with x measured from the first diffusion's left end, starts giving each stack's
+    diffusion and columns the left edge of each tap column. A row whose nets hold a mirrored pair has a tap
     column between every two stacks. constants_of(model, length, end_columns) gives (K_i, K_e).
     """
     mirror = mirror or {}
@@ -270,13 +271,13 @@ def row_footprint(row, constants_of, mirror=None):
     below = ring_below(polarity, any(stack["dummies"] for stack in stacks))
     inner_height = max(heights) + below
     starts = [sum(lengths[:i]) + sum(gaps[:i]) for i in range(len(stacks))]
-    column_edges = [start + length + side_space(side[1]) for start, length, side in zip(starts, lengths, sides)][:columns]
+    edges = [start + length + side_space(side[1]) for start, length, side in zip(starts, lengths, sides)]
 
     # Add the tap ring and the implant or well around it
     outside = ring + outline_margin(polarity)
     return {"left": -(left + outside), "right": span + right + outside, "ring_left": -(left + ring),
             "ring_right": span + right + ring, "height": inner_height + 2 * outside, "nets": nets,
-            "diffusion": sum(areas), "starts": starts, "columns": column_edges,
+            "diffusion": sum(areas), "starts": starts, "columns": edges[:columns],
             "tap": tap_ring(row["body"], polarity, left + span + right, inner_height, ring, columns)}
 
 
@@ -329,7 +330,7 @@ def stack_risers(stack, constants_of, model, mirror):
     plan = [(nets[0], "end")] + [(net, "inner") for net in middle] + [(nets[-1], "end")]
     size, gap, pitch = rules.nm(rules.LICON_SIZE), rules.nm(rules.LICON_SPACE_GATE), mos.column_pitch()
 
-    # Rise over the contact columns of every region
+    # Place a riser over the contact columns of every region
     risers, x = [], 0
     for index, (net, kind) in enumerate(plan):
         if kind == "inner":
@@ -392,8 +393,9 @@ def footprint(cell, constants_of=constants):
 
     Each stack's diffusion length is its area (Eq. 25 or 26) over W_d, and the rows add the rule-derived
     margins of the MOS primitive: gate-net risers, spaces between stacks or tap columns, contact and strap
-    levels, the tap ring with its clearances, implant and well, the met2 tracks of every net and the second
-    row, centred on the first. No shape is built. constants_of(model, length, end_columns) gives (K_i, K_e).
+    levels, the tap ring with its clearances, implant and well, the rows of met2 track segments and the
+    second row, centred on the first. The risers that set each segment's span are placed from the same
+    region lengths. No shape is built. constants_of(model, length, end_columns) gives (K_i, K_e).
     """
     entries = cell.get("rows") or []
     if not 1 <= len(entries) <= 2:

@@ -153,6 +153,16 @@ def test_predicted_risers_are_the_drawn_ones():
             assert found == built
 
 
+def test_matched_cells_keep_whole_tracks():
+    sized = sizing.size(sizing.read_plan("tests/cases/layouts/vga_cells.toml"))["cells"]
+    for name in ("vga_pair", "vga_tail"):
+        _, drawn = draw.draw_cell(name, sized[name])
+        ends = {(track["box_um"][0], track["box_um"][2]) for track in drawn["tracks"]}
+        rows = {(track["row"], track["y_um"][0]) for track in drawn["tracks"]}
+        print(f"{name}: {len(drawn['tracks'])} tracks on {len(rows)} rows, ends {sorted(ends)}")
+        assert len(ends) == 1 and len(rows) == len(drawn["tracks"])
+
+
 def test_joints_reach_both_segments():
     print("nand2: a, b and out are joined left of the rows, and each segment starts at its joint's via1")
     layout, drawn = draw.draw_cell("nand2", nand2_cell())

@@ -223,7 +223,7 @@ The rows are filled by the left ends alone, so a band of segments of unlike widt
 
 A matched cell gives the two nets of each mirrored pair the same wiring, not only the same devices. The mirrored nets are the twins of a cell's common-centroid groups: the drain, gate and source of two devices of equal width and length, swapped pin by pin (inp and inn, outn and outp, s1 and s2 in the input pair). A net that one pair keeps and another swaps, such as the drain of a diode-connected device, has no twin. sizing.json lists the pairs of each cell under `mirrored`.
 
-In a row that holds a mirrored pair, the drawing places the met2 tracks as a palindrome under the mirror (the body at both ends, the two nets of a pair at equal distance from the middle and never side by side, both at the wider of their two widths), runs every riser across the whole band, and puts a tap column with a body strap between every two stacks. Two mirrored gate nets of one stack rise at opposite ends where the trail ends on an unmirrored net. The second row of a cell is centred on the first, and a net that both rows use is joined at both sides. Every port track is wide enough for a via2. A cell with a mirrored pair shares no rows of tracks, and every net keeps a track across the whole cell in each band. Because the risers there cross the whole band, shared rows would have to keep the segments of every pair mirror images with like neighbours, which the drawing does not attempt, so the VGA's input pair and tail keep their full channels. The section "Equal wiring of matched cells" of the cell notes "VGA cells" shows the rules on the input pair, with their cost in area and capacitance.
+In a row that holds a mirrored pair, the drawing places the met2 tracks as a palindrome under the mirror (the body at both ends, the two nets of a pair at equal distance from the middle and never side by side, both at the wider of their two widths), runs every riser across the whole band, and puts a tap column with a body strap between every two stacks. Two mirrored gate nets of one stack rise at opposite ends where the trail ends on an unmirrored net. The second row of a cell is centred on the first, and a net that both rows use is joined at both sides. Every port track is wide enough for a via2. A cell with a mirrored pair shares no rows of tracks, and every net keeps a track across the whole cell in each band. Because the risers there cross the whole band, shared rows would have to keep the segments of every pair mirror images with like neighbours, which the drawing does not attempt. The VGA's input pair and tail would gain nothing from it, because the spans of all their nets overlap in every band. The section "Equal wiring of matched cells" of the cell notes "VGA cells" shows the rules on the input pair, with their cost in area and capacitance.
 
 `doorstep check symmetry` compares the extracted wiring of each mirrored pair: the two totals, and each net's coupling to a third net against its twin's coupling to that net's twin, in % of the larger total. signoff holds the worst at 5 % or less in the row `wiring_symmetry`. A single-island pair whose trail ends on one of its own mirrored nets (a common-source pair in ABBA at N_F = 1) cannot reach it, and neither can two mirrored gate nets strapped at two heights in one island, so give such a pair an N_F that ends its trail on its shared net. The test cells of this kind have a row each in signoff/stacks.toml, listed in signoff/pending.
 
