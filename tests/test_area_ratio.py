@@ -71,17 +71,19 @@ def test_floor_of_one_nfet_by_hand():
     row = 0.125 + tap + below + 2.0 + above + tap + 0.125
     assert row == pytest.approx(3.615)
 
-    print("four port tracks (vss, g, s, d) of via2.1a in via2.4 at m2.2, and the top riser's overhang")
+    print("four port tracks (vss, g, s, d) of via2.1a in via2.4 at m2.2 in three rows, and the top riser's overhang")
+    # d rises from the middle region and g at the right end past the last region, so their spans do not
+    # overlap and they share a row, while vss and s reach both ends
     port = 0.2 + 2 * 0.04
-    tracks = 4 * port + 3 * 0.14
+    tracks = 3 * port + 2 * 0.14
     top = (0.055 + 0.01 + 0.15) + 0.085 - port
     height = row + tracks + top
-    assert height == pytest.approx(5.175)
+    assert height == pytest.approx(4.755)
 
     found = predict.device_floor(lone_cell())
     print(f"floor {found}, by hand {width:g} x {height:g} um = {width * height:g} um2")
     assert found["devices"] == {"M1": pytest.approx(width * height)}
-    assert found["area_um2"] == pytest.approx(17.595)
+    assert found["area_um2"] == pytest.approx(16.167)
 
     print("the MOS primitive draws the floor's one-group cell to the same box")
     (name, alone), = predict.transistor_floors(lone_cell())
