@@ -87,7 +87,7 @@ Review of the plan
      - Only the N_F for which W_g / 5 nm divides by M N_F are admitted.
      - ``tests/test_folding.py::test_fold_count_on_grid`` and
        ``test_fold_count_brute_force``,
-       ``tests/test_fold_choice.py::test_sizer_takes_the_least_capacitance``
+       ``tests/test_fold_choice.py::test_least_capacitance_and_budget``
        (the brute force takes the same admissible set); drc of vga_pair,
        vga_tail and every cell of signoff/stacks.toml.
    * - R8
@@ -1054,7 +1054,7 @@ simulated.
        end on vdd. After eight choices without a trail it refuses with the
        first cause.
      - stack_loads in signoff/stacks.toml;
-       ``tests/test_fold_choice.py::test_sizer_takes_the_least_capacitance``
+       ``tests/test_fold_choice.py::test_least_capacitance_and_budget``
        (the twin enumeration), ``tests/test_trails.py::test_trail_cases_are_sized``.
    * - W2
      - Least capacitance favours N_F = 1 and the widest fingers, with no

@@ -30,6 +30,17 @@ def run_size(arguments):
     for name, group in sized["groups"].items():
         print(f"size: {name}: W_g = {group['unit_width']:g} um, M = {group['fragments']}, "
               f"N_F = {group['folds']}, W_d = {group['finger_width']:g} um, {group['islands']} island(s)")
+        node = group["node_capacitance"]
+        if node and node.get("budget_ff") is not None:
+            place = PLACES.get(node["position"], "")
+            print(f"size: {name}: node {node['node']} {node['capacitance_ff']:.4g} fF{place}"
+                  f"{twin_words(node)} against a budget of {node['budget_ff']:.4g} fF ({node['budget_from']}), "
+                  f"N_F from {group['folds_from']}")
+    for name, search in sized.get("fold_choice", {}).items():
+        if search["groups"]:
+            print(f"size: {name}: fold counts of {', '.join(search['groups'])} chosen over "
+                  f"{search['combinations']} combinations ({search['searched']}), predicted "
+                  f"{search['predicted_area_um2']:g} um2")
     for name, group in sized.get("resistors", {}).items():
         for device, facts in group["devices"].items():
             print(f"size: {name}: {device} {facts['resistance']:g} ohm as {facts['strips']} x {group['width']:g} um "
@@ -48,6 +59,16 @@ def run_size(arguments):
     print(f"size: wrote {out / 'sizing.json'} and {netlist}")
     print(f"size: wrote {init}, the kit's ngspice init that {sized['design']}.spice needs "
           f"(run ngspice in {out} or set SPICE_USERINIT_DIR to it)")
+
+
+PLACES = {"inner": " inside the trail", "closed_end": " at the stack ends", "open_end": " at an open end"}
+
+
+def twin_words(node):
+    """The worse side of a node and its twins, where it has twins."""
+    if not node.get("twins"):
+        return ""
+    return f", worse side with {', '.join(node['twins'])} {node['worse_side_ff']:.4g} fF,"
 
 
 def run_draw(arguments):

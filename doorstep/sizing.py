@@ -12,10 +12,16 @@ from pathlib import Path
 from doorstep import (block, capacitance, capacitor, diffusion, draw, folding, junction, kit, netlist, predict, resistor, rules,
                       twins)
 
-GROUP_ORDER = ("name", "cell", "devices", "pattern", "node", "bias", "folds", "dummies", "scenario", "end_columns",
-               "capacitance", "aspect", "area")
+GROUP_ORDER = ("name", "cell", "devices", "pattern", "node", "bias", "budget_ff", "twins", "folds", "dummies",
+               "scenario", "end_columns", "capacitance", "aspect", "area")
 GROUP_KEYS = set(GROUP_ORDER)
 CHOICE_ATTEMPTS = 8
+
+# Default budget of a named node over its least capacitance
+BUDGET_MARGIN = 0.10
+
+# Most fold combinations of a cell searched in full; past it the groups choose in row order
+MOST_COMBINATIONS = 4096
 CELL_KEYS = {"name", "netlist", "rows", "instance"}
 TOP_KEYS = {"kit", "design", "cell", "group", "currents", "block"}
 BLOCK_KEYS = {"name", "netlist"}
@@ -33,6 +39,8 @@ class Group:
     pattern: str = ""
     node: str = ""
     bias: float = 0.0
+    budget_ff: float = None
+    twins: list = None
     dummies: bool = True
     folds: int = None
     end_columns: int = 1
@@ -250,6 +258,8 @@ def read_plan(path):
             raise LayoutError(f"{at('bias')}: {problem}") from None
         if group.bias and not group.node:
             raise LayoutError(f"{at('bias')}: bias is given, but no node")
+        check_budget(group, at)
+        check_twins(group, at)
         check_capacitor_keys(group, at)
         cells[group.cell].groups[group.name] = group
     if not cells:
@@ -270,6 +280,31 @@ def read_plan(path):
         netlist_file = netlist_path(path, table["netlist"], place.keys.get("netlist", place.line), where)
         blocks[name] = Block(name, netlist_file, str(path), place.line)
     return Plan(str(path), data["kit"], design, cells, read_currents(data, path, tables, cells), blocks)
+
+
+def check_budget(group, at):
+    """Stop on a capacitance budget that is no positive number of fF, or that has no node to bound."""
+    value = group.budget_ff
+    if value is None:
+        return
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise LayoutError(f"{at('budget_ff')}: budget_ff must be a number of fF, such as budget_ff = 25.0")
+    if value <= 0:
+        raise LayoutError(f"{at('budget_ff')}: budget_ff = {value:g} fF; a budget must be above 0 fF")
+    if not group.node:
+        raise LayoutError(f"{at('budget_ff')}: budget_ff is given, but no node whose capacitance it bounds")
+
+
+def check_twins(group, at):
+    """Stop on twins that are not a list of net names, or that have no named node."""
+    if group.twins is None:
+        return
+    if not isinstance(group.twins, list) or not all(isinstance(net, str) and net for net in group.twins):
+        raise LayoutError(f"{at('twins')}: twins must be a list of net names in quotes, such as twins = [\"outp\"]")
+    if not group.node:
+        raise LayoutError(f"{at('twins')}: twins are given, but no node whose twins they are")
+    if any(net.lower() == group.node.lower() for net in group.twins):
+        raise LayoutError(f"{at('twins')}: twins names the node {group.node} itself")
 
 
 def check_pattern(group):
@@ -412,84 +447,152 @@ def islands_of(group, edges):
 
 
 def size_group(group, circuit):
-    """Fold and stack one group: its fingers per island and the folding figures."""
+    """The fold options of one group: its drawable choices within the node's budget, least capacitance first."""
     check_pattern(group)
     devices = [find_device(circuit, name, group) for name in group.devices]
     entry = check_group_devices(group, devices)
     try:
-        return fold_group(group, devices, entry)
+        return fold_options(group, devices, entry)
     except LayoutError:
         raise
     except ValueError as problem:
         raise located(group, devices[0], str(problem)) from None
 
 
-def fold_group(group, devices, entry):
-    """The folding figures and stacks of a group whose devices have been checked.
+@dataclass
+class Options:
+    """The drawable fold choices of a group, the least figure at its node and the budget that bounds it.
 
-    Where layout.toml names a node, its choices are tried in order of capacitance (at the N_F that layout.toml
-    sets, or at every admissible one), and the first that gives a trail and passes the matching check is kept.
-    A group whose node has twins keeps, of its first tries, the one whose worse side is the least.
+    The figure is the named node's capacitance as drawn, or the worse side of the node and its twins.
+    """
+    results: list
+    least: float = None
+    budget: float = None
+    budget_from: str = ""
+    twins: list = field(default_factory=list)
+
+
+def fold_group(group, devices, entry):
+    """The group's choice of least figure at its named node, or at the N_F that layout.toml sets."""
+    return fold_options(group, devices, entry).results[0]
+
+
+def fold_options(group, devices, entry):
+    """The fold choices of a group whose devices have been checked.
+
+    Where layout.toml names a node and sets no folds, every admissible N_F and node place is tried in order of
+    capacitance, and each one that gives a trail, passes the matching check and keeps the node's figure within
+    its budget is an option of the cell's search. The budget is budget_ff, or the least figure plus 10 %.
     """
     plan = fold_plan(group, devices, entry)
     least = node_choices(group, plan)
-    chosen_by = "capacitance"
-    candidates = least
+    twins = twin_nets(group, devices) if group.node else []
     if group.folds is not None or not least:
-        folds = group.folds or 1
-        if folds not in plan["admissible_folds"]:
-            raise located(group, devices[0], f"N_F = {folds} is not admissible for W_g = {plan['unit_width']:g} um "
-                                             f"and M = {plan['fragments']} (admissible: {plan['admissible_folds'][:12]})")
-        chosen_by = "layout.toml" if group.folds else "default"
-        candidates = [choice for choice in least if choice.folds == folds]
+        return set_folds_options(group, devices, plan, least, twins)
 
-    # Try the choices in order, weighing twins by their worse side
-    first, best, twins = None, None, twin_nets(group, devices)
-    for choice in candidates[:CHOICE_ATTEMPTS]:
-        result = with_folds(plan, choice.folds, choice.position, chosen_by)
+    # Find the least figure, which no later choice can undercut once the node alone exceeds it
+    built, first, best = [], None, None
+    budget = group.budget_ff
+    for index, choice in enumerate(least):
+        if best is not None:
+            limit = max(budget, best) if budget is not None else best * (1 + BUDGET_MARGIN)
+            if choice.capacitance > limit + 1e-9:
+                break
+        result = with_folds(plan, choice.folds, choice.position, "footprint")
         try:
             result["stacks"] = island_trails(group, result)
             check_matching(group, result)
         except ValueError as problem:
             first = first or problem
             continue
-        result = dict(result, least=least[0], chosen=choice)
-        if not twins:
-            return result
-        worst = max(drawn_capacitance(group, result, net) for net in [group.node] + twins)
-        if best is None or worst < best[0] - 1e-9:
-            best = (worst, result)
-    if best is not None:
-        return best[1]
-    if chosen_by == "capacitance":
+        figure = max(drawn_capacitance(group, result, net) for net in [group.node] + twins)
+        built.append((figure, index, dict(result, least=least[0], chosen=choice, figure=figure)))
+        best = figure if best is None else min(best, figure)
+    if not built:
         raise first
 
-    # Draw a set N_F with the node wherever the trail puts it
-    result = with_folds(plan, folds, None, chosen_by)
-    result["stacks"] = island_trails(group, result)
-    check_matching(group, result)
-    return dict(result, least=least[0] if least else None)
+    # Keep the choices within the budget, the least figure first
+    built.sort(key=lambda item: (round(item[0], 9), item[1]))
+    options = Options([], best, budget, "layout.toml", twins)
+    if budget is None:
+        options.budget, options.budget_from = best * (1 + BUDGET_MARGIN), "least plus 10 %"
+    elif budget < best - 1e-9:
+        raise LayoutError(f"{group.file}:{group.keys.get('budget_ff', group.line)}: group {group.name}: "
+                          f"budget_ff = {budget:g} fF is under the least capacitance of the node {group.node}, "
+                          f"{best:.4f} fF{twin_words(twins)} at N_F = {built[0][2]['folds']} "
+                          f"({built[0][2]['position']})")
+    options.results = [result for figure, _, result in built if figure <= options.budget + 1e-9]
+    return options
+
+
+def set_folds_options(group, devices, plan, least, twins):
+    """The one option of a group whose N_F layout.toml sets, or of a group without a named node (N_F = 1)."""
+    folds = group.folds or 1
+    if folds not in plan["admissible_folds"]:
+        raise located(group, devices[0], f"N_F = {folds} is not admissible for W_g = {plan['unit_width']:g} um "
+                                         f"and M = {plan['fragments']} (admissible: {plan['admissible_folds'][:12]})")
+    chosen_by = "layout.toml" if group.folds else "default"
+
+    # Try the node's places at this N_F in order, weighing twins by their worse side
+    best = None
+    for choice in [choice for choice in least if choice.folds == folds][:CHOICE_ATTEMPTS]:
+        result = with_folds(plan, choice.folds, choice.position, chosen_by)
+        try:
+            result["stacks"] = island_trails(group, result)
+            check_matching(group, result)
+        except ValueError:
+            continue
+        figure = max(drawn_capacitance(group, result, net) for net in [group.node] + twins)
+        if best is None or figure < best[0] - 1e-9:
+            best = (figure, dict(result, least=least[0], chosen=choice, figure=figure))
+    if best is None:
+        result = with_folds(plan, folds, None, chosen_by)
+        result["stacks"] = island_trails(group, result)
+        check_matching(group, result)
+        figure = max(drawn_capacitance(group, result, net) for net in [group.node] + twins) if least else None
+        best = (figure, dict(result, least=least[0] if least else None, figure=figure))
+    figure, result = best
+
+    # Hold a set N_F to a budget that layout.toml gives
+    budget = group.budget_ff
+    if budget is not None and figure > budget + 1e-9:
+        raise LayoutError(f"{group.file}:{group.keys.get('budget_ff', group.line)}: group {group.name}: folds = "
+                          f"{folds} gives the node {group.node} {figure:.4f} fF{twin_words(twins)}, over "
+                          f"budget_ff = {budget:g} fF")
+    return Options([result], None, budget, "layout.toml" if budget is not None else "", twins)
+
+
+def twin_words(twins):
+    return f" (the worse side of it and {', '.join(twins)})" if twins else ""
 
 
 def twin_nets(group, devices):
-    """The nets that the named node's matched twins put in its place: the same pin of a device of equal width.
+    """The nets that weigh as the named node's twins: those layout.toml names, or else its mirror image.
 
-    A matched pair is only as good as its worse side, so the sizer weighs the node and its twins alike.
+    The mirror image is the net that the same pin of every matched device swaps with the node, so a net that
+    one pin keeps and another swaps, such as a diode-connected device's drain, is no twin. A matched pair is
+    only as good as its worse side, so the sizer weighs the node and its twins alike.
     """
-    if not group.pattern or not group.node:
-        return []
-    node = group.node.lower()
-    twins = []
+    spelled = {}
     for device in devices:
         for pin in ("d", "s"):
-            if device.pins[pin].lower() != node:
-                continue
-            for other in devices:
-                net = other.pins[pin]
-                if (other is not device and abs(other.total_width - device.total_width) <= 1e-9
-                        and net.lower() != node and net not in twins):
-                    twins.append(net)
-    return twins
+            spelled.setdefault(device.pins[pin].lower(), device.pins[pin])
+    if group.twins is not None:
+        for net in group.twins:
+            if net.lower() not in spelled:
+                raise LayoutError(f"{group.file}:{group.keys.get('twins', group.line)}: group {group.name}: the "
+                                  f"twin {net} is no drain or source of the group's devices (those are "
+                                  f"{', '.join(sorted(spelled.values()))})")
+        return list(dict.fromkeys(spelled[net.lower()] for net in group.twins))
+    if not group.pattern or not group.node:
+        return []
+    facts = {short_name(device): {"total_width": device.total_width, "length": device.length, "pins": device.pins}
+             for device in devices}
+    image = twins.mirrored_nets([{"pattern": group.pattern, "devices": facts}]).get(group.node.lower())
+    bodies = {device.pins["b"].lower() for device in devices}
+    if image is None or image in bodies or image not in spelled:
+        return []
+    return [spelled[image]]
 
 
 def node_net(islands, name):
@@ -700,8 +803,8 @@ def instances(fingers, width):
     return count, fingers // count
 
 
-def size_cell(cell, cells=(), circuit=None):
-    """Size every group of a cell and lay out its rows."""
+def cell_options(cell, cells=(), circuit=None):
+    """(circuit, groups, {name: Options}) of a cell: every group and every device sized alone."""
     circuit = circuit or netlist.read_cell(cell.netlist, cell.name)
     refuse_foreign(cell, circuit, cells)
     check_nodes(cell, circuit)
@@ -710,23 +813,68 @@ def size_cell(cell, cells=(), circuit=None):
     for device in circuit.devices.values():
         if id(device) not in grouped:
             groups[short_name(device)] = Group(short_name(device), cell.name, [short_name(device)], file=cell.file)
-    results = {}
+    options = {}
     for name, group in groups.items():
-        result = size_group(group, circuit)
-        for device in result["devices"]:
-            fingers = sum(1 for stack in result["stacks"] for finger in stack if finger.device == short_name(device))
-            if abs(fingers * result["finger_width"] - device.total_width) > 1e-6:
-                raise located(group, device, f"{fingers} fingers of {result['finger_width']:g} um "
-                                             f"do not make its {device.total_width:g} um")
-        results[name] = result
+        options[name] = size_group(group, circuit)
+        for result in options[name].results:
+            for device in result["devices"]:
+                fingers = sum(1 for stack in result["stacks"] for finger in stack
+                              if finger.device == short_name(device))
+                if abs(fingers * result["finger_width"] - device.total_width) > 1e-6:
+                    raise located(group, device, f"{fingers} fingers of {result['finger_width']:g} um "
+                                                 f"do not make its {device.total_width:g} um")
     placed = [name for row in cell.rows for name in row]
     for name, group in groups.items():
         if name not in placed:
-            raise located(group, results[name]["devices"][0], f"is in no row of {cell.origin()}")
+            raise located(group, options[name].results[0]["devices"][0], f"is in no row of {cell.origin()}")
     for name in placed:
         if name not in groups:
             raise LayoutError(f"{cell.origin()}: a row names {name}, which is no group or device")
-    return circuit, groups, results
+    return circuit, groups, options
+
+
+def size_cell(cell, cells=(), circuit=None):
+    """Size every group of a cell, with the fold choices of least predicted area."""
+    circuit, groups, options = cell_options(cell, cells, circuit)
+    ranked, _ = fold_search(cell, circuit, groups, options)
+    return circuit, groups, ranked[0]
+
+
+def fold_search(cell, circuit, groups, options):
+    """([results] of the best fold combinations, least predicted cell area first, and the search's summary).
+
+    Every combination of the groups' options is tried while there are at most MOST_COMBINATIONS. Past that the
+    groups choose in row order, bottom row first and left to right, each taking its least area with the groups
+    before it at their choice and those after it at their least figure. Equal areas go to the lesser figures,
+    group by group in row order.
+    """
+    order = [name for row in cell.rows for name in row]
+    free = [name for name in order if len(options[name].results) > 1]
+    base = {name: options[name].results[0] for name in groups}
+    count = math.prod(len(options[name].results) for name in free)
+
+    def results_of(picks):
+        return dict(base, **{name: options[name].results[index] for name, index in zip(free, picks)})
+
+    def area(picks):
+        return round(predict.footprint(cell_dict(cell, circuit, groups, results_of(picks)))["area_um2"], 6)
+
+    # Score every combination, or choose group by group
+    if not free:
+        scored, method = [(None, ())], "one combination"
+    elif count <= MOST_COMBINATIONS:
+        scored = sorted((area(picks), picks)
+                        for picks in itertools.product(*(range(len(options[name].results)) for name in free)))
+        method = "every combination"
+    else:
+        picks = [0] * len(free)
+        for place, name in enumerate(free):
+            picks[place] = min((area(picks[:place] + [index] + picks[place + 1:]), index)
+                               for index in range(len(options[name].results)))[1]
+        scored, method = [(area(picks), tuple(picks))], "greedy in row order"
+    summary = {"groups": free, "combinations": count, "searched": method, "limit": MOST_COMBINATIONS,
+               "predicted_area_um2": scored[0][0]}
+    return [results_of(picks) for _, picks in scored[:CHOICE_ATTEMPTS]], summary
 
 
 def stack_dict(group, result, index, fingers):
@@ -773,7 +921,7 @@ def mirrored_pairs(groups, results, rows):
             if a in names and b in names]
 
 
-def group_summary(group, result):
+def group_summary(group, result, options=None):
     devices = {}
     for device in result["devices"]:
         name = short_name(device)
@@ -798,7 +946,7 @@ def group_summary(group, result):
         "admissible_folds": result["admissible_folds"],
         "finger_width": result["finger_width"],
         "islands": len(result["stacks"]),
-        "node_capacitance": node_summary(group, result),
+        "node_capacitance": node_summary(group, result, options),
         "devices": devices,
     }
 
@@ -813,25 +961,37 @@ def drawn_capacitance(group, result, node=None):
     return capacitance.counted_capacitance(chains, node, group.dummies, regions, per_area, per_perimeter, per_gate)
 
 
-def node_summary(group, result):
-    """The named node's capacitance as drawn and at the least choice, or None without a named node."""
+def node_summary(group, result, options=None):
+    """The named node's capacitance as drawn, its twins, its budget and the least choice, or None without a
+    named node."""
     least = result.get("least")
     if least is None:
         return None
-    return {
+    summary = {
         "node": group.node,
         "scenario": group.scenario,
         "bias_v": group.bias,
         "capacitance_ff": round(drawn_capacitance(group, result), 4),
+        "position": result.get("position"),
         "least": {"folds": least.folds, "position": least.position, "capacitance_ff": round(least.capacitance, 4),
                   "area_um2": round(least.area, 4)},
     }
+    if options is not None:
+        summary.update({
+            "twins": options.twins,
+            "worse_side_ff": round(result["figure"], 4),
+            "least_ff": None if options.least is None else round(options.least, 4),
+            "budget_ff": None if options.budget is None else round(options.budget, 4),
+            "budget_from": options.budget_from or None,
+            "options": len(options.results),
+        })
+    return summary
 
 
 def fold_notes(group, result):
     """A note where layout.toml sets an N_F other than the one of least capacitance at the named node."""
     least = result.get("least")
-    if least is None or result["chosen_by"] == "capacitance" or least.folds == result["folds"]:
+    if least is None or result["chosen_by"] == "footprint" or least.folds == result["folds"]:
         return []
     return [f"{group.origin()}: folds = {result['folds']} is set, while N_F = {least.folds} gives the node "
             f"{group.node} its least junction capacitance, {least.capacitance:.4g} fF"]
@@ -1002,16 +1162,32 @@ def size(plan):
             entry["prediction"] = predict.cell_prediction(entry)
             sized["resistors"].update(summaries)
             continue
-        circuit, groups, results = size_cell(cell, set(plan.cells), circuit)
+        circuit, groups, options = cell_options(cell, set(plan.cells), circuit)
+        ranked, search = fold_search(cell, circuit, groups, options)
         sized["notes"] += circuit.notes
-        sized["cells"][cell.name] = cell_dict(cell, circuit, groups, results)
-        check_drawable(cell, sized["cells"][cell.name], groups, results)
-        sized["cells"][cell.name]["prediction"] = predict.cell_prediction(sized["cells"][cell.name])
+
+        # Draw the best combination that the drawing takes
+        results, first = None, None
+        for candidate in ranked:
+            entry = cell_dict(cell, circuit, groups, candidate)
+            try:
+                check_drawable(cell, entry, groups, candidate)
+            except LayoutError as problem:
+                first = first or problem
+                continue
+            results = candidate
+            break
+        if results is None:
+            raise first
+        sized["cells"][cell.name] = entry
+        entry["prediction"] = predict.cell_prediction(entry)
+        search["predicted_area_um2"] = entry["prediction"]["footprint"]["area_um2"]
+        sized.setdefault("fold_choice", {})[cell.name] = search
         for name, group in groups.items():
             sized["notes"] += (fold_notes(group, results[name]) + pattern_notes(group, results[name])
                                + balance_notes(group, results[name]))
         for name, group in groups.items():
-            sized["groups"][f"{cell.name}.{name}"] = group_summary(group, results[name])
+            sized["groups"][f"{cell.name}.{name}"] = group_summary(group, results[name], options[name])
 
     # Take each block's instances, and the schematic cells that are not sized yet
     ports = {name: cell["ports"] for name, cell in sized["cells"].items()}
@@ -1030,7 +1206,7 @@ def size(plan):
 
 # Resistor arrays
 
-MOS_ONLY_KEYS = ("node", "bias", "folds", "scenario", "end_columns")
+MOS_ONLY_KEYS = ("node", "bias", "budget_ff", "twins", "folds", "scenario", "end_columns")
 
 
 def fixed_width_model(width):

@@ -192,7 +192,10 @@ def test_vga_pair_prediction(capsys, tmp_path):
     print("writing the xschem netlists of the VGA cells with make netlists")
     subprocess.run(["make", "netlists"], check=True)
     print("sizing design/vga/layout.toml and comparing vga_pair with a netlist in Magic's convention worked by hand")
-    sized = sizing.size(sizing.read_plan("design/vga/layout.toml"))
+    plan = sizing.read_plan("design/vga/layout.toml")
+    print("the hand netlist holds the pair at N_F = 1, so the test sets folds = 1 in place of the sizer's choice")
+    plan.cells["vga_pair"].groups["pair"].folds = 1
+    sized = sizing.size(plan)
     path = tmp_path / "sizing.json"
     path.write_text(json.dumps(sized))
     code, lines, _ = bench(capsys, f"{CASES}/vga_pair.spice", str(path))

@@ -94,7 +94,7 @@ def survey():
 
 CHECKED, TOO_LARGE, REFUSED_FOUND, SIZED = survey()
 
-# Cases where the sizer's choice is not the least, with both figures (none at the kit's own region lengths)
+# Cases where the sizer's least entry is not the least found, or its drawing exceeds the budget, with both figures
 MISSES = {}
 
 
@@ -225,20 +225,20 @@ def drawn_and_least(key, plan, sized):
     print(f"  brute force: {least:.6f} fF at N_F = {folds}; sizer: least {result['least'].capacitance:.6f} fF "
           f"at N_F = {result['least'].folds} ({result['least'].position}), drawn at N_F = {result['folds']}")
 
-    # Recount the drawn stacks of the sizing result
+    # Recount the drawn stacks of the sizing result, at the N_F that the cell's search took
     stacks = [stack for row in sized["cells"][cell.name]["rows"] for stack in row["stacks"]
               if stack["group"] == group.name]
     sequences = [[(finger["left"], finger["right"]) for finger in stack["fingers"]] for stack in stacks]
-    regions = capacitance.scenario_regions(group.scenario, result["finger_width"], inner, end)
+    width = sized["groups"][f"{cell.name}.{group.name}"]["finger_width"]
+    regions = capacitance.scenario_regions(group.scenario, width, inner, end)
     recounted = stack_capacitance(sequences, node, regions, per_area, per_perimeter, per_gate, group.dummies)
     print(f"  drawn: {summary['capacitance_ff']} fF in the sizing result, {recounted:.6f} fF recounted here")
     assert recounted == pytest.approx(summary["capacitance_ff"], abs=ROUNDING + TOLERANCE)
-    assert recounted == pytest.approx(sizing.drawn_capacitance(group, result), abs=TOLERANCE)
     return recounted, per_folds, result
 
 
 def twin_least(key, plan):
-    """(sizer's worse side, least worse side over every matched trail) of a one-island group with twin nets.
+    """(sizer's least worse side, least worse side over every matched trail) of a one-island group with twins.
 
     Each N_F is enumerated while the island has at most MOST_ENUMERATED fingers. The sizer's own matching
     check decides which trails a pattern group may take.
@@ -272,38 +272,55 @@ def twin_least(key, plan):
         so_far = "none" if least is None else f"{least:.6f} fF"
         print(f"  N_F = {folds}: {len(trails)} matched trails, least worse side so far {so_far}")
     drawn = max(sizing.drawn_capacitance(group, result, net) for net in nets)
-    print(f"  sizer: N_F = {result['folds']}, worse side {drawn:.6f} fF")
+    print(f"  sizer: least worse side {drawn:.6f} fF at N_F = {result['folds']}")
     assert least is not None, f"no matched trail of at most {MOST_ENUMERATED} fingers to compare with"
     return drawn, least
 
 
+def check_budget(group, summary, least):
+    """Hold the drawn figure to the node's budget, which is budget_ff or the least plus 10 %."""
+    budget = group.budget_ff if group.budget_ff is not None else least * (1 + sizing.BUDGET_MARGIN)
+    print(f"  budget {summary['budget_ff']} fF ({summary['budget_from']}), drawn worse side "
+          f"{summary['worse_side_ff']} fF at N_F = {summary['chosen_folds']}")
+    assert summary["budget_ff"] == pytest.approx(budget, abs=ROUNDING + TOLERANCE)
+    assert summary["worse_side_ff"] <= budget + ROUNDING + TOLERANCE
+
+
 def check_group(key, plan, sized):
-    """Compare the sizer's figure with the brute force's least."""
+    """Compare the sizer's least figure with the brute force's, and the drawn figure with the node's budget.
+
+    The sizer once drew the least capacitance. It now draws the smallest cell within the budget, so only the
+    least entry is held to the brute force, and the drawn figure to the budget.
+    """
     _, group = group_of(key, plan)
     cell, _ = group_of(key, plan)
     circuit = netlist.read_cell(cell.netlist, cell.name)
     devices = [sizing.find_device(circuit, name, group) for name in group.devices]
+    entry = sized["groups"][f"{key.split(':')[1]}"]
+    summary = dict(entry["node_capacitance"], chosen_folds=entry["folds"])
     if group.folds is None and sizing.twin_nets(group, devices):
         print(f"{key}: a matched group, so the worse of the node and its twins is compared")
-        drawn, least = twin_least(key, plan)
-        assert drawn == pytest.approx(least, abs=TOLERANCE)
+        found, least = twin_least(key, plan)
+        assert found == pytest.approx(least, abs=TOLERANCE)
+        assert summary["least_ff"] == pytest.approx(least, abs=ROUNDING + TOLERANCE)
+        check_budget(group, summary, least)
         return
     recounted, per_folds, result = drawn_and_least(key, plan, sized)
-    summary = sized["groups"][f"{key.split(':')[1]}"]["node_capacitance"]
     least = min(per_folds.values())
 
-    # Compare the least entry where folds is set, the drawn figure where the sizer chose N_F
+    # Compare the least entry where folds is set, the least and the budget where the sizer chose N_F
+    assert summary["least"]["capacitance_ff"] == pytest.approx(least, abs=ROUNDING + TOLERANCE)
+    assert result["least"].capacitance == pytest.approx(least, abs=TOLERANCE)
     if group.folds is not None:
         print(f"  folds = {group.folds} is set, so the least entry is compared")
-        assert summary["least"]["capacitance_ff"] == pytest.approx(least, abs=ROUNDING + TOLERANCE)
-        assert result["least"].capacitance == pytest.approx(least, abs=TOLERANCE)
-    else:
-        assert summary["capacitance_ff"] == pytest.approx(least, abs=ROUNDING + TOLERANCE)
-        assert recounted == pytest.approx(least, abs=TOLERANCE)
+        return
+    assert summary["least_ff"] == pytest.approx(least, abs=ROUNDING + TOLERANCE)
+    check_budget(group, summary, least)
+    assert recounted <= summary["budget_ff"] + ROUNDING + TOLERANCE
 
 
 @pytest.mark.parametrize("key", case_parameters([key for key, _ in CHECKED], MISSES))
-def test_sizer_takes_the_least_capacitance(key):
+def test_least_capacitance_and_budget(key):
     plan, sized = SIZED[key.split(":")[0]]
     check_group(key, plan, sized)
 

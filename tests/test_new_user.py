@@ -121,8 +121,8 @@ def test_missing_netlist_names_the_key():
     ("key_table", "[[cel]]", "the top-level keys are kit and design, and the tables are [[cell]], [[group]], [[block]] and "
                              "[currents]"),
     ("key_cell", "netlsit", "the keys of a [[cell]] are name, netlist, rows and instance"),
-    ("key_group", "patern", "the keys of a [[group]] are name, cell, devices, pattern, node, bias, folds, dummies, "
-                            "scenario, end_columns, capacitance, aspect and area"),
+    ("key_group", "patern", "the keys of a [[group]] are name, cell, devices, pattern, node, bias, budget_ff, twins, "
+                            "folds, dummies, scenario, end_columns, capacitance, aspect and area"),
 ])
 def test_unknown_key_at_its_own_line(case, key, words):
     path = CASES / f"{case}.toml"

@@ -25,7 +25,8 @@ def test_rows_of_the_test_stacks():
     per_gate = 0.1795291232
     by_hand = 2 * (0.28 * per_area + 2 * 0.28 * per_perimeter + 2 * 1 * per_gate)
     assert drawn == pytest.approx(by_hand, rel=1e-6)
-    assert (node, folds, source, least) == ("s", 1, "capacitance", "1 inner")
+    print("the sizer chooses N_F for the least cell area within the node's budget, which N_F = 1 also gives here")
+    assert (node, folds, source, least) == ("s", 1, "footprint", "1 inner")
     print("the ends cost more than the inside on every node that can lie inside")
     assert all(row[6] > row[4] for row in found.values() if row[5] is not None)
     print("stack_single is an open trail, so its node has no inside figure")

@@ -206,9 +206,8 @@ def test_trail_cases_are_sized():
               for name, cell in sized["cells"].items()}
     print(f"  cs_pair: {stacks['cs_pair']}")
     assert stacks["cs_pair"] == [[("d1", "M1"), ("s", "M2"), ("d2", "M2"), ("s", "M1"), "d1"]]
-    print("  mirror: the drains d1 and d2 are twins, so N_F = 2 gives each two inner regions and ends on vss")
-    assert stacks["mirror"] == [[("vss", "M1"), ("d1", "M1"), ("vss", "M2"), ("d2", "M2"), ("vss", "M2"),
-                                 ("d2", "M2"), ("vss", "M1"), ("d1", "M1"), "vss"]]
+    print("  mirror: d1 is the diode's drain and no twin of d2, so N_F = 1 puts d2 inside and d1 at the ends")
+    assert stacks["mirror"] == [[("d1", "M1"), ("vss", "M2"), ("d2", "M2"), ("vss", "M1"), "d1"]]
     chain = [device for device, in [pair[1:] for pair in stacks["chain"][0][:-1]]]
     print(f"  chain: {chain}")
     half = ["M3"] * 4 + ["M1"] * 2 + ["M2"] * 2 + ["M4"] * 4

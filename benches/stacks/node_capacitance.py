@@ -13,6 +13,8 @@ def rows(layout):
     plan = sizing.read_plan(layout)
     sized = sizing.size(plan)
     for cell in plan.cells.values():
+        if not any(group.node for group in cell.groups.values()):
+            continue
         circuit, groups, results = sizing.size_cell(cell, set(plan.cells))
         for name, group in groups.items():
             if not group.node:

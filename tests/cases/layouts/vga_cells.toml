@@ -18,6 +18,8 @@ cell = "vga_pair"
 devices = ["M1", "M2"]
 pattern = "ABBA"
 node = "outn"
+# Held at N_F = 1, the widest fingers, at which the tests work the pair's figures by hand
+folds = 1
 
 [[group]]
 name = "sink"

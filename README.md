@@ -131,6 +131,8 @@ Each matched group has a `[[group]]` table. A device in no group is sized alone 
 | pattern | the common-centroid order of the group's units, a letter for each unit (A for the first device, B for the second); ABBA splits each device of a pair in two units |
 | node | the net whose junction capacitance the fold count is chosen for |
 | bias | the node's reverse bias to the body in V, at which C_A and C_P are taken (default 0) |
+| budget_ff | the most junction capacitance in fF that the node may carry as drawn, a number above 0 (default: the least capacitance plus 10 %) |
+| twins | the nets that weigh alike with the node, each a drain or source of the group (`twins = ["outp"]`, default: the node's mirror image) |
 | folds | the extra fold count N_F; where it is left out and a node is named, the sizer chooses it |
 | dummies | a dummy gate at each end of every stack (default true) |
 | scenario | the regions of Eq. 4: 1 or 2 with dummies, 3 or 4 without, 1 and 3 leaving the gate edges out of the perimeter (default 2 with dummies, 4 without) |
@@ -160,7 +162,25 @@ The VGA's block schematic design/vga/vga.sch is written by design/vga/make_vga.p
 | N_F | the extra fold count, which the sizer chooses for the named node or layout.toml sets |
 | W_d | the drawn finger width, W_g / (M N_F) (Eq. 3) |
 
-For a named node, the sizer reads C_A and C_P of the group's model at tt from the kit's own library (cjs, cjsws and cjswgs with their grading coefficients and potentials, which must agree in every bin) and evaluates Eqs. 7 to 9 with C = A C_A + P C_P (Eq. 4) for every admissible N_F and for the node inside the trail or at its ends. The part of the perimeter that runs along a gate takes the gate-edge sidewall value (cjswgs, 5.6 times cjsws for nfet_01v8_lvt), as the kit's models do with the pd and ps they are given. With dummies, the outer region of each dummy gate at a stack end is on the end net and is counted there too. The least capacitance wins, and the smaller diffusion area (Eqs. 25 and 26) breaks a tie. The first choice in that order that gives a trail and passes the matching check is drawn (at most eight are tried). In a common-centroid group the node's twins (the same pin of the devices of equal width, outp for outn) weigh alike, and of those eight tries the sizer draws the one whose worse side is the least, so a pair of loads on vdd takes N_F = 2 and ends on vdd. A node that must end its trail (a MOS capacitor's one net) is folded as far as that pays. sizing.json gives the drawn node's capacitance, counted region by region, and the least choice, and `doorstep size` prints a note where layout.toml sets an N_F other than the least.
+For a named node, the sizer reads C_A and C_P of the group's model at tt from the kit's own library (cjs, cjsws and cjswgs with their grading coefficients and potentials, which must agree in every bin) and evaluates Eqs. 7 to 9 with C = A C_A + P C_P (Eq. 4) for every admissible N_F and for the node inside the trail or at its ends. The part of the perimeter that runs along a gate takes the gate-edge sidewall value (cjswgs, 5.6 times cjsws for nfet_01v8_lvt), as the kit's models do with the pd and ps they are given. With dummies, the outer region of each dummy gate at a stack end is on the end net and is counted there too.
+
+Every named node has a capacitance budget, the `budget_ff` of its group or by default its least capacitance plus 10 %. Each choice of N_F and node place that gives a trail, passes the matching check and keeps the node within its budget is an option. The sizer draws the options of all the groups of a cell together that give the smallest predicted bounding box (the footprint that `doorstep check prediction` compares with the drawing), so that the rows come out of equal width, the stacks of a row of like height and no corner empty where a choice allows it. It tries every combination of the groups' options where there are at most 4096. Past that it takes the groups in row order, the bottom row first and each row from left to right, and each group takes the option of least predicted area with the groups before it at their choice and the groups after it at their least capacitance. Equal areas go to the lesser capacitance, group by group in the same order. Where the best combination cannot be drawn (a finger beyond latch-up reach), the next is tried, up to eight. The prediction at this step has no wire figures yet, so it takes every met2 track at its rule width.
+
+A group without a named node keeps N_F = 1, or the `folds` of layout.toml, and takes no part in the search, because nothing would bound the capacitance that more folds add to its nets. A group whose `folds` are set keeps them too. Its node is placed for the least capacitance at that N_F, a `budget_ff` given beside them is checked, and `doorstep size` prints a note where that N_F is not the one of least capacitance. A node that must end its trail (a MOS capacitor's one net) is folded as far as its budget and the area allow.
+
+In a common-centroid group the node's twins weigh alike. A twin is the net that the same pin of every pair of matched devices (equal width and length) swaps with the node, such as outp for outn. A net that one pin keeps and another swaps, such as a diode-connected device's drain, is no twin, so a mirror's output is folded for its own capacitance. The budget and the least then hold the worse side of the node and its twins, so a pair of loads on vdd takes N_F = 2 and ends on vdd. `twins = ["outp"]` names the twins where you want others, and `twins = []` leaves none. A twin that is no drain or source of the group is refused at the line of the key, and so is a budget under the least, with the least figure and its N_F.
+
+sizing.json gives each named node under `node_capacitance` of its group, and each cell's search under `fold_choice`. `doorstep size` prints a line with the drawn figure and the budget of every node that the sizer chose for, and one with the search of every cell that has such nodes.
+
+| figure | meaning |
+|---|---|
+| capacitance_ff | the node's capacitance as drawn, counted region by region |
+| worse_side_ff | the larger of the node's and its twins' capacitance as drawn (the node's own without twins) |
+| least_ff | the least worse side over every choice that can be drawn |
+| budget_ff, budget_from | the budget and whether layout.toml or the default gives it |
+| least | the N_F, place, capacitance and diffusion area of the node's least choice alone |
+| folds_from | footprint where the cell's search chose N_F, layout.toml or default otherwise |
+| combinations, searched | the count of combinations of a cell's options, and whether every one was tried or the groups chose in row order |
 
 A pattern group whose units form one diffusion island is drawn as one mirror-symmetric stack. The finger at each place from the left end is the mirror image of the finger at that place from the right end, so every device has its centroid at the stack centre and equal chirality. Such a stack exists exactly when every device has an even number of fingers and half of those fingers leave no more than two odd vertices. Where it does not exist, the sizer takes another closed trail that gives every device the same centroid and equal chirality (a 3:3:1 mirror with 6, 6 and 2 fingers has one), and where none exists `doorstep size` says which condition fails and which N_F gives a mirror image (three matched sinks on one net with two fingers each need four). Among such stacks the sizer takes the one that gives the matched devices' own drain and source nets equal diffusion, and prints a note with both areas where none does (a common-source pair in ABBA with one unit per half ends on one drain, and N_F = 2 balances it). A pattern group whose units fall apart into several islands (a degenerated pair) gets one stack for every unit, placed in the pattern's order.
 
