@@ -216,10 +216,11 @@ Second review of the plan
        trail always gets N_F = 1 (164 um2 against 95 um2 at N_F = 5 for a
        60 um / 1 um PMOS source, for 4% more drain perimeter).
      - medium
-     - The fold choice will take a capacitance budget per named node and
-       draw the smallest footprint within it, still reporting the
-       least-capacitance fold count.
-     - Not built yet (``plan:sizer:fold_budget``).
+     - Each named node has a capacitance budget (``budget_ff``, or the
+       least plus 10 %), and the sizer draws the combination of the cell's
+       fold choices within every budget that gives the least predicted
+       area, still reporting the least-capacitance fold count.
+     - ``tests/test_fold_budget.py``; rows F1 to F5.
 
 Found while building the cells
 ------------------------------
@@ -376,10 +377,11 @@ and measured gate capacitances with single-device ngspice runs.
      - medium
      - Only the LVS compare drops the shorted dummies; the extracted
        netlist of the benches keeps them (lvs of vga_pair passes with the
-       dummies' bodies on vss). The fold choice will add the dummy gate
-       term.
-     - lvs and pex of vga_pair and vga_tail; the fold choice waits for
-       ``plan:sizer:fold_budget``.
+       dummies' bodies on vss). The fold choice still weighs junction
+       capacitance only, within each node's budget, and leaves out the
+       dummy gate term.
+     - lvs and pex of vga_pair and vga_tail; the gate term is listed with
+       no test.
 
 The reviewer found no conduction through a dummy (0.62 pA at every corner
 and crossing), less than 1 fF per 10 um of change on the pair and tail
@@ -1314,9 +1316,9 @@ the cells with ``signoff extract`` and running the symmetry bench.
        from 31.9 and 29.1 fF to 38.7 and 38.6 fF. The plan's block estimate
        of about 8,900 um2 grows by about 380 um2.
      - medium
-     - None now. The block stays under the 12,000 um2 limit by the estimate,
-       and the smallest footprint within each node's budget is a later
-       change (``plan:sizer:fold_budget``).
+     - The block stays under the 12,000 um2 limit by the estimate. Under
+       each node's budget the input pair takes N_F = 4 and is drawn at
+       368.1 um2, while vga_tail keeps N_F = 1 in both rows (row F1).
      - spec:area (``vga:spec:area``) and spec:bandwidth
        (``vga:spec:bandwidth``) of the assembled VGA.
    * - M6
@@ -2023,3 +2025,71 @@ bench or extraction on the drawn cell.
      - The drawing refuses a net on two plates until a MiM cell joins them.
      - ``tests/test_mim.py::test_net_on_two_plates_refused``.
 
+Fold choice under a capacitance budget
+--------------------------------------
+
+Rows F1 to F5 were found while the budget and the cell's joint fold choice
+were built, by sizing and drawing the VGA and the test cases and by the tests
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - vga_tail keeps an empty corner. Each row holds one group, the sinks
+       at L = 1 um and the cascodes at L = 0.5 um, so the cascode row is
+       91.44 um wide against 129.84 um at N_F = 1, and 167.88 um at
+       N_F = 2 (3,455.6 against 3,085.0 um2 predicted). The corner beside
+       each end of the cascode row is 19.2 um wide and 7.94 um tall.
+     - medium
+     - None yet. No fold count closes it, so the tail needs another
+       floorplan, such as sink and cascode units of one branch in one row.
+     - Listed miss
+       ``tests/test_fold_budget.py::test_vga_tail_has_no_wide_empty_corner``.
+   * - F2
+     - The search predicts each combination before the wires are sized, so
+       every met2 track is taken at its rule width. vga_tail is predicted
+       at 3,085.0 um2 and drawn at 3,292.3 um2 with its current-sized
+       tracks, and a combination whose nets carry more current could be
+       ranked too low.
+     - low
+     - None yet. The wire figures come from an operating point of the
+       sized netlist, which needs the fold choice first.
+     - Listed with no test.
+   * - F3
+     - The input pair at N_F = 4 moved the tail current on t1 at ss from
+       0.480014 to 0.479975 mA, across the 0.48 mA limit of one via2 cut,
+       so t1 takes one via2 and one via3 cut where it took two.
+     - low
+     - None needed for the cells, whose wires stop at met2. The block's
+       cuts must not rest on a current within the simulator's tolerance of
+       a limit.
+     - ``tests/test_wires.py::test_vga_tail_t1_by_hand`` and the listed
+       miss ``test_count_holds_within_the_simulator_tolerance``.
+   * - F4
+     - Past 4,096 combinations the groups choose in row order, each with
+       the groups after it at their least capacitance, which need not find
+       the least area. No cell of the project comes near it (vga_tail has
+       240 combinations).
+     - low
+     - The README names the order, and ``doorstep size`` prints which
+       search it ran.
+     - ``tests/test_fold_budget.py::test_greedy_order_past_the_limit``.
+   * - F5
+     - The twin rule weighed a diode-connected device's drain as the
+       output's twin, so a PMOS mirror of two 12.39 um / 1.88 um devices
+       took N_F = 7 (66.75 x 4.095 um predicted) for 4.67 fF on its output
+       against 4.36 fF at N_F = 1 (14.91 x 9.405 um).
+     - medium
+     - A twin is the net that the same pin of every matched pair swaps
+       with the node, and ``twins`` in layout.toml names others. The
+       mirrors of the test stacks (stack_dummies, stack_pfet, mirror) now
+       take N_F = 1 with the diode's drain at the stack ends.
+     - ``tests/test_fold_budget.py::test_mirror_output_has_no_diode_twin``
+       and ``test_mirror_footprint_by_hand``.

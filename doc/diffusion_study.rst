@@ -281,8 +281,10 @@ The fold count
 --------------
 
 For a named node the sizer evaluates Eqs. 7 to 9 for every admissible N_F and
-for the node inside the trail or at its ends, and draws the least. Two
-figures decide the result at the kit's lengths.
+for the node inside the trail or at its ends. It reports the least, and it
+draws the choice that gives the cell its least predicted area within the
+node's budget (the least plus 10 % unless layout.toml gives one). Two figures
+decide the least at the kit's lengths.
 
 - Inside the trail a node has D M N_F / 2 internal regions. Their area and
   gate edges add up to the same figure at every N_F, while each region adds
@@ -292,9 +294,12 @@ figures decide the result at the kit's lengths.
   dummies' outer regions), which always costs more than the inside at
   K_e = 0.265 um or 0.625 um.
 
-So a named node that can lie inside its trail is drawn there, at N_F = 1
-unless its twins ask for more (see below). More folds pay where the node must
-end the trail. The MOS capacitor stack_moscap has only the net bot, which
+So a named node that can lie inside its trail has its least there, at
+N_F = 1 unless its twins ask for more (see below), and every further fold
+adds only a little. The budget therefore admits most fold counts with the
+node inside, and the cell's area picks among them: the VGA's input pair takes
+N_F = 4 for 23.80 fF against its least of 23.69 fF. More folds lower the
+capacitance where the node must end the trail. The MOS capacitor stack_moscap has only the net bot, which
 starts and ends its trail, and the sizer takes N_F = 8. Its eight 0.5 um
 fingers give bot 4.35 fF against 13.44 fF for one 4 um finger, because the
 end regions and the dummies' outer regions shrink with W_d while the inner
@@ -303,16 +308,17 @@ regions add only their short sides. The test
 for an open trail with made-up widths.
 
 In a common-centroid group the named node has twins, the nets that the same
-pin of its matched devices lies on (outp for outn in a pair of loads), and a
-pair is only as good as its worse side. Among its first eight choices the sizer
-therefore draws the one whose worse side, between the node and its twins, is
-the least. The PMOS loads of stack_loads and the mirrors take N_F = 2. At
-N_F = 1 every mirror-symmetric trail of such a pair ends on one output (BAAB
-puts outp at both ends with both dummies), while at N_F = 2 the stack ends on
-the shared net and both outputs have two inner regions. At made-up lengths of K_i = 0.5 um and
+pin of every matched pair swaps with it (outp for outn in a pair of loads),
+and a pair is only as good as its worse side. The least and the budget
+therefore hold the worse side of the node and its twins. The PMOS loads of
+stack_loads take N_F = 2. At N_F = 1 every mirror-symmetric trail of such a
+pair ends on one output (BAAB puts outp at both ends with both dummies), while
+at N_F = 2 the stack ends on the shared net and both outputs have two inner
+regions. A diode-connected device's drain is no twin, so the mirrors take
+N_F = 1 with the output inside and the diode's drain at the stack ends. At made-up lengths of K_i = 0.5 um and
 K_e = 0.1 um without dummies the ends win, and
 ``tests/test_fold_choice.py::test_ends_win_at_made_up_lengths`` checks that the
-sizer then draws them there.
+sizer's least is then there.
 
 The table was printed by
 ``PYTHONPATH=. build/venv/bin/python benches/stacks/node_capacitance.py`` at
@@ -358,10 +364,12 @@ whose finger count at N_F = 1 is six or less (23 groups in tests/cases at
 commit a225f2d, among them the nine test stacks), every admissible N_F, every
 start vertex and, up to eight fingers per island, every closed trail. It
 counts the node's regions on each drawn sequence with its own code and
-confirms that the sizer's drawn capacitance is the least found. For a matched
-group with twins it enumerates every closed trail that passes the sizer's
-matching check, up to eight fingers, and confirms that the sizer's worse side
-is the least. Every group passes. The VGA groups (8 and 98 fingers at N_F = 1) and the larger trail
+confirms that the sizer's least capacitance is the least found and that the
+drawn capacitance lies within the node's budget. For a matched group with
+twins it enumerates every closed trail that passes the sizer's matching check,
+up to eight fingers, and confirms the same of the worse side. Every group
+passes. ``tests/test_fold_budget.py`` checks the cell's choice against every
+combination of its groups' choices on cells of its own. The VGA groups (8 and 98 fingers at N_F = 1) and the larger trail
 cases are too large to enumerate and are listed by the test.
 
 Hand calculations

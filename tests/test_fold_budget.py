@@ -240,3 +240,21 @@ def test_missing_case_fails():
     print("a layout file that does not exist must fail")
     with pytest.raises(sizing.LayoutError, match="no such file"):
         sized_case("absent")
+
+
+# Listed misses of the fold choice, with their figures
+TAIL_CORNER = ("listed miss: each row of vga_tail holds one group, the sinks at L = 1 um and the cascodes at "
+               "L = 0.5 um, so the cascode row is 129.84 - 91.44 = 38.4 um shorter at N_F = 1 and 38.0 um longer "
+               "at N_F = 2 (3,455.6 against 3,085.0 um2); no fold count closes the corner, a floorplan change must")
+
+
+@pytest.mark.xfail(strict=True, reason=TAIL_CORNER)
+def test_vga_tail_has_no_wide_empty_corner():
+    plan = sizing.read_plan("tests/cases/layouts/vga_cells.toml")
+    cell = sizing.size(plan)["cells"]["vga_tail"]
+    widths = [predict.row_footprint(row, predict.constants, predict.mirror_of(cell)) for row in cell["rows"]]
+    widths = [row["right"] - row["left"] for row in widths]
+    inner, _ = predict.constants("nfet_01v8_lvt", 1.0, 1)
+    pitch = 1.0 + inner
+    print(f"sink row {widths[0]:.2f} um, cascode row {widths[1]:.2f} um, one gate pitch of the sinks {pitch:.2f} um")
+    assert abs(widths[0] - widths[1]) <= pitch
