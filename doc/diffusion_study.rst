@@ -322,38 +322,40 @@ sizer's least is then there.
 
 The table was printed by
 ``PYTHONPATH=. build/venv/bin/python benches/stacks/node_capacitance.py`` at
-commit a225f2d. C_A, C_P and the gate-edge C_P are taken at tt and at each
+commit 731fb2c. C_A, C_P and the gate-edge C_P are taken at tt and at each
 group's bias (0.7, 0.18 and 0.35 V for the VGA groups, 0 V elsewhere). The
 saving is the node's capacitance at the ends of a trail at N_F = 1 less the
-drawn one. The chain and cs_pair_folded keep the N_F that their layout.toml
+drawn one. "footprint" marks an N_F that the cell's search chose within the
+budget. The chain and cs_pair_folded keep the N_F that their layout.toml
 sets, and the sizer places the named node for the least capacitance at that
 N_F.
 
 =======================  ====  ===  ===========  ========  =================  ======================  ========  ============
 group                    node  N_F  from         drawn fF  N_F = 1 inside fF  N_F = 1 at the ends fF  saved fF  least
 =======================  ====  ===  ===========  ========  =================  ======================  ========  ============
-vga_pair.pair            outn  1    capacitance  23.69     23.69              85.78                   62.09     1 inner
-vga_tail.sink            t1    1    capacitance  88.9      88.9               98.37                   9.469     1 inner
-vga_tail.cascode         s1    1    capacitance  80.56     80.56              97.88                   17.32     1 inner
-stack_free.pair          s     1    capacitance  1.432     1.432              2.733                   1.301     1 inner
-stack_dummies.mirror     d2    2    capacitance  0.734     0.7159             3.449                   2.715     1 inner
-stack_odd.star           x     1    capacitance  1.31      1.31               2.99                    1.679     1 inner
-stack_single.M1          out   1    capacitance  0.447     -                  0.447                   0         1 open_end
-stack_six.sinks          d1    1    capacitance  0.7159    0.7159             3.449                   2.733     1 inner
-stack_pfet.mirror        d2    2    capacitance  1.147     1.096              4.863                   3.716     1 inner
-stack_loads.loads        outn  2    capacitance  0.799     0.7475             3.353                   2.554     1 inner
-stack_moscap.cap         bot   8    capacitance  4.352     -                  13.44                   9.092     8 closed_end
-stack_follower.follower  out   1    capacitance  0.7159    0.7159             3.449                   2.733     1 inner
-stack_follower.sink      out   1    capacitance  0.7159    0.7159             3.449                   2.733     1 inner
-stack_follower.load      pout  1    capacitance  0.7475    0.7475             3.353                   2.605     1 inner
-cs_pair.pair             s     1    capacitance  1.432     1.432              3.247                   1.815     1 inner
-mirror.mirror            d2    2    capacitance  0.734     0.7159             2.531                   1.797     1 inner
+vga_pair.pair            outn  4    footprint    23.8      23.69              85.78                   61.98     1 inner
+vga_tail.sink            t1    1    footprint    88.9      88.9               98.37                   9.469     1 inner
+vga_tail.cascode         s1    1    footprint    80.56     80.56              97.88                   17.32     1 inner
+stack_free.pair          s     1    footprint    1.432     1.432              2.733                   1.301     1 inner
+stack_dummies.mirror     d2    1    footprint    0.7159    0.7159             3.449                   2.733     1 inner
+stack_odd.star           x     1    footprint    1.31      1.31               2.99                    1.679     1 inner
+stack_single.M1          out   1    footprint    0.447     -                  0.447                   0         1 open_end
+stack_six.sinks          d1    1    footprint    0.7159    0.7159             3.449                   2.733     1 inner
+stack_pfet.mirror        d2    1    footprint    1.096     1.096              4.863                   3.767     1 inner
+stack_loads.loads        outn  2    footprint    0.799     0.7475             3.353                   2.554     1 inner
+stack_moscap.cap         bot   8    footprint    4.352     -                  13.44                   9.092     8 closed_end
+stack_follower.follower  out   1    footprint    0.7159    0.7159             3.449                   2.733     1 inner
+stack_follower.sink      out   1    footprint    0.7159    0.7159             3.449                   2.733     1 inner
+stack_follower.load      pout  2    footprint    0.799     0.7475             3.353                   2.554     1 inner
+cs_pair.pair             s     1    footprint    1.432     1.432              3.247                   1.815     1 inner
+mirror.mirror            d2    1    footprint    0.7159    0.7159             2.531                   1.815     1 inner
 chain.chain              d1    2    layout.toml  104.8     104.7              192.9                   88.14     1 inner
 chain_unfolded.chain     d1    1    layout.toml  104.7     104.7              192.9                   88.19     1 inner
-degenerated.pair         d1    1    capacitance  0.734     0.734              2.602                   1.867     1 inner
-mirror331.mirror         da    1    capacitance  1.101     1.101              2.035                   0.9337    1 inner
+degenerated.pair         d1    1    footprint    0.734     0.734              2.602                   1.867     1 inner
+mirror331.mirror         da    1    footprint    1.101     1.101              2.035                   0.9337    1 inner
 cs_pair_folded.pair      d1    2    layout.toml  0.734     0.7159             2.531                   1.797     1 inner
-nand2_stack.stack        x     1    capacitance  0.734     0.734              1.668                   0.9337    1 inner
+nand2_stack.stack        x     1    footprint    0.734     0.734              1.668                   0.9337    1 inner
+mirror111.mirror         da    2    footprint    0.734     0.7159             2.531                   1.797     1 inner
 =======================  ====  ===  ===========  ========  =================  ======================  ========  ============
 
 Brute force
