@@ -220,7 +220,7 @@ Second review of the plan
        least plus 10 %), and the sizer draws the combination of the cell's
        fold choices within every budget that gives the least predicted
        area, still reporting the least-capacitance fold count.
-     - ``tests/test_fold_budget.py``; rows F1 to F5.
+     - ``tests/test_fold_budget.py``; rows F1 to F7.
 
 Found while building the cells
 ------------------------------
@@ -2028,7 +2028,7 @@ bench or extraction on the drawn cell.
 Fold choice under a capacitance budget
 --------------------------------------
 
-Rows F1 to F5 were found while the budget and the cell's joint fold choice
+Rows F1 to F7 were found while the budget and the cell's joint fold choice
 were built, by sizing and drawing the VGA and the test cases and by the tests
 named.
 
@@ -2093,3 +2093,27 @@ named.
        take N_F = 1 with the diode's drain at the stack ends.
      - ``tests/test_fold_budget.py::test_mirror_output_has_no_diode_twin``
        and ``test_mirror_footprint_by_hand``.
+   * - F6
+     - The budget holds junction capacitance only. At N_F = 4 the input
+       pair is twice as wide (31.06 um against 15.94 um), and Magic's
+       extraction gives outn and outp 31.9 and 31.8 fF of wiring against
+       21.2 and 21.1 fF at N_F = 1, while the junction grew by 0.11 fF.
+       By the sensitivities of row K6 this can cost several MHz of
+       bandwidth at ss.
+     - high
+     - None yet. The fold choice should count each node's wiring, or the
+       designer can hold the pair with ``budget_ff = 23.7`` (N_F = 1), which
+       was not done here so that the VGA is drawn with the rule as built.
+     - ``vga:spec:bandwidth`` of the assembled VGA; figures from the
+       symmetry bench of ``signoff run signoff/vga.toml``.
+   * - F7
+     - With the pair at N_F = 4 the hd3_mismatch item on the schematic gave
+       no value in 2 of 80 runs (ff samples 14 and 20): the DC search
+       settled with the common-mode loop's sense node at 2e15 V and the
+       outputs at -0.28 V, the res_xhigh_po state that the decks' .nodeset
+       avoids elsewhere. The same sample 14 with the pair at N_F = 1 gives
+       0.707 V of output common mode and -61.25 dBc.
+     - high
+     - None yet. The decks need a start that holds under every mismatch
+       sample, whatever the pair's N_F.
+     - hd3_mismatch/schematic of ``signoff run signoff/vga.toml`` (error).

@@ -421,9 +421,9 @@ build/gds/. The sizer prints one line per group.
      - ABBA
      - 50
      - 2
-     - 1
-     - 25
-     - 4, each source, drain, source
+     - 4
+     - 6.25
+     - 4 of 8 fingers, each from source to source
    * - sink
      - M5, M6, M9
      - ABCBA
@@ -440,6 +440,16 @@ build/gds/. The sizer prints one line per group.
      - 1
      - 6
      - 5, M10 in the centre
+
+The sizer chose N_F for each named node within its budget, the least
+capacitance plus 10 %, and for the least predicted area of the cell. The pair
+takes N_F = 4 for 23.80 fF on outn against its least of 23.69 fF at N_F = 1
+(budget 26.06 fF), which shrinks the cell from 15.94 x 30.6 um (487.8 um2) to
+31.06 x 11.85 um (368.1 um2) and the fingers from 25 um to 6.25 um. The tail
+keeps N_F = 1 in both rows (t1 88.90 fF against a budget of 97.79 fF, s1
+80.56 fF against 88.61 fF), because every other of its 240 combinations is
+larger. Its cascode row stays 38.4 um shorter than its sink row, an empty
+corner of 19.2 um beside each end (review row F1).
 
 Each stack has a dummy gate at both ends at the active gate pitch (L plus
 0.28 um). The dummy's gate is tied to its own outer diffusion, so LVS drops it

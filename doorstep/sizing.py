@@ -22,6 +22,7 @@ BUDGET_MARGIN = 0.10
 
 # Most fold combinations of a cell searched in full; past it the groups choose in row order
 MOST_COMBINATIONS = 4096
+
 CELL_KEYS = {"name", "netlist", "rows", "instance"}
 TOP_KEYS = {"kit", "design", "cell", "group", "currents", "block"}
 BLOCK_KEYS = {"name", "netlist"}
