@@ -1316,9 +1316,9 @@ the cells with ``signoff extract`` and running the symmetry bench.
        from 31.9 and 29.1 fF to 38.7 and 38.6 fF. The plan's block estimate
        of about 8,900 um2 grows by about 380 um2.
      - medium
-     - The block stays under the 12,000 um2 limit by the estimate. Under
-       each node's budget the input pair takes N_F = 4 and is drawn at
-       368.1 um2, while vga_tail keeps N_F = 1 in both rows (row F1).
+     - The block stays under the 12,000 um2 limit by the estimate. The input
+       pair is held at N_F = 1 by its budget in layout.toml (row F6), and
+       vga_tail keeps N_F = 1 in both rows (row F1).
      - spec:area (``vga:spec:area``) and spec:bandwidth
        (``vga:spec:bandwidth``) of the assembled VGA.
    * - M6
@@ -2069,7 +2069,8 @@ named.
      - low
      - None needed for the cells, whose wires stop at met2. The block's
        cuts must not rest on a current within the simulator's tolerance of
-       a limit.
+       a limit. With the pair held at N_F = 1 (row F6) t1 carries
+       0.480014 mA again and takes two.
      - ``tests/test_wires.py::test_vga_tail_t1_by_hand`` and the listed
        miss ``test_count_holds_within_the_simulator_tolerance``.
    * - F4
@@ -2101,9 +2102,9 @@ named.
        By the sensitivities of row K6 this can cost several MHz of
        bandwidth at ss.
      - high
-     - None yet. The fold choice should count each node's wiring, or the
-       designer can hold the pair with ``budget_ff = 23.7`` (N_F = 1), which
-       was not done here so that the VGA is drawn with the rule as built.
+     - design/vga/layout.toml holds the pair with ``budget_ff = 23.7``
+       (N_F = 1). The fold choice does not count a node's wiring yet
+       (``plan:sizer:wiring_budget``).
      - ``vga:spec:bandwidth`` of the assembled VGA; figures from the
        symmetry bench of ``signoff run signoff/vga.toml``.
    * - F7
@@ -2114,6 +2115,7 @@ named.
        avoids elsewhere. The same sample 14 with the pair at N_F = 1 gives
        0.707 V of output common mode and -61.25 dBc.
      - high
-     - None yet. The decks need a start that holds under every mismatch
-       sample, whatever the pair's N_F.
+     - The pair is held at N_F = 1 (row F6), and every sample then runs.
+       The decks' start is still not proved for every N_F and sample
+       (row G2).
      - hd3_mismatch/schematic of ``signoff run signoff/vga.toml`` (error).

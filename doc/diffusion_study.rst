@@ -528,8 +528,10 @@ as two 144 um fingers each). A cell that shares well therefore comes out below
 1 (random_02). The test of tests/test_area_ratio.py that the floor lies under
 the built cell lists vga_tail as a strict expected failure for this reason.
 
-The column before the joint fold choice was made at commit a6744db with these
-commands:
+The columns before the joint fold choice were made at commit a6744db with
+these commands, and the columns after it with the same commands once the joint
+fold choice and the shared channel tracks were merged (at the commit that added
+them, with the input pair held at N_F = 1 by its budget):
 
 .. code-block:: sh
 
@@ -556,215 +558,344 @@ prints ``area_error_pct = 0.000`` on every cell.
      - device floor (um2)
      - built before the joint fold choice (um2)
      - ratio before the joint fold choice
+     - device floor after (um2)
+     - built after (um2)
+     - ratio after
    * - vga_pair
      - build/vga
      - 466.52
      - 487.76
+     - 1.05
+     - 462.9
+     - 487.8
      - 1.05
    * - vga_tail
      - build/vga
      - 3630.67
      - 3294.93
      - 0.91
+     - 3615.7
+     - 3294.9
+     - 0.91
    * - vga_degeneration
      - build/vga
      - 3670.01
      - 3262.30
+     - 0.89
+     - 3670.0
+     - 3262.3
      - 0.89
    * - vga_loads
      - build/vga
      - 486.21
      - 414.68
      - 0.85
+     - 486.2
+     - 414.7
+     - 0.85
    * - vga_mim
      - build/vga
      - 759.14
      - 787.02
+     - 1.04
+     - 759.1
+     - 787.0
      - 1.04
    * - stack_free
      - build/stacks/test_stacks
      - 31.90
      - 29.35
      - 0.92
+     - 28.7
+     - 24.7
+     - 0.86
    * - stack_dummies
      - build/stacks/test_stacks
      - 43.96
      - 37.09
      - 0.84
+     - 41.6
+     - 29.5
+     - 0.71
    * - stack_odd
      - build/stacks/test_stacks
      - 62.48
      - 37.54
      - 0.60
+     - 56.1
+     - 31.2
+     - 0.56
    * - stack_single
      - build/stacks/test_stacks
      - 11.33
      - 10.13
      - 0.89
+     - 9.7
+     - 10.1
+     - 1.04
    * - stack_six
      - build/stacks/test_stacks
      - 69.52
      - 43.30
      - 0.62
+     - 62.4
+     - 32.2
+     - 0.52
    * - stack_pfet
      - build/stacks/test_stacks
      - 52.11
      - 41.46
      - 0.80
+     - 49.7
+     - 34.6
+     - 0.70
    * - stack_loads
      - build/stacks/test_stacks
      - 48.75
      - 47.64
      - 0.98
+     - 43.9
+     - 47.6
+     - 1.09
    * - stack_moscap
      - build/stacks/test_stacks
      - 39.01
      - 54.99
+     - 1.41
+     - 39.0
+     - 55.0
      - 1.41
    * - stack_follower
      - build/stacks/test_stacks
      - 70.41
      - 96.89
      - 1.38
+     - 63.5
+     - 87.3
+     - 1.38
    * - cs_pair
      - build/stacks/trails
      - 39.24
      - 36.72
      - 0.94
+     - 35.6
+     - 36.7
+     - 1.03
    * - mirror
      - build/stacks/trails
      - 53.87
      - 52.41
      - 0.97
+     - 50.9
+     - 38.8
+     - 0.76
    * - chain
      - build/stacks/trails
      - 1369.48
      - 592.49
+     - 0.43
+     - 1362.2
+     - 592.5
      - 0.43
    * - chain_unfolded
      - build/stacks/trails
      - 1376.98
      - 637.94
      - 0.46
+     - 1369.7
+     - 637.9
+     - 0.47
    * - degenerated
      - build/stacks/trails
      - 39.24
      - 97.23
      - 2.48
+     - 35.6
+     - 97.2
+     - 2.73
    * - mirror331
      - build/stacks/trails
      - 85.75
      - 98.65
      - 1.15
+     - 79.9
+     - 98.7
+     - 1.23
    * - cs_pair_folded
      - build/stacks/trails
      - 39.24
      - 47.26
      - 1.20
+     - 35.6
+     - 47.3
+     - 1.33
    * - nand2_stack
      - build/stacks/trails
      - 32.92
      - 28.60
      - 0.87
+     - 29.3
+     - 23.6
+     - 0.81
    * - mirror111
      - build/stacks/trails
      - 82.27
      - 87.34
      - 1.06
+     - 76.4
+     - 87.3
+     - 1.14
    * - random_02
      - build/stacks/random_accepted
      - 18.88
      - 18.88
+     - 1.00
+     - 17.2
+     - 17.2
      - 1.00
    * - random_03
      - build/stacks/random_accepted
      - 44.44
      - 70.46
      - 1.59
+     - 40.7
+     - 57.8
+     - 1.42
    * - random_04
      - build/stacks/random_accepted
      - 22.71
      - 18.39
      - 0.81
+     - 21.3
+     - 16.5
+     - 0.77
    * - random_06
      - build/stacks/random_accepted
      - 34.80
      - 34.80
+     - 1.00
+     - 31.9
+     - 31.9
      - 1.00
    * - random_08
      - build/stacks/random_accepted
      - 65.80
      - 83.17
      - 1.26
+     - 62.0
+     - 70.8
+     - 1.14
    * - random_11
      - build/stacks/random_accepted
      - 25.36
      - 25.36
+     - 1.00
+     - 22.9
+     - 22.9
      - 1.00
    * - random_13
      - build/stacks/random_accepted
      - 80.94
      - 76.57
      - 0.95
+     - 73.8
+     - 56.6
+     - 0.77
    * - random_14
      - build/stacks/random_accepted
      - 108.81
      - 79.44
      - 0.73
+     - 99.9
+     - 68.9
+     - 0.69
    * - random_15
      - build/stacks/random_accepted
      - 29.22
      - 29.22
+     - 1.00
+     - 27.0
+     - 27.0
      - 1.00
    * - random_16
      - build/stacks/random_accepted
      - 68.99
      - 54.36
      - 0.79
+     - 64.7
+     - 46.8
+     - 0.72
    * - random_18
      - build/stacks/random_accepted
      - 10.87
      - 10.87
+     - 1.00
+     - 10.9
+     - 10.9
      - 1.00
    * - random_19
      - build/stacks/random_accepted
      - 22.01
      - 13.71
      - 0.62
+     - 19.4
+     - 12.1
+     - 0.63
    * - random_20
      - build/stacks/random_accepted
      - 10.87
      - 10.87
+     - 1.00
+     - 10.9
+     - 10.9
      - 1.00
    * - control_block
      - build/stacks/xschem_cells
      - 54.96
      - 69.22
      - 1.26
+     - 49.9
+     - 63.1
+     - 1.26
    * - source_ammeter
      - build/stacks/xschem_cells
      - 25.20
      - 25.20
+     - 1.00
+     - 23.1
+     - 23.1
      - 1.00
    * - amp_defaults
      - build/stacks/xschem_cells
      - 57.07
      - 69.22
      - 1.21
+     - 52.0
+     - 63.1
+     - 1.21
    * - param_after_ends
      - build/stacks/xschem_cells
      - 54.56
      - 56.30
      - 1.03
+     - 50.4
+     - 45.1
+     - 0.90
    * - hierarchy
      - build/stacks/xschem_cells
      - 89.09
      - 103.39
      - 1.16
+     - 82.1
+     - 92.0
+     - 1.12
    * - case_nets
      - build/stacks/xschem_testbenches
      - 54.96
      - 69.22
+     - 1.26
+     - 49.9
+     - 63.1
      - 1.26
 
 Over the 37 cells of signoff/stacks.toml the ratio lies between 0.43 (chain)

@@ -441,15 +441,18 @@ build/gds/. The sizer prints one line per group.
      - 6
      - 5, M10 in the centre
 
-The sizer chose N_F for each named node within its budget, the least
-capacitance plus 10 %, and for the least predicted area of the cell. The pair
-takes N_F = 4 for 23.80 fF on outn against its least of 23.69 fF at N_F = 1
-(budget 26.06 fF), which shrinks the cell from 15.94 x 30.6 um (487.8 um2) to
-31.06 x 11.85 um (368.1 um2) and the fingers from 25 um to 6.25 um. The tail
-keeps N_F = 1 in both rows (t1 88.90 fF against a budget of 97.79 fF, s1
-80.56 fF against 88.61 fF), because every other of its 240 combinations is
-larger. Its cascode row stays 38.4 um shorter than its sink row, an empty
-corner of 19.2 um beside each end (review row F1).
+The sizer chose N_F for each named node within its budget and for the least
+predicted area of the cell. The tail's budgets are the least capacitance plus
+10 %, and it keeps N_F = 1 in both rows (t1 88.90 fF against a budget of
+97.79 fF, s1 80.56 fF against 88.61 fF), because every other of its 240
+combinations is larger. Its cascode row stays 38.4 um shorter than its sink
+row, an empty corner of 19.2 um beside each end (review row F1). Within the
+default budget the pair would take N_F = 4 (23.80 fF on outn against its
+least of 23.69 fF) and shrink from 15.94 x 30.6 um (487.8 um2) to
+31.06 x 11.85 um (368.1 um2), but its outputs would carry 31.9 and 31.8 fF of
+wiring against 21.2 and 21.1 fF (review row F6). The bandwidth at ss keeps only
+12 % of margin before the block's wiring, so design/vga/layout.toml gives the
+pair ``budget_ff = 23.7``, which holds it at N_F = 1.
 
 Each stack has a dummy gate at both ends at the active gate pitch (L plus
 0.28 um). The dummy's gate is tied to its own outer diffusion, so LVS drops it

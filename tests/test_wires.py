@@ -161,8 +161,8 @@ def test_larger_of_two_corners_is_used(corners, values):
                                        "takes its count from the side on which ngspice lands")
 def test_count_holds_within_the_simulator_tolerance():
     limits = kit_limits()
-    print("the tail side carried 0.480014 mA at ss with the input pair at N_F = 1, 14 nA over the via2 limit of "
-          "0.48 mA, and carries 0.479975 mA at N_F = 4, 25 nA under it, while ngspice resolves about 0.5 uA")
+    print("the tail side carries 0.480014 mA at ss, 14 nA over the via2 limit of 0.48 mA, while ngspice resolves "
+          "about 0.5 uA")
     low = wires.net_entry(0.48 * (1 - 1e-4), "ss", limits)
     high = wires.net_entry(0.48 * (1 + 1e-4), "ss", limits)
     assert low["cuts"]["via2"] == high["cuts"]["via2"]
@@ -405,34 +405,32 @@ def test_vga_cells_hold_their_currents(vga):
 
 @pytest.mark.ngspice
 def test_vga_tail_t1_by_hand(vga):
-    """t1 of vga_tail at ss, 85 C, the corner of its largest current, with the input pair at the sizer's N_F = 4.
+    """t1 of vga_tail at ss, 85 C, the corner of its largest current.
 
     Terminal currents into the devices on t1 (mA):
-        drains of XM5_0, XM5_1, XM5_2        +0.159991415 each
-        sources of XM7_0, XM7_1, XM7_2       -0.159991421 each
+        drains of XM5_0, XM5_1, XM5_2        +0.160004393 each
+        sources of XM7_0, XM7_1, XM7_2       -0.160004399 each
         four dummy cascodes (d, g, s on t1)   +0.000000005 each, at the drain
-    sum of |I| = 6 x 0.1599914 = 0.9599485, |sum of I| = 0.0000000 (the bulk leakage to vss)
-    I = (0.9599485 + 0.0000000) / 2 = 0.4799743 mA, recorded rounded up to 1 nA as 0.479975 mA
-    met1, met2: 0.479975 / 2.8 = 0.171420 um, so 0.175 um
-    met3, met4: 0.479975 / 6.8 = 0.070585 um, so 0.075 um
-    met5: 0.479975 / 10.17 = 0.047195 um, so 0.05 um
-    via2, via3: 0.479975 / 0.48 = 0.99995, so 1; via4: 0.479975 / 2.49 = 0.19, so 1
+    sum of |I| = 6 x 0.1600044 = 0.9600264, |sum of I| = 0.0000000 (the bulk leakage to vss)
+    I = (0.9600264 + 0.0000000) / 2 = 0.4800132 mA, recorded rounded up to 1 nA as 0.480014 mA
+    met1, met2: 0.480014 / 2.8 = 0.171434 um, so 0.175 um
+    met3, met4: 0.480014 / 6.8 = 0.070590 um, so 0.075 um
+    met5: 0.480014 / 10.17 = 0.047199 um, so 0.05 um
+    via2, via3: 0.480014 / 0.48 = 1.00003, so 2; via4: 0.480014 / 2.49 = 0.19, so 1
     t1 is used by both rows, so a met1 joint beside the rows may carry all of it:
-    met1 0.175 um as above; via: 0.479975 / 0.29 = 1.66, so 2
-    M5 is 48 fingers in the sink row (A24 B24 C2 B24 A24), 0.479975 / 48 = 0.00999948 mA each, and a t1 region
-    between two of them carries 0.0199990 mA, recorded as 0.019999 (M7 has as many fingers in the cascode row)
-    mcon: 0.019999 / 0.36 = 0.056, so 1
-    Note that the current lies 25 nA under the limit of one via2 cut, so the pair's N_F moves the via2 and via3
-    counts (at N_F = 1 the same net carried 0.480014 mA and took two).
+    met1 0.175 um as above; via: 0.480014 / 0.29 = 1.66, so 2
+    M5 is 48 fingers in the sink row (A24 B24 C2 B24 A24), 0.480014 / 48 = 0.0100003 mA each, and a t1 region
+    between two of them carries 0.0200006 mA, recorded as 0.020001 (M7 has as many fingers in the cascode row)
+    mcon: 0.020001 / 0.36 = 0.056, so 1
     """
     facts = vga[0]["cells"]["vga_tail"]["currents"]["nets"]["t1"]
     print(f"t1: {facts}")
     assert facts["corner"] == "ss"
-    assert facts["current_ma"] == pytest.approx(0.479975, abs=2e-6)
+    assert facts["current_ma"] == pytest.approx(0.480014, abs=2e-6)
     assert facts["widths_um"] == {"met1": 0.175, "met2": 0.175, "met3": 0.075, "met4": 0.075, "met5": 0.05}
-    assert facts["cuts"] == {"mcon": 1, "via": 2, "via2": 1, "via3": 1, "via4": 1}
-    assert facts["segment_ma"] == {"met1": pytest.approx(0.479975, abs=2e-6), "met2": pytest.approx(0.479975, abs=2e-6),
-                                   "mcon": pytest.approx(0.019999, abs=2e-6), "via": pytest.approx(0.479975, abs=2e-6),
+    assert facts["cuts"] == {"mcon": 1, "via": 2, "via2": 2, "via3": 2, "via4": 1}
+    assert facts["segment_ma"] == {"met1": pytest.approx(0.480014, abs=2e-6), "met2": pytest.approx(0.480014, abs=2e-6),
+                                   "mcon": pytest.approx(0.020001, abs=2e-6), "via": pytest.approx(0.480014, abs=2e-6),
                                    "ring": pytest.approx(0.0, abs=1e-5), "gate": pytest.approx(0.0, abs=1e-5)}
     assert facts["ring_mcon"] == 1 and facts["gate_mcon"] == 1
 
