@@ -1847,6 +1847,125 @@ running ``signoff sim`` and ``signoff run`` on the sized netlist's block.
      - The ac sweep runs to 100 GHz (7.2 to 8.1 GHz at code 0).
      - supply_current/schematic at codes 0 and 7.
 
+Review of the block and the fold budget
+---------------------------------------
+
+The block netlist, the VGA's benches, the fold choice under a budget and the
+shared channel tracks were reviewed once by a reviewer who got only the
+requirements, the plan, the specification and the README sections of these
+changes. The reviewer ran ``make all``, ``signoff sim`` of the ac, steps, hd3
+(with 40 mismatch samples at ss and ff) and codes benches on the schematic,
+crossings of their own, hand-edited copies of the run decks and small cells
+of their own, but no ``signoff run``, no DRC, LVS or extraction and no pytest.
+The figures below are theirs, except where a fix names a later run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Z1
+     - The budget bounds junction capacitance only. Without its budget the
+       pair folds to N_F = 4, and its 10.7 fF of extra output wiring takes
+       the bandwidth at code 7 from 168.1 to 162.9 MHz at ss and from 162.5
+       to 157.3 MHz at the ss, -40 C crossing, under the plan's margins.
+       vga_sources, sized with the default budget, goes to N_F = 4 too.
+     - high
+     - The pair's budget holds it at N_F = 1 (row F6). The pending row
+       names the sources as well; counting a node's wiring in its budget is
+       not built.
+     - ``plan:sizer:wiring_budget``.
+   * - Z2
+     - The twin rule read only the group's own devices, so the input pair
+       of a mirror-loaded OTA took the mirror diode's drain as the twin of
+       its output, and a pair with one drain on vdd took vdd.
+     - medium
+     - Row F8.
+     - Row F8.
+   * - Z3
+     - The joint search leaves every VGA cell as it was: the tail's rows
+       differ by a gate pitch ratio of about 1.6, so no fold count evens
+       them. The drawn cells come to 8,247 um2, and a rough estimate of the
+       cells not drawn yet (vga_sources sized at 701 um2, vga_cmfb near
+       1,000 um2) gives about 10,700 um2 before spacing.
+     - medium
+     - None yet. A floorplan change is needed (``plan:sizer:tail_corner``),
+       and the block estimate waits for the drawn cells.
+     - ``vga:spec:area``.
+   * - Z4
+     - The search ranks combinations with rule-width tracks: vga_tail's
+       chosen figure is 3,085.0 um2 against 3,294.9 um2 predicted and drawn
+       with its wires.
+     - low
+     - None yet. The figure in sizing.json is the search's, before the
+       wires are sized (row F2).
+     - ``fold_choice`` of sizing.json against the prediction bench.
+   * - Z5
+     - Past 4,096 combinations the greedy search keeps one choice, so the
+       fallback of up to eight choices never runs there and an undrawable
+       pick stops the flow. Reasoned from the code.
+     - low
+     - None yet (row F4).
+     - Not covered.
+   * - Z6
+     - The area ratio reads 0.91 on vga_tail with about 1,000 um2 of empty
+       corner, so it cannot flag wasted area.
+     - low
+     - None yet. The diffusion study says the floor is no lower bound.
+     - ``tests/test_area_ratio.py``, its strict expected failure on vga_tail.
+   * - Z7
+     - With the switches in a cell of their own, the sixteen midpoint nets
+       a0 to b7 run between cells. With 32 Ohm of via2 and via3 cuts on each,
+       the code-7 step falls from 2.811 to 2.759 dB at ss with low passives.
+     - medium
+     - None yet. The resistance budgets name these nets too.
+     - ``plan:wires:resistance_budgets``.
+   * - Z8
+     - The codes deck checked no operating point, its 0.4 V of gate drive
+       lay under the lvt threshold with body effect, and the base switch
+       was never checked.
+     - medium
+     - The deck checks the window at every code, asks for 0.6 V of gate
+       drive over the midpoint and checks the base switch as well.
+     - The rows decoder and switches of ``signoff run signoff/vga.toml``
+       (0 errors, least on-drive 0.778 V at ss).
+   * - Z9
+     - The hd3 deck printed the output swing without checking it, and its
+       input common mode was typed in.
+     - low
+     - The deck fails a run whose swing is off 0.2 V by more than 2 %, and
+       takes the input level from the operating point.
+     - ``tests/test_vga_benches.py::test_compressed_swing_fails_the_hd3_run``.
+   * - Z10
+     - The crossings left out the transistor corners with the opposite
+       passives, where the step at code 7 is 3.296 dB at ff, -40 C, 1.26 V
+       with high resistors and capacitors, 0.10 dB under its limit.
+     - medium
+     - Both corners are in the crossings configuration and their figures in
+       "VGA design", Crossings.
+     - The crossings run recorded there.
+   * - Z11
+     - HD3 under mismatch at ss keeps only 1.0 dB (-41.0 dBc at 0.600 V of
+       output common mode, -47.6 dBc at 0.633 V), because the output common
+       mode sits at 0.622 V at ss against the plan's 0.70 to 0.72 V.
+     - medium
+     - None yet. Raising the loop's target at ss by about 20 mV is the
+       candidate; the row is met as it stands.
+     - hd3_mismatch/schematic of ``signoff run signoff/vga.toml``.
+   * - Z12
+     - A run deck run by hand without the kit's ngspice init gives 0.616 V
+       and -45.04 dBc at ss, code 0, against signoff's 0.622 V and
+       -45.83 dBc. The node table of the diffusion study listed the pair at
+       N_F = 4.
+     - low
+     - "VGA design" says that a hand run needs the kit's init, and the node
+       table was printed again.
+     - None needed.
+
 Review of the wire rule
 -----------------------
 

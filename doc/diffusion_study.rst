@@ -297,9 +297,11 @@ decide the least at the kit's lengths.
 So a named node that can lie inside its trail has its least there, at
 N_F = 1 unless its twins ask for more (see below), and every further fold
 adds only a little. The budget therefore admits most fold counts with the
-node inside, and the cell's area picks among them: the VGA's input pair takes
-N_F = 4 for 23.80 fF against its least of 23.69 fF. More folds lower the
-capacitance where the node must end the trail. The MOS capacitor stack_moscap has only the net bot, which
+node inside, and the cell's area picks among them: the VGA's input pair would
+take N_F = 4 for 23.80 fF against its least of 23.69 fF, but its budget in
+design/vga/layout.toml holds it at N_F = 1, because the folded pair adds about
+10.7 fF of wiring on each output. More folds lower the capacitance where the
+node must end the trail. The MOS capacitor stack_moscap has only the net bot, which
 starts and ends its trail, and the sizer takes N_F = 8. Its eight 0.5 um
 fingers give bot 4.35 fF against 13.44 fF for one 4 um finger, because the
 end regions and the dummies' outer regions shrink with W_d while the inner
@@ -322,7 +324,7 @@ sizer's least is then there.
 
 The table was printed by
 ``PYTHONPATH=. build/venv/bin/python benches/stacks/node_capacitance.py`` at
-commit 731fb2c. C_A, C_P and the gate-edge C_P are taken at tt and at each
+commit f19d0df. C_A, C_P and the gate-edge C_P are taken at tt and at each
 group's bias (0.7, 0.18 and 0.35 V for the VGA groups, 0 V elsewhere). The
 saving is the node's capacitance at the ends of a trail at N_F = 1 less the
 drawn one. "footprint" marks an N_F that the cell's search chose within the
@@ -333,7 +335,7 @@ N_F.
 =======================  ====  ===  ===========  ========  =================  ======================  ========  ============
 group                    node  N_F  from         drawn fF  N_F = 1 inside fF  N_F = 1 at the ends fF  saved fF  least
 =======================  ====  ===  ===========  ========  =================  ======================  ========  ============
-vga_pair.pair            outn  4    footprint    23.8      23.69              85.78                   61.98     1 inner
+vga_pair.pair            outn  1    footprint    23.69     23.69              85.78                   62.09     1 inner
 vga_tail.sink            t1    1    footprint    88.9      88.9               98.37                   9.469     1 inner
 vga_tail.cascode         s1    1    footprint    80.56     80.56              97.88                   17.32     1 inner
 stack_free.pair          s     1    footprint    1.432     1.432              2.733                   1.301     1 inner

@@ -1501,7 +1501,11 @@ HD3 is taken in the hd3 deck as the ratio of the third to the first Fourier
 coefficient of the differential output over two settled periods. The same
 waveform at ss, code 0 gave -45.83 dBc in the deck and -45.89 dBc from
 ngspice's own ``fourier`` command (harmonic 3 at 0.50380 mV against
-99.225 mV), run once by hand on the deck of that run. On a stand-in block
+99.225 mV), run once by hand on the deck of that run. A run deck that you run by hand must read the kit's ngspice init, as signoff's
+runs do: the run deck of ``signoff sim signoff/vga.toml hd3 --schematic
+--corner ss --at code=0`` gave 0.622 V and -45.83 dBc under signoff and
+0.616 V and -45.04 dBc when run by hand without the init.
+On a stand-in block
 with a known cubic term the deck agrees with the hand figure and with
 ``fourier`` within 0.5 dB (``tests/test_vga_benches.py``).
 
@@ -1561,15 +1565,34 @@ BENCH --schematic --corner NAME``, at commit ba6628f.
      - 208.2
      - 1.041
      - -57.8
+   * - ss, 85 C, 1.14 V, low R and C
+     - 14.12
+     - 2.811 to 2.907
+     - 210.6
+     - 1.042
+     - -51.3
+   * - ff, -40 C, 1.26 V, high R and C
+     - 16.04
+     - 2.940 to 3.296
+     - 165.0
+     - 1.039
+     - -60.8
 
-Every crossing meets every row. HD3 at code 0 with 40 mismatch samples at
-ff, 85 C, 1.14 V ranged from -49.2 to -41.7 dBc, every sample met, with the
-output common mode at 0.657 to 0.687 V. The same mismatch run at the tt
-crossings met in every sample (worst -53.4 and -55.4 dBc). At ss, -40 C,
-1.14 V, 2 of 40 samples settled in false states (the output common mode at
--0.36 V in one, the outputs 2.0 V apart in the other), which the window check
-failed, so that run gave no figure. A trial of the decks without vcmfb in the
+The last two rows, transistors at one end with the passives at the other, were
+run later from the same configuration, on the sized netlist of commit f19d0df
+with the decks that check the hd3 output swing. Every crossing meets every
+row. The tightest is the step at code 7 at ff, -40 C, 1.26 V with high
+resistors and capacitors: 3.296 dB, 0.10 dB under its limit.
+
+HD3 at code 0 with 40 mismatch samples at ff, 85 C, 1.14 V ranged from -49.2
+to -41.7 dBc, every sample met, with the output common mode at 0.657 to
+0.687 V. The same mismatch run met in every sample at the tt crossings (worst
+-53.4 and -55.4 dBc) and at ss, 85 C with low passives (worst -49.1 dBc). At
+ss, -40 C, 1.14 V, 2 of 40 samples settled in false states (the output common
+mode at -0.36 V in one, the outputs 2.0 V apart in the other), and so did 1 of
+40 at ff, -40 C, 1.26 V with high passives. The window check failed those
+runs, so they gave no figure. A trial of the decks without vcmfb in the
 ``.nodeset`` found the working state of both samples and met in all 40
 (worst -47.7 dBc), but let gmin stepping overflow the resistor model's
-expression at ff, codes 1 and 2. The ``.nodeset`` stays as it is, and the two
-samples are listed in the design review.
+expression at ff, codes 1 and 2. The ``.nodeset`` stays as it is, and the
+three samples are listed in the design review.

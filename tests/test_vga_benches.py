@@ -95,3 +95,17 @@ def test_right_nodeset_passes(tmp_path):
     code, figures, log = run_deck("ac", tmp_path, 3, extra=".nodeset v(xdut.cm)=0.65")
     assert code == 0, log
     assert figures["vcm_out_v"] == pytest.approx(0.7, abs=1e-3)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("cubic, fails", [(0.5, False), (50.0, False), (80.0, True)])
+def test_compressed_swing_fails_the_hd3_run(tmp_path, cubic, fails):
+    """A cubic term of 80 V^-2 compresses the 0.2 V output by more than 2 % at code 3, so HD3 would be read at a
+    smaller swing than the specification's, and the run must fail; 50 V^-2 stays within 2 %."""
+    code, figures, log = run_deck("hd3", tmp_path, 3, extra=f".param cubic={cubic}")
+    print(f"cubic {cubic}: exit {code}, {figures}")
+    assert (code != 0) == fails
+    if fails:
+        assert "not the 0.2 V differential" in log and "hd3_dbc" not in figures
+    else:
+        assert figures["vout_pp"] == pytest.approx(0.2, abs=0.004)

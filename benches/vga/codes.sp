@@ -32,7 +32,9 @@ let switch_errors = 0
 let least_on_v = 10
 let most_off_v = -10
 
-* each code: lines d1 to d7 high from 1 up to the code, switch k conducting with them
+* each code: lines d1 to d7 high from 1 up to the code, and every selected switch, the base
+* one too, with at least 0.6 V of gate drive over its midpoint (the threshold of nfet_01v8_lvt
+* with its body at vss, about 0.4 V, and 0.2 V of overdrive)
 foreach code 0 1 2 3 4 5 6 7
   let bit2 = floor($code / 4) * $level
   let bit1 = (floor($code / 2) - 2 * floor($code / 4)) * $level
@@ -44,13 +46,32 @@ foreach code 0 1 2 3 4 5 6 7
   alter vg1 dc = $bit1
   alter vg0 dc = $bit0
   op
+
+  * operating point window at zero input
+  let vcm_out_v = (v(outp) + v(outn)) / 2
+  let vdiff_out_v = v(outp) - v(outn)
+  if (vcm_out_v < 0.55) | (vcm_out_v > 0.9) | (abs(vdiff_out_v) > 0.2)
+    echo "codes: operating point outside its window at code $code"
+    quit 1
+  end
+
+  * base switch, its gate on vdd
+  let drive = v(vdd) - v(xdut.a0)
+  if drive < 0.6
+    let const.switch_errors = const.switch_errors + 1
+  end
+  if drive < const.least_on_v
+    let const.least_on_v = drive
+  end
+
+  * switched branches
   foreach line 1 2 3 4 5 6 7
     let drive = v(xdut.d$line) - v(xdut.a$line)
     if $line <= $code
       if v(xdut.d$line) < 0.9 * $level
         let const.decoder_errors = const.decoder_errors + 1
       end
-      if drive < 0.4
+      if drive < 0.6
         let const.switch_errors = const.switch_errors + 1
       end
       if drive < const.least_on_v

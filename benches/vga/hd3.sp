@@ -41,13 +41,15 @@ if (vcm_out_v < 0.55) | (vcm_out_v > 0.9) | (abs(vdiff_out_v) > 0.2)
   quit 1
 end
 
-* input for 0.1 V peak of differential output at 10 MHz
+* input for 0.1 V peak of differential output at 10 MHz, around the input common mode
+let middle = v(inp)
+set middle = "$&middle"
 ac lin 1 10e6 10e6
 let gain = abs(v(outp) - v(outn))
 let peak = 0.1 / gain / 2
-alter vinp sin = [ 1.05 $&peak 10e6 0 0 0 ]
+alter vinp sin = [ $middle $&peak 10e6 0 0 0 ]
 let negative = -peak
-alter vinn sin = [ 1.05 $&negative 10e6 0 0 0 ]
+alter vinn sin = [ $middle $&negative 10e6 0 0 0 ]
 
 * two settled periods of the differential output
 tran 0.5n 300n 100n 0.5n
@@ -71,6 +73,10 @@ let third = sqrt(c3 * c3 + s3 * s3)
 let hd3_dbc = 20 * log10(third / first)
 let vout_pp = 2 * first
 echo "vout_pp = $&vout_pp"
+if abs(vout_pp - 0.2) > 0.004
+  echo "hd3: the output swing is $&vout_pp V, not the 0.2 V differential at which HD3 is specified"
+  quit 1
+end
 echo "hd3_dbc = $&hd3_dbc"
 .endc
 .end
