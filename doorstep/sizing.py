@@ -447,13 +447,16 @@ def islands_of(group, edges):
     return parts
 
 
-def size_group(group, circuit):
-    """The fold options of one group: its drawable choices within the node's budget, least capacitance first."""
+def size_group(group, circuit, mirror):
+    """The fold options of one group: its drawable choices within the node's budget, least capacitance first.
+
+    mirror is the {net: net} of the group's whole cell, from which the node's twins are taken.
+    """
     check_pattern(group)
     devices = [find_device(circuit, name, group) for name in group.devices]
     entry = check_group_devices(group, devices)
     try:
-        return fold_options(group, devices, entry)
+        return fold_options(group, devices, entry, mirror)
     except LayoutError:
         raise
     except ValueError as problem:
@@ -473,12 +476,12 @@ class Options:
     twins: list = field(default_factory=list)
 
 
-def fold_group(group, devices, entry):
+def fold_group(group, devices, entry, mirror):
     """The group's choice of least figure at its named node, or at the N_F that layout.toml sets."""
-    return fold_options(group, devices, entry).results[0]
+    return fold_options(group, devices, entry, mirror).results[0]
 
 
-def fold_options(group, devices, entry):
+def fold_options(group, devices, entry, mirror):
     """The fold choices of a group whose devices have been checked.
 
     Where layout.toml names a node and sets no folds, every admissible N_F and node place is tried in order of
@@ -487,7 +490,7 @@ def fold_options(group, devices, entry):
     """
     plan = fold_plan(group, devices, entry)
     least = node_choices(group, plan)
-    twins = twin_nets(group, devices) if group.node else []
+    twins = twin_nets(group, devices, mirror) if group.node else []
     if group.folds is not None or not least:
         return set_folds_options(group, devices, plan, least, twins)
 
@@ -567,12 +570,13 @@ def twin_words(twins):
     return f" (the worse side of it and {', '.join(twins)})" if twins else ""
 
 
-def twin_nets(group, devices):
+def twin_nets(group, devices, mirror):
     """The nets that weigh as the named node's twins: those layout.toml names, or else its mirror image.
 
-    The mirror image is the net that the same pin of every matched device swaps with the node, so a net that
-    one pin keeps and another swaps, such as a diode-connected device's drain, is no twin. A matched pair is
-    only as good as its worse side, so the sizer weighs the node and its twins alike.
+    The mirror image is taken from mirror, the {net: net} of every matched pair of the whole cell, and must be
+    a drain or source of the group. A net that one pin keeps and another swaps, a diode net anywhere in the
+    cell and a supply are no twins. A matched pair is only as good as its worse side, so the sizer weighs the
+    node and its twins alike.
     """
     spelled = {}
     for device in devices:
@@ -587,11 +591,8 @@ def twin_nets(group, devices):
         return list(dict.fromkeys(spelled[net.lower()] for net in group.twins))
     if not group.pattern or not group.node:
         return []
-    facts = {short_name(device): {"total_width": device.total_width, "length": device.length, "pins": device.pins}
-             for device in devices}
-    image = twins.mirrored_nets([{"pattern": group.pattern, "devices": facts}]).get(group.node.lower())
-    bodies = {device.pins["b"].lower() for device in devices}
-    if image is None or image in bodies or image not in spelled:
+    image = mirror.get(group.node.lower())
+    if image is None or image not in spelled:
         return []
     return [spelled[image]]
 
@@ -804,19 +805,26 @@ def instances(fingers, width):
     return count, fingers // count
 
 
-def cell_options(cell, cells=(), circuit=None):
-    """(circuit, groups, {name: Options}) of a cell: every group and every device sized alone."""
-    circuit = circuit or netlist.read_cell(cell.netlist, cell.name)
-    refuse_foreign(cell, circuit, cells)
-    check_nodes(cell, circuit)
+def every_group(cell, circuit):
+    """{name: Group} of a cell's groups and of each device that no group holds, which is sized alone."""
     grouped = {id(find_device(circuit, name, group)) for group in cell.groups.values() for name in group.devices}
     groups = dict(cell.groups)
     for device in circuit.devices.values():
         if id(device) not in grouped:
             groups[short_name(device)] = Group(short_name(device), cell.name, [short_name(device)], file=cell.file)
+    return groups
+
+
+def cell_options(cell, cells=(), circuit=None):
+    """(circuit, groups, {name: Options}) of a cell: every group and every device sized alone."""
+    circuit = circuit or netlist.read_cell(cell.netlist, cell.name)
+    refuse_foreign(cell, circuit, cells)
+    check_nodes(cell, circuit)
+    groups = every_group(cell, circuit)
+    mirror = cell_mirror(circuit, groups)
     options = {}
     for name, group in groups.items():
-        options[name] = size_group(group, circuit)
+        options[name] = size_group(group, circuit, mirror)
         for result in options[name].results:
             for device in result["devices"]:
                 fingers = sum(1 for stack in result["stacks"] for finger in stack
@@ -906,11 +914,25 @@ def cell_dict(cell, circuit, groups, results):
     return {"ports": circuit.ports, "rows": rows, "mirrored": mirrored_pairs(groups, results, rows)}
 
 
+def device_facts(devices):
+    """{name: {"total_width", "length", "pins"}} of devices, as the twin rule reads them."""
+    return {short_name(d): {"total_width": d.total_width, "length": d.length, "pins": d.pins} for d in devices}
+
+
+def cell_mirror(circuit, groups):
+    """{net: net} of the nets that a cell's common-centroid groups mirror, nets in lower case.
+
+    groups holds every group of the cell and every device sized alone, whose diode nets and supplies have no
+    twin either.
+    """
+    return twins.mirrored_nets([{"pattern": group.pattern,
+                                 "devices": device_facts(find_device(circuit, name, group) for name in group.devices)}
+                                for group in groups.values()])
+
+
 def mirrored_pairs(groups, results, rows):
     """[[a, b]] of the nets that the cell's common-centroid groups mirror, named as the rows name them."""
-    found = [{"pattern": group.pattern,
-              "devices": {short_name(d): {"total_width": d.total_width, "length": d.length, "pins": d.pins}
-                          for d in results[name]["devices"]}}
+    found = [{"pattern": group.pattern, "devices": device_facts(results[name]["devices"])}
              for name, group in groups.items()]
     names = {}
     for row in rows:

@@ -25,7 +25,8 @@ def group_options(cell, group, circuit):
     devices = [sizing.find_device(circuit, name, group) for name in group.devices]
     entry = sizing.check_group_devices(group, devices)
     plan = sizing.fold_plan(group, devices, entry)
-    nets = [group.node] + sizing.twin_nets(group, devices)
+    mirror = sizing.cell_mirror(circuit, sizing.every_group(cell, circuit))
+    nets = [group.node] + sizing.twin_nets(group, devices, mirror)
     node = sizing.node_net(plan["islands"], group.node)
     found = []
     for folds in plan["admissible_folds"]:

@@ -186,7 +186,8 @@ def brute_force(cell, group):
     devices = [sizing.find_device(circuit, name, group) for name in group.devices]
     entry = sizing.check_group_devices(group, devices)
     plan = sizing.fold_plan(group, devices, entry)
-    result = sizing.fold_group(group, devices, entry)
+    mirror = sizing.cell_mirror(circuit, sizing.every_group(cell, circuit))
+    result = sizing.fold_group(group, devices, entry, mirror)
     node = next(net for island in plan["islands"] for edge in island for net in (edge.source, edge.drain)
                 if net.lower() == group.node.lower())
     found = junction.junction(entry.model, "tt")
@@ -248,8 +249,9 @@ def twin_least(key, plan):
     devices = [sizing.find_device(circuit, name, group) for name in group.devices]
     entry = sizing.check_group_devices(group, devices)
     base = sizing.fold_plan(group, devices, entry)
-    result = sizing.fold_group(group, devices, entry)
-    twins = sizing.twin_nets(group, devices)
+    mirror = sizing.cell_mirror(circuit, sizing.every_group(cell, circuit))
+    result = sizing.fold_group(group, devices, entry, mirror)
+    twins = sizing.twin_nets(group, devices, mirror)
     nets = [group.node] + twins
     found = junction.junction(entry.model, "tt")
     figures = (found.per_area(group.bias), found.per_perimeter(group.bias), found.per_gate_edge(group.bias))
@@ -298,7 +300,8 @@ def check_group(key, plan, sized):
     devices = [sizing.find_device(circuit, name, group) for name in group.devices]
     entry = sized["groups"][f"{key.split(':')[1]}"]
     summary = dict(entry["node_capacitance"], chosen_folds=entry["folds"])
-    if group.folds is None and sizing.twin_nets(group, devices):
+    mirror = sizing.cell_mirror(circuit, sizing.every_group(cell, circuit))
+    if group.folds is None and sizing.twin_nets(group, devices, mirror):
         print(f"{key}: a matched group, so the worse of the node and its twins is compared")
         found, least = twin_least(key, plan)
         assert found == pytest.approx(least, abs=TOLERANCE)

@@ -50,8 +50,15 @@ def test_pattern_refused_at_its_line(case, words):
 
 
 def test_common_centroid_pattern_drawn_as_written():
-    print("ABBA at N_F = 2 has two fingers a unit, so AABBBBAA is the pattern written out, with no note")
-    sized = sizing.size(sizing.read_plan(CASES / "pattern_abba.toml"))
+    print("x is the diode's drain and no twin of out, so the pair takes N_F = 1 and ABBA is drawn as written")
+    plan = sizing.read_plan(CASES / "pattern_abba.toml")
+    sized = sizing.size(plan)
+    assert sized["groups"]["ota5t.pair"]["folds"] == 1
+    assert letters_of(sized, "ota5t", "pair") == ["ABBA"]
+    assert not [note for note in sized["notes"] if "the pattern" in note]
+    print("held at N_F = 2, two fingers a unit, AABBBBAA is the pattern written out, with no note")
+    plan.cells["ota5t"].groups["pair"].folds = 2
+    sized = sizing.size(plan)
     assert letters_of(sized, "ota5t", "pair") == ["AABBBBAA"]
     assert not [note for note in sized["notes"] if "the pattern" in note]
 

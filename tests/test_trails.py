@@ -76,7 +76,8 @@ def group_plan(layout, cell_name, group_name):
     devices = [sizing.find_device(circuit, name, group) for name in group.devices]
     entry = sizing.check_group_devices(group, devices)
     try:
-        folds = sizing.fold_group(group, devices, entry)["folds"]
+        mirror = sizing.cell_mirror(circuit, sizing.every_group(cell, circuit))
+        folds = sizing.fold_group(group, devices, entry, mirror)["folds"]
     except ValueError:
         folds = group.folds or 1
     return group, circuit, sizing.with_folds(sizing.fold_plan(group, devices, entry), folds, None, "test")
