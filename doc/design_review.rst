@@ -220,7 +220,7 @@ Second review of the plan
        least plus 10 %), and the sizer draws the combination of the cell's
        fold choices within every budget that gives the least predicted
        area, still reporting the least-capacitance fold count.
-     - ``tests/test_fold_budget.py``; rows F1 to F7.
+     - ``tests/test_fold_budget.py``; rows F1 to F8.
 
 Found while building the cells
 ------------------------------
@@ -2030,7 +2030,7 @@ Fold choice under a capacitance budget
 
 Rows F1 to F7 were found while the budget and the cell's joint fold choice
 were built, by sizing and drawing the VGA and the test cases and by the tests
-named.
+named. Row F8 was found by a reviewer afterwards.
 
 .. list-table::
    :header-rows: 1
@@ -2119,3 +2119,31 @@ named.
        The decks' start is still not proved for every N_F and sample
        (row G2).
      - hd3_mismatch/schematic of ``signoff run signoff/vga.toml`` (error).
+   * - F8
+     - The twin rule of row F5 read only the node's own group and left out
+       only body nets. An OTA's input pair (20 um / 0.5 um a side) with node
+       out weighed the mirror diode's drain da as the twin of out, with the
+       mirror in a group of its own or sized alone, and took N_F = 2
+       (7.015 fF, 422.5 um2 predicted) against N_F = 1 (6.997 fF,
+       353.5 um2). An nfet pair with its other drain on vdd weighed vdd as
+       the twin of out in the same way.
+     - medium
+     - The twins are taken from every matched pair of the whole cell, and a
+       diode net anywhere in the cell and a supply (a body net, a rail's
+       customary name, or a net that an always-on device ties to one) are
+       no twin. The input pair of the five-transistor OTA in
+       tests/cases/ota (pattern_abba), tests/cases/user_ota and
+       tests/cases/wires/ota now takes N_F = 1 (206.5 um2 predicted against
+       234.4 and 244.3 um2), with a balance note on x and out (2.18 against
+       0.56 um2 of drain diffusion). The same map gives the cell's mirrored
+       nets, so the OTA cells of tests/cases/ota, whose mirror is sized
+       alone, no longer mirror x onto out, and pattern_abbaabba is predicted
+       at 244.3 against 234.4 um2 with its tracks no longer a palindrome for
+       that pair. The VGA cells and the test stacks keep their choices. A
+       supply of another name that no body uses is still a twin, and
+       ``twins = []`` in layout.toml drops it.
+     - ``tests/test_twins.py::test_pair_output_has_no_twin_in_the_``
+       ``mirror_group``, ``::test_pair_output_has_no_twin_in_a_diode_``
+       ``sized_alone``, ``::test_pair_with_a_drain_on_vdd_has_no_twin`` and
+       ``::test_net_tied_to_a_supply_has_no_image``; the listed miss
+       ``::test_supply_of_another_name_has_no_image``.

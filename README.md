@@ -168,7 +168,7 @@ Every named node has a capacitance budget, the `budget_ff` of its group or by de
 
 A group without a named node keeps N_F = 1, or the `folds` of layout.toml, and takes no part in the search, because nothing would bound the capacitance that more folds add to its nets. A group whose `folds` are set keeps them too. Its node is placed for the least capacitance at that N_F, a `budget_ff` given beside them is checked, and `doorstep size` prints a note where that N_F is not the one of least capacitance. A node that must end its trail (a MOS capacitor's one net) is folded as far as its budget and the area allow.
 
-In a common-centroid group the node's twins weigh alike. A twin is the net that the same pin of every pair of matched devices (equal width and length) swaps with the node, such as outp for outn. A net that one pin keeps and another swaps, such as a diode-connected device's drain, is no twin, so a mirror's output is folded for its own capacitance. The budget and the least then hold the worse side of the node and its twins, so a pair of loads on vdd takes N_F = 2 and ends on vdd. `twins = ["outp"]` names the twins where you want others, and `twins = []` leaves none. A twin that is no drain or source of the group is refused at the line of the key, and so is a budget under the least, with the least figure and its N_F.
+In a common-centroid group the node's twins weigh alike. A twin is the net that the same pin of every pair of matched devices (equal width and length) swaps with the node, such as outp for outn, and both nets must carry signal. The pairs are taken from every pattern group of the cell, not only the node's own. A net that one pin keeps and another swaps is no twin, and neither is a diode net (a net on which any device of the cell has its gate and its drain or source, in a group or sized alone) or a supply. The supplies are the body nets, the nets with a rail's customary name (vdd, vss, vcc, vee, gnd and their variants such as avdd or vdda, vpwr, vgnd) and the nets that an always-on device ties to one of those (its gate on a rail other than its own body, its other diffusion on a supply). A mirror's output is therefore folded for its own capacitance, and so is the output of an input pair whose other drain is the mirror's diode or a supply. The budget and the least then hold the worse side of the node and its twins, so a pair of loads on vdd takes N_F = 2 and ends on vdd. `twins = ["outp"]` names the twins where you want others, and `twins = []` leaves none. Note that a supply of another name that no body uses is still taken as a twin, so give such a group `twins = []`. A twin that is no drain or source of the group is refused at the line of the key, and so is a budget under the least, with the least figure and its N_F.
 
 sizing.json gives each named node under `node_capacitance` of its group, and each cell's search under `fold_choice`. `doorstep size` prints a line with the drawn figure and the budget of every node that the sizer chose for, and one with the search of every cell that has such nodes.
 
@@ -241,7 +241,7 @@ The rows are filled by the left ends alone, so a band of segments of unlike widt
 
 ## Matched cells
 
-A matched cell gives the two nets of each mirrored pair the same wiring, not only the same devices. The mirrored nets are the twins of a cell's common-centroid groups: the drain, gate and source of two devices of equal width and length, swapped pin by pin (inp and inn, outn and outp, s1 and s2 in the input pair). A net that one pair keeps and another swaps, such as the drain of a diode-connected device, has no twin. sizing.json lists the pairs of each cell under `mirrored`.
+A matched cell gives the two nets of each mirrored pair the same wiring, not only the same devices. The mirrored nets are the twins of a cell's common-centroid groups: the drain, gate and source of two devices of equal width and length, swapped pin by pin (inp and inn, outn and outp, s1 and s2 in the input pair). A net that one pair keeps and another swaps, a diode net and a supply have no twin, by the rule of the section "Groups and stacks". sizing.json lists the pairs of each cell under `mirrored`.
 
 In a row that holds a mirrored pair, the drawing places the met2 tracks as a palindrome under the mirror (the body at both ends, the two nets of a pair at equal distance from the middle and never side by side, both at the wider of their two widths), runs every riser across the whole band, and puts a tap column with a body strap between every two stacks. Two mirrored gate nets of one stack rise at opposite ends where the trail ends on an unmirrored net. The second row of a cell is centred on the first, and a net that both rows use is joined at both sides. Every port track is wide enough for a via2. A cell with a mirrored pair shares no rows of tracks, and every net keeps a track across the whole cell in each band. Because the risers there cross the whole band, shared rows would have to keep the segments of every pair mirror images with like neighbours, which the drawing does not attempt. The VGA's input pair and tail would gain nothing from it, because the spans of all their nets overlap in every band. The section "Equal wiring of matched cells" of the cell notes "VGA cells" shows the rules on the input pair, with their cost in area and capacitance.
 
