@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from doorstep import check_prediction, predict
+from doorstep import check_prediction, predict, segments
 from doorstep.layers import LAYERS
 
 # Conductors from li1 up, each cut layer with the conductors it joins
@@ -27,7 +27,8 @@ class WireError(ValueError):
 
 @dataclass
 class Figure:
-    """The computed figures of one current-carrying net: widths in nm and cut counts by layer."""
+    """The computed figures of one current-carrying net: widths in nm and cut counts by layer, and the met1 width
+    and via1 count of its joints between two rows where it has them."""
     net: str
     current: float
     corner: str
@@ -35,6 +36,8 @@ class Figure:
     cuts: dict
     ring: int = 0
     gate: int = 0
+    joint_width: int = None
+    joint_cuts: int = None
 
 
 # Sizing files
@@ -79,8 +82,28 @@ def read_figures(path, cell, facts):
             if isinstance(count, bool) or not isinstance(count, int) or count < 1:
                 garbled(path, f"cell {cell}: net {net} has no readable {kind}_mcon")
             contacts[kind] = count
-        found.append(Figure(net, current, str(entry.get("corner", "")), widths, cuts, **contacts))
+        joint = {}
+        if "joint_widths_um" in entry or "joint_cuts" in entry:
+            try:
+                joint = {"joint_width": round(float(entry["joint_widths_um"]["met1"]) * 1000),
+                         "joint_cuts": entry["joint_cuts"]["via"]}
+            except (KeyError, TypeError, ValueError):
+                garbled(path, f"cell {cell}: net {net} has no readable joint_widths_um and joint_cuts")
+            if isinstance(joint["joint_cuts"], bool) or not isinstance(joint["joint_cuts"], int) \
+                    or joint["joint_cuts"] < 1:
+                garbled(path, f"cell {cell}: net {net} has no readable joint_cuts")
+        elif net in joined_nets(facts):
+            garbled(path, f"cell {cell}: net {net} is used by both rows but has no joint figures")
+        found.append(Figure(net, current, str(entry.get("corner", "")), widths, cuts, **contacts, **joint))
     return found
+
+
+def joined_nets(facts):
+    """The nets that both rows of a sized two-row cell use, which the drawing joins beside the rows."""
+    rows = facts.get("rows") or []
+    if not isinstance(rows, list) or len(rows) != 2:
+        return set()
+    return segments.row_nets(rows[0]) & segments.row_nets(rows[1])
 
 
 def read_cells(arguments):
@@ -151,14 +174,19 @@ def connect(layout, top):
     return l2n, regions
 
 
-def track_points(drawn_path, layout, top):
-    """{net: [(layer, point)]} of the drawn tracks that drawn.json names, to name unlabelled nets."""
+def read_drawn(drawn_path):
+    """The facts of CELL.drawn.json."""
     if not drawn_path.is_file():
         raise WireError(f"{drawn_path}: no such file, so the check cannot name the cell's unlabelled nets")
     try:
-        drawn = json.loads(drawn_path.read_text())
+        return json.loads(drawn_path.read_text())
     except (json.JSONDecodeError, UnicodeDecodeError) as problem:
         raise WireError(f"{drawn_path}: cannot read it as JSON ({problem})") from None
+
+
+def track_points(drawn_path, layout, top, drawn=None):
+    """{net: [(layer, point)]} of the drawn tracks that drawn.json names, to name unlabelled nets."""
+    drawn = read_drawn(drawn_path) if drawn is None else drawn
     tracks = drawn.get("tracks") if isinstance(drawn, dict) else None
     if not isinstance(tracks, list):
         raise WireError(f"{drawn_path}: holds no tracks")
@@ -177,6 +205,31 @@ def track_points(drawn_path, layout, top):
                             f"the one that drawn.json records")
         points.setdefault(net, []).extend(("met2", box.center()) for box in found)
     return points
+
+
+def joint_boxes(drawn_path, drawn, layout, top, joined):
+    """{net: [met1 box]} of the joints that drawn.json records, stopping where a net of joined has none."""
+    joints = drawn.get("joints", []) if isinstance(drawn, dict) else None
+    if not isinstance(joints, list):
+        raise WireError(f"{drawn_path}: joints is no list")
+    metal = boxes(layout, top, "met1")
+    found = {}
+    for joint in joints:
+        try:
+            net = str(joint["net"])
+            box = kdb.Box(*[round(float(v) * 1000) for v in joint["box_um"]])
+        except (KeyError, TypeError, ValueError):
+            raise WireError(f"{drawn_path}: a joint has no net and box_um") from None
+        if box not in metal:
+            raise WireError(f"{drawn_path}: the joint of {net} from ({box.left / 1000:g}, {box.bottom / 1000:g}) "
+                            f"to ({box.right / 1000:g}, {box.top / 1000:g}) um is no met1 box of the GDS, so the "
+                            f"drawing is not the one that drawn.json records")
+        found.setdefault(net, []).append(box)
+    for net in sorted(joined):
+        if net not in found:
+            raise WireError(f"{drawn_path}: records no joint of {net}, which both rows use, so its joints cannot be "
+                            f"judged against their own figures")
+    return found
 
 
 def name_nets(l2n, regions, points):
@@ -209,9 +262,10 @@ class Measure:
     errors: int
 
     def text(self):
+        metal = self.layer.split()[0] in METALS
         if not self.count:
-            return f"no {self.layer} drawn against {um(self.figure) + ' um' if self.layer in METALS else self.figure}"
-        if self.layer in METALS:
+            return f"no {self.layer} drawn against {um(self.figure) + ' um' if metal else self.figure}"
+        if metal:
             return (f"{self.layer} {self.count} segments, narrowest {um(self.drawn)} um against "
                     f"{um(self.figure)} um")
         return f"{self.layer} {self.count} arrays, fewest {self.drawn} cuts against {self.figure}"
@@ -231,11 +285,19 @@ def contact_kind(piece, li, under):
     return "mcon"
 
 
-def measure_net(figure, shapes, cut_boxes, under=None):
+def measure_width(layer, shapes, least):
+    """Measure of metal segments against a width, merged so that a neck where two boxes meet counts too."""
+    widths = [min(box.width(), box.height()) for box in shapes]
+    necks = kdb.Region(shapes).merged().width_check(least).count() if least > 0 else 0
+    return Measure(layer, len(widths), min(widths), least, max(necks, sum(1 for w in widths if w < least)))
+
+
+def measure_net(figure, shapes, cut_boxes, under=None, joints=()):
     """[Measure] of one net: every metal segment and every cut array against its figure.
 
-    A metal is measured on the net's merged shapes, so a neck where two boxes meet counts as well as a narrow
-    box. A layer that the net needs and does not use counts as one error with nothing drawn.
+    The met1 joints between two rows (joints, their boxes) and the via1 arrays on them are measured against the
+    joint figures, and every other segment and array against the net's own. A layer that the net needs and does
+    not use counts as one error with nothing drawn.
     """
     found = []
     for layer in METALS:
@@ -243,14 +305,15 @@ def measure_net(figure, shapes, cut_boxes, under=None):
         segments = shapes.get(layer, [])
         if least is None:
             continue
+        if layer == "met1":
+            segments = [box for box in segments if box not in joints]
         if not segments:
             if layer in REQUIRED:
                 found.append(Measure(layer, 0, 0, least, 1))
             continue
-        widths = [min(box.width(), box.height()) for box in segments]
-        necks = kdb.Region(segments).merged().width_check(least).count() if least > 0 else 0
-        found.append(Measure(layer, len(widths), min(widths), least,
-                             max(necks, sum(1 for w in widths if w < least))))
+        found.append(measure_width(layer, segments, least))
+    if joints:
+        found.append(measure_width("met1 joints", list(joints), figure.joint_width))
     for cut, (lower, upper) in CUTS.items():
         least = figure.cuts.get(cut)
         if least is None:
@@ -261,25 +324,33 @@ def measure_net(figure, shapes, cut_boxes, under=None):
             continue
         below = kdb.Region(shapes.get(lower, [])).merged()
         joined = below & kdb.Region(shapes.get(upper, [])).merged()
-        counts = {"mcon": [], "ring": [], "gate": []}
+        counts = {"mcon": [], "ring": [], "gate": [], "joint": []}
         for piece in joined.each():
             inside = sum(1 for c in cut_boxes[cut] if piece.inside(c.center()))
             if not inside:
                 continue
-            kind = contact_kind(piece, below, under) if cut == "mcon" and under is not None else "mcon"
+            if cut == "mcon" and under is not None:
+                kind = contact_kind(piece, below, under)
+            elif cut == "via" and any(box.contains(piece.bbox().center()) for box in joints):
+                kind = "joint"
+            else:
+                kind = "mcon"
             counts[kind].append(inside)
         if cut != "mcon":
-            counts = {cut: counts["mcon"]}
+            counts = {cut: counts["mcon"], "joint": counts["joint"]}
         if counts[cut if cut != "mcon" else "mcon"]:
             found_counts = counts[cut if cut != "mcon" else "mcon"]
             found.append(Measure(cut, len(found_counts), min(found_counts), least,
                                  sum(1 for c in found_counts if c < least)))
         elif cut in REQUIRED:
             found.append(Measure(cut, 0, 0, least, 1))
-        for kind, label, needed in (("ring", "mcon at taps", figure.ring), ("gate", "mcon at gates", figure.gate)):
+        for kind, label, needed in (("ring", "mcon at taps", figure.ring), ("gate", "mcon at gates", figure.gate),
+                                    ("joint", "via joints", figure.joint_cuts)):
             if counts.get(kind):
                 found.append(Measure(label, len(counts[kind]), min(counts[kind]), needed,
                                      sum(1 for c in counts[kind] if c < needed)))
+            elif kind == "joint" and cut == "via" and joints:
+                found.append(Measure(label, 0, 0, needed, 1))
     return found
 
 
@@ -289,8 +360,21 @@ def judge_cell(cell, figures, layout, top, drawn_path, table=None):
     if not figures:
         return [f"wires: {cell}: no current-carrying net"], 0
     l2n, regions = connect(layout, top)
-    points = track_points(drawn_path, layout, top)
+    drawn = read_drawn(drawn_path)
+    points = track_points(drawn_path, layout, top, drawn)
     names = name_nets(l2n, regions, points)
+
+    # Find the joints between the rows, each on its own net and each carrying net with joint figures joined
+    joints = joint_boxes(drawn_path, drawn, layout, top, {f.net for f in figures if f.joint_cuts is not None})
+    carrying = {f.net: f for f in figures}
+    for net, found in joints.items():
+        if net in carrying and carrying[net].joint_cuts is None:
+            raise WireError(f"{drawn_path}: records a joint of {net}, whose figures give no joint")
+        for box in found:
+            probed = l2n.probe_net(regions["met1"], box.center())
+            if probed is None or names.get(probed.cluster_id) != net:
+                raise WireError(f"{drawn_path}: the joint of {net} is not on the conductor of its track")
+
     shapes = {}
     for layer in CONDUCTORS + tuple(CUTS):
         if layer not in LAYERS:
@@ -301,6 +385,7 @@ def judge_cell(cell, figures, layout, top, drawn_path, table=None):
                 continue
             net = names.get(found.cluster_id) or found.expanded_name()
             shapes.setdefault(net, {}).setdefault(layer, []).append(box)
+
     # Tell contacts on diffusion from those on taps and gate straps, strip heads lying under URPM
     poly = kdb.Region(boxes(layout, top, "poly")).merged()
     under = {"diff": kdb.Region(boxes(layout, top, "diff")), "tap": kdb.Region(boxes(layout, top, "tap")),
@@ -312,7 +397,7 @@ def judge_cell(cell, figures, layout, top, drawn_path, table=None):
             raise WireError(f"{cell}: carrying net {figure.net} is drawn nowhere in the GDS")
         mine = shapes[figure.net]
         measures = measure_net(figure, {k: v for k, v in mine.items() if k in CONDUCTORS},
-                               {k: v for k, v in mine.items() if k in CUTS}, under)
+                               {k: v for k, v in mine.items() if k in CUTS}, under, joints.get(figure.net, []))
         findings = [m.text() for m in measures]
         errors = sum(m.errors for m in measures)
         table.append((cell, figure, measures))

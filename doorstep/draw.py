@@ -99,13 +99,17 @@ def least_track_width(port=False):
 
 @dataclass
 class WireNeed:
-    """Least drawn figures of a current-carrying net: met1 and met2 widths in nm, mcon and via1 cuts."""
+    """Least drawn figures of a current-carrying net: met1 and met2 widths in nm, mcon and via1 cuts, and the met1
+    width and via1 cuts of its joints between two rows where sizing.json gives them (joined)."""
     met1: int = 0
     met2: int = 0
     mcon: int = 0
     via: int = 0
     ring: int = 0
     gate: int = 0
+    joint_met1: int = 0
+    joint_via: int = 0
+    joined: bool = False
 
 
 NEED_LAYERS = {"met1": "widths_um", "met2": "widths_um", "mcon": "cuts", "via": "cuts"}
@@ -143,7 +147,17 @@ def wire_needs(name, cell, mirror=None):
             if isinstance(count, bool) or not isinstance(count, int) or count < 0:
                 raise ValueError(f"cell {name}: {kind}_mcon figure {count!r} of {net} is no count")
             contacts[kind] = count
-        needs[net] = WireNeed(**figures, **contacts)
+        joint = {}
+        if "joint_widths_um" in facts or "joint_cuts" in facts:
+            try:
+                joint = {"joint_met1": nm(float(facts["joint_widths_um"]["met1"])),
+                         "joint_via": facts["joint_cuts"]["via"], "joined": True}
+            except (KeyError, TypeError, ValueError):
+                raise ValueError(f"cell {name}: currents of {net} lack a readable joint figure") from None
+            if isinstance(joint["joint_via"], bool) or not isinstance(joint["joint_via"], int) \
+                    or joint["joint_via"] < 1 or joint["joint_met1"] < 0:
+                raise ValueError(f"cell {name}: joint figures of {net} are no width and count")
+        needs[net] = WireNeed(**figures, **contacts, **joint)
     for net, image in (mirror or {}).items():
         if net in needs or image in needs:
             a, b = needs.get(net, WireNeed()), needs.get(image, WireNeed())
@@ -167,8 +181,36 @@ def via_track_width(count, riser=None):
     return rows * nm(rules.VIA_SIZE) + (rows - 1) * nm(rules.VIA_SPACE) + 2 * nm(rules.M2_ENCLOSE_VIA)
 
 
+def via_rows(width):
+    """Return how many via1 rows a met2 track of this width holds."""
+    pitch = nm(rules.VIA_SIZE) + nm(rules.VIA_SPACE)
+    room = width - 2 * nm(rules.M2_ENCLOSE_VIA) - nm(rules.VIA_SIZE)
+    return room // pitch + 1 if room >= 0 else 0
+
+
+def joint_width(net, needs, track):
+    """Return the met1 width in nm of a joint of a net whose tracks are this wide.
+
+    The joint is the riser width, widened to its own met1 figure and to enough via1 columns for its via1 figure
+    over each track crossing, with the via1 rows that the track holds.
+    """
+    need = needs.get(net)
+    if need is None:
+        return riser_width()
+    if not need.joined:
+        raise ValueError(f"net {net} is joined between the rows, but its currents give no joint figures")
+    columns = -(-need.joint_via // via_rows(track))
+    over_columns = columns * nm(rules.VIA_SIZE) + (columns - 1) * nm(rules.VIA_SPACE) + 2 * nm(rules.M1_ENCLOSE_VIA)
+    return max(riser_width(), need.joint_met1, over_columns)
+
+
+def joint_widths(nets, needs, widths):
+    """Return {net: joint met1 width in nm} of the nets joined between two rows, from their track widths."""
+    return {net: joint_width(net, needs, widths[net]) for net in nets}
+
+
 def riser_need(net, needs, least):
-    """Return the met1 width of a riser or joint of a net, refusing one that its current would widen."""
+    """Return the met1 width of a riser of a net, refusing one that its current would widen."""
     need = needs.get(net)
     if need is not None and need.met1 > least:
         raise ValueError(f"net {net} needs met1 of {need.met1 / 1000:g} um for its current, wider than the "
@@ -470,20 +512,24 @@ def via_lefts(x0, x1):
     return spread(x0 + nm(rules.M1_ENCLOSE_VIA), x1 - nm(rules.M1_ENCLOSE_VIA), via, via + nm(rules.VIA_SPACE))
 
 
-def joint_places(left_nets, right_nets, risers):
+def joint_places(left_nets, right_nets, risers, widths=None):
     """Return (net, left, right) in nm of every joint, each side's nets from the rows outwards.
 
-    risers holds (net, left, right) of every riser of both rows in the cell's own x.
+    risers holds (net, left, right) of every riser of both rows in the cell's own x, and widths the met1 width of
+    each net's joints where it is not the riser width.
     """
+    widths = widths or {}
     joints = []
     edge = min(left for _, left, _ in risers) - nm(rules.M1_SPACE)
     for net in left_nets:
-        joints.append((net, edge - riser_width(), edge))
-        edge -= riser_width() + nm(rules.M1_SPACE)
+        width = widths.get(net, riser_width())
+        joints.append((net, edge - width, edge))
+        edge -= width + nm(rules.M1_SPACE)
     edge = max(right for _, _, right in risers) + nm(rules.M1_SPACE)
     for net in right_nets:
-        joints.append((net, edge, edge + riser_width()))
-        edge += riser_width() + nm(rules.M1_SPACE)
+        width = widths.get(net, riser_width())
+        joints.append((net, edge, edge + width))
+        edge += width + nm(rules.M1_SPACE)
     return joints
 
 
@@ -628,13 +674,13 @@ def draw_cell(name, cell):
         shifts.append(snap((lower.left + lower.right - upper.left - upper.right) // 2))
 
     # Place a joint beside every riser for each net that both rows use
-    # With mirrored pairs the two nets of a pair are joined on opposite sides, other nets on both.
+    # With mirrored pairs the two nets of a pair are joined on opposite sides, other nets on both. A joint takes
+    # more via1 columns rather than its tracks more rows, because a wider track adds to the height of the whole cell.
     shared = [net for net in dict.fromkeys(bands[0][0]) if len(rows) == 2 and net in bands[1][0]]
     left_nets, right_nets = joint_sides(shared, mirror, symmetric)
-    for net in left_nets + right_nets:
-        riser_need(net, needs, riser_width())
     risers = [[(r.net, r.x0 + shift, r.x1 + shift) for r in row.all_risers()] for row, shift in zip(rows, shifts)]
-    joints = joint_places(left_nets, right_nets, [riser for found in risers for riser in found])
+    joints = joint_places(left_nets, right_nets, [riser for found in risers for riser in found],
+                          joint_widths(shared, needs, widths))
 
     # Lay out the rows of track segments of each band, one full-width track per net where pairs are mirrored
     columns = band_columns(risers, joints)
@@ -703,6 +749,7 @@ def draw_cell(name, cell):
     # Draw the joints, each across both bands whole where pairs are mirrored
     lowest = min(t.y0 for found in tracks.values() for t in found)
     highest = max(t.y1 for found in tracks.values() for t in found)
+    joint_boxes = []
     for net, x0, x1 in joints:
         cuts = [c for g in (0, 1) for track in tracks[(g, net)] for c in via_cuts(x0, x1, track.y0, track.y1)]
         vias += cuts
@@ -710,7 +757,8 @@ def draw_cell(name, cell):
         top = max(c.top for c in cuts) + nm(rules.M1_ENCLOSE_VIA_END)
         if symmetric:
             bottom, top = min(bottom, lowest - riser_end), max(top, highest + riser_end)
-        shapes.append(("met1", kdb.Box(x0, bottom, x1, top)))
+        joint_boxes.append((net, kdb.Box(x0, bottom, x1, top)))
+        shapes.append(("met1", joint_boxes[-1][1]))
 
     # Draw the track segments over every via
     shapes += [("via", cut) for cut in vias]
@@ -736,7 +784,7 @@ def draw_cell(name, cell):
         labels.append((port, move * point))
 
     layout = write_layout(name, shapes, labels)
-    drawn = drawn_facts(name, rows, placements, move, tracks, extent)
+    drawn = drawn_facts(name, rows, placements, move, tracks, extent, joint_boxes)
     return layout, drawn
 
 
@@ -754,8 +802,8 @@ def write_layout(name, shapes, labels):
     return layout
 
 
-def drawn_facts(name, rows, placements, move, tracks, extent):
-    """Return the drawn lengths, pitches and boxes of a cell in um."""
+def drawn_facts(name, rows, placements, move, tracks, extent, joints=()):
+    """Return the drawn lengths, pitches and boxes of a cell in um, with the met1 joints between its rows."""
     facts = {
         "cell": name,
         "bbox": box_um(extent),
@@ -811,6 +859,8 @@ def drawn_facts(name, rows, placements, move, tracks, extent):
                                     "y_um": [(track.y0 + move.disp.y) / 1000, (track.y1 + move.disp.y) / 1000],
                                     "box_um": box_um(track.box().transformed(move))})
     facts["tracks"].sort(key=lambda t: (t["y_um"], t["box_um"][0]))
+    facts["joints"] = sorted(({"net": net, "box_um": box_um(box.transformed(move))} for net, box in joints),
+                             key=lambda joint: joint["box_um"][0])
     return facts
 
 

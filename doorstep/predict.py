@@ -415,38 +415,26 @@ def footprint(cell, constants_of=constants):
     left = min(row["left"] + shift for row, shift in zip(rows, shifts))
     right = max(row["right"] + shift for row, shift in zip(rows, shifts))
 
-    # Widen the cell beside both rows where their shared nets are joined
+    # Join the shared nets beside both rows, each joint as wide as its figures need
     bands = [draw.band_order(row["nets"], mirror) for row in rows]
     symmetric = any(full for _, full in bands)
     shared = [net for net in dict.fromkeys(bands[0][0]) if len(rows) == 2 and net in bands[1][0]]
     on_left, on_right = draw.joint_sides(shared, mirror, symmetric)
-    riser = um(mos.riser_width())
-    step = rules.M1_SPACE + riser
-    overhang = (riser - rules.VIA_SIZE) / 2 - rules.M2_ENCLOSE_VIA_END
-    if on_left:
-        body_riser = min(row["ring_left"] + shift for row, shift in zip(rows, shifts)) + rules.TAP_ENCLOSE_LICON \
-            - riser_margin()
-        left = min(left, body_riser - len(on_left) * step + overhang)
-    if on_right:
-        body_riser = max(row["ring_right"] + shift for row, shift in zip(rows, shifts)) - rules.TAP_ENCLOSE_LICON \
-            + riser_margin()
-        right = max(right, body_riser + len(on_right) * step - overhang)
-
-    # Share rows of tracks among nets whose segments do not overlap, unless pairs are mirrored
     needs = draw.wire_needs("cell", cell, mirror)
     widths_of = draw.track_widths(sorted({net for nets, _ in bands for net in nets}), wires, ports, mirror, needs)
-    if symmetric:
-        layouts = [[(widths_of[net], [net]) for net in nets] for nets, _ in bands]
-    else:
-        risers = [[(net, x0 + rules.nm(shift), x1 + rules.nm(shift))
-                   for net, x0, x1 in row_risers(entry, row, constants_of, mirror)]
-                  for entry, row, shift in zip(entries, rows, shifts)]
-        joints = draw.joint_places(on_left, on_right, [found for band in risers for found in band])
-        columns = draw.band_columns(risers, joints)
-        layouts = [draw.band_rows(nets, found, widths_of, ports) for (nets, _), found in zip(bands, columns)]
-        segments = [segment for layout in layouts for _, found in layout for segment in found]
-        left = min(left, um(min(x0 for _, x0, _ in segments)))
-        right = max(right, um(max(x1 for _, _, x1 in segments)))
+    risers = [[(net, x0 + rules.nm(shift), x1 + rules.nm(shift))
+               for net, x0, x1 in row_risers(entry, row, constants_of, mirror)]
+              for entry, row, shift in zip(entries, rows, shifts)]
+    joints = draw.joint_places(on_left, on_right, [found for band in risers for found in band],
+                               draw.joint_widths(shared, needs, widths_of))
+    columns = draw.band_columns(risers, joints)
+
+    # Share rows of tracks among nets whose segments do not overlap, unless pairs are mirrored
+    whole = draw.track_ends(columns) if symmetric else None
+    layouts = [draw.band_rows(nets, found, widths_of, ports, whole) for (nets, _), found in zip(bands, columns)]
+    segments = [segment for layout in layouts for _, found in layout for segment in found]
+    left = min([left, um(min(x0 for _, x0, _ in segments))] + [um(x0) for _, x0, _ in joints])
+    right = max([right, um(max(x1 for _, _, x1 in segments))] + [um(x1) for _, _, x1 in joints])
 
     # Stack the rows of tracks of the lower band, then those of the upper band, facing each other
     group_gap = rules.M1_SPACE + 2 * (rules.M1_ENCLOSE_VIA_END - rules.M2_ENCLOSE_VIA)

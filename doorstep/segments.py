@@ -84,9 +84,9 @@ def layer_currents(cell, net_currents, device_currents, device_nets=None):
     """{net: {layer: current in mA}} that the most loaded segment of each layer carries.
 
     A met2 track, and every layer above it, carries the net's whole current. A met1 riser, its via1 cuts and
-    the mcon cuts of a contact column carry one diffusion region or strip head. A met1 joint between the rows
-    of a two-row cell, and its via1 cuts, carry what one row draws from the net (joint_currents). Without
-    device_nets a joint is taken to carry the net's whole current.
+    the mcon cuts of a contact column carry one diffusion region or strip head. A net that the met1 joints of a
+    two-row cell carry between the rows also gets "joint", what one row draws from it (joint_currents), for the
+    joint's met1 and via1 cuts. Without device_nets a joint is taken to carry the net's whole current.
     """
     contacts = region_currents(cell, device_currents)
     contacts.update({net: max(current, contacts.get(net, 0.0))
@@ -99,9 +99,10 @@ def layer_currents(cell, net_currents, device_currents, device_nets=None):
                                                                 else set())}
     found = {}
     for net, total in net_currents.items():
-        contact = min(contacts.get(net, 0.0), total)
-        riser = min(max(contact, joints.get(net, 0.0)), total)
-        found[net] = {"met1": riser, "via": riser, "mcon": contact,
+        riser = min(contacts.get(net, 0.0), total)
+        found[net] = {"met1": riser, "via": riser, "mcon": riser,
                       "met2": total, "met3": total, "met4": total, "met5": total,
                       "via2": total, "via3": total, "via4": total}
+        if net in joints:
+            found[net]["joint"] = min(joints[net], total)
     return found

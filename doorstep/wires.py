@@ -205,7 +205,9 @@ def net_entry(current, corner, limits, layers=None):
     """The sizing.json entry of one net: its current in mA, its corner and, where it carries current, its figures.
 
     layers gives the current in mA that the most loaded segment of each layer carries, where it is less than the
-    net's; the figures of the other layers follow from the net's current.
+    net's; the figures of the other layers follow from the net's current. Where layers holds "joint", the current
+    of the met1 joints between two rows, the joints get a met1 width and a via1 count of their own, and the met1
+    and via1 figures of widths_um and cuts are those of the risers.
     """
     current = recorded(current)
     carrying = current > CARRYING_MA
@@ -220,6 +222,11 @@ def net_entry(current, corner, limits, layers=None):
                 load = min(current, recorded(layers[kind]))
                 entry["segment_ma"][kind] = load
                 entry[f"{kind}_mcon"] = least_cuts(load, limits.cut["mcon"])
+        if "joint" in (layers or {}):
+            load = min(current, recorded(layers["joint"]))
+            entry["segment_ma"]["joint"] = load
+            entry["joint_widths_um"] = {"met1": least_width(load, limits.density["met1"])}
+            entry["joint_cuts"] = {"via": least_cuts(load, limits.cut["via"])}
     return entry
 
 
@@ -596,7 +603,8 @@ def size_wires(plan, prepared, netlist, out, sized_cells=None):
     """(the "currents" entry of each cell with an instance, notes) for a sized design.
 
     With sized_cells, the cells of sizing.json, the met1, mcon and via1 figures follow the current of the most
-    loaded riser, contact column or joint that the drawing gives each net, and the others the net's whole current.
+    loaded riser or contact column that the drawing gives each net, the joint figures that of its joints between
+    two rows, and the others the net's whole current.
     """
     notes = [f"{cell.origin()}: the cell names no instance in a currents bench, so its wires were not sized"
              for cell in plan.cells.values() if not cell.instance]
@@ -620,5 +628,8 @@ def wire_lines(name, entry):
             continue
         figures = [f"{layer} {facts['widths_um'][layer]:g} um" for layer in CELL_LAYERS if layer in ROUTING]
         figures += [f"{layer} {facts['cuts'][layer]}" for layer in CELL_LAYERS if layer in CUTS]
+        if "joint_widths_um" in facts:
+            figures += [f"joint met1 {facts['joint_widths_um']['met1']:g} um",
+                        f"joint via {facts['joint_cuts']['via']}"]
         lines.append(f"{name} {net} {facts['current_ma']:.3f} mA ({facts['corner']}): {', '.join(figures)}")
     return lines

@@ -6,21 +6,25 @@ import json
 import klayout.db as kdb
 import pytest
 
-from doorstep import check_wires, draw, segments, sizing, wires
+from doorstep import check_wires, draw, predict, segments, sizing, wires
 from doorstep.layers import LAYERS
 from test_fold_choice import design_plan
 
 
-def carrying(current, met1, met2, mcon, via):
-    return {"current_ma": current, "corner": "ff", "carrying": True,
-            "widths_um": {"met1": met1, "met2": met2}, "cuts": {"mcon": mcon, "via": via}}
+def carrying(current, met1, met2, mcon, via, joint=None):
+    facts = {"current_ma": current, "corner": "ff", "carrying": True,
+             "widths_um": {"met1": met1, "met2": met2}, "cuts": {"mcon": mcon, "via": via}}
+    if joint is not None:
+        facts["joint_widths_um"], facts["joint_cuts"] = {"met1": joint[0]}, {"via": joint[1]}
+    return facts
 
 
 IDLE = {"current_ma": 0.0, "corner": "tt", "carrying": False, "widths_um": {}, "cuts": {}}
 
-# Figures of a tail whose vss trunk is wider than a port track and whose t1 and t2 need two via1 cuts
-FIGURES = {"vss": carrying(0.98, 0.26, 0.355, 1, 1), "t1": carrying(0.48, 0.175, 0.175, 1, 2),
-           "t2": carrying(0.40, 0.145, 0.145, 1, 2), "s1": carrying(0.48, 0.175, 0.175, 1, 1),
+# Figures of a tail whose vss trunk is wider than a port track and whose t1 and t2 need two via1 cuts at each
+# joint crossing, but one in each riser
+FIGURES = {"vss": carrying(0.98, 0.26, 0.355, 1, 1, (0.01, 1)), "t1": carrying(0.48, 0.01, 0.175, 1, 1, (0.175, 2)),
+           "t2": carrying(0.40, 0.01, 0.145, 1, 1, (0.145, 2)), "s1": carrying(0.48, 0.175, 0.175, 1, 1),
            "s2": carrying(0.48, 0.175, 0.175, 1, 1), "vcas": IDLE}
 
 
@@ -56,8 +60,9 @@ def test_tail_meets_its_figures(tail, tmp_path):
     print("\n".join(lines))
     assert errors == 0
     assert lines[-1] == "wire_errors = 0"
-    assert any(line.startswith("wires: vga_tail t1 0.48 mA (ff)") and "fewest 2 cuts against 2" in line
-               for line in lines)
+    t1 = next(line for line in lines if line.startswith("wires: vga_tail t1 0.48 mA (ff)"))
+    assert "via joints 2 arrays, fewest 2 cuts against 2" in t1
+    assert "met1 joints 1 segments, narrowest 0.58 um against 0.175 um" in t1
     assert "wires: li1 and licon: no kit limit, not checked" in lines
 
 
@@ -95,19 +100,53 @@ def test_track_under_its_figure_fails(tail, tmp_path):
                          if t["net"] == "vss")
 
 
-def test_cut_array_one_cut_short_fails(tail, tmp_path):
+def test_tail_tracks_of_t1_and_t2_at_their_rule_width(tail):
+    """One via1 cut in each riser leaves t1 and t2 at the rule width of a track, and the joints take two columns."""
+    facts = draw.draw_cell("vga_tail", tail)[1]
+    for net in ("t1", "t2"):
+        widths = {round(t["y_um"][1] - t["y_um"][0], 3) for t in facts["tracks"] if t["net"] == net}
+        joints = [round(j["box_um"][2] - j["box_um"][0], 3) for j in facts["joints"] if j["net"] == net]
+        print(f"{net}: tracks {widths} um, joints {joints} um")
+        assert widths == {draw.least_track_width() / 1000}
+        assert joints == [0.58]
+
+
+def joint_cuts(facts, net):
+    """The via1 boxes in nm over the first joint of a net, from its drawn.json facts."""
+    joint = next(j for j in facts["joints"] if j["net"] == net)
+    return kdb.Box(*[round(v * 1000) for v in joint["box_um"]])
+
+
+def test_joint_one_cut_short_fails(tail, tmp_path):
     def drop(layout, top):
         facts = draw.draw_cell("vga_tail", tail)[1]
-        track = next(t for t in facts["tracks"] if t["net"] == "t1")
-        low, high = round(track["y_um"][0] * 1000), round(track["y_um"][1] * 1000)
-        cuts = [s for s in shapes_of(layout, top, "via") if low <= s.box.bottom and s.box.top <= high]
+        joint = joint_cuts(facts, "t1")
+        cuts = [s for s in shapes_of(layout, top, "via") if joint.contains(s.box.center())]
+        print(f"dropping one of the {len(cuts)} via1 cuts of the t1 joint at {joint}")
         top.shapes(layout.layer(*LAYERS["via"])).erase(cuts[0])
     sizing_path, gds = drawn(tail, tmp_path, change=drop)
     lines, errors = check_wires.run([sizing_path], [gds])
     t1 = next(line for line in lines if " t1 " in line)
     print(t1)
-    assert "fewest 1 cuts against 2" in t1
+    assert "via joints 2 arrays, fewest 1 cuts against 2" in t1
     assert errors == 1
+
+
+def test_riser_judged_against_the_riser_figure(tail, tmp_path):
+    """The risers of t1 hold one via1 cut each, which passes against its riser figure and fails against two."""
+    sizing_path, gds = drawn(tail, tmp_path)
+    lines, errors = check_wires.run([sizing_path], [gds])
+    t1 = next(line for line in lines if " t1 " in line)
+    print(t1)
+    assert errors == 0 and ", via 54 arrays, fewest 1 cuts against 1" in t1
+    data = json.loads(open(sizing_path).read())
+    data["cells"]["vga_tail"]["currents"]["nets"]["t1"]["cuts"]["via"] = 2
+    open(sizing_path, "w").write(json.dumps(data))
+    lines, errors = check_wires.run([sizing_path], [gds])
+    t1 = next(line for line in lines if " t1 " in line)
+    print(t1)
+    assert ", via 54 arrays, fewest 1 cuts against 2" in t1 and "via joints 2 arrays, fewest 2 cuts against 2" in t1
+    assert errors == 54
 
 
 @pytest.mark.parametrize("order", ["t1 larger", "t2 larger"])
@@ -154,6 +193,40 @@ def test_missing_gds_fails(tail, tmp_path):
     (tmp_path / "gds" / "vga_tail.gds").unlink()
     with pytest.raises(check_wires.WireError, match="vga_tail"):
         check_wires.run([sizing_path], [gds])
+
+
+@pytest.mark.parametrize("fault", ["no joints", "one joint lost", "joint moved"])
+def test_missing_joint_boxes_fail(tail, tmp_path, fault):
+    sizing_path, gds = drawn(tail, tmp_path)
+    path = tmp_path / "gds" / "vga_tail.drawn.json"
+    facts = json.loads(path.read_text())
+    if fault == "no joints":
+        del facts["joints"]
+    elif fault == "one joint lost":
+        facts["joints"] = [j for j in facts["joints"] if j["net"] != "t2"]
+    else:
+        facts["joints"][0]["box_um"][0] -= 0.005
+    print(f"drawn.json with {fault}")
+    path.write_text(json.dumps(facts))
+    with pytest.raises(check_wires.WireError, match="records no joint of|is no met1 box") as caught:
+        check_wires.run([sizing_path], [gds])
+    print(f"  {caught.value}")
+
+
+def test_joined_net_without_joint_figures_fails(tail, tmp_path):
+    cell = copy.deepcopy(tail)
+    sizing_path, gds = drawn(cell, tmp_path)
+    data = json.loads(open(sizing_path).read())
+    for net in ("t1", "t2"):
+        for key in ("joint_widths_um", "joint_cuts"):
+            del data["cells"]["vga_tail"]["currents"]["nets"][net][key]
+    open(sizing_path, "w").write(json.dumps(data))
+    with pytest.raises(check_wires.WireError, match="t1 is used by both rows but has no joint figures"):
+        check_wires.run([sizing_path], [gds])
+
+    # The mirrored pair t1 and t2 takes the larger joint figures of the two, so both must lack them to be refused
+    with pytest.raises(ValueError, match="net t[12] is joined between the rows, but its currents give no joint"):
+        draw.draw_cell("vga_tail", data["cells"]["vga_tail"])
 
 
 def test_missing_drawn_facts_fail(tail, tmp_path):
@@ -264,3 +337,32 @@ def test_sink_with_a_busy_body_is_drawn_and_checked(tmp_path):
     assert "mcon at taps 2 arrays, fewest 1 cuts against 1" in vss
     d = next(line for line in lines if " d " in line)
     assert "mcon at gates 1 arrays, fewest 1 cuts against 1" in d
+
+
+@pytest.mark.ngspice
+def test_crossing_at_0_9_milliamp_is_drawn_and_checked(tmp_path):
+    """t of a cascoded sink crosses between its rows at 0.9 mA, past the 0.728 mA of a riser's width, while each
+    of its regions carries two of eight fingers. Its joint takes 0.325 um of met1 and four via1 cuts at each
+    crossing, which a 0.325 um track holds in one row, so the joint is widened to four columns (1.22 um)."""
+    from doorstep import cli
+    out = tmp_path / "crossing"
+    assert cli.main(["size", "tests/cases/wires/crossing/layout.toml", "--out", str(out)]) == 0
+    sized = json.loads((out / "sizing.json").read_text())["cells"]["crossing"]
+    t = sized["currents"]["nets"]["t"]
+    print(f"t: {t}")
+    assert 0.88 < t["current_ma"] < 0.92 and t["segment_ma"]["joint"] == t["current_ma"]
+    assert t["joint_widths_um"] == {"met1": 0.325} and t["joint_cuts"] == {"via": 4}
+    assert t["cuts"]["via"] == 1 and t["widths_um"]["met1"] < 0.26
+    assert cli.main(["draw", str(out / "sizing.json"), "--out", str(out / "gds")]) == 0
+    lines, errors = check_wires.run([str(out / "sizing.json")], [str(out / "gds")])
+    print("\n".join(lines))
+    assert errors == 0
+    line = next(line for line in lines if " t " in line)
+    assert "met1 joints 1 segments, narrowest 1.22 um against 0.325 um" in line
+    assert "via joints 2 arrays, fewest 4 cuts against 4" in line
+
+    # Predict the footprint with the joint as drawn
+    facts = json.loads((out / "gds" / "crossing.drawn.json").read_text())
+    predicted = predict.footprint(sized)
+    print(f"predicted {predicted}, drawn {facts['width_um']} x {facts['height_um']} um")
+    assert (predicted["width_um"], predicted["height_um"]) == (facts["width_um"], facts["height_um"])

@@ -58,3 +58,17 @@ def test_inner_net_joint_takes_the_larger_row():
 
 def test_single_row_has_no_joints():
     assert segments.joint_currents(cell([[[finger("M1", "s", "d")]]]), {"M1": {"s": 1.0}}) == {}
+
+
+def test_joint_has_a_figure_of_its_own():
+    """t crosses whole between the rows, while each riser carries the two fingers of one region."""
+    sink = [finger("MS", "vss", "t"), finger("MS", "t", "vss"), finger("MS", "vss", "t"), finger("MS", "t", "vss")]
+    cascode = [finger("MC", "t", "out"), finger("MC", "out", "t"), finger("MC", "t", "out"), finger("MC", "out", "t")]
+    sized = cell([[sink], [cascode]], ports=["out", "vss"])
+    nets = {"MS": {"t": 0.48, "vss": -0.48}, "MC": {"t": -0.48, "out": 0.48}}
+    loads = segments.layer_currents(sized, {"t": 0.48, "out": 0.48, "vss": 0.48}, {"MS": 0.48, "MC": 0.48}, nets)
+    print(f"t: {loads['t']}")
+    assert loads["t"]["joint"] == pytest.approx(0.48)
+    assert loads["t"]["met1"] == pytest.approx(0.24) and loads["t"]["via"] == pytest.approx(0.24)
+    assert loads["vss"]["joint"] == pytest.approx(0.0)
+    assert "joint" not in loads["out"]

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from doorstep import kit, sizing, spice, wires
+from doorstep import check_wires, kit, sizing, spice, wires
 from test_fold_choice import design_plan
 
 CASES = Path("tests/cases/wires")
@@ -134,6 +134,21 @@ def test_every_carrying_net_has_one_cut():
     entry = wires.net_entry(0.0009, "ss", kit_limits())
     print(f"0.9 uA: {entry}")
     assert entry == {"current_ma": 0.0009, "corner": "ss", "carrying": False, "widths_um": {}, "cuts": {}}
+
+
+def test_joint_figures_of_their_own():
+    """t1 of the tail by hand: 0.48 mA crosses between the rows in a joint, 0.02 mA rises over one region."""
+    loads = {"met1": 0.020001, "mcon": 0.020001, "via": 0.020001, "joint": 0.480014}
+    entry = wires.net_entry(0.480014, "ss", kit_limits(), loads)
+    print(f"t1: {entry}")
+    assert entry["widths_um"]["met1"] == 0.01 and entry["cuts"]["via"] == 1
+    assert entry["joint_widths_um"] == {"met1": 0.175}
+    assert entry["joint_cuts"] == {"via": 2}
+    assert entry["segment_ma"]["joint"] == 0.480014
+    risers = {key: value for key, value in loads.items() if key != "joint"}
+    alone = wires.net_entry(0.480014, "ss", kit_limits(), risers)
+    print(f"the same net without a joint: {alone}")
+    assert not {"joint_widths_um", "joint_cuts"} & set(alone) and "joint" not in alone["segment_ma"]
 
 
 @pytest.mark.parametrize("currents", [[0.5, -0.3], [-0.3, 0.5], [-0.5, 0.3], [0.3, -0.5]])
@@ -393,9 +408,11 @@ def test_vga_cells_hold_their_currents(vga):
         assert currents["bench"] == str(Path("benches/vga/op_wires.sp").resolve())
         assert currents["corners"] == ["tt", "ss", "ff"]
         assert set(sized["cells"][cell]["ports"]) <= set(currents["nets"])
+        joined = check_wires.joined_nets(sized["cells"][cell])
         for net, facts in currents["nets"].items():
             assert set(facts) == {"current_ma", "corner", "carrying", "widths_um", "cuts"} | \
-                ({"segment_ma", "ring_mcon", "gate_mcon"} if facts["carrying"] else set())
+                ({"segment_ma", "ring_mcon", "gate_mcon"} if facts["carrying"] else set()) | \
+                ({"joint_widths_um", "joint_cuts"} if facts["carrying"] and net in joined else set())
             if facts["carrying"]:
                 assert list(facts["widths_um"]) == list(ROUTING_LIMITS) and list(facts["cuts"]) == list(CUT_LIMITS)
                 assert f"size: wires: {cell} {net} {facts['current_ma']:.3f} mA ({facts['corner']}): met1 " in stdout
@@ -417,21 +434,25 @@ def test_vga_tail_t1_by_hand(vga):
     met3, met4: 0.480014 / 6.8 = 0.070590 um, so 0.075 um
     met5: 0.480014 / 10.17 = 0.047199 um, so 0.05 um
     via2, via3: 0.480014 / 0.48 = 1.00003, so 2; via4: 0.480014 / 2.49 = 0.19, so 1
-    t1 is used by both rows, so a met1 joint beside the rows may carry all of it:
-    met1 0.175 um as above; via: 0.480014 / 0.29 = 1.66, so 2
     M5 is 48 fingers in the sink row (A24 B24 C2 B24 A24), 0.480014 / 48 = 0.0100003 mA each, and a t1 region
-    between two of them carries 0.0200006 mA, recorded as 0.020001 (M7 has as many fingers in the cascode row)
-    mcon: 0.020001 / 0.36 = 0.056, so 1
+    between two of them carries 0.0200006 mA, recorded as 0.020001 (M7 has as many fingers in the cascode row).
+    A riser and its cuts carry one region:
+    met1: 0.020001 / 2.8 = 0.0071 um, so 0.01 um; mcon: 0.020001 / 0.36 = 0.056, so 1; via: 0.020001 / 0.29, so 1
+    t1 is used by both rows and no port, so a met1 joint beside the rows carries what either row draws, all of it:
+    joint met1: 0.480014 / 2.8 = 0.171434 um, so 0.175 um; joint via: 0.480014 / 0.29 = 1.66, so 2
     """
     facts = vga[0]["cells"]["vga_tail"]["currents"]["nets"]["t1"]
     print(f"t1: {facts}")
     assert facts["corner"] == "ss"
     assert facts["current_ma"] == pytest.approx(0.480014, abs=2e-6)
-    assert facts["widths_um"] == {"met1": 0.175, "met2": 0.175, "met3": 0.075, "met4": 0.075, "met5": 0.05}
-    assert facts["cuts"] == {"mcon": 1, "via": 2, "via2": 2, "via3": 2, "via4": 1}
-    assert facts["segment_ma"] == {"met1": pytest.approx(0.480014, abs=2e-6), "met2": pytest.approx(0.480014, abs=2e-6),
-                                   "mcon": pytest.approx(0.020001, abs=2e-6), "via": pytest.approx(0.480014, abs=2e-6),
-                                   "ring": pytest.approx(0.0, abs=1e-5), "gate": pytest.approx(0.0, abs=1e-5)}
+    assert facts["widths_um"] == {"met1": 0.01, "met2": 0.175, "met3": 0.075, "met4": 0.075, "met5": 0.05}
+    assert facts["cuts"] == {"mcon": 1, "via": 1, "via2": 2, "via3": 2, "via4": 1}
+    assert facts["joint_widths_um"] == {"met1": 0.175}
+    assert facts["joint_cuts"] == {"via": 2}
+    assert facts["segment_ma"] == {"met1": pytest.approx(0.020001, abs=2e-6), "met2": pytest.approx(0.480014, abs=2e-6),
+                                   "mcon": pytest.approx(0.020001, abs=2e-6), "via": pytest.approx(0.020001, abs=2e-6),
+                                   "ring": pytest.approx(0.0, abs=1e-5), "gate": pytest.approx(0.0, abs=1e-5),
+                                   "joint": pytest.approx(0.480014, abs=2e-6)}
     assert facts["ring_mcon"] == 1 and facts["gate_mcon"] == 1
 
 

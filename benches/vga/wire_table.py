@@ -4,7 +4,7 @@ import sys
 
 from doorstep import check_wires
 
-LAYERS = ("met1", "met2", "mcon", "via")
+LAYERS = ("met1", "met2", "mcon", "via", "met1 joints", "via joints")
 
 
 def cell_text(measures, layer):
@@ -12,7 +12,7 @@ def cell_text(measures, layer):
     found = next((m for m in measures if m.layer == layer), None)
     if found is None:
         return "--"
-    if layer in check_wires.METALS:
+    if layer.split()[0] in check_wires.METALS:
         return f"{check_wires.um(found.drawn)} / {check_wires.um(found.figure)}"
     return f"{found.drawn} / {found.figure}"
 
