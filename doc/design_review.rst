@@ -1686,9 +1686,10 @@ running ``make stacks``.
        0.26 um wide over their contact columns, and ``make all`` stopped in
        ``doorstep draw``. Each of those risers carries one region, 0.02 mA.
      - high
-     - The figures of met1, mcon and via1 follow the most loaded riser,
-       contact column or joint of the net, and met2 and above the whole
-       current (README "Segment currents").
+     - The figures of met1, mcon and via1 follow the most loaded riser or
+       contact column of the net, the joints have figures of their own
+       (row L6), and met2 and above follow the whole current (README
+       "Segment currents").
      - ``tests/test_wires.py::test_vga_tail_t1_by_hand`` (segment currents of
        t1 by hand); the wires row of ``signoff run signoff/vga.toml``.
    * - J5
@@ -1917,16 +1918,27 @@ and no spec bench. The figures below are theirs.
      - ``tests/test_check_wires.py::test_sink_with_a_busy_body_is_drawn_``
        ``and_checked``.
    * - L6
-     - A joint's figure is folded into the riser figure of its net, so the
+     - A joint's figure was folded into the riser figure of its net, so the
        two-cut via of t1 and t2 in the tail (for 0.48 mA across the rows)
-       takes every t1 and t2 crossing to two cuts and their tracks to
-       0.58 um, about 1.2 um of the tail's height. A net that crosses
-       between the rows with more than 0.728 mA cannot be drawn, because
-       joints are never widened.
+       took every t1 and t2 crossing to two cuts and their tracks to
+       0.58 um, about 1.2 um of the tail's height. A net that crossed
+       between the rows with more than 0.728 mA could not be drawn, because
+       joints were never widened.
      - medium
-     - None yet. Joints need figures of their own and a width and cut count
-       of their own (``plan:sizer:joint_figures``).
-     - Not covered.
+     - Joints have figures of their own (``joint_widths_um`` and
+       ``joint_cuts`` in sizing.json), and the riser figures follow the
+       risers alone. Each joint is widened for its met1 figure and for
+       enough via1 columns over each track crossing, drawn.json records
+       its box, and the check judges it against the joint figures. The
+       tail's t1 and t2 tracks are back at 0.26 um, and the tail is
+       133.5 x 23.52 um (3139.9 um2) against 132.86 x 24.8 um (3294.9 um2).
+     - ``tests/test_wires.py::test_vga_tail_t1_by_hand``,
+       ``tests/test_check_wires.py::test_tail_tracks_of_t1_and_t2_at_``
+       ``their_rule_width``, ``::test_joint_one_cut_short_fails``,
+       ``::test_riser_judged_against_the_riser_figure``,
+       ``::test_missing_joint_boxes_fail`` and
+       ``::test_crossing_at_0_9_milliamp_is_drawn_and_checked`` (t crosses
+       at 0.9 mA through a joint of 1.22 um with four cuts a crossing).
    * - L7
      - The met3, met4, via2 and via3 figures of a cell are its own current
        on the net. A block trunk carries the sum of its pins (the VGA's vdd

@@ -962,19 +962,25 @@ degeneration carries no DC in the balanced bench and vga_mim none at all.
 
 A met2 track carries its net's whole current, a riser and its mcon and via1
 cuts one diffusion region or strip head, and a met1 joint between the two rows
-of the tail what one row draws from the net. In the tail, t1 and t2 cross
-between the rows whole (0.48 mA), so each of their via1 crossings takes two
-cuts and their tracks are 0.58 um wide, and the vss trunk is 0.355 um wide for
-its 0.98 mA. This made the tail 1.58 um taller, 132.86 x 24.8 um
-(3294.9 um2) against 3085.0 um2. The other cells kept their size, because
-their figures lie under the rule widths. li1 and licon have no limit in the
-LEF and are not checked.
+of the tail what one row draws from the net, with a width and cut count of its
+own. In the tail, t1 and t2 cross between the rows whole (0.48 mA) but rise
+only 0.02 mA in any riser. Their joints therefore take 0.175 um of met1 and
+two via1 cuts at each crossing, drawn as two columns in a joint 0.58 um wide,
+while their risers take one cut and their tracks stay at the 0.26 um rule
+width. The vss trunk is 0.355 um wide for its 0.98 mA. With its wires the tail
+is 133.5 x 23.52 um (3139.9 um2) against 132.86 x 23.22 um (3085.0 um2)
+without them. While the joints took the figures of the risers, every t1 and t2
+crossing had two cuts and their tracks were 0.58 um wide, which made the tail
+132.86 x 24.8 um (3294.9 um2). The other cells kept their size, because their
+figures lie under the rule widths. li1 and licon have no limit in the LEF and
+are not checked.
 
 The table below was printed by ``build/venv/bin/python
-benches/vga/wire_table.py`` after ``make all`` at the commit that added it.
-Each entry gives the narrowest drawn segment, or the fewest cuts in one
-array, against the figure. ``doorstep check wires`` found no error, and the
-``signoff run signoff/vga.toml`` of the same build passed the wires row.
+benches/vga/wire_table.py`` after ``make all`` at the commit that gave the
+joints their own figures. Each entry gives the narrowest drawn segment, or the
+fewest cuts in one array, against the figure, and the two joint columns give
+the joints of the tail's nets that both rows use. ``doorstep check wires``
+found no error.
 
 .. list-table::
    :header-rows: 1
@@ -987,6 +993,8 @@ array, against the figure. ``doorstep check wires`` found no error, and the
      - met2 drawn / needed
      - mcon drawn / needed
      - via drawn / needed
+     - met1 joints drawn / needed
+     - via joints drawn / needed
    * - vga_pair
      - outp
      - 0.4800
@@ -995,6 +1003,8 @@ array, against the figure. ``doorstep check wires`` found no error, and the
      - 0.28 / 0.175
      - 70 / 1
      - 1 / 1
+     - --
+     - --
    * - vga_pair
      - outn
      - 0.4800
@@ -1003,6 +1013,8 @@ array, against the figure. ``doorstep check wires`` found no error, and the
      - 0.28 / 0.175
      - 70 / 1
      - 1 / 1
+     - --
+     - --
    * - vga_pair
      - s1
      - 0.4800
@@ -1011,6 +1023,8 @@ array, against the figure. ``doorstep check wires`` found no error, and the
      - 0.28 / 0.175
      - 70 / 1
      - 1 / 1
+     - --
+     - --
    * - vga_pair
      - s2
      - 0.4800
@@ -1019,6 +1033,8 @@ array, against the figure. ``doorstep check wires`` found no error, and the
      - 0.28 / 0.175
      - 70 / 1
      - 1 / 1
+     - --
+     - --
    * - vga_tail
      - s1
      - 0.4800
@@ -1027,6 +1043,8 @@ array, against the figure. ``doorstep check wires`` found no error, and the
      - 0.28 / 0.175
      - 17 / 1
      - 1 / 1
+     - --
+     - --
    * - vga_tail
      - s2
      - 0.4800
@@ -1035,13 +1053,17 @@ array, against the figure. ``doorstep check wires`` found no error, and the
      - 0.28 / 0.175
      - 17 / 1
      - 1 / 1
+     - --
+     - --
    * - vga_tail
      - ibias
      - 0.0200
      - tt
      - 0.26 / 0.01
      - 0.28 / 0.01
+     - 17 / 1
      - 1 / 1
+     - 0.26 / 0.01
      - 1 / 1
    * - vga_tail
      - vss
@@ -1049,23 +1071,29 @@ array, against the figure. ``doorstep check wires`` found no error, and the
      - ss
      - 0.26 / 0.01
      - 0.355 / 0.355
+     - 17 / 1
      - 1 / 1
+     - 0.26 / 0.005
      - 1 / 1
    * - vga_tail
      - t1
      - 0.4800
      - ss
+     - 0.26 / 0.01
      - 0.26 / 0.175
-     - 0.58 / 0.175
      - 17 / 1
+     - 1 / 1
+     - 0.58 / 0.175
      - 2 / 2
    * - vga_tail
      - t2
      - 0.4800
      - ss
+     - 0.26 / 0.01
      - 0.26 / 0.175
-     - 0.58 / 0.175
      - 17 / 1
+     - 1 / 1
+     - 0.58 / 0.175
      - 2 / 2
    * - vga_tail
      - t0
@@ -1075,6 +1103,8 @@ array, against the figure. ``doorstep check wires`` found no error, and the
      - 0.26 / 0.01
      - 17 / 1
      - 1 / 1
+     - 0.26 / 0.01
+     - 1 / 1
    * - vga_loads
      - outp
      - 0.1200
@@ -1083,6 +1113,8 @@ array, against the figure. ``doorstep check wires`` found no error, and the
      - 0.28 / 0.045
      - 20 / 1
      - 1 / 1
+     - --
+     - --
    * - vga_loads
      - outn
      - 0.1200
@@ -1091,6 +1123,8 @@ array, against the figure. ``doorstep check wires`` found no error, and the
      - 0.28 / 0.045
      - 20 / 1
      - 1 / 1
+     - --
+     - --
    * - vga_loads
      - vdd
      - 0.2400
@@ -1099,3 +1133,5 @@ array, against the figure. ``doorstep check wires`` found no error, and the
      - 0.28 / 0.09
      - 20 / 1
      - 1 / 1
+     - --
+     - --

@@ -235,7 +235,7 @@ The check exits 0 only when dummy_errors is 0. A missing or garbled sizing.json,
 
 Each row of MOS stacks has a band of met2 tracks in the channel beside its gate contacts, and in a cell of two rows the upper row's band faces the lower one's across the channel. Every net of a row gets one track segment in the band, from its leftmost to its rightmost via1 there. A net that both rows use is joined left of the rows, so its two segments run out to the joint. Segments whose spans do not overlap, with the met2 space between them, share one row of the band. The segments are taken by their left ends, the band's order breaking a tie, and each goes to the first row from the devices outwards where it fits. This left-edge assignment gives a band the fewest rows that its spans allow, and each row is as high as its widest segment. A port's segment is lengthened to at least 0.37 um where it is shorter, so that a via2 can land on it, and its label lies in its middle.
 
-CELL.drawn.json lists every segment as a track with its net, its band (`row`) and its `box_um`, and `doorstep check wires` names the unlabelled nets from them. The footprint that `doorstep size` predicts places the same risers, joints and rows from the sized stacks and the rules, without building a shape, so the prediction bench finds the built bounding box exactly.
+CELL.drawn.json lists every segment as a track with its net, its band (`row`) and its `box_um`, and every joint with its net and `box_um`. `doorstep check wires` names the unlabelled nets from the tracks and judges the joints against their own figures. The footprint that `doorstep size` predicts places the same risers, joints and rows from the sized stacks and the rules, without building a shape, so the prediction bench finds the built bounding box exactly.
 
 The rows are filled by the left ends alone, so a band of segments of unlike widths can come out higher than it need be, and the segments of nets that both rows use cannot share a row with one another because all of them reach the joints on the left. Both are listed misses in tests/test_shared_tracks.py.
 
@@ -274,7 +274,9 @@ A net's current flows whole only through its met2 tracks and the block's wiring 
 |---|---|---|
 | met2 track, and the block's met3, met4, via2 and via3 over the cell | met2 to met5, via2 to via4 | the cell's whole current on the net (a block trunk carries the sum of the cells it feeds) |
 | riser over one contact column, with its mcon and via1 cuts | met1, mcon, via | one diffusion region (the fingers on both sides of it, each at its device's current over its finger count) or one strip head |
-| joint beside the rows of a two-row cell, with its via1 cuts | met1, via | what one row's devices draw from the net, because one joint may carry it all |
+| joint beside the rows of a two-row cell, with its via1 cuts | met1 and via of the joint's own figures | what one row's devices draw from the net, because one joint may carry it all |
+
+A joint has figures of its own, because it often carries far more than any riser of its net (t1 of the tail takes 0.48 mA through a joint and 0.02 mA up a riser). The met1 width and via1 count of `widths_um` and `cuts` are therefore the risers' figures, and each net that the joints carry has `joint_widths_um` (met1) and `joint_cuts` (via) beside them, with the joint current as `joint` in `segment_ma`. A net that no joint carries has neither key.
 
 A port is labelled on the lower row's track where that row uses the net, so the joints of a port carry what the upper row draws (the tail's vss joints carry only the cascode row's bulk current, while t1 and t2 cross between the rows whole). This holds only where the block lands a via2 on every met2 track of a port net, because no figure counts a current between two tracks of one net (the body has a track at each end of a mirrored band). The contacts of a tap ring and of a gate strap are judged against the bulk and gate currents of their net (ring_mcon and gate_mcon in sizing.json).
 
@@ -284,26 +286,27 @@ For each cell with an instance, sizing.json holds the figures of every net in mA
      "bench": "benches/vga/op_wires.sp",
      "corners": ["tt", "ss", "ff"],
      "nets": {
-      "vss": {"current_ma": 0.980027, "corner": "ss", "carrying": true,
-              "widths_um": {"met1": 0.01, "met2": 0.355, "met3": 0.145, "met4": 0.145, "met5": 0.1},
-              "cuts": {"mcon": 1, "via": 1, "via2": 3, "via3": 3, "via4": 1},
-              "segment_ma": {"met1": 0.020001, "met2": 0.980027, "mcon": 0.020001, "via": 0.020001,
-                             "ring": 1e-06, "gate": 0.0},
-              "ring_mcon": 1, "gate_mcon": 1},
+      "t1": {"current_ma": 0.480014, "corner": "ss", "carrying": true,
+             "widths_um": {"met1": 0.01, "met2": 0.175, "met3": 0.075, "met4": 0.075, "met5": 0.05},
+             "cuts": {"mcon": 1, "via": 1, "via2": 2, "via3": 2, "via4": 1},
+             "segment_ma": {"met1": 0.020001, "met2": 0.480014, "mcon": 0.020001, "via": 0.020001,
+                            "ring": 0.0, "gate": 0.0, "joint": 0.480014},
+             "ring_mcon": 1, "gate_mcon": 1,
+             "joint_widths_um": {"met1": 0.175}, "joint_cuts": {"via": 2}},
       "vcas": {"current_ma": 0.0, "corner": "tt", "carrying": false, "widths_um": {}, "cuts": {}}
      },
      "unchecked": {"li1": "no kit limit, not checked", "licon": "no kit limit, not checked"}
     }
 
-`doorstep size` prints one line for each current-carrying net with the layers drawn inside a cell (`size: wires: vga_tail vss 0.980 mA (ss): met1 0.01 um, met2 0.355 um, mcon 1, via 1`), and a note for each cell without an instance, whose wires are not sized.
+`doorstep size` prints one line for each current-carrying net with the layers drawn inside a cell (`size: wires: vga_tail t1 0.480 mA (ss): met1 0.01 um, met2 0.175 um, mcon 1, via 1, joint met1 0.175 um, joint via 2`), and a note for each cell without an instance, whose wires are not sized.
 
 benches/vga/op_wires.sp biases the five signed-off cells of the VGA as op_cells.sp does. The loads run from vdd = 1.2 V to the outputs, and ideal current sources stand in for the PMOS sources at three quarters of each pair current, where the common-mode loop holds them. The degeneration sits between s1 and s2 at code 7 with ideal switches, so it carries only the DC that an imbalance drives, which is none in this bench. The PMOS gate line vcmfb of vga_mim is held at 0.6 V. The Makefile sizes the VGA again when the bench changes.
 
 ### Drawing and checking the wires
 
-The drawing widens a net's met2 tracks to the larger of the rule width and the figure, and gives every riser and joint crossing enough via1 rows for the via figure. A riser is never widened. Where a net needs more met1 than its riser, more mcon cuts than a contact column or strip head holds, or more than one mcon at a tap ring riser of the body net, `doorstep draw` stops with the net named. The two nets of a mirrored pair are drawn at the larger figure of the two.
+The drawing widens a net's met2 tracks to the larger of the rule width and the met2 figure, and gives them enough via1 rows for the riser's via figure at every riser crossing. A riser is never widened. A joint is drawn at the larger of the riser width and its own met1 figure, and it is widened further, rather than the track, until it holds enough via1 columns over each track crossing for the joint's via figure with the rows that the track already has (two columns, 0.58 um, for t1 and t2 of the tail). Where a net needs more met1 than its riser, more mcon cuts than a contact column or strip head holds, or more than one mcon at a tap ring riser of the body net, `doorstep draw` stops with the net named, and so does a current-carrying net that both rows use without joint figures. The two nets of a mirrored pair are drawn at the larger figure of the two.
 
-`doorstep check wires` reads the GDS, CELL.drawn.json (for the names of nets without a port label) and sizing.json of each cell, follows every net through li1, mcon, met1, via1 and met2, and prints one line per current-carrying net with the narrowest segment and the fewest cuts of every layer against their figures. A cut array is the set of cuts inside one overlap of the net's lower and upper conductor. The check exits 0 only when wire_errors is 0. A cell without currents, a missing or garbled sizing.json, GDS or drawn.json, a shape that is no rectangle, or a current-carrying net that is drawn nowhere stops it with the cause named.
+`doorstep check wires` reads the GDS, CELL.drawn.json (for the names of nets without a port label and the joints) and sizing.json of each cell, follows every net through li1, mcon, met1, via1 and met2, and prints one line per current-carrying net with the narrowest segment and the fewest cuts of every layer against their figures. A cut array is the set of cuts inside one overlap of the net's lower and upper conductor. The met1 of the joints that drawn.json records and the via1 arrays on them are judged against the joint figures (`met1 joints` and `via joints` in the line), and every other segment and array against the net's own figures. The check exits 0 only when wire_errors is 0. A cell without currents, a missing or garbled sizing.json, GDS or drawn.json, a shape that is no rectangle, or a current-carrying net that is drawn nowhere stops it with the cause named. So do a joint that is no met1 box of the GDS or lies on another net, a current-carrying net that both rows of a cell use without joint figures in sizing.json, and a drawn.json that records no joint of such a net.
 
 | figure | meaning |
 |---|---|
