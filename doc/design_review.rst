@@ -1929,14 +1929,19 @@ and no spec bench. The figures below are theirs.
        ``joint_cuts`` in sizing.json), and the riser figures follow the
        risers alone. Each joint is widened for its met1 figure and for
        enough via1 columns over each track crossing, drawn.json records
-       its box, and the check judges it against the joint figures. The
-       tail's t1 and t2 tracks are back at 0.26 um, and the tail is
-       133.5 x 23.52 um (3139.9 um2) against 132.86 x 24.8 um (3294.9 um2).
+       its box, and the check judges it against the joint figures. A joint
+       3 um wide or wider keeps the 0.28 um space of m1.3ab. The tail's t1
+       and t2 tracks are back at 0.26 um, and the tail is 133.5 x 23.52 um
+       (3139.9 um2) against 132.86 x 24.8 um (3294.9 um2). drc and lvs of
+       the crossing cell, and drc of a tail drawn with 3.2 um joints, passed
+       once by hand (``signoff run --only drc,lvs`` on a configuration
+       outside the project), because neither cell has a sign-off row.
      - ``tests/test_wires.py::test_vga_tail_t1_by_hand``,
        ``tests/test_check_wires.py::test_tail_tracks_of_t1_and_t2_at_``
        ``their_rule_width``, ``::test_joint_one_cut_short_fails``,
        ``::test_riser_judged_against_the_riser_figure``,
-       ``::test_missing_joint_boxes_fail`` and
+       ``::test_missing_joint_boxes_fail``,
+       ``::test_wide_joint_keeps_the_wide_metal_space`` and
        ``::test_crossing_at_0_9_milliamp_is_drawn_and_checked`` (t crosses
        at 0.9 mA through a joint of 1.22 um with four cuts a crossing).
    * - L7

@@ -512,6 +512,13 @@ def via_lefts(x0, x1):
     return spread(x0 + nm(rules.M1_ENCLOSE_VIA), x1 - nm(rules.M1_ENCLOSE_VIA), via, via + nm(rules.VIA_SPACE))
 
 
+def metal1_space(width_a, width_b):
+    """Return the met1 space between two risers or joints."""
+    if max(width_a, width_b) >= nm(rules.WIDE_METAL):
+        return nm(rules.M1_SPACE_WIDE)
+    return nm(rules.M1_SPACE)
+
+
 def joint_places(left_nets, right_nets, risers, widths=None):
     """Return (net, left, right) in nm of every joint, each side's nets from the rows outwards.
 
@@ -520,16 +527,18 @@ def joint_places(left_nets, right_nets, risers, widths=None):
     """
     widths = widths or {}
     joints = []
-    edge = min(left for _, left, _ in risers) - nm(rules.M1_SPACE)
+    edge, previous = min(left for _, left, _ in risers), riser_width()
     for net in left_nets:
         width = widths.get(net, riser_width())
-        joints.append((net, edge - width, edge))
-        edge -= width + nm(rules.M1_SPACE)
-    edge = max(right for _, _, right in risers) + nm(rules.M1_SPACE)
+        edge -= metal1_space(width, previous) + width
+        joints.append((net, edge, edge + width))
+        previous = width
+    edge, previous = max(right for _, _, right in risers), riser_width()
     for net in right_nets:
         width = widths.get(net, riser_width())
-        joints.append((net, edge, edge + width))
-        edge += width + nm(rules.M1_SPACE)
+        edge += metal1_space(width, previous) + width
+        joints.append((net, edge - width, edge))
+        previous = width
     return joints
 
 

@@ -53,6 +53,7 @@ LI_ENCLOSE_LICON_END = 0.08        # li.5
 MCON_SIZE = 0.17                   # ct.1
 MCON_SPACE = 0.19                  # ct.2
 M1_SPACE = 0.14                    # m1.2
+M1_SPACE_WIDE = 0.28               # m1.3ab
 M1_ENCLOSE_MCON = 0.03             # m1.4
 M1_ENCLOSE_MCON_END = 0.06         # m1.5
 

@@ -111,6 +111,23 @@ def test_tail_tracks_of_t1_and_t2_at_their_rule_width(tail):
         assert joints == [0.58]
 
 
+def test_wide_joint_keeps_the_wide_metal_space(tail):
+    """A joint past 3 um of met1 keeps 0.28 um from the riser and joint beside it (m1.3ab), as predicted."""
+    cell = copy.deepcopy(tail)
+    for net in ("t1", "t2"):
+        cell["currents"]["nets"][net]["joint_widths_um"]["met1"] = 3.2
+    facts = draw.draw_cell("vga_tail", cell)[1]
+    joints = sorted(facts["joints"], key=lambda joint: joint["box_um"][0])
+    gaps = [round(b["box_um"][0] - a["box_um"][2], 3) for a, b in zip(joints, joints[1:])
+            if b["box_um"][0] < facts["width_um"] / 2]
+    wide = next(j for j in joints if j["net"] == "t1")
+    print(f"left joints {[(j['net'], j['box_um'][0], j['box_um'][2]) for j in joints]}, gaps {gaps} um")
+    assert round(wide["box_um"][2] - wide["box_um"][0], 3) == 3.2
+    assert gaps == [0.14, 0.14, 0.28]
+    predicted = predict.footprint(cell)
+    assert (predicted["width_um"], predicted["height_um"]) == (facts["width_um"], facts["height_um"])
+
+
 def joint_cuts(facts, net):
     """The via1 boxes in nm over the first joint of a net, from its drawn.json facts."""
     joint = next(j for j in facts["joints"] if j["net"] == net)

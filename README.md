@@ -304,7 +304,7 @@ benches/vga/op_wires.sp biases the five signed-off cells of the VGA as op_cells.
 
 ### Drawing and checking the wires
 
-The drawing widens a net's met2 tracks to the larger of the rule width and the met2 figure, and gives them enough via1 rows for the riser's via figure at every riser crossing. A riser is never widened. A joint is drawn at the larger of the riser width and its own met1 figure, and it is widened further, rather than the track, until it holds enough via1 columns over each track crossing for the joint's via figure with the rows that the track already has (two columns, 0.58 um, for t1 and t2 of the tail). Where a net needs more met1 than its riser, more mcon cuts than a contact column or strip head holds, or more than one mcon at a tap ring riser of the body net, `doorstep draw` stops with the net named, and so does a current-carrying net that both rows use without joint figures. The two nets of a mirrored pair are drawn at the larger figure of the two.
+The drawing widens a net's met2 tracks to the larger of the rule width and the met2 figure, and gives them enough via1 rows for the riser's via figure at every riser crossing. A riser is never widened. A joint is drawn at the larger of the riser width and its own met1 figure, and it is widened further, rather than the track, until it holds enough via1 columns over each track crossing for the joint's via figure with the rows that the track already has (two columns, 0.58 um, for t1 and t2 of the tail). A joint 3 um wide or wider is placed at the wide-metal space from its neighbours. Where a net needs more met1 than its riser, more mcon cuts than a contact column or strip head holds, or more than one mcon at a tap ring riser of the body net, `doorstep draw` stops with the net named, and so does a current-carrying net that both rows use without joint figures. The two nets of a mirrored pair are drawn at the larger figure of the two.
 
 `doorstep check wires` reads the GDS, CELL.drawn.json (for the names of nets without a port label and the joints) and sizing.json of each cell, follows every net through li1, mcon, met1, via1 and met2, and prints one line per current-carrying net with the narrowest segment and the fewest cuts of every layer against their figures. A cut array is the set of cuts inside one overlap of the net's lower and upper conductor. The met1 of the joints that drawn.json records and the via1 arrays on them are judged against the joint figures (`met1 joints` and `via joints` in the line), and every other segment and array against the net's own figures. The check exits 0 only when wire_errors is 0. A cell without currents, a missing or garbled sizing.json, GDS or drawn.json, a shape that is no rectangle, or a current-carrying net that is drawn nowhere stops it with the cause named. So do a joint that is no met1 box of the GDS or lies on another net, a current-carrying net that both rows of a cell use without joint figures in sizing.json, and a drawn.json that records no joint of such a net.
 
