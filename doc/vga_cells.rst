@@ -980,7 +980,8 @@ benches/vga/wire_table.py`` after ``make all`` at the commit that gave the
 joints their own figures. Each entry gives the narrowest drawn segment, or the
 fewest cuts in one array, against the figure, and the two joint columns give
 the joints of the tail's nets that both rows use. ``doorstep check wires``
-found no error.
+found no error, and ``signoff run signoff/vga.toml`` passed the wires row on
+the same drawing.
 
 .. list-table::
    :header-rows: 1
