@@ -776,13 +776,7 @@ def draw_cell(name, cell):
             shapes.append(("met2", track.box()))
 
     # Move the cell to the origin and mark its boundary
-    extent = kdb.Box()
-    for _, box in shapes:
-        extent += box
-    move = kdb.Trans(-extent.left, -extent.bottom)
-    shapes = [(layer, box.transformed(move)) for layer, box in shapes]
-    extent = extent.transformed(move)
-    shapes.append(("boundary", extent))
+    shapes, move, extent = to_origin(shapes)
 
     # Label the ports on their middle tracks
     labels = []
@@ -795,6 +789,18 @@ def draw_cell(name, cell):
     layout = write_layout(name, shapes, labels)
     drawn = drawn_facts(name, rows, placements, move, tracks, extent, joint_boxes)
     return layout, drawn
+
+
+def to_origin(shapes):
+    """Return the shapes moved so that their extent starts at the origin, with a boundary box, the move and the
+    extent."""
+    extent = kdb.Box()
+    for _, box in shapes:
+        extent += box
+    move = kdb.Trans(-extent.left, -extent.bottom)
+    shapes = [(layer, box.transformed(move)) for layer, box in shapes]
+    extent = extent.transformed(move)
+    return shapes + [("boundary", extent)], move, extent
 
 
 def write_layout(name, shapes, labels):

@@ -275,13 +275,7 @@ def draw_cell(name, cell):
     shapes += [("met2", box) for _, _, box in segments]
 
     # Move the cell to the origin and mark its boundary
-    extent = kdb.Box()
-    for _, box in shapes:
-        extent += box
-    move = kdb.Trans(-extent.left, -extent.bottom)
-    shapes = [(layer, box.transformed(move)) for layer, box in shapes]
-    extent = extent.transformed(move)
-    shapes.append(("boundary", extent))
+    shapes, move, extent = draw.to_origin(shapes)
 
     # Label the ports on their track segments, the top band first
     labels = []
