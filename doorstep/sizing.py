@@ -1327,25 +1327,37 @@ def array_order(cell, groups, members):
     return order
 
 
-def size_array_cell(cell, circuit, cells=()):
-    """The sizing.json entry of a cell of res_xhigh_po resistors, with each group's strips and its notes."""
-    refuse_foreign(cell, circuit, cells)
-    others = [device for device in circuit.devices.values() if kit.kind_of(device.model) != "resistor"]
+def refuse_other_kinds(cell, circuit, kind, reason):
+    """Stop on a device of another kind than the cell's own, with its line and the reason."""
+    others = [device for device in circuit.devices.values() if kit.kind_of(device.model) != kind]
     if others:
-        raise LayoutError(f"{others[0].where()}: {others[0].name} is a {others[0].model} in the resistor cell "
-                          f"{cell.name} ({cell.origin()}); a cell of MOS devices and resistors is not drawn yet, "
-                          f"so size the resistors as a cell of their own")
-    model = resistor.strip_model()
+        raise LayoutError(f"{others[0].where()}: {others[0].name} is a {others[0].model} in the {kind} cell "
+                          f"{cell.name} ({cell.origin()}); {reason}")
 
-    # Take the groups and the resistors that no group names
+
+def grouped_devices(cell, circuit, take):
+    """(groups, {group: [devices]}) of a cell: its groups' devices as take(group, circuit) finds them, and each
+    device that no group names as a group of its own."""
     groups, members = dict(cell.groups), {}
     for name, group in cell.groups.items():
-        members[name] = resistor_group(group, circuit)
+        members[name] = take(group, circuit)
     grouped = {id(device) for found in members.values() for device in found}
     for device in circuit.devices.values():
         if id(device) not in grouped:
             single = Group(short_name(device), cell.name, [short_name(device)], file=cell.file)
             groups[single.name], members[single.name] = single, [device]
+    return groups, members
+
+
+def size_array_cell(cell, circuit, cells=()):
+    """The sizing.json entry of a cell of res_xhigh_po resistors, with each group's strips and its notes."""
+    refuse_foreign(cell, circuit, cells)
+    refuse_other_kinds(cell, circuit, "resistor", "a cell of MOS devices and resistors is not drawn yet, so size "
+                                                  "the resistors as a cell of their own")
+    model = resistor.strip_model()
+
+    # Take the groups and the resistors that no group names
+    groups, members = grouped_devices(cell, circuit, resistor_group)
 
     # Size each group's strips
     values, widths, summary, sized = {}, {}, {}, {}
@@ -1584,25 +1596,15 @@ def schematic_sides(device):
 def size_capacitor_cell(cell, circuit, cells=()):
     """The sizing.json entry of a cell of MiM capacitors, with each capacitor's summary, and the notes."""
     refuse_foreign(cell, circuit, cells)
-    others = [device for device in circuit.devices.values() if kit.kind_of(device.model) != "capacitor"]
-    if others:
-        raise LayoutError(f"{others[0].where()}: {others[0].name} is a {others[0].model} in the capacitor cell "
-                          f"{cell.name} ({cell.origin()}); a cell of capacitors and other devices is not drawn "
-                          f"yet, so size the capacitors as a cell of their own")
+    refuse_other_kinds(cell, circuit, "capacitor", "a cell of capacitors and other devices is not drawn yet, so "
+                                                   "size the capacitors as a cell of their own")
     if len(cell.rows) != 1:
         raise LayoutError(f"{cell.file}:{cell.line}: cell {cell.name}: a capacitor cell is one row, and "
                           f"{len(cell.rows)} rows are given")
     model = capacitor.mim_model()
 
     # Take the groups and the capacitors that no group names
-    groups, members = dict(cell.groups), {}
-    for name, group in cell.groups.items():
-        members[name] = capacitor_group(group, circuit)
-    grouped = {id(device) for device in members.values()}
-    for device in circuit.devices.values():
-        if id(device) not in grouped:
-            single = Group(short_name(device), cell.name, [short_name(device)], file=cell.file)
-            groups[single.name], members[single.name] = single, device
+    groups, members = grouped_devices(cell, circuit, lambda group, found: [capacitor_group(group, found)])
     row = cell.rows[0]
     for name in row:
         if name not in groups:
@@ -1610,12 +1612,12 @@ def size_capacitor_cell(cell, circuit, cells=()):
                               f"or device")
     for name, group in groups.items():
         if name not in row:
-            raise located(group, members[name], f"is in no row of {cell.origin()}")
+            raise located(group, members[name][0], f"is in no row of {cell.origin()}")
 
     # Size each capacitor, from its group's value or from the schematic's sides
     entries, summaries, notes = [], {}, []
     for name in row:
-        group, device = groups[name], members[name]
+        group, device = groups[name], members[name][0]
         key = short_name(device)
         width, length = schematic_sides(device)
         if group.capacitance is None:
