@@ -1847,6 +1847,12 @@ running ``signoff sim`` and ``signoff run`` on the sized netlist's block.
      - medium
      - The ac sweep runs to 100 GHz (7.2 to 8.1 GHz at code 0).
      - supply_current/schematic at codes 0 and 7.
+   * - G5
+     - A 200 Ohm source per side, input common mode outside 1.025 to
+       1.05 V, or the step from code 0 to code 1 at 50 MHz fails a row.
+     - medium
+     - Stated in the README and "VGA design".
+     - No deck.
 
 Review of the block and the fold budget
 ---------------------------------------

@@ -316,7 +316,7 @@ signoff/vga.toml runs it as the bench wires on every cell, with the row wires at
 
 ## Benches of the VGA
 
-The binding rows of the specification are measured on the block vga by plain ngspice decks in benches/vga/, which signoff runs at tt, ss and ff (with their supplies, temperatures and passive corners) for each code that a row names. Until the block is drawn, each row's item ROW/schematic holds the sized netlist's block to it. Each deck drives the block as the port table gives it: 1.05 V input common mode, 20 uA into ibias, 100 fF between the outputs and the gain word from the row's code on g2, g1 and g0.
+The binding rows of the specification are measured on the block vga by plain ngspice decks in benches/vga/, which signoff runs at tt, ss and ff (with their supplies, temperatures and passive corners) for each code that a row names. Until the block is drawn, each row's item ROW/schematic holds the sized netlist's block to it. Each deck drives the block as the port table gives it: 1.05 V input common mode, 20 uA into ibias, 100 fF between the outputs and the gain word from the row's code on g2, g1 and g0. The decks drive inp and inn from ideal voltage sources. The rows hold only for a source of at most 50 Ohm per side and an input common mode between 1.025 and 1.05 V. The source resistance and the input capacitance of the pair add a pole, and a source of 200 Ohm per side fails the bandwidth row at ss, -40 C, 1.14 V. HD3 at code 0 depends steeply on the input common mode: above the window the pair leaves saturation at the signal peak, and below it the sinks and cascodes run out of headroom. At ss it reaches the limit 25 mV above 1.05 V and fails 50 mV either side of 1.05 V, at 1.00 V and at 1.10 V.
 
 | bench | deck | prints |
 |---|---|---|
