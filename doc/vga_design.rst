@@ -727,10 +727,10 @@ and s2 of the input pair. The network is a base branch, which is always on,
 and seven switched branches in parallel with it. The 3-bit gain word g2 g1 g0
 selects code *k* (0 to 7, 111 is the highest gain), and a thermometer decoder
 turns on branches 1 to *k*, so each code adds one branch and lowers the
-degeneration by a step of 3 dB in gain at low frequency. Each branch is two
-equal resistor halves with an nfet_01v8_lvt switch between them. The switch
-sits at the branch midpoint, where the differential signal is zero, so it
-carries no signal swing, only the common mode of the source nodes.
+degeneration by a step of 3 dB in gain. Each branch is two equal resistor
+halves with an nfet_01v8_lvt switch between them. The switch sits at the
+branch midpoint, where the differential signal is zero, so it carries no
+signal swing, only the common mode of the source nodes.
 
 The steps of 3 dB hold at low frequency, at 1 MHz where the steps deck reads
 them, and at 10 MHz, at every corner. At the lower codes the capacitance at
